@@ -1,0 +1,36 @@
+"""Jinja2 rendering shared by every block: templates next to the block, the mismatch wrappers."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+from types import SimpleNamespace
+
+import jinja2
+
+from .. import EstrimError
+
+HERE = Path(__file__).resolve().parent
+PELGROM = HERE / "pelgrom.json"
+
+
+def _ns(obj):
+    if isinstance(obj, dict):
+        return SimpleNamespace(**{k: _ns(v) for k, v in obj.items()})
+    return obj
+
+
+def render(template: Path, **ctx) -> str:
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(template.parent)),
+                             undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
+                             keep_trailing_newline=True)
+    return env.get_template(template.name).render(**ctx)
+
+
+def pelgrom() -> dict:
+    if not PELGROM.is_file():
+        raise EstrimError(f"{PELGROM} missing: run 'estrim pelgrom' to fit the kit's mismatch")
+    return json.loads(PELGROM.read_text())
+
+
+def mos_wrappers(coeffs: dict | None = None) -> str:
+    return render(HERE / "mosmm.spice.j2", p=_ns(coeffs or pelgrom()))

@@ -1,0 +1,81 @@
+"""Run ngspice decks in batch and collect what their control scripts report.
+
+A control script reports a figure with ``echo "@@ key $&vector"``; the runner
+collects every such line into ``{key: [values...]}`` (lists, so Monte Carlo loops
+can report once per run).  Failed runs raise with the deck path and ngspice's
+last error lines.
+"""
+from __future__ import annotations
+
+import math
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import EstrimError
+from .. import pdk
+
+
+@dataclass
+class Job:
+    name: str          # e.g. "opamp tt_27C_3v3 loopgain"
+    deck: str          # the whole deck text
+    run_dir: Path
+    timeout: float = 600.0
+    results: dict = field(default_factory=dict)
+    seconds: float = 0.0
+
+
+def _parse(stdout: str) -> dict:
+    out: dict[str, list[float]] = {}
+    for line in stdout.splitlines():
+        if not line.startswith("@@"):
+            continue
+        parts = line.split()
+        if len(parts) < 3:
+            continue
+        try:
+            val = float(parts[2])
+        except ValueError:
+            val = math.nan
+        out.setdefault(parts[1], []).append(val)
+    return out
+
+
+def run(job: Job) -> Job:
+    exe = pdk.ngspice_exe()
+    pdk.prepare_run_dir(job.run_dir)
+    deck_path = job.run_dir / "deck.cir"
+    deck_path.write_text(job.deck)
+    t0 = time.time()
+    try:
+        proc = subprocess.run([exe, "-b", deck_path.name], cwd=job.run_dir, env=pdk.sim_env(),
+                              capture_output=True, text=True, timeout=job.timeout)
+    except subprocess.TimeoutExpired:
+        raise EstrimError(f"ngspice timed out after {job.timeout:.0f} s on {deck_path}")
+    job.seconds = time.time() - t0
+    (job.run_dir / "ngspice.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+    job.results = _parse(proc.stdout)
+    if not job.results:
+        tail = " | ".join(l for l in (proc.stdout + proc.stderr).splitlines() if "rror" in l)[-400:]
+        raise EstrimError(f"ngspice reported nothing for {job.name} ({deck_path}): {tail or 'see ngspice.log'}")
+    return job
+
+
+def run_many(jobs: list[Job], label: str = "", workers: int | None = None, quiet: bool = False) -> list[Job]:
+    """Run jobs in parallel ngspice processes, printing progress 'label name (n/N)'."""
+    workers = workers or max(1, os.cpu_count() or 1)
+    n = len(jobs)
+    done = 0
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futures = [ex.submit(run, j) for j in jobs]
+        for fut in futures:
+            job = fut.result()
+            done += 1
+            if not quiet:
+                print(f"[{label}] {job.name} ({done}/{n}) {job.seconds:.1f} s", file=sys.stderr, flush=True)
+    return jobs
