@@ -33,4 +33,4 @@ def pelgrom() -> dict:
 
 
 def mos_wrappers(coeffs: dict | None = None) -> str:
-    return render(HERE / "mosmm.spice.j2", p=_ns(coeffs or pelgrom()))
+    return render(HERE / "mosmm.spice.j2", p=(coeffs or pelgrom()))

@@ -1,0 +1,12 @@
+{% include '_header.j2' %}
+* Unity-gain buffer; input-referred noise = output noise / gain (ngspice's inoise_spectrum).
+vcm cm 0 dc {vcm} ac 1
+x1 cm out out vdd vss ibias estrim_opamp
+cl out 0 1p
+.control
+noise v(out) vcm dec 20 10 100meg
+setplot noise1
+wrdata noise.txt inoise_spectrum
+echo "@@ noise_done 1"
+.endc
+.end

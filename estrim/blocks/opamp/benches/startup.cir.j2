@@ -1,0 +1,15 @@
+{% include '_header.j2' %}
+* Supply and bias ramp from zero in 10 us; the buffer output must reach vcm and stay (no latched-off bias).
+vdd2 vdd_r 0 pwl(0 0 10u {vdd})
+vcm cm 0 pwl(0 0 10u {vcm})
+x1 cm out out vdd_r vss ib_r estrim_opamp
+ibr vdd_r ib_r pwl(0 0 10u {ibias})
+cl out 0 1p
+.control
+tran 10n 40u
+let vf = {{ corner.vdd / 2 }}
+meas tran vend find v(out) at=40u
+echo "@@ vend $&vend"
+wrdata startup.txt v(out)
+.endc
+.end

@@ -1,0 +1,133 @@
+"""`estrim spec opamp`: every bench over the corners plus the offset Monte Carlo, held against specs/opamp.toml."""
+from __future__ import annotations
+
+import time
+from collections import defaultdict
+
+import numpy as np
+
+from ... import pdk
+from ...spice import montecarlo as mc
+from ...spice.run import run_many
+from .. import spec
+from . import bench, netlist
+
+MC_SEED = 20261216
+KIT_RATING = 3.3
+
+
+def _noise_at(path, f=1e5):
+    d = np.loadtxt(path)
+    return float(np.interp(np.log(f), np.log(d[:, 0]), d[:, 1]))
+
+
+def _flicker_corner(path):
+    """Frequency where the input noise density is sqrt(2) above its white floor (the 1/f corner)."""
+    d = np.loadtxt(path)
+    floor = float(np.min(d[:, 1][d[:, 0] < 1e6]))
+    above = np.where(d[:, 1] > np.sqrt(2) * floor)[0]
+    return float(d[above[-1], 0]) if len(above) else float(d[0, 0])
+
+
+def _last_outside(path, target, band, t_from, t_to):
+    """Last time within [t_from, t_to] the waveform is more than band away from target, minus t_from.
+
+    target None means the waveform's own value at t_to (settling to the final value, offset included)."""
+    d = np.loadtxt(path)
+    t, v = d[:, 0], d[:, 1]
+    sel = (t >= t_from) & (t <= t_to)
+    if target is None:
+        target = float(np.interp(t_to, t, v))
+    out = np.where(np.abs(v[sel] - target) > band)[0]
+    if len(out) == 0:
+        return 0.0
+    if out[-1] == sel.sum() - 1:
+        return float("inf")  # never settled inside the window
+    return float(t[sel][out[-1]] - t_from)
+
+
+def soa(nodes: dict) -> tuple[float, str]:
+    """Worst |VDS|,|VGS|,|VGD| over the devices at the operating point, and which."""
+    v = {k: nodes[k] for k in nodes}
+    v["inp"] = v["cm"]
+    worst, who = 0.0, ""
+    for dev, (d, g, s, _b) in netlist.CONN.items():
+        vd, vg, vs = (v[x] if x in v else v[f"x1.{x}"] for x in (d, g, s))
+        for label, val in (("VDS", vd - vs), ("VGS", vg - vs), ("VGD", vg - vd)):
+            if abs(val) > worst:
+                worst, who = abs(val), f"{dev} {label}"
+    return worst, who
+
+
+def measure(corners, p=None, mc_runs=50, mc_corners=None, tag="", quiet=False, kit_crosscheck=False):
+    """Run everything; return ({row key: {corner: value}}, extras)."""
+    p = p or netlist.params()
+    mc_corners = mc_corners if mc_corners is not None else [c for c in corners if c.name in pdk.SHORT_CORNERS] or corners[:1]
+    jobs = [bench.job(b, c, p, tag=tag) for c in corners for b in bench.BENCHES]
+    samples = mc.wrapper_samples(netlist.instances(p), mc_runs, MC_SEED)
+    mc_jobs = [bench.job("offset_mc", c, p, tag=tag, kit_mc=False, seed=MC_SEED, n_runs=mc_runs, samples=samples)
+               for c in mc_corners] if mc_runs else []
+    kit_jobs = []
+    if kit_crosscheck:
+        c = pdk.parse_corner("tt_27C_3v3")
+        kit_jobs = [bench.job("offset_mc", c, p, tag=tag + "kit", kit_mc=True, mismatch=True, seed=MC_SEED,
+                              n_runs=mc_runs, samples=[])]
+    t0 = time.time()
+    run_many(jobs + mc_jobs + kit_jobs, label="opamp", quiet=quiet)
+    wall = time.time() - t0
+
+    m = defaultdict(dict)
+    detail = defaultdict(dict)
+    for j in jobs:
+        cname, b = j.name.split()[1], j.name.split()[2]
+        r = {k: v[0] for k, v in j.results.items()}
+        c = pdk.parse_corner(cname)
+        if b == "closedloop":
+            m["current"][cname] = -r["idd"] * 1e6  # includes the bias current, drawn from the same supply
+            nodes = {k[5:].replace("x1_", "x1."): v for k, v in r.items() if k.startswith("node_")}
+            worst, who = soa(nodes)
+            m["soa"][cname] = worst
+            detail[cname].update(soa_device=who, vout=r["vout"], swing_lo=r["swing_lo"], swing_hi=r["swing_hi"],
+                                 cl_bw_mhz=r["cl_bw"] / 1e6)
+        elif b == "rejection":
+            for k in ("cmrr", "psrr_p", "psrr_n"):
+                m[k][cname] = r[k]
+        elif b == "loopgain":
+            m["dc_gain"][cname] = r["dc_gain"]
+            m["ugb"][cname] = r["ugb"] / 1e6
+            m["phase_margin"][cname] = r["phase_margin"]
+        elif b == "noise":
+            m["noise"][cname] = _noise_at(j.run_dir / "noise.txt") * 1e9
+            detail[cname]["flicker_corner_hz"] = _flicker_corner(j.run_dir / "noise.txt")
+        elif b == "slew":
+            m["slew_rise"][cname] = r["slew_rise"]
+            m["slew_fall"][cname] = r["slew_fall"]
+            m["settling"][cname] = _last_outside(j.run_dir / "slew.txt", None, 1e-3, 0.2e-6, 1.95e-6) * 1e9
+        elif b == "startup":
+            m["startup"][cname] = _last_outside(j.run_dir / "startup.txt", c.vdd / 2, 10e-3, 0, 40e-6) * 1e6
+    mc_stats = {}
+    for j in mc_jobs:
+        cname = j.name.split()[1]
+        st = mc.stats(np.array(j.results["offset"]) * 1e3)
+        mc_stats[cname] = st
+        m["offset_3sigma"][f"{cname} MC{mc_runs}"] = st["abs_mean_plus_3sigma"]
+    extras = {"wall_s": wall, "mc_seed": MC_SEED, "mc_runs": mc_runs, "offset_mc_mV": mc_stats,
+              "per_corner": detail, "n_corners": len(corners)}
+    if kit_jobs:
+        st = mc.stats(np.array(kit_jobs[0].results["offset"]) * 1e3)
+        w = mc_stats.get("tt_27C_3v3")
+        extras["kit_mc_crosscheck"] = {"kit": st, "wrapper": w,
+                                       "ratio": (w["sigma"] / st["sigma"]) if w else None}
+    return dict(m), extras
+
+
+def run(corners, mc_runs, p=None, tag="", kit_crosscheck=False, out_name="spec.json", quiet=False):
+    measured, extras = measure(corners, p, mc_runs, tag=tag, kit_crosscheck=kit_crosscheck, quiet=quiet)
+    ok, rows = spec.check("opamp", measured, extras, out_name=out_name,
+                          title=f"opamp specification: {len(corners)} corners, offset MC {mc_runs} runs (seed {MC_SEED})")
+    if "kit_mc_crosscheck" in extras:
+        x = extras["kit_mc_crosscheck"]
+        print(f"offset sigma at tt_27C_3v3: wrappers {x['wrapper']['sigma']:.3f} mV, kit mismatch library "
+              f"{x['kit']['sigma']:.3f} mV, ratio {x['ratio']:.3f}")
+    print(f"wall time {extras['wall_s']:.1f} s")
+    return ok, rows, extras
