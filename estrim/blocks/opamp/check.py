@@ -131,3 +131,16 @@ def run(corners, mc_runs, p=None, tag="", kit_crosscheck=False, out_name="spec.j
               f"{x['kit']['sigma']:.3f} mV, ratio {x['ratio']:.3f}")
     print(f"wall time {extras['wall_s']:.1f} s")
     return ok, rows, extras
+
+
+def offset_check(corners, mc_runs, p=None, tag="offset", kit=False) -> dict:
+    """Only the offset Monte Carlo, judged against the offset row: {'row': judged row, 'stats': {corner: stats}}."""
+    p = p or netlist.params()
+    samples = [] if kit else mc.wrapper_samples(netlist.instances(p), mc_runs, MC_SEED)
+    jobs = [bench.job("offset_mc", c, p, tag=tag, kit_mc=kit, mismatch=kit, seed=MC_SEED, n_runs=mc_runs,
+                      samples=samples) for c in corners]
+    run_many(jobs, label="opamp offset", quiet=True)
+    stats = {j.name.split()[1]: mc.stats(np.array(j.results["offset"]) * 1e3) for j in jobs}
+    row = next(r for r in spec.load("opamp")["rows"] if r["key"] == "offset_3sigma")
+    judged = spec.judge(row, {c: s["abs_mean_plus_3sigma"] for c, s in stats.items()})
+    return {"row": judged, "stats": stats}

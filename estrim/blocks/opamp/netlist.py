@@ -53,3 +53,13 @@ def mismatch_params(p: dict | None = None, values: dict | None = None) -> str:
 def include_text(p: dict | None = None) -> str:
     """Everything a bench includes for the op-amp: wrappers, subcircuit, mismatch parameters."""
     return "\n".join([mos_wrappers(), subckt(p), mismatch_params(p)])
+
+
+KIT_DEVICES = {"mosmm_n", "mosmm_p", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+
+def ideal_elements(text: str, name: str = "estrim_opamp") -> list[str]:
+    """Lines of a subcircuit that are not instances of kit devices (or their mismatch wrappers)."""
+    body = text.split(f".subckt {name}")[1].split(".ends")[0].splitlines()[1:]
+    devs = [l for l in body if l.strip() and not l.lstrip().startswith("*")]
+    return [l for l in devs if l[0].lower() != "x" or len(set(l.split()) & KIT_DEVICES) != 1]

@@ -1,0 +1,3 @@
+import os
+
+os.environ["PDK"] = "ihp-sg13g2"

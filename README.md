@@ -1,0 +1,38 @@
+# estrim
+
+```sh
+make          # all set-up, then the whole sign-off: op-amp specification over the full PVT grid + 200-run Monte Carlo
+make test     # all set-up, then the tests CI runs (unit tests, short specification, planted faults)
+```
+
+Both commands create a virtual environment in `.venv` and install the package with its imports
+(numpy, scipy, jinja2, klayout, pytest) from PyPI; they need `python3`, ngspice 45 and the IHP SG13G2
+kit under `$PDK_ROOT` (default `/opt/pdk`). `PDK` is forced to `ihp-sg13g2` for every run whatever the
+shell says. No package substitutes were used.
+
+estrim designs, verifies and hands over a fuse-trimmed two-stage Miller op-amp subsystem on IHP SG13G2
+for sensor chips (-40 to 125 °C, 2.7 to 3.6 V). The brief is `../shared/reference/brief.md`; the
+specification tables are `specs/*.toml` (brief limit, limit in force, reason).
+
+## Layout of the package
+
+| where | what |
+|---|---|
+| `estrim/pdk.py` | the kit, corner names (`ss_125C_2v7`, `ff_m40C_3v6`, ...), how RES/CAP/HBT corners pair with MOS, `.spiceinit` set-up |
+| `estrim/spice/` | ngspice runner (parallel decks, `@@ key value` results), gm/ID tables, mismatch wrappers and Pelgrom fit, Monte Carlo |
+| `estrim/blocks/opamp/` | `size.py` (gm/ID hand analysis → `params.json`), `opamp.spice.j2`, `benches/`, `check.py` |
+| `estrim/blocks/spec.py` | the specification checker: table to stdout, JSON to `build/<block>/spec.json` |
+| `specs/` | specification tables |
+
+## Designer's steps
+
+| command | step |
+|---|---|
+| `make size` / `estrim size opamp` | gm/ID hand analysis, writes `estrim/blocks/opamp/params.json` |
+| `make pelgrom` / `estrim pelgrom` | fit A_VT, A_β to the kit's `mos_tt_mismatch` Monte Carlo |
+| `make sim` | typical corner, all benches |
+| `make corners` | all 45 PVT corners, no Monte Carlo |
+| `make mc` | short corners with a 200-run offset Monte Carlo |
+| `estrim spec opamp [--short] [--corners a,b] [--mc N]` | the checker |
+
+Results: `build/opamp/spec.json` (rows with figure, unit, brief_limit, limit, corner, value, margin, pass).
