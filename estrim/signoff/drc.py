@@ -1,0 +1,55 @@
+"""Full DRC (main + maximal rule sets, no density: that belongs to a finished tile) with the kit deck."""
+from __future__ import annotations
+
+import json
+import shutil
+import time
+from pathlib import Path
+
+import klayout.rdb as rdb
+
+from .. import BUILD, EstrimError
+from ..pdk import klayout_path
+from ._run import gds_top, run_kit_script
+
+
+def parse_lyrdb(path: Path) -> dict[str, int]:
+    db = rdb.ReportDatabase("")
+    db.load(str(path))
+    counts: dict[str, int] = {}
+    for cat in db.each_category():
+        n = cat.num_items()
+        # Parent categories count their children's items too; leaves only.
+        if n and not list(cat.each_sub_category()):
+            counts[cat.path()] = counts.get(cat.path(), 0) + n
+    return counts
+
+
+def run_drc(block: str, gds, timeout: float = 900) -> dict:
+    gds = Path(gds)
+    if not gds.is_file():
+        raise EstrimError(f"no layout to check: {gds} (run 'estrim layout {block}')")
+    top = gds_top(gds)
+    out_dir = BUILD / block
+    run_dir = out_dir / "drc_run"
+    shutil.rmtree(run_dir, ignore_errors=True)
+    t0 = time.time()
+    proc = run_kit_script(klayout_path() / "tech" / "drc" / "run_drc.py",
+                          [f"--path={gds.resolve()}", f"--run_dir={run_dir}", f"--topcell={top}",
+                           "--no_density"], run_dir, timeout)
+    elapsed = time.time() - t0
+    dbs = sorted(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise EstrimError(f"DRC produced no result database (exit {proc.returncode}); see {run_dir}/run_drc.log")
+    counts: dict[str, int] = {}
+    for f in dbs:
+        for k, v in parse_lyrdb(f).items():
+            counts[k] = counts.get(k, 0) + v
+    result = {
+        "block": block, "gds": str(gds), "topcell": top, "deck": "main+maximal, --no_density",
+        "errors": sum(counts.values()), "rules": counts, "time_s": round(elapsed, 1),
+        "databases": [str(f) for f in dbs], "exit_code": proc.returncode,
+    }
+    result["passed"] = result["errors"] == 0 and proc.returncode == 0
+    (out_dir / "drc.json").write_text(json.dumps(result, indent=1))
+    return result
