@@ -8,13 +8,13 @@ shared gate, ``let`` of the drain currents and ``destroy all``; ``setseed`` is g
 
 Extraction: each device is described by the two knobs of the mosmm wrappers, a gate
 offset dVT and a current-factor scale (1 + db), such that ID(V) = (1 + db)*IDnom(V - dVT)
-at both |VGS| = 0.8 V (moderate inversion, gm/ID ~ 8) and 1.3 V (strong inversion,
+at both |VGS| = 0.8 V (moderate inversion, gm/ID near 10) and 1.3 V (strong inversion,
 gm/ID ~ 3).  IDnom(V) is the nominal (mos_tt) device swept on a 2 mV grid in a companion
 deck.  The ratio ID(1.3)/ID(0.8) fixes dVT (it rises monotonically with dVT, inverted by
 interpolation of log IDnom), then ID(0.8) fixes db.  No square law is assumed: a gate
-offset is recovered as itself, a width scale as itself (the square-law sqrt(ID) intercept
-was tried and recovers only 0.85 of a gate offset on the nmos).
-Pair differences dVT = VTa - VTb and dbeta/beta = (beta_a - beta_b)/mean give per geometry
+offset is recovered as itself (the square-law sqrt(ID) intercept was tried and recovers
+only 0.85 of a gate offset on the nmos).
+Pair differences dVT_a - dVT_b and dbeta/beta = (1 + db_a)/(1 + db_b) - 1 give per geometry
 sigma(dVT) and sigma(dbeta/beta); the pair coefficient A fits sigma = A/sqrt(W*L) by least
 squares through the origin in relative terms (each point weighted by 1/sigma, so the
 large devices count as much as the small ones).  The residual is the rms relative
@@ -32,6 +32,7 @@ import json
 import math
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -42,7 +43,7 @@ from .run import Job, run_many
 
 # W/L in um: L >= 0.45 (n) / 0.40 (p), W <= 10 per finger; areas 0.5 to 100 um^2.
 GEOMS = ((1.0, 0.5), (2.0, 1.0), (4.0, 2.0), (10.0, 1.0), (5.0, 5.0), (10.0, 10.0))
-VGS = (0.8, 1.3)      # |VGS|: gm/ID ~ 8 and ~ 3, both saturated at |VDS| = 1.65 V
+VGS = (0.8, 1.3)      # |VGS|: moderate and strong inversion, both saturated at |VDS| = 1.65 V
 STEP = 0.002          # nominal sweep step, V
 SPAN = 0.15           # the nominal sweep reaches this far beyond VGS: covers > 10 sigma of the smallest device
 VDS = 1.65
@@ -61,6 +62,9 @@ def deck(pol: str, n_runs: int, seed: int, geoms=GEOMS) -> str:
                                      if mc else "nominal sweep"),
              f".lib {pdk.models_dir()}/cornerMOShv.lib mos_tt" + ("_mismatch" if mc else ""),
              ".option temp=27",
+             # One thread: ngspice's OpenMP threads spin against each other when run_many
+             # puts several decks on few cores (two decks on 2 cores ran 3x slower).
+             ".options num_threads=1",
              f"vg g 0 dc {sgn * VGS[0]}"]
     for k, (w, l) in enumerate(geoms):
         for side in sides:
@@ -124,15 +128,17 @@ def fit_area_law(areas, sigmas) -> tuple[float, float]:
     return float(a), float(100 * np.sqrt(np.mean((s / (a * x) - 1) ** 2)))
 
 
-def fit(n_runs: int = 400, quiet: bool = False, seed: int = 1, geoms=GEOMS, write: bool = True) -> dict:
-    """Run the Monte Carlo, fit A_VT and A_beta per polarity, write pelgrom.json (if write)."""
+def fit(n_runs: int = 800, quiet: bool = False, seed: int = 1, geoms=GEOMS, write: bool = True,
+        work=None) -> dict:
+    """Run the Monte Carlo (decks in work, default build/pelgrom), fit A_VT and A_beta per
+    polarity, print the table (unless quiet) and write pelgrom.json (if write)."""
     if not isinstance(n_runs, int) or n_runs < 10:
         raise EstrimError(f"n_runs must be an integer >= 10 (a sigma needs samples), got {n_runs!r}")
     for w, l in geoms:
         if not (0.3 <= w <= 10 and 0.45 <= l <= 10):
             raise EstrimError(f"geometry W={w} L={l} um outside the kit's range (W 0.3-10, L 0.45-10 um)")
     t0 = time.time()
-    root = BUILD / "pelgrom"
+    root = Path(work) if work else BUILD / "pelgrom"
     jobs = [Job(f"{pol} {kind}", deck(pol, n, seed + i, geoms), root / f"{pol}_{kind}", timeout=300)
             for i, pol in enumerate(POLS) for kind, n in (("mc", n_runs), ("nominal", 0))]
     run_many(jobs, label="pelgrom", quiet=quiet)
@@ -187,18 +193,23 @@ def table(res: dict, n_runs: int) -> str:
 
 
 def main(argv=None) -> int:
+    """Command line; EstrimError propagates (the caller prints it as one line)."""
+    if argv is None:
+        argv = sys.argv[1:]
+        if argv[:1] == ["pelgrom"]:     # called as 'estrim pelgrom', which passes no argv
+            argv = argv[1:]
     ap = argparse.ArgumentParser(prog="python -m estrim.spice.pelgrom", description=__doc__.splitlines()[0])
-    ap.add_argument("--runs", type=int, default=400, help="Monte-Carlo runs per geometry")
+    ap.add_argument("--runs", type=int, default=800, help="Monte-Carlo runs per geometry")
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--quiet", action="store_true")
     a = ap.parse_args(argv)
-    try:
-        fit(a.runs, a.quiet, a.seed)
-    except EstrimError as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 1
+    fit(a.runs, a.quiet, a.seed)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except EstrimError as e:
+        print(f"error: {e}", file=sys.stderr)
+        sys.exit(1)
