@@ -78,14 +78,14 @@ def check(block: str, measured: dict[str, dict[str, float]], extra: dict | None 
 
 def print_table(rows: list[dict], title: str):
     print(f"\n{title}")
-    hdr = f"{'figure':44s} {'brief':>8s} {'limit':>8s} {'unit':8s} {'worst corner':16s} {'value':>10s} {'margin':>9s} result"
+    hdr = f"{'figure':44s} {'brief':>8s} {'limit':>8s} {'unit':8s} {'worst corner':22s} {'value':>10s} {'margin':>9s} result"
     print(hdr)
     print("-" * len(hdr))
     for r in rows:
         if r.get("pending"):
-            print(f"{r['figure'][:44]:44s} {r['brief_limit']:>8s} {r['limit']:>8g} {r['unit']:8s} {'':16s} {'':>10s} {'':>9s} pending")
+            print(f"{r['figure'][:44]:44s} {r['brief_limit']:>8s} {r['limit']:>8g} {r['unit']:8s} {'':22s} {'':>10s} {'':>9s} pending")
             continue
         v = "n/a" if r["value"] is None else f"{r['value']:.4g}"
         m = "n/a" if r["margin"] is None else f"{r['margin']:+.3g}"
         res = "PASS" if r["ok"] else "FAIL"
-        print(f"{r['figure'][:44]:44s} {r['brief_limit']:>8s} {r['limit']:>8g} {r['unit']:8s} {str(r['corner'])[:16]:16s} {v:>10s} {m:>9s} {res}")
+        print(f"{r['figure'][:44]:44s} {r['brief_limit']:>8s} {r['limit']:>8g} {r['unit']:8s} {str(r['corner'])[:22]:22s} {v:>10s} {m:>9s} {res}")

@@ -50,7 +50,9 @@ def run(job: Job) -> Job:
     exe = pdk.ngspice_exe()
     pdk.prepare_run_dir(job.run_dir)
     deck_path = job.run_dir / "deck.cir"
-    deck_path.write_text(job.deck)
+    # ngspice's OpenMP device threads fight each other when decks run side by side: one thread each
+    title, _, rest = job.deck.partition("\n")
+    deck_path.write_text(f"{title}\n.options num_threads=1\n{rest}")
     t0 = time.time()
     try:
         proc = subprocess.run([exe, "-b", deck_path.name], cwd=job.run_dir, env=pdk.sim_env(),

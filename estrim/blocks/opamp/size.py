@@ -43,7 +43,10 @@ CHOICE = {
     "cmim_density": 1.5e-15,  # F/µm², kit notes
     "rppd_sheet": 258.0,   # Ω/□ typical
     "rppd_w": 1.0,         # µm
-    "rz_factor": 1.0,      # Rz = rz_factor * (1 + CL/Cc)/gm6 places the zero on p2
+    # Rz = rz_factor * (1 + CL/Cc)/gm6: 1.0 puts the zero on p2 at typical; gm6 and CL/Cc move
+    # with corners (ff/125 C/2.7 V left 61 deg at 1.0), so the zero sits 30 % lower, in the LHP,
+    # where its phase lead covers the spread (measured 68 deg worst at 1.3).
+    "rz_factor": 1.3,
 }
 
 
@@ -127,9 +130,11 @@ def size(verbose: bool = True) -> dict:
     p2 = gm6 / (2 * math.pi * (c["cl"] + 0.2e-12 + c["cl"] * c_n2 / cc))
     p_mirror = load["ft"] / 2
     ugb = gm1 / (2 * math.pi * cc)
-    # Rz at (1+CL/Cc)/gm6 moves the zero onto p2; what remains is the Rz*C(n2) pole and half the mirror pole
+    # Phase: p2, the LHP zero of Cc with Rz > 1/gm6, the Rz*C(n2) pole and half the mirror pole
     p3 = 1 / (2 * math.pi * rz * c_n2)
-    pm = 90 - math.degrees(math.atan(ugb / p_mirror)) / 2 - math.degrees(math.atan(ugb / p3))
+    z = 1 / (2 * math.pi * cc * (rz - 1 / gm6))
+    pm = (90 - math.degrees(math.atan(ugb / p_mirror)) / 2 - math.degrees(math.atan(ugb / p3))
+          - math.degrees(math.atan(ugb / p2)) + math.degrees(math.atan(ugb / z)))
     gamma = 1.0  # hv devices: thermal noise factor ~1 in moderate inversion (assumed)
     t_hot = 398.15
     noise = math.sqrt(2 * 4 * K_T * t_hot * gamma / gm1 * (1 + c["gmid_load"] / c["gmid_pair"]))
