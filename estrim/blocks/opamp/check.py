@@ -88,7 +88,7 @@ def measure(corners, p=None, mc_runs=50, mc_corners=None, tag="", quiet=False, k
             worst, who = soa(nodes)
             m["soa"][cname] = worst
             detail[cname].update(soa_device=who, vout=r["vout"], swing_lo=r["swing_lo"], swing_hi=r["swing_hi"],
-                                 cl_bw_mhz=r["cl_bw"] / 1e6)
+                                 cl_bw_mhz=r["cl_bw"] / 1e6, cl_overshoot_pct=r["cl_overshoot_pct"])
         elif b == "rejection":
             for k in ("cmrr", "psrr_p", "psrr_n"):
                 m[k][cname] = r[k]
