@@ -34,6 +34,7 @@ class Row:
     sd_x: tuple = ()
     gate_x: tuple = ()
     gate_pad_y: float = 0.0
+    poly_bottom: float = 0.0
     units: list = field(default_factory=list)
 
     def nets_up(self) -> list[str]:
@@ -79,11 +80,6 @@ def measure(cv: Canvas, row: Row) -> None:
     row.gate_x = (poly.left, poly.right)
     row.pitch = snap(row.aw + row.gap)
     row.poly_bottom = poly.bottom
-
-
-def height_below(cv: Canvas, row: Row) -> float:
-    """Distance from the active's bottom edge to the lowest point of the gate contact pad."""
-    return 0.75
 
 
 def draw_row(cv: Canvas, rt: Router, row: Row, up_tracks: dict, down_tracks: dict) -> None:

@@ -21,7 +21,8 @@ def parse_lyrdb(path: Path) -> dict[str, int]:
         n = cat.num_items()
         # Parent categories count their children's items too; leaves only.
         if n and not list(cat.each_sub_category()):
-            counts[cat.path()] = counts.get(cat.path(), 0) + n
+            name = cat.path().strip("'\"")
+            counts[name] = counts.get(name, 0) + n
     return counts
 
 
