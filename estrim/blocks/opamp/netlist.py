@@ -31,8 +31,9 @@ def params(overrides: dict | None = None) -> dict:
     return p
 
 
-def subckt(p: dict | None = None) -> str:
-    return render(HERE / "opamp.spice.j2", p=(p or params()), conn=CONN)
+def subckt(p: dict | None = None, trim_pins: bool = False) -> str:
+    """The subcircuit estrim_opamp; with trim_pins, estrim_opamp_trim with n1 n2 as extra pins."""
+    return render(HERE / "opamp.spice.j2", p=(p or params()), conn=CONN, trim_pins=trim_pins)
 
 
 def instances(p: dict | None = None) -> list[str]:
@@ -50,9 +51,9 @@ def mismatch_params(p: dict | None = None, values: dict | None = None) -> str:
     return "\n".join(out)
 
 
-def include_text(p: dict | None = None) -> str:
+def include_text(p: dict | None = None, trim_pins: bool = False) -> str:
     """Everything a bench includes for the op-amp: wrappers, subcircuit, mismatch parameters."""
-    return "\n".join([mos_wrappers(), subckt(p), mismatch_params(p)])
+    return "\n".join([mos_wrappers(), subckt(p, trim_pins), mismatch_params(p)])
 
 
 KIT_DEVICES = {"mosmm_n", "mosmm_p", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
