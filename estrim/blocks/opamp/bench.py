@@ -15,10 +15,12 @@ BENCHES = ("closedloop", "rejection", "loopgain", "noise", "slew", "startup")
 NODES = ("cm", "inn", "out", "vdd", "vss", "ibias", "x1.n1", "x1.n2", "x1.tail", "x1.nz")
 
 
-def deck(bench: str, corner: Corner, p: dict | None = None, mismatch: bool = False, **extra) -> str:
+def deck(bench: str, corner: Corner, p: dict | None = None, mismatch: bool = False,
+         opamp_text: str | None = None, **extra) -> str:
+    """opamp_text replaces the transistor-level op-amp (a behavioural model or an extracted netlist)."""
     p = p or netlist.params()
     return render(HERE / f"{bench}.cir.j2", bench=bench, corner=corner, mismatch=mismatch,
-                  opamp=netlist.include_text(p), ibias=p["ibias"], nodes=NODES, **extra)
+                  opamp=opamp_text or netlist.include_text(p), ibias=p["ibias"], nodes=NODES, **extra)
 
 
 def job(bench: str, corner: Corner, p: dict | None = None, tag: str = "", **extra) -> Job:

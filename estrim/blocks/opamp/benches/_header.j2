@@ -1,5 +1,5 @@
 * estrim opamp bench: {{ bench }} at {{ corner.name }}
-.temp {{ corner.temp }}
+{{ preamble|default('') }}.temp {{ corner.temp }}
 {{ corner.lib_lines(mismatch) }}
 {{ opamp }}
 .param vdd={{ corner.vdd }} vcm={{ corner.vdd / 2 }} ibias={{ ibias }}
