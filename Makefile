@@ -4,9 +4,9 @@ PY     := $(VENV)/bin/python
 ESTRIM := $(VENV)/bin/estrim
 export PDK := ihp-sg13g2
 
-.PHONY: all setup sim corners mc spec size pelgrom test clean
+.PHONY: all setup sim corners mc spec size pelgrom views datasheet test clean
 
-all: setup spec
+all: setup spec views datasheet
 
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
@@ -33,6 +33,12 @@ mc: setup
 
 spec: setup
 	$(ESTRIM) spec opamp
+
+views: setup
+	$(ESTRIM) views
+
+datasheet: setup
+	$(ESTRIM) datasheet
 
 test: setup
 	$(PY) -m pytest -v --durations=0 tests

@@ -45,6 +45,22 @@ def cmd_gmid(args):
     return 0
 
 
+def cmd_views(args):
+    from .views import symbol, veriloga
+    import shutil
+    print(f"wrote {symbol.write_opamp()}")
+    res = veriloga.build()
+    shutil.copyfile(res["va"], symbol.VIEWS / "estrim_opamp.va")
+    print(f"wrote {symbol.VIEWS / 'estrim_opamp.va'}")
+    return 0 if res["ok"] else 1
+
+
+def cmd_datasheet(args):
+    from .views import datasheet
+    datasheet.generate()
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="estrim", description="design, verify and hand over the estrim op-amp subsystem")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -59,6 +75,8 @@ def main(argv=None):
     s.set_defaults(fn=cmd_size)
     sub.add_parser("pelgrom", help="fit Pelgrom coefficients to the kit's mismatch models").set_defaults(fn=cmd_pelgrom)
     sub.add_parser("gmid", help="rebuild the gm/ID look-up tables").set_defaults(fn=cmd_gmid)
+    sub.add_parser("views", help="symbol and Verilog-A model (from the last spec run)").set_defaults(fn=cmd_views)
+    sub.add_parser("datasheet", help="docs/datasheet.md from the last run's JSON").set_defaults(fn=cmd_datasheet)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)

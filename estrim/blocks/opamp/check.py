@@ -109,6 +109,7 @@ def measure(corners, p=None, mc_runs=50, mc_corners=None, tag="", quiet=False, k
     for j in mc_jobs:
         cname = j.name.split()[1]
         st = mc.stats(np.array(j.results["offset"]) * 1e3)
+        st["values"] = [float(x) * 1e3 for x in j.results["offset"]]
         mc_stats[cname] = st
         m["offset_3sigma"][f"{cname} MC{mc_runs}"] = st["abs_mean_plus_3sigma"]
     extras = {"wall_s": wall, "mc_seed": MC_SEED, "mc_runs": mc_runs, "offset_mc_mV": mc_stats,

@@ -1,0 +1,96 @@
+"""The datasheet: docs/datasheet.md and its plots, generated from the JSON results of the last run."""
+from __future__ import annotations
+
+import datetime
+import json
+from pathlib import Path
+
+import numpy as np
+
+from .. import BUILD, ROOT, EstrimError, pdk
+from ..blocks.opamp import netlist
+from ..spice.netlist import render
+
+HERE = Path(__file__).resolve().parent
+DOCS = ROOT / "docs"
+TYP = "tt_27C_3v3"
+
+
+def _fmt(v):
+    if v is None:
+        return ""
+    return f"{v:.4g}" if isinstance(v, float) else str(v)
+
+
+def _plots(op: dict) -> list[tuple[str, str]]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    runs = BUILD / "opamp" / "runs" / TYP
+    out = []
+    DOCS.mkdir(exist_ok=True)
+    lg = runs / "loopgain" / "loopgain.txt"
+    if lg.is_file():
+        d = np.loadtxt(lg)
+        fig, (a1, a2) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
+        a1.semilogx(d[:, 0], d[:, 1]); a1.set_ylabel("|T| (dB)"); a1.axhline(0, color="k", lw=0.5); a1.grid(True)
+        a2.semilogx(d[:, 2], d[:, 3]); a2.set_ylabel("phase T (deg)"); a2.set_xlabel("frequency (Hz)"); a2.grid(True)
+        fig.suptitle(f"Loop gain, unity buffer, 1 pF, {TYP}")
+        fig.savefig(DOCS / "opamp_loopgain.png", dpi=90); plt.close(fig)
+        out.append(("opamp_loopgain.png", f"Loop gain (Tian probe) at {TYP}"))
+    nz = runs / "noise" / "noise.txt"
+    if nz.is_file():
+        d = np.loadtxt(nz)
+        fig, ax = plt.subplots(figsize=(6, 3.5))
+        ax.loglog(d[:, 0], d[:, 1] * 1e9); ax.set_xlabel("frequency (Hz)"); ax.set_ylabel("nV/√Hz"); ax.grid(True, which="both")
+        ax.set_title(f"Input-referred noise, {TYP}")
+        fig.savefig(DOCS / "opamp_noise.png", dpi=90); plt.close(fig)
+        out.append(("opamp_noise.png", f"Input-referred noise density at {TYP}"))
+    sl = runs / "slew" / "slew.txt"
+    if sl.is_file():
+        d = np.loadtxt(sl)
+        fig, ax = plt.subplots(figsize=(6, 3.5))
+        ax.plot(d[:, 0] * 1e6, d[:, 1]); ax.set_xlabel("time (µs)"); ax.set_ylabel("out (V)"); ax.grid(True)
+        ax.set_title(f"1 V step, unity buffer, 1 pF, {TYP}")
+        fig.savefig(DOCS / "opamp_slew.png", dpi=90); plt.close(fig)
+        out.append(("opamp_slew.png", f"Large-signal step at {TYP}"))
+    vals = op.get("offset_mc_mV", {}).get(TYP, {}).get("values")
+    if vals:
+        fig, ax = plt.subplots(figsize=(6, 3.5))
+        ax.hist(vals, bins=25); ax.set_xlabel("offset (mV)"); ax.set_ylabel("runs")
+        ax.set_title(f"Untrimmed offset, {len(vals)} runs, {TYP}")
+        fig.savefig(DOCS / "opamp_offset_hist.png", dpi=90); plt.close(fig)
+        out.append(("opamp_offset_hist.png", f"Untrimmed offset histogram at {TYP}"))
+    return out
+
+
+def generate() -> Path:
+    path = BUILD / "opamp" / "spec.json"
+    if not path.is_file():
+        raise EstrimError(f"{path} missing: run 'estrim spec opamp' before the datasheet")
+    op = json.loads(path.read_text())
+    p = netlist.params()
+    va_json = BUILD / "opamp" / "veriloga" / "veriloga.json"
+    others = {}
+    for blk in ("bandgap", "fuse", "trimdac", "top"):
+        f = BUILD / blk / "spec.json"
+        if f.is_file():
+            others[blk] = json.loads(f.read_text())
+    for blk in [op, *others.values()]:
+        for r in blk.get("rows", []):
+            r.setdefault("pending", False)
+            for k in ("min", "typ", "max", "value", "corner"):
+                r.setdefault(k, None)
+    revisions = "; ".join(f"{r['figure']}: {r['limit']} {r['unit']} ({r['reason']})" for r in op["rows"]
+                          if not r.get("pending") and isinstance(r.get("limit"), (int, float))
+                          and r["brief_limit"] != "none" and str(r["limit"]) not in r["brief_limit"])
+    text = render(HERE / "datasheet.md.j2", op=op, fmt=_fmt, plots=_plots(op), kit=pdk.KIT,
+                  generated=datetime.date.today().isoformat(), ibias_ua=p["ibias"] * 1e6,
+                  cc_pf=p["passives"]["cc"]["value"] * 1e12, rz_k=p["passives"]["rz"]["value"] / 1e3,
+                  va=json.loads(va_json.read_text()) if va_json.is_file() else None, others=others,
+                  revisions=revisions)
+    DOCS.mkdir(exist_ok=True)
+    out = DOCS / "datasheet.md"
+    out.write_text(text)
+    print(f"wrote {out}")
+    return out
