@@ -13,6 +13,12 @@ from ..pdk import klayout_path
 from ._run import gds_top, run_kit_script
 
 
+def _default_parts() -> int:
+    # Splitting the deck (--mp) was measured slower for a macro this size on a shared machine:
+    # each part re-reads and re-derives the layers.  One part unless asked.
+    return 1
+
+
 def parse_lyrdb(path: Path) -> dict[str, int]:
     db = rdb.ReportDatabase("")
     db.load(str(path))
@@ -26,7 +32,8 @@ def parse_lyrdb(path: Path) -> dict[str, int]:
     return counts
 
 
-def run_drc(block: str, gds, timeout: float = 900) -> dict:
+def run_drc(block: str, gds, timeout: float = 900, parts: int | None = None) -> dict:
+    """Run the kit's full DRC on gds; parts splits the deck over that many processes."""
     gds = Path(gds)
     if not gds.is_file():
         raise EstrimError(f"no layout to check: {gds} (run 'estrim layout {block}')")
@@ -37,7 +44,7 @@ def run_drc(block: str, gds, timeout: float = 900) -> dict:
     t0 = time.time()
     proc = run_kit_script(klayout_path() / "tech" / "drc" / "run_drc.py",
                           [f"--path={gds.resolve()}", f"--run_dir={run_dir}", f"--topcell={top}",
-                           "--no_density"], run_dir, timeout)
+                           "--no_density", f"--mp={parts or _default_parts()}"], run_dir, timeout)
     elapsed = time.time() - t0
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
