@@ -1,0 +1,98 @@
+"""The fuse read-pattern bench and the comparator offset Monte Carlo."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ... import BUILD, EstrimError
+from ... import pdk
+from ...spice.netlist import render, mos_wrappers
+from ...spice.run import Job
+from . import netlist
+
+HERE = Path(__file__).resolve().parent / "benches"
+RAMPS = {"fast": 1e-6, "slow": 100e-6}   # supply ramp 0 -> vdd
+PATTERN_SEED = 5
+FIXED_PATTERNS = (0x00, 0xFF, 0x55, 0xAA)
+
+
+def patterns() -> list[int]:
+    """0x00 0xFF 0x55 0xAA and two fixed-seed random bytes."""
+    rng = np.random.default_rng(PATTERN_SEED)
+    return list(FIXED_PATTERNS) + [int(x) for x in rng.integers(0, 256, 2)]
+
+
+@dataclass(frozen=True)
+class FuseCorner:
+    """A MOS corner, temperature and supply (pdk.Corner) with an independent RES corner and a ramp."""
+    base: pdk.Corner
+    res: str
+    ramp: str
+
+    @property
+    def name(self) -> str:
+        return f"{self.base.name}_res{self.res}_{self.ramp}"
+
+    temp = property(lambda self: self.base.temp)
+    vdd = property(lambda self: self.base.vdd)
+    t_ramp = property(lambda self: RAMPS[self.ramp])
+
+    def lib_lines(self, mismatch: bool = False) -> str:
+        m = pdk.models_dir()
+        sfx = "_mismatch" if mismatch else ""
+        return "\n".join([f".lib {m}/cornerMOShv.lib mos_{self.base.mos}{sfx}",
+                          f".lib {m}/cornerHBT.lib hbt_typ", f".lib {m}/cornerRES.lib res_{self.res}{sfx}",
+                          f".lib {m}/cornerCAP.lib cap_typ"])
+
+
+def parse(name: str) -> FuseCorner:
+    """<mos>_<temp>C_<v>v<d>_res<typ|bcs|wcs>_<fast|slow>."""
+    parts = name.strip().split("_")
+    if len(parts) != 5 or not parts[3].startswith("res") or parts[4] not in RAMPS:
+        raise EstrimError(f"unknown fuse corner '{name}': write e.g. ss_125C_2v7_reswcs_slow")
+    res = parts[3][3:]
+    if res not in pdk.RES_CORNERS:
+        raise EstrimError(f"unknown RES corner '{res}' in '{name}': one of {'/'.join(pdk.RES_CORNERS)}")
+    return FuseCorner(pdk.parse_corner("_".join(parts[:3])), res, parts[4])
+
+
+def full_grid() -> list[FuseCorner]:
+    return [FuseCorner(c, r, rp) for c in pdk.full_grid() for r in pdk.RES_CORNERS for rp in RAMPS]
+
+
+# Short form: typical, and the extremes of sense current and resistance placement: slow MOS,
+# hot, low supply, high-sheet passives on the slow ramp (least current, read during the ramp);
+# fast MOS, cold, high supply, low-sheet passives on the fast ramp (most current); and the
+# skewed corners at the opposite temperature/resistance ends.
+SHORT = ("tt_27C_3v3_restyp_fast", "ss_125C_2v7_reswcs_slow", "ff_m40C_3v6_resbcs_fast",
+         "sf_m40C_2v7_resbcs_slow", "fs_125C_3v6_reswcs_fast")
+
+
+def short_grid() -> list[FuseCorner]:
+    return [parse(n) for n in SHORT]
+
+
+def link_values(pattern: int, p: dict) -> list[float]:
+    """Bit i blown (1) at the bottom of the blown band, intact (0) at the top of the intact band."""
+    return [p["blown"]["min_ohm"] if (pattern >> i) & 1 else p["link"]["max_ohm"] for i in range(8)]
+
+
+def pattern_deck(fc: FuseCorner, pats: list[int], p: dict | None = None, fault: str | None = None) -> str:
+    p = p or netlist.params()
+    parts = [mos_wrappers()]
+    for k, pat in enumerate(pats):
+        parts.append(netlist.subckt(p, links=link_values(pat, p), fault=fault, tag=f"_{k}", shared=(k == 0)))
+    t_end = fc.t_ramp + 7e-6
+    return render(HERE / "pattern.cir.j2", fc=fc, patterns=pats, fuse="\n".join(parts),
+                  r_intact=p["link"]["max_ohm"], r_blown=p["blown"]["min_ohm"], t_end=t_end,
+                  tstep=1e-9, tmax=10e-9)
+
+
+def pattern_job(fc: FuseCorner, pats: list[int] | None = None, p: dict | None = None, fault: str | None = None,
+                tag: str = "") -> Job:
+    pats = pats if pats is not None else patterns()
+    sub = f"{tag}/" if tag else ""
+    return Job(name=f"fuse {fc.name} pattern", deck=pattern_deck(fc, pats, p, fault),
+               run_dir=BUILD / "fuse" / "runs" / f"{sub}{fc.name}" / "pattern")
