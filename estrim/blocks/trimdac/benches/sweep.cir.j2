@@ -1,0 +1,24 @@
+{% include '_header.j2' %}
+* Offset versus every signed code (-31..31): one reset per mismatch sample (alterparam needs it),
+* then the fuse lines are altered in place, which keeps each op's start from the last solution.
+.control
+{% for s in samples %}
+{% set si = loop.index0 %}
+{% for k, v in s.items() %}
+alterparam {{ k }} = {{ '%.6f' % v }}
+{% endfor %}
+reset
+{% for code, bits in codes %}
+{% for k in range(6) %}
+alter vt{{ k }} dc = {{ bits[k] * corner.vdd }}
+{% endfor %}
+op
+let off = v(out) - v(cm)
+echo "@@ s{{ si }}_c{{ code }} $&off"
+let idac = -i(vddd)
+echo "@@ s{{ si }}_i{{ code }} $&idac"
+destroy all
+{% endfor %}
+{% endfor %}
+.endc
+.end

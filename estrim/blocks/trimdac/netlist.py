@@ -1,0 +1,54 @@
+"""The trim DAC's netlist from params.json, and the op-amp + DAC compositions the benches use."""
+from __future__ import annotations
+
+import copy
+from pathlib import Path
+
+from ...spice.netlist import render, mos_wrappers
+from ..opamp import netlist as opamp_netlist
+from .size import load_params
+
+HERE = Path(__file__).resolve().parent
+PINS = ("vdd", "vss", "ibias", "n1", "n2", "t0", "t1", "t2", "t3", "t4", "t5")
+
+
+def params(overrides: dict | None = None) -> dict:
+    p = copy.deepcopy(load_params())
+    for dev, change in (overrides or {}).items():
+        p["devices"][dev].update(change)
+    return p
+
+
+def subckt(p: dict | None = None, swap_sign: bool = False) -> str:
+    return render(HERE / "trimdac.spice.j2", p=(p or params()), swap_sign=swap_sign)
+
+
+def instances(p: dict | None = None) -> list[str]:
+    return list((p or params())["devices"])
+
+
+def mismatch_params(p: dict | None = None, values: dict | None = None) -> str:
+    values = values or {}
+    return "\n".join(f".param {n}{s}={values.get(n + s, 0)}" for n in instances(p) for s in ("vt", "u0"))
+
+
+def include_text(p: dict | None = None, op: dict | None = None, swap_sign: bool = False) -> str:
+    """Wrappers, the op-amp with trim pins, the DAC, and every mismatch parameter of both."""
+    op = op or opamp_netlist.params()
+    return "\n".join([mos_wrappers(), opamp_netlist.subckt(op, trim_pins=True), opamp_netlist.mismatch_params(op),
+                      subckt(p, swap_sign), mismatch_params(p)])
+
+
+def fixed_code_opamp(bits: list[int], p: dict | None = None, op: dict | None = None) -> str:
+    """A subcircuit named estrim_opamp (the op-amp benches' pinout): op-amp + DAC, code lines tied to
+    the rails, so the op-amp's own bench templates measure the trimmed amplifier unchanged."""
+    lines = " ".join("vdd" if b else "vss" for b in bits)
+    return "\n".join([include_text(p, op),
+                      ".subckt estrim_opamp inp inn out vdd vss ibias",
+                      "xa inp inn out vdd vss ibias n1 n2 estrim_opamp_trim",
+                      f"xd vdd vss ibias n1 n2 {lines} estrim_trimdac",
+                      ".ends estrim_opamp"])
+
+
+def ideal_elements(text: str) -> list[str]:
+    return opamp_netlist.ideal_elements(text, name="estrim_trimdac")
