@@ -1,0 +1,73 @@
+"""The bandgap's benches: a corner is MOS x HBT x RES sections plus a temperature and supply."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ... import BUILD, EstrimError
+from ... import pdk
+from ...spice.netlist import render
+from ...spice.run import Job
+from . import netlist
+
+HERE = Path(__file__).resolve().parent / "benches"
+# ≥ 15 points over -40..125 °C, 27 °C included for the line regulation and the nominal figures
+DRIFT_TEMPS = sorted(set(float(round(t, 1)) for t in np.linspace(-40, 125, 16)) | {27.0})
+VLOAD = 0.8  # V: the op-amp's m8 diode at 10 µA (VGS at gm/ID 8, L 2 µm) stands here in the standalone benches
+NODES = ("vdd", "vref", "ibias", "x1.a", "x1.b", "x1.c2", "x1.pg", "x1.tail", "x1.x", "x1.ng", "x1.sp", "x1.sj")
+
+
+@dataclass(frozen=True)
+class Sections:
+    """MOS, HBT and RES corner sections; hbt/res None means the kit pairing of estrim.pdk."""
+    mos: str
+    hbt: str | None = None
+    res: str | None = None
+
+    @property
+    def hbt_(self):
+        return self.hbt or pdk.PAIRING[self.mos]
+
+    @property
+    def res_(self):
+        return self.res or pdk.PAIRING[self.mos]
+
+    @property
+    def name(self) -> str:
+        return f"{self.mos}-hbt_{self.hbt_}-res_{self.res_}"
+
+    def lib_lines(self, mismatch: bool = False) -> str:
+        c = pdk.Corner(self.mos, 27.0, 3.3)
+        text = c.lib_lines(mismatch)
+        if self.hbt is None and self.res is None:
+            return text
+        # The drift grid crosses HBT and RES corners with every MOS corner; pdk pairs them,
+        # so only the HBT and RES section names are swapped here.
+        sfx = "_mismatch" if mismatch else ""
+        out = []
+        for line in text.splitlines():
+            if "cornerHBT.lib" in line:
+                line = line.rsplit(" ", 1)[0] + f" hbt_{self.hbt_}{sfx}"
+            elif "cornerRES.lib" in line:
+                line = line.rsplit(" ", 1)[0] + f" res_{self.res_}{sfx}"
+            out.append(line)
+        return "\n".join(out)
+
+
+def deck(bench: str, sec: Sections, temp: float, vdd: float, p: dict | None = None, mismatch: bool = False,
+         hbt_conn: dict | None = None, **extra) -> str:
+    if bench not in ("drift", "psrr", "startup", "mc"):
+        raise EstrimError(f"unknown bandgap bench '{bench}'")
+    label = f"{sec.name} {temp:g}C {vdd:g}V"
+    return render(HERE / f"{bench}.cir.j2", bench=bench, label=label, temp=temp, vdd=vdd,
+                  libs=sec.lib_lines(mismatch), bandgap=netlist.include_text(p, hbt_conn=hbt_conn),
+                  vload=VLOAD, nodes=NODES, **extra)
+
+
+def job(bench: str, sec: Sections, temp: float, vdd: float, p: dict | None = None, tag: str = "", **extra) -> Job:
+    sub = f"{tag}/" if tag else ""
+    name = f"{sec.name}_{temp:g}C_{vdd:g}V"
+    return Job(name=f"bandgap {name} {bench}", deck=deck(bench, sec, temp, vdd, p, **extra),
+               run_dir=BUILD / "bandgap" / "runs" / f"{sub}{name}" / bench)
