@@ -38,7 +38,7 @@ def _sweep(job, n):
 
 
 def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped=False, table=True,
-            sweeps=True, quiet=False):
+            sweeps=True, drift=True, quiet=False):
     """Returns ({row key: {corner: value}}, extras)."""
     if mc_runs < 2:
         raise EstrimError(f"trimdac Monte Carlo needs at least 2 runs, got {mc_runs}")
@@ -47,8 +47,8 @@ def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped
     names = [c.name for c in corners]
     tc = pdk.parse_corner(TRIM_CORNER)
     mc_corners = ([tc] if TRIM_CORNER not in names else []) + list(corners) + \
-        [pdk.parse_corner(n) for n in DRIFT_CORNERS if n not in names]
-    insts = opamp_netlist.instances(op) + netlist.instances(p)
+        ([pdk.parse_corner(n) for n in DRIFT_CORNERS if n not in names] if drift else [])
+    insts = opamp_netlist.instances(op) + list(netlist.MATCHED)
     samples = mc.wrapper_samples(insts, mc_runs, MC_SEED)
     kw = dict(p=p, op=op, tag=tag)
 
@@ -62,7 +62,8 @@ def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped
     table_jobs = [bench.opamp_job(b, c, code, **kw) for c in corners for code in EXTREME
                   for b in ("loopgain", "noise")] if table else []
     zero = [0] * 6
-    untr = [bench.mc_job(c, [(s, zero) for s in samples], "mc_untrimmed", MC_SEED, **kw) for c in mc_corners]
+    # the trim corner's untrimmed offsets are the algorithm's input: measured first
+    untr = [bench.mc_job(tc, [(s, [zero]) for s in samples], "mc_untrimmed", MC_SEED, **kw)]
     t0 = time.time()
     run_many(sweep_jobs + mm_sweep + table_jobs + untr, label="trimdac", quiet=quiet)
 
@@ -101,12 +102,16 @@ def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped
             m["noise"][label] = opamp_check._noise_at(j.run_dir / "noise.txt") * 1e9
 
     # Phase 2: trim every run at the trim corner, then measure it everywhere
-    before = {j.name.split()[1]: np.array(j.results["offset"]) * 1e3 for j in untr}
+    before = {TRIM_CORNER: np.array(untr[0].results["offset0"]) * 1e3}
     trims = [trim.trim(float(v), transfer, sign_swapped=sign_swapped) for v in before[TRIM_CORNER]]
-    tr = [bench.mc_job(c, [(s, t["bits"]) for s, t in zip(samples, trims)], "mc_trimmed", MC_SEED, **kw)
+    tr = [bench.mc_job(c, [(s, [zero, t["bits"]]) for s, t in zip(samples, trims)], "mc_trimmed", MC_SEED, **kw)
           for c in mc_corners]
     run_many(tr, label="trimdac", quiet=quiet)
-    after = {j.name.split()[1]: np.array(j.results["offset"]) * 1e3 for j in tr}
+    after = {}
+    for j in tr:
+        cname = j.name.split()[1]
+        before[cname] = np.array(j.results["offset0"]) * 1e3
+        after[cname] = np.array(j.results["offset1"]) * 1e3
     wall = time.time() - t0
 
     for c in mc_corners:
@@ -114,16 +119,18 @@ def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped
             m["offset_untrimmed"][f"{c.name} MC{mc_runs}"] = mc.stats(before[c.name])["abs_mean_plus_3sigma"]
             m["offset_trimmed"][f"{c.name} MC{mc_runs}"] = mc.stats(after[c.name])["abs_mean_plus_3sigma"]
     # Drift per run: endpoint slope -40 -> 125 C at 3.3 V (the trimmed part's box figure)
-    lo, hi = (pdk.parse_corner(n) for n in DRIFT_CORNERS)
-    slope = (after[hi.name] - after[lo.name]) / (hi.temp - lo.temp) * 1e3  # uV/C
-    m["drift"][f"tt_3v3 -40..125C MC{mc_runs}"] = mc.stats(slope)["abs_mean_plus_3sigma"]
+    slope = np.zeros(1)
+    if drift:
+        lo, hi = (pdk.parse_corner(n) for n in DRIFT_CORNERS)
+        slope = (after[hi.name] - after[lo.name]) / (hi.temp - lo.temp) * 1e3  # uV/C
+        m["drift"][f"tt_3v3 -40..125C MC{mc_runs}"] = mc.stats(slope)["abs_mean_plus_3sigma"]
     codes = np.array([t["code"] for t in trims])
     extras = {
         "wall_s": wall, "mc_seed": MC_SEED, "mc_runs": mc_runs, "trim_corner": TRIM_CORNER,
         "sign_swapped": sign_swapped, "linearity": lin, "transfer_mV": transfer,
         "offset_before_mV": {k: mc.stats(v) for k, v in before.items()},
         "offset_after_mV": {k: mc.stats(v) for k, v in after.items()},
-        "drift_uV_per_C": mc.stats(slope),
+        "drift_uV_per_C": mc.stats(slope) if drift else None,
         "codes": {"min": int(codes.min()), "max": int(codes.max()), "at_full_scale": int(np.sum(np.abs(codes) == trim.FULL)),
                   "first": [dict(t) for t in trims[:5]]},
     }
@@ -131,8 +138,8 @@ def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped
 
 
 def run(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped=False, out_name="spec.json",
-        quiet=False, table=True, sweeps=True):
-    measured, extras = measure(corners, mc_runs, mc_sweeps, p, op, tag, sign_swapped, table, sweeps, quiet)
+        quiet=False, table=True, sweeps=True, drift=True):
+    measured, extras = measure(corners, mc_runs, mc_sweeps, p, op, tag, sign_swapped, table, sweeps, drift, quiet)
     ok, rows = spec.check("trimdac", measured, extras, out_name=out_name,
                           title=f"trimdac specification: {len(corners)} corners, MC {mc_runs} runs (seed {MC_SEED}), "
                                 f"trimmed at {TRIM_CORNER}")
@@ -141,8 +148,9 @@ def run(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped=Fal
         print(f"  {k:14s} {extras['offset_before_mV'][k]['abs_mean_plus_3sigma']:7.3f} -> "
               f"{extras['offset_after_mV'][k]['abs_mean_plus_3sigma']:7.3f}")
     d = extras["drift_uV_per_C"]
-    print(f"drift -40..125 C: mean {d['mean']:+.2f} uV/C, sigma {d['sigma']:.2f}; LSB at {TRIM_CORNER} "
-          f"{extras['linearity'][TRIM_CORNER]['lsb_mV']*1e3:.1f} uV; wall {extras['wall_s']:.1f} s")
+    if d:
+        print(f"drift -40..125 C: mean {d['mean']:+.2f} uV/C, sigma {d['sigma']:.2f} uV/C")
+    print(f"LSB at {TRIM_CORNER} {extras['linearity'][TRIM_CORNER]['lsb_mV']*1e3:.1f} uV; wall {extras['wall_s']:.1f} s")
     return ok, rows, extras
 
 

@@ -12,6 +12,12 @@ HERE = Path(__file__).resolve().parent
 PINS = ("vdd", "vss", "ibias", "n1", "n2", "t0", "t1", "t2", "t3", "t4", "t5")
 
 
+# Devices whose mismatch can move a trimmed offset: the current path from the bias mirror to n1/n2.
+# The gate switches (dg, dh) carry no DC current and the inverters only set logic levels, so the
+# Monte Carlo leaves their wrappers at zero (a quarter of the parameters, a quarter of the reset time).
+MATCHED = ("dr", "dd", "du0", "du1", "du2", "du3", "du4", "dsp", "dsn")
+
+
 def params(overrides: dict | None = None) -> dict:
     p = copy.deepcopy(load_params())
     for dev, change in (overrides or {}).items():

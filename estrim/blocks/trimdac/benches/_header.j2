@@ -21,4 +21,4 @@ vddd vddd 0 dc {vdd}
 xd vddd vss ibias n1 n2 t0 t1 t2 t3 t4 t5 estrim_trimdac
 * Starting guesses only (released after the first iteration): without them every op falls back
 * to gmin stepping through the DAC's high-impedance nodes and takes ~1 s instead of ~0.1 s.
-.nodeset v(n1)={{ '%.3f' % (corner.vdd - 1.05) }} v(n2)={{ '%.3f' % (corner.vdd - 1.05) }} v(out)={{ '%.3f' % (corner.vdd / 2) }} v(x1.tail)={{ '%.3f' % (corner.vdd / 2 - 0.9) }} v(ibias)=0.8
+.nodeset v(n1)={{ '%.3f' % (corner.vdd - 1.05) }} v(n2)={{ '%.3f' % (corner.vdd - 1.05) }} v(out)={{ '%.3f' % (corner.vdd / 2) }} v(x1.tail)={{ '%.3f' % (corner.vdd / 2 - 0.9) }} v(ibias)=0.8 v(xd.pd)={{ '%.3f' % (corner.vdd - 0.95) }} v(xd.isum)={{ '%.3f' % (corner.vdd - 1.05) }}

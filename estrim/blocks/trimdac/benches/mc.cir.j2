@@ -1,19 +1,22 @@
 {% include '_header.j2' %}
 * Offset Monte Carlo with the DAC in the loop: per run, the wrappers' unit-sigma draws
-* (numpy, seed {{ seed }}) and that run's fuse code (zero before trim, the trimmed code after).
+* (numpy, seed {{ seed }}), then each of that run's fuse codes (zero before trim, the trimmed code
+* after) on the same reset: the lines are sources altered in place.
 .control
-{% for s, bits in runs %}
+{% for s, codes in runs %}
 {% for k, v in s.items() %}
 alterparam {{ k }} = {{ '%.6f' % v }}
 {% endfor %}
 reset
+{% for bits in codes %}
 {% for k in range(6) %}
 alter vt{{ k }} dc = {{ bits[k] * corner.vdd }}
 {% endfor %}
 op
 let off = v(out) - v(cm)
-echo "@@ offset $&off"
+echo "@@ offset{{ loop.index0 }} $&off"
 destroy all
+{% endfor %}
 {% endfor %}
 .endc
 .end

@@ -1,0 +1,62 @@
+"""Trim DAC: the short specification, the trim algorithm, and its planted fault (wrong sign coding)."""
+import json
+
+import pytest
+
+from estrim import BUILD, EstrimError, pdk
+from estrim.blocks import spec
+from estrim.blocks.trimdac import check, netlist, trim
+
+
+def test_code_bits_round_trip_and_coding():
+    for k in range(-31, 32):
+        assert trim.bits_to_code(trim.code_to_bits(k)) == k
+    assert trim.code_to_bits(0) == [0] * 6          # all fuses intact: no trim current
+    assert trim.code_to_bits(-1) == [1, 0, 0, 0, 0, 1]
+    assert trim.pattern(trim.code_to_bits(5)) == "000101"
+
+
+def test_best_code_minimises_residual():
+    assert trim.best_code(1.0, 0.25) == -4
+    assert trim.best_code(-0.6, 0.25) in (2, 3) and abs(-0.6 + 0.25 * trim.best_code(-0.6, 0.25)) <= 0.125
+    assert trim.best_code(50.0, 0.25) == -31         # saturates at full scale
+    table = {k: 0.3 * k for k in range(-31, 32)}
+    assert trim.best_code(0.9, table) == -3
+
+
+@pytest.mark.parametrize("bad", [float("nan"), None])
+def test_bad_offset_is_one_clear_error(bad):
+    with pytest.raises(EstrimError):
+        trim.best_code(bad, 0.25)
+    with pytest.raises(EstrimError):
+        trim.code_to_bits(32)
+
+
+def test_dac_is_kit_devices_only():
+    assert netlist.ideal_elements(netlist.subckt()) == []
+
+
+def test_opamp_rows_match_opamp_spec():
+    own = {r["key"]: r["limit"] for r in spec.load("trimdac")["rows"]}
+    op = {r["key"]: r["limit"] for r in spec.load("opamp")["rows"]}
+    for k in ("dc_gain", "ugb", "phase_margin", "noise"):
+        assert own[k] == op[k]
+    assert own["offset_untrimmed"] == op["offset_3sigma"] and own["offset_trimmed"] == op["offset_trimmed"]
+
+
+def test_short_spec_passes():
+    ok, rows, extras = check.run(pdk.short_grid(), 50, mc_sweeps=3, quiet=True)
+    assert ok, [r for r in rows if not r["ok"]]
+    assert json.loads((BUILD / "trimdac" / "spec.json").read_text())["ok"]
+    # the trim really did something at the trim corner
+    st = extras["offset_before_mV"][check.TRIM_CORNER]["sigma"] / extras["offset_after_mV"][check.TRIM_CORNER]["sigma"]
+    assert st > 5
+
+
+def test_wrong_sign_coding_fails_trimmed_offset():
+    corners = [pdk.parse_corner(check.TRIM_CORNER)]
+    ok, rows, extras = check.run(corners, 50, mc_sweeps=0, sign_swapped=True, table=False, sweeps=False, drift=False,
+                                 tag="fault_sign", out_name="spec_fault_sign.json", quiet=True)
+    row = next(r for r in rows if r["key"] == "offset_trimmed")
+    assert not ok and not row["ok"], row
+    assert row["value"] > 2 * extras["offset_before_mV"][check.TRIM_CORNER]["sigma"]  # the offset doubled
