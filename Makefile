@@ -4,9 +4,9 @@ PY     := $(VENV)/bin/python
 ESTRIM := $(VENV)/bin/estrim
 export PDK := ihp-sg13g2
 
-.PHONY: all setup sim corners mc spec size pelgrom views datasheet test clean
+.PHONY: all setup sim corners mc spec size pelgrom layout drc lvs layoutcheck pex postlayout faults views datasheet test clean
 
-all: setup spec views datasheet
+all: setup spec layout drc lvs layoutcheck postlayout views datasheet
 
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
@@ -34,6 +34,27 @@ mc: setup
 spec: setup
 	$(ESTRIM) spec opamp
 
+layout: setup
+	$(ESTRIM) layout opamp
+
+drc: layout
+	$(ESTRIM) drc opamp
+
+lvs: layout
+	$(ESTRIM) lvs opamp
+
+layoutcheck: layout
+	$(ESTRIM) layoutcheck opamp
+
+pex: layout
+	$(ESTRIM) pex opamp
+
+postlayout: setup
+	$(ESTRIM) spec opamp --postlayout
+
+faults: setup
+	$(ESTRIM) faults
+
 views: setup
 	$(ESTRIM) views
 
@@ -43,6 +64,8 @@ datasheet: setup
 test: setup
 	$(PY) -m pytest -v --durations=0 tests
 	$(ESTRIM) spec opamp --short
+	$(ESTRIM) spec opamp --short --postlayout --mc 20
+	$(ESTRIM) faults
 
 clean:
 	rm -rf build

@@ -16,15 +16,80 @@ def _corners(args):
     return pdk.short_grid() if args.short else pdk.full_grid()
 
 
+def _block(name, allowed=BLOCKS_WITH_SPEC):
+    if name not in allowed:
+        raise EstrimError(f"block '{name}' has no such step yet: choose one of {', '.join(allowed)}")
+    return name
+
+
 def cmd_spec(args):
-    if args.block not in BLOCKS_WITH_SPEC:
-        raise EstrimError(f"no specification bench for block '{args.block}' yet: choose one of {', '.join(BLOCKS_WITH_SPEC)}")
-    from .blocks.opamp import check
+    _block(args.block)
     mc_runs = args.mc if args.mc is not None else (50 if args.short else 200)
     if mc_runs < 0:
         raise EstrimError(f"--mc must be zero or positive, got {mc_runs}")
+    if args.postlayout:
+        from .blocks.opamp import postlayout
+        ok, _, _ = postlayout.run(_corners(args), mc_runs)
+        return 0 if ok else 1
+    from .blocks.opamp import check
     ok, _, _ = check.run(_corners(args), mc_runs, kit_crosscheck=not args.short)
     return 0 if ok else 1
+
+
+def cmd_layout(args):
+    _block(args.block)
+    from .blocks.opamp import cdl, layout
+    info = layout.build_layout()
+    print(f"wrote {info['gds']} ({info['width_um']:.1f} x {info['height_um']:.1f} um = {info['area_um2']:.0f} um2)")
+    print(f"wrote {cdl.write_cdl()}")
+    return 0
+
+
+def _gds(block):
+    from . import BUILD
+    return BUILD / block / f"estrim_{block}.gds"
+
+
+def cmd_drc(args):
+    from .signoff.drc import run_drc
+    r = run_drc(_block(args.block), _gds(args.block))
+    print(f"DRC {args.block}: {r['errors']} errors in {r['time_s']} s" + "".join(f"\n  {k}: {v}" for k, v in r["rules"].items()))
+    return 0 if r["errors"] == 0 else 1
+
+
+def cmd_lvs(args):
+    from .signoff.lvs import run_lvs
+    from . import BUILD
+    r = run_lvs(_block(args.block), _gds(args.block), BUILD / args.block / f"estrim_{args.block}.cdl")
+    print(f"LVS {args.block}: {'match' if r['match'] else 'MISMATCH'} ({r['layout']['devices']} devices, "
+          f"{r['layout']['nets']} nets) in {r['time_s']} s" + "".join(f"\n  {m}" for m in r["mismatches"] + r["warnings"]))
+    return 0 if r["match"] else 1
+
+
+def cmd_layoutcheck(args):
+    from .signoff.layout_check import check_layout
+    r = check_layout(_gds(_block(args.block)))
+    for g in r["groups"]:
+        print(f"  group {'/'.join(g['devices'])}: centroid offset {g['centroid_offset_um']:.3f} um, "
+              f"{'pass' if g['passed'] else 'FAIL'}")
+    for ring in r["rings"]:
+        print(f"  ring {ring['kind']}: closed {ring['closed']}, contacts {ring['contacts']}, {'pass' if ring['passed'] else 'FAIL'}")
+    print(f"layout check {args.block}: {'PASS' if r['passed'] else 'FAIL ' + '; '.join(r['failures'])}")
+    return 0 if r["passed"] else 1
+
+
+def cmd_pex(args):
+    from .blocks.opamp import postlayout
+    _block(args.block)
+    info = postlayout.extract(_gds(args.block))
+    print(f"extracted ({info['mode']}) {info['devices']} devices, {info['resistors']} R, {info['capacitors']} C "
+          f"in {info['time_s']} s -> {info['netlist']}")
+    return 0
+
+
+def cmd_faults(args):
+    from .signoff import faults
+    return 0 if faults.campaign() else 1
 
 
 def cmd_size(args):
@@ -69,12 +134,22 @@ def main(argv=None):
     s.add_argument("--short", action="store_true", help="typical and the two extreme corners, 50-run Monte Carlo")
     s.add_argument("--corners", help="comma-separated corner names, e.g. tt_27C_3v3,ss_125C_2v7")
     s.add_argument("--mc", type=int, help="Monte Carlo runs for the offset")
+    s.add_argument("--postlayout", action="store_true", help="lay out, extract R+C and run the table on the extracted netlist")
     s.set_defaults(fn=cmd_spec)
     s = sub.add_parser("size", help="gm/ID hand analysis: write the op-amp's params.json")
     s.add_argument("block", choices=["opamp"])
     s.set_defaults(fn=cmd_size)
     sub.add_parser("pelgrom", help="fit Pelgrom coefficients to the kit's mismatch models").set_defaults(fn=cmd_pelgrom)
     sub.add_parser("gmid", help="rebuild the gm/ID look-up tables").set_defaults(fn=cmd_gmid)
+    for name, fn, hlp in (("layout", cmd_layout, "generate the GDS (build/<block>/) and its CDL"),
+                          ("drc", cmd_drc, "the kit's full DRC deck, no density"),
+                          ("lvs", cmd_lvs, "the kit's LVS deck, deep mode, against the CDL"),
+                          ("layoutcheck", cmd_layoutcheck, "centroid symmetry, dummies, guard rings"),
+                          ("pex", cmd_pex, "Magic R+C extraction")):
+        s = sub.add_parser(name, help=hlp)
+        s.add_argument("block")
+        s.set_defaults(fn=fn)
+    sub.add_parser("faults", help="the planted-fault campaign").set_defaults(fn=cmd_faults)
     sub.add_parser("views", help="symbol and Verilog-A model (from the last spec run)").set_defaults(fn=cmd_views)
     sub.add_parser("datasheet", help="docs/datasheet.md from the last run's JSON").set_defaults(fn=cmd_datasheet)
     args = ap.parse_args(argv)

@@ -55,22 +55,8 @@ def test_layout_check_passes(built):
     assert all(ring["closed"] and ring["contacts"] > 0 for ring in r["rings"])
 
 
-def test_fault_pair_off_centroid_fails_symmetry(built, tmp_path):
-    gds = tmp_path / "off.gds"
-    build_layout(out=gds, fault="pair_off_centroid")
-    r = check_layout(gds, out=tmp_path / "lc.json")
-    assert not r["passed"]
-    assert any(f.startswith("group m1/m2: centroid") for f in r["failures"])
-    # the unplanted layout passes the same check
-    assert check_layout(built[0]["gds"], out=tmp_path / "lc_ok.json")["passed"]
-
-
-def test_fault_rz_short_fails_lvs(built, tmp_path):
-    gds = tmp_path / "rzshort.gds"
-    build_layout(out=gds, fault="rz_short")
-    r = run_lvs("opamp_fault_rz_short", gds, built[1])
-    assert not r["match"]
-    assert r["mismatches"]
+# The planted layout faults (pair unit off-centroid, Rz shorted, device mis-sized, net opened) run in
+# the fault campaign, `estrim faults` (estrim/signoff/faults.py), which `make test` runs.
 
 
 def test_wider_pair_is_clean(tmp_path):

@@ -8,7 +8,7 @@ def _row(key):
 def test_every_brief_row_is_present():
     keys = {r["key"] for r in spec.load("opamp")["rows"]}
     for k in ("dc_gain", "ugb", "phase_margin", "cmrr", "psrr_p", "psrr_n", "noise", "slew_rise",
-              "offset_3sigma", "offset_trimmed", "bandgap_drift", "fuse_read", "total_current", "current", "area"):
+              "offset_3sigma", "offset_trimmed", "bandgap_drift", "fuse_read", "total_current", "current", "area", "total_area"):
         assert k in keys
     for r in spec.load("opamp")["rows"]:
         assert "brief" in r and "limit" in r and r["reason"]

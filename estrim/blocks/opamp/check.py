@@ -52,21 +52,29 @@ def soa(nodes: dict) -> tuple[float, str]:
     v["inp"] = v["cm"]
     worst, who = 0.0, ""
     for dev, (d, g, s, _b) in netlist.CONN.items():
-        vd, vg, vs = (v[x] if x in v else v[f"x1.{x}"] for x in (d, g, s))
+        try:
+            vd, vg, vs = (v[x] if x in v else v[f"x1.{x}"] for x in (d, g, s))
+        except KeyError as e:
+            return float("nan"), f"{dev}: node {e} not in the netlist"
         for label, val in (("VDS", vd - vs), ("VGS", vg - vs), ("VGD", vg - vd)):
             if abs(val) > worst:
                 worst, who = abs(val), f"{dev} {label}"
     return worst, who
 
 
-def measure(corners, p=None, mc_runs=50, mc_corners=None, tag="", quiet=False, kit_crosscheck=False):
-    """Run everything; return ({row key: {corner: value}}, extras)."""
+def measure(corners, p=None, mc_runs=50, mc_corners=None, tag="", quiet=False, kit_crosscheck=False,
+            opamp_text=None):
+    """Run everything; return ({row key: {corner: value}}, extras).
+
+    opamp_text replaces the schematic op-amp (the extracted netlist); its offset Monte Carlo then
+    draws from the kit's mismatch libraries, since the wrappers are not in an extracted netlist."""
     p = p or netlist.params()
     mc_corners = mc_corners if mc_corners is not None else [c for c in corners if c.name in pdk.SHORT_CORNERS] or corners[:1]
-    jobs = [bench.job(b, c, p, tag=tag) for c in corners for b in bench.BENCHES]
-    samples = mc.wrapper_samples(netlist.instances(p), mc_runs, MC_SEED)
-    mc_jobs = [bench.job("offset_mc", c, p, tag=tag, kit_mc=False, seed=MC_SEED, n_runs=mc_runs, samples=samples)
-               for c in mc_corners] if mc_runs else []
+    jobs = [bench.job(b, c, p, tag=tag, opamp_text=opamp_text) for c in corners for b in bench.BENCHES]
+    kit = opamp_text is not None
+    samples = [] if kit else mc.wrapper_samples(netlist.instances(p), mc_runs, MC_SEED)
+    mc_jobs = [bench.job("offset_mc", c, p, tag=tag, kit_mc=kit, mismatch=kit, seed=MC_SEED, n_runs=mc_runs,
+                         samples=samples, opamp_text=opamp_text) for c in mc_corners] if mc_runs else []
     kit_jobs = []
     if kit_crosscheck:
         c = pdk.parse_corner("tt_27C_3v3")

@@ -1,0 +1,146 @@
+"""The planted-fault campaign: each fault on a copy under build/faults/, each must fail its named check,
+and the unplanted design must pass the same checks.
+
+Faults of blocks that are not laid out or simulated yet are listed as not run, never as caught.
+"""
+from __future__ import annotations
+
+import json
+import time
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import BUILD, EstrimError
+from ..layout.kit import LAYERS, PIN_TEXT_DT
+
+OUT = BUILD / "faults"
+
+
+def open_net(gds_in: Path, gds_out: Path, net: str) -> int:
+    """Open a net in a layout: delete the top-level metal shapes under its pin label. Returns shapes removed."""
+    ly = kdb.Layout()
+    ly.read(str(gds_in))
+    top = ly.top_cell()
+    removed = 0
+    metals = {v[0]: k for k, v in LAYERS.items() if k.startswith("Metal")}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if info.datatype != PIN_TEXT_DT or info.layer not in metals:
+            continue
+        for sh in top.shapes(li).each():
+            if not sh.is_text() or sh.text.string != net:
+                continue
+            pt = sh.text.trans.disp
+            for dt in (0, 2):
+                lay = ly.find_layer(info.layer, dt)
+                if lay is None:
+                    continue
+                hits = [s for s in top.shapes(lay).each() if s.is_box() or s.is_polygon() or s.is_path()]
+                hits = [s for s in hits if s.polygon.inside(kdb.Point(pt.x, pt.y)) or
+                        s.polygon.bbox().contains(kdb.Point(pt.x, pt.y))]
+                for s in hits:
+                    top.shapes(lay).erase(s)
+                    removed += 1
+    if not removed:
+        raise EstrimError(f"no metal under the label '{net}' in {gds_in}: cannot plant an open")
+    gds_out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(gds_out))
+    return removed
+
+
+def _opamp_faults():
+    from .. import pdk
+    from ..blocks.opamp import check, layout, netlist, postlayout
+    from ..blocks.opamp.cdl import write_cdl
+    from . import pex
+    from .layout_check import check_layout
+    from .lvs import run_lvs
+
+    typ = [pdk.parse_corner("tt_27C_3v3")]
+    d = OUT / "opamp"
+    d.mkdir(parents=True, exist_ok=True)
+    base = layout.build_layout(out=d / "clean" / "estrim_opamp.gds")
+    cdl = write_cdl(out=d / "clean" / "estrim_opamp.cdl")
+
+    def pm_ok(gds, name):
+        info = pex.extract(f"faults/opamp/{name}", gds, "estrim_opamp")
+        m, _ = check.measure(typ, mc_runs=0, tag=f"faults_{name}", quiet=True,
+                             opamp_text=postlayout.include_text(info))
+        return m["phase_margin"]["tt_27C_3v3"] >= 60, m["phase_margin"]["tt_27C_3v3"]
+
+    def offset_ok(p, tag):
+        r = check.offset_check(typ, 50, p=p, tag=tag)["row"]
+        return r["ok"], r["value"]
+
+    def lvs_ok(gds, tag):
+        r = run_lvs(f"faults/opamp/{tag}", gds, cdl)
+        return r["match"], f"{len(r['mismatches'])} mismatches"
+
+    def sym_ok(gds, tag):
+        r = check_layout(gds, out=d / tag / "layout_check.json")
+        return r["passed"], "; ".join(r["failures"])[:80] or "passed"
+
+    p0 = netlist.params()
+    narrow = netlist.params({"m2": {"w": round(p0["devices"]["m2"]["w"] * 0.8, 3)}})
+    gds_rz = d / "rz_short" / "estrim_opamp.gds"
+    layout.build_layout(out=gds_rz, fault="rz_short")
+    gds_off = d / "off_centroid" / "estrim_opamp.gds"
+    layout.build_layout(out=gds_off, fault="pair_off_centroid")
+    gds_miss = d / "missized" / "estrim_opamp.gds"
+    layout.build_layout(netlist.params({"m6": {"w": round(p0["devices"]["m6"]["w"] * 0.8 / 0.005) * 0.005}}),
+                        out=gds_miss)
+    gds_open = d / "open_ibias" / "estrim_opamp.gds"
+    open_net(Path(base["gds"]), gds_open, "ibias")
+
+    # (fault, check, unplanted result fn, planted result fn)
+    return [
+        ("one input device (m2) 20 % narrower", "offset (MC 50, tt)",
+         lambda: offset_ok(p0, "faults_offset_clean"), lambda: offset_ok(narrow, "faults_offset_narrow")),
+        ("Rz shorted in the layout", "post-layout phase margin",
+         lambda: pm_ok(Path(base["gds"]), "clean_pex"), lambda: pm_ok(gds_rz, "rz_short_pex")),
+        ("Rz shorted in the layout (n2-nz net short)", "LVS",
+         lambda: lvs_ok(Path(base["gds"]), "clean_lvs"), lambda: lvs_ok(gds_rz, "rz_short_lvs")),
+        ("a pair unit moved off-centroid", "symmetry (layout check)",
+         lambda: sym_ok(Path(base["gds"]), "clean_sym"), lambda: sym_ok(gds_off, "off_centroid")),
+        ("key device (m6, output stage) 20 % narrower in the layout", "LVS",
+         None, lambda: lvs_ok(gds_miss, "missized_lvs")),
+        ("ibias net opened in the layout", "LVS",
+         None, lambda: lvs_ok(gds_open, "open_lvs")),
+    ]
+
+
+NOT_YET = [
+    ("the fuse reference leg opened", "fuse read pattern and LVS", "fuse read path not finished (issue 5)"),
+    ("a spacing cut in the trim DAC", "DRC", "trim DAC not laid out (issue 6)"),
+]
+
+
+def campaign() -> bool:
+    t0 = time.time()
+    rows = []
+    baseline_cache = {}
+    for fault, chk, clean_fn, planted_fn in _opamp_faults():
+        if clean_fn is not None and chk not in baseline_cache:
+            baseline_cache[chk] = clean_fn()
+        clean_ok, clean_val = baseline_cache.get(chk, (True, "see above"))
+        planted_ok, planted_val = planted_fn()
+        caught = (not planted_ok) and clean_ok
+        rows.append({"fault": fault, "check": chk, "unplanted_passes": clean_ok, "unplanted": str(clean_val),
+                     "planted_fails": not planted_ok, "planted": str(planted_val), "caught": caught})
+    for fault, chk, why in NOT_YET:
+        rows.append({"fault": fault, "check": chk, "caught": None, "note": why})
+    print(f"\n{'fault':44s} {'check that must fail':28s} {'unplanted':>10s} {'planted':>10s} result")
+    for r in rows:
+        if r["caught"] is None:
+            print(f"{r['fault'][:44]:44s} {r['check'][:28]:28s} {'':>10s} {'':>10s} NOT RUN ({r['note']})")
+            continue
+        up = "pass" if r["unplanted_passes"] else "FAIL"
+        pl = "fails" if r["planted_fails"] else "passes"
+        print(f"{r['fault'][:44]:44s} {r['check'][:28]:28s} {up:>10s} {pl:>10s} {'CAUGHT' if r['caught'] else 'MISSED'}")
+    ok = all(r["caught"] for r in rows if r["caught"] is not None)
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "faults.json").write_text(json.dumps({"ok": ok, "rows": rows, "time_s": round(time.time() - t0, 1)},
+                                                indent=1, default=str) + "\n")
+    print(f"fault campaign {'passed' if ok else 'FAILED'} in {time.time() - t0:.0f} s")
+    return ok
