@@ -55,7 +55,7 @@ postlayout: setup
 faults: setup
 	$(ESTRIM) faults
 
-views: setup
+views: layout
 	$(ESTRIM) views
 
 datasheet: setup

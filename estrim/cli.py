@@ -111,9 +111,11 @@ def cmd_gmid(args):
 
 
 def cmd_views(args):
-    from .views import symbol, veriloga
+    from .views import lef, symbol, veriloga
+    from .blocks.opamp import netlist
     import shutil
     print(f"wrote {symbol.write_opamp()}")
+    print(f"wrote {lef.write('opamp', symbol.subckt_pins(netlist.subckt(), 'estrim_opamp'))}")
     res = veriloga.build()
     shutil.copyfile(res["va"], symbol.VIEWS / "estrim_opamp.va")
     print(f"wrote {symbol.VIEWS / 'estrim_opamp.va'}")
