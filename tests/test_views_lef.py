@@ -7,7 +7,8 @@ from estrim.views import lef, symbol
 def test_lef_pins_match_netlist(tmp_path):
     pins = symbol.subckt_pins(netlist.subckt(), "estrim_opamp")
     info = layout.build_layout(out=tmp_path / "estrim_opamp.gds")
-    fresh = lef.write("opamp", pins, gds=tmp_path / "estrim_opamp.gds").read_text()
+    fresh = lef.write("opamp", pins, gds=tmp_path / "estrim_opamp.gds",
+                      out=tmp_path / "estrim_opamp.lef").read_text()
     assert sorted(lef.pin_names(fresh)) == sorted(pins)
     assert "USE POWER" in fresh and "USE GROUND" in fresh and "OBS" in fresh
     size = re.search(r"SIZE (\S+) BY (\S+)", fresh)

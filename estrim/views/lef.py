@@ -43,7 +43,7 @@ def _abstract(raw: str, pins: list[str]) -> str:
     return out
 
 
-def write(block: str, pins: list[str], gds: Path | None = None) -> Path:
+def write(block: str, pins: list[str], gds: Path | None = None, out: Path | None = None) -> Path:
     top = f"estrim_{block}"
     gds = gds or BUILD / block / f"{top}.gds"
     if not gds.is_file():
@@ -60,7 +60,7 @@ def write(block: str, pins: list[str], gds: Path | None = None) -> Path:
     raw = run_dir / f"{top}.lef"
     if not raw.is_file():
         raise EstrimError(f"Magic wrote no LEF (exit {proc.returncode}); see {run_dir}")
-    VIEWS.mkdir(exist_ok=True)
-    out = VIEWS / f"{top}.lef"
+    out = out or VIEWS / f"{top}.lef"
+    out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(_abstract(raw.read_text(), pins))
     return out
