@@ -116,6 +116,9 @@ def cmd_views(args):
     import shutil
     print(f"wrote {symbol.write_opamp()}")
     print(f"wrote {lef.write('opamp', symbol.subckt_pins(netlist.subckt(), 'estrim_opamp'))}")
+    from .views.layout_png import write_png
+    from . import ROOT
+    print(f"wrote {write_png(_gds('opamp'), ROOT / 'docs' / 'opamp_layout.png')}")
     res = veriloga.build()
     shutil.copyfile(res["va"], symbol.VIEWS / "estrim_opamp.va")
     print(f"wrote {symbol.VIEWS / 'estrim_opamp.va'}")
