@@ -1,12 +1,15 @@
 # estrim
 
 ```sh
-make          # all set-up, then the whole sign-off: op-amp specification over the full PVT grid + 200-run Monte Carlo
-make test     # all set-up, then the tests CI runs (unit tests, short specification, planted faults)
+make          # all set-up, then the whole sign-off and the datasheet (docs/datasheet.md)
+make test     # all set-up, then what CI runs: unit tests, short specification, post-layout, planted faults
 ```
 
+`make` runs the op-amp specification over the full PVT grid (5 MOS corners × -40/27/125 °C ×
+2.7/3.3/3.6 V) with a 200-run Monte Carlo, the layout, full DRC, LVS, the layout check, extraction and the
+post-layout specification, the views (symbol, LEF, Verilog-A) and the datasheet.
 Both commands create a virtual environment in `.venv` and install the package with its imports
-(numpy, scipy, jinja2, klayout, pytest) from PyPI; they need `python3`, ngspice 45 and the IHP SG13G2
+(numpy, scipy, jinja2, klayout, matplotlib for the datasheet plots, pytest) from PyPI; they need `python3`, ngspice 45 and the IHP SG13G2
 kit under `$PDK_ROOT` (default `/opt/pdk`). `PDK` is forced to `ihp-sg13g2` for every run whatever the
 shell says. No package substitutes were used.
 
@@ -22,7 +25,14 @@ specification tables are `specs/*.toml` (brief limit, limit in force, reason).
 | `estrim/spice/` | ngspice runner (parallel decks, `@@ key value` results), gm/ID tables, mismatch wrappers and Pelgrom fit, Monte Carlo |
 | `estrim/blocks/opamp/` | `size.py` (gm/ID hand analysis → `params.json`), `opamp.spice.j2`, `benches/`, `check.py` |
 | `estrim/blocks/spec.py` | the specification checker: table to stdout, JSON to `build/<block>/spec.json` |
+| `estrim/layout/` | shared layout machinery: kit PCells, unit rows, router, guard rings |
+| `estrim/signoff/` | DRC, LVS, layout check (centroids, dummies, rings), Magic extraction, fault campaign |
+| `estrim/views/` | xschem symbol, LEF (Magic), Verilog-A model (OpenVAF), datasheet, layout PNG |
 | `specs/` | specification tables |
+| `views/`, `docs/` | committed hand-over views and the generated datasheet |
+
+Blocks beyond the op-amp (bandgap, fuse, trimdac, top) are in progress in `estrim/blocks/`; their
+rows stay in the op-amp's table as pending until they are signed off.
 
 ## Designer's steps
 
@@ -34,5 +44,9 @@ specification tables are `specs/*.toml` (brief limit, limit in force, reason).
 | `make corners` | all 45 PVT corners, no Monte Carlo |
 | `make mc` | short corners with a 200-run offset Monte Carlo |
 | `estrim spec opamp [--short] [--corners a,b] [--mc N]` | the checker |
+| `make layout drc lvs layoutcheck` / `estrim layout|drc|lvs|layoutcheck opamp` | GDS under `build/opamp/`, kit DRC (no density), kit LVS (deep), centroid/ring check |
+| `make pex postlayout` / `estrim spec opamp --postlayout` | Magic R+C extraction, the table on the extracted netlist |
+| `make faults` / `estrim faults` | planted faults, each must fail its named check |
+| `make views datasheet` | symbol, LEF, Verilog-A model, `docs/datasheet.md` |
 
 Results: `build/opamp/spec.json` (rows with figure, unit, brief_limit, limit, corner, value, margin, pass).
