@@ -47,7 +47,10 @@ FULL = 2 ** NBITS_MAG - 1  # 31
 CHOICE = {
     "margin_range": 1.2,      # range covers 1.2x the untrimmed 3 sigma: tails beyond 3 sigma and gm1 spread
     "share_quant": 0.5,       # quantisation may take half of the trimmed 3 sigma budget (RSS leaves 0.43 for the rest)
-    "dnl_3sigma_max": 0.5,    # LSB: a 0.5 LSB carry error keeps the transfer monotonic at 3 sigma
+    # LSB, 3 sigma of the carry error by Pelgrom; 0.35 rather than the 0.5 LSB limit because the fitted
+    # beta coefficient misses by up to 31 % (pelgrom.json residual) and the limit holds the worst of
+    # 20 sampled transfers (measured 0.56 LSB with a unit sized to 0.5)
+    "dnl_3sigma_max": 0.35,
     "ref_fraction": 0.25,     # I_ref = 1/4 of I_bias: 2.5 uA, cheap, and dr keeps 4 um^2 of gate for matching
     "l_unit": 5.0,            # um, PMOS unit: long, so a 50 nA unit sits in strong inversion (low gm/ID)
     "w_unit_min": 0.3,        # um, model minimum
@@ -145,10 +148,25 @@ def size(verbose: bool = True) -> dict:
     # on the DAC alone (tt, 3.3 V) against gm1(T)/gm1(27 C) from the gm/ID tables.
     target = {t: gm1[t] / gm1[27.0] for t in (-40.0, 125.0)}
     vsg3 = luts[("p", 27.0)].at(op["devices"]["m3"]["l"], ch["gmid_load"])["vgs"]
-    p_dev = _devices(c, w_dr, m8, c["w_unit_min"], 1)
+    i_target = iu_range * (1 + c["tracking_allowance"])
+    # Unit width from the matching requirement
+    p27 = luts[("p", 27.0)]
+    a_vt = pg["pmos"]["avt_mVum"] * 1e-3 / math.sqrt(2)
+    a_b = pg["pmos"]["abeta_pctum"] * 1e-2 / math.sqrt(2)
+    sig_max = c["dnl_3sigma_max"] / 3 / math.sqrt(FULL)
+    w = c["w_unit_min"]
+    while True:
+        gmid_u, vsg_u = _gmid_at(p27, c["l_unit"], i_target / w)
+        area = w * c["l_unit"]
+        sig_u = math.hypot(gmid_u * a_vt / math.sqrt(area), a_b / math.sqrt(area))
+        if sig_u <= sig_max:
+            break
+        w = round(w + GRID * 10, 3)
+        if w > 10:
+            raise EstrimError("trim DAC: no unit width up to 10 um meets the matching target")
+    p_dev = _devices(c, w_dr, m8, w, 1)
     # With I_unit tracking gm1 the LSB in volts is nearly flat: aim at the 27 C range plus the
     # tracking error allowance, then the range check below holds every temperature.
-    i_target = iu_range * (1 + c["tracking_allowance"])
     n_d = int(math.floor(i_ref / i_target))
     cal = []
     for _round in range(3):
@@ -170,21 +188,6 @@ def size(verbose: bool = True) -> dict:
     if i_u > iu_res:
         raise EstrimError(f"trim DAC: calibrated I_unit {i_u*1e9:.1f} nA above {iu_res*1e9:.1f} nA (resolution)")
 
-    # Unit width from the matching requirement
-    p27 = luts[("p", 27.0)]
-    a_vt = pg["pmos"]["avt_mVum"] * 1e-3 / math.sqrt(2)
-    a_b = pg["pmos"]["abeta_pctum"] * 1e-2 / math.sqrt(2)
-    sig_max = c["dnl_3sigma_max"] / 3 / math.sqrt(FULL)
-    w = c["w_unit_min"]
-    while True:
-        gmid_u, vsg_u = _gmid_at(p27, c["l_unit"], i_u / w)
-        area = w * c["l_unit"]
-        sig_u = math.hypot(gmid_u * a_vt / math.sqrt(area), a_b / math.sqrt(area))
-        if sig_u <= sig_max:
-            break
-        w = round(w + GRID * 10, 3)
-        if w > 10:
-            raise EstrimError("trim DAC: no unit width up to 10 um meets the matching target")
     # Gain error of the whole DAC (dr against m8, dd against the units): it scales the trim step
     n27 = luts[("n", 27.0)]
     gmid_dr, _ = _gmid_at(n27, m8["l"], i_ref / w_dr)
@@ -196,8 +199,6 @@ def size(verbose: bool = True) -> dict:
     lsb = {t: got[t] / g * 1e3 for t, g in gm1.items()}  # mV, I_unit(T)/gm1(T)
     if FULL * min(lsb.values()) < fs_need * 1e3:
         raise EstrimError(f"trim DAC: range {FULL * min(lsb.values()):.2f} mV below {fs_need*1e3:.2f} mV")
-    if w != c["w_unit_min"]:
-        raise EstrimError("trim DAC: matching needs a wider unit than the calibration used; calibrate at that width")
     q3 = 3 * lsb[27.0] / math.sqrt(12)
     sigma_off = op["predicted"]["offset_sigma_mv"]
     gain3 = 3 * sig_gain * sigma_off
