@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 from ... import BUILD
@@ -16,6 +17,13 @@ COMPARE = ("dc_gain", "ugb", "phase_margin", "noise", "slew_rise", "slew_fall", 
 def include_text(pex_info: dict) -> str:
     """The extracted subcircuit wrapped as estrim_opamp with the schematic's pin order and internal names."""
     text = Path(pex_info["netlist"]).read_text()
+    # Magic marks nodes reached only through capacitors (the rppd body under its field) as FLOATING;
+    # they make the DC matrix singular.  A 1 TOhm tie to vss is invisible to every figure and lets the
+    # operating point solve directly instead of through gmin stepping.
+    floating = sorted(set(re.findall(r"^C\S+ (\S+) \S+ \S+ \$ \*\*FLOATING", text, re.M)))
+    ties = [f"Rfloat{i} {n} vss 1e12" for i, n in enumerate(floating)]
+    if ties:
+        text = text.replace("\n.ends", "\n" + "\n".join(ties) + "\n.ends", 1)
     ports = " ".join(pex_info["ports"])
     wrapper = "\n".join([".subckt estrim_opamp inp inn out vdd vss ibias",
                          f"xpex {ports} {pex_info['subckt']}", ".ends estrim_opamp"])
