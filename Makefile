@@ -4,9 +4,9 @@ PY     := $(VENV)/bin/python
 ESTRIM := $(VENV)/bin/estrim
 export PDK := ihp-sg13g2
 
-.PHONY: all setup sim corners mc spec size pelgrom layout drc lvs layoutcheck pex postlayout faults views datasheet test clean
+.PHONY: all setup sim corners mc spec spec-trimdac size pelgrom layout drc lvs layoutcheck pex postlayout faults views datasheet test clean
 
-all: setup spec layout drc lvs layoutcheck postlayout views datasheet
+all: setup spec spec-trimdac layout drc lvs layoutcheck postlayout views datasheet
 
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
@@ -33,6 +33,9 @@ mc: setup
 
 spec: setup
 	$(ESTRIM) spec opamp
+
+spec-trimdac: setup
+	$(ESTRIM) spec trimdac
 
 layout: setup
 	$(ESTRIM) layout opamp

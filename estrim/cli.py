@@ -6,7 +6,8 @@ import sys
 
 from . import EstrimError
 
-BLOCKS_WITH_SPEC = ("opamp",)
+BLOCKS_WITH_SPEC = ("opamp", "trimdac")
+LAID_OUT = ("opamp",)
 
 
 def _corners(args):
@@ -27,6 +28,14 @@ def cmd_spec(args):
     mc_runs = args.mc if args.mc is not None else (50 if args.short else 200)
     if mc_runs < 0:
         raise EstrimError(f"--mc must be zero or positive, got {mc_runs}")
+    if args.block == "trimdac":
+        from . import pdk
+        from .blocks.trimdac import check as tcheck
+        if args.postlayout:
+            raise EstrimError("the trim DAC is not laid out yet: no post-layout run")
+        corners = _corners(args) if args.corners else pdk.short_grid()
+        ok, _, _ = tcheck.run(corners, mc_runs, mc_sweeps=3 if args.short else 20)
+        return 0 if ok else 1
     if args.postlayout:
         from .blocks.opamp import postlayout
         ok, _, _ = postlayout.run(_corners(args), mc_runs)
@@ -37,7 +46,7 @@ def cmd_spec(args):
 
 
 def cmd_layout(args):
-    _block(args.block)
+    _block(args.block, LAID_OUT)
     from .blocks.opamp import cdl, layout
     info = layout.build_layout()
     print(f"wrote {info['gds']} ({info['width_um']:.1f} x {info['height_um']:.1f} um = {info['area_um2']:.0f} um2)")
@@ -52,7 +61,7 @@ def _gds(block):
 
 def cmd_drc(args):
     from .signoff.drc import run_drc
-    r = run_drc(_block(args.block), _gds(args.block))
+    r = run_drc(_block(args.block, LAID_OUT), _gds(args.block))
     print(f"DRC {args.block}: {r['errors']} errors in {r['time_s']} s" + "".join(f"\n  {k}: {v}" for k, v in r["rules"].items()))
     return 0 if r["errors"] == 0 else 1
 
@@ -60,7 +69,7 @@ def cmd_drc(args):
 def cmd_lvs(args):
     from .signoff.lvs import run_lvs
     from . import BUILD
-    r = run_lvs(_block(args.block), _gds(args.block), BUILD / args.block / f"estrim_{args.block}.cdl")
+    r = run_lvs(_block(args.block, LAID_OUT), _gds(args.block), BUILD / args.block / f"estrim_{args.block}.cdl")
     print(f"LVS {args.block}: {'match' if r['match'] else 'MISMATCH'} ({r['layout']['devices']} devices, "
           f"{r['layout']['nets']} nets) in {r['time_s']} s" + "".join(f"\n  {m}" for m in r["mismatches"] + r["warnings"]))
     return 0 if r["match"] else 1
@@ -68,7 +77,7 @@ def cmd_lvs(args):
 
 def cmd_layoutcheck(args):
     from .signoff.layout_check import check_layout
-    r = check_layout(_gds(_block(args.block)))
+    r = check_layout(_gds(_block(args.block, LAID_OUT)))
     for g in r["groups"]:
         print(f"  group {'/'.join(g['devices'])}: centroid offset {g['centroid_offset_um']:.3f} um, "
               f"{'pass' if g['passed'] else 'FAIL'}")
@@ -80,7 +89,7 @@ def cmd_layoutcheck(args):
 
 def cmd_pex(args):
     from .blocks.opamp import postlayout
-    _block(args.block)
+    _block(args.block, LAID_OUT)
     info = postlayout.extract(_gds(args.block))
     print(f"extracted ({info['mode']}) {info['devices']} devices, {info['resistors']} R, {info['capacitors']} C "
           f"in {info['time_s']} s -> {info['netlist']}")

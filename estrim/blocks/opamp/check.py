@@ -142,14 +142,30 @@ def run(corners, mc_runs, p=None, tag="", kit_crosscheck=False, out_name="spec.j
     return ok, rows, extras
 
 
-def offset_check(corners, mc_runs, p=None, tag="offset", kit=False) -> dict:
-    """Only the offset Monte Carlo, judged against the offset row: {'row': judged row, 'stats': {corner: stats}}."""
-    p = p or netlist.params()
+def _offset_jobs(corners, mc_runs, p, tag, kit):
     samples = [] if kit else mc.wrapper_samples(netlist.instances(p), mc_runs, MC_SEED)
-    jobs = [bench.job("offset_mc", c, p, tag=tag, kit_mc=kit, mismatch=kit, seed=MC_SEED, n_runs=mc_runs,
+    return [bench.job("offset_mc", c, p, tag=tag, kit_mc=kit, mismatch=kit, seed=MC_SEED, n_runs=mc_runs,
                       samples=samples) for c in corners]
-    run_many(jobs, label="opamp offset", quiet=True)
+
+
+def _offset_result(jobs) -> dict:
     stats = {j.name.split()[1]: mc.stats(np.array(j.results["offset"]) * 1e3) for j in jobs}
     row = next(r for r in spec.load("opamp")["rows"] if r["key"] == "offset_3sigma")
     judged = spec.judge(row, {c: s["abs_mean_plus_3sigma"] for c, s in stats.items()})
     return {"row": judged, "stats": stats}
+
+
+def offset_check(corners, mc_runs, p=None, tag="offset", kit=False) -> dict:
+    """Only the offset Monte Carlo, judged against the offset row: {'row': judged row, 'stats': {corner: stats}}."""
+    jobs = _offset_jobs(corners, mc_runs, p or netlist.params(), tag, kit)
+    run_many(jobs, label="opamp offset", quiet=True)
+    return _offset_result(jobs)
+
+
+def offset_crosscheck(corner, mc_runs, p=None, tag="xcheck") -> tuple[dict, dict]:
+    """Wrapper and kit-library Monte Carlo of the offset side by side (two parallel ngspice sessions)."""
+    p = p or netlist.params()
+    wj = _offset_jobs([corner], mc_runs, p, tag + "_wrap", False)
+    kj = _offset_jobs([corner], mc_runs, p, tag + "_kit", True)
+    run_many(wj + kj, label="opamp offset cross-check", quiet=True)
+    return _offset_result(wj), _offset_result(kj)
