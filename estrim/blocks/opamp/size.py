@@ -10,14 +10,13 @@ m5 tail, m8 bias diode, m6 PMOS second stage, m7 NMOS sink.
 """
 from __future__ import annotations
 
-import json
 import math
 from pathlib import Path
 
 from ... import EstrimError
 from ...spice import gmid
 from ...spice.netlist import pelgrom
-from .. import spec as specmod
+from .. import params, spec as specmod
 
 HERE = Path(__file__).resolve().parent
 PARAMS = HERE / "params.json"
@@ -167,15 +166,11 @@ def size(verbose: bool = True) -> dict:
 
 
 def main():
-    res = size()
-    PARAMS.write_text(json.dumps(res, indent=1) + "\n")
-    print(f"wrote {PARAMS}")
+    params.save(PARAMS, size())
 
 
 def load_params() -> dict:
-    if not PARAMS.is_file():
-        raise EstrimError(f"{PARAMS} missing: run 'estrim size opamp'")
-    return json.loads(PARAMS.read_text())
+    return params.load(PARAMS, "opamp")
 
 
 if __name__ == "__main__":

@@ -35,7 +35,7 @@ import numpy as np
 from ... import EstrimError
 from ...spice import gmid
 from ...spice.netlist import pelgrom
-from .. import spec as specmod
+from .. import params, spec as specmod
 from ..opamp import netlist as opamp_netlist
 
 HERE = Path(__file__).resolve().parent
@@ -249,15 +249,11 @@ def size(verbose: bool = True) -> dict:
 
 
 def main():
-    res = size()
-    PARAMS.write_text(json.dumps(res, indent=1) + "\n")
-    print(f"wrote {PARAMS}")
+    params.save(PARAMS, size())
 
 
 def load_params() -> dict:
-    if not PARAMS.is_file():
-        raise EstrimError(f"{PARAMS} missing: run 'python -m estrim.blocks.trimdac.size'")
-    return json.loads(PARAMS.read_text())
+    return params.load(PARAMS, "trimdac")
 
 
 if __name__ == "__main__":
