@@ -102,8 +102,8 @@ def cmd_faults(args):
 
 
 def cmd_size(args):
-    from .blocks.opamp import size
-    size.main()
+    import importlib
+    importlib.import_module(f"estrim.blocks.{args.block}.size").main()
     return 0
 
 
@@ -150,8 +150,8 @@ def main(argv=None):
     s.add_argument("--mc", type=int, help="Monte Carlo runs for the offset")
     s.add_argument("--postlayout", action="store_true", help="lay out, extract R+C and run the table on the extracted netlist")
     s.set_defaults(fn=cmd_spec)
-    s = sub.add_parser("size", help="gm/ID hand analysis: write the op-amp's params.json")
-    s.add_argument("block", choices=["opamp"])
+    s = sub.add_parser("size", help="hand analysis: write the block's params.json")
+    s.add_argument("block", choices=["opamp", "trimdac", "bandgap", "fuse"])
     s.set_defaults(fn=cmd_size)
     sub.add_parser("pelgrom", help="fit Pelgrom coefficients to the kit's mismatch models").set_defaults(fn=cmd_pelgrom)
     sub.add_parser("gmid", help="rebuild the gm/ID look-up tables").set_defaults(fn=cmd_gmid)
