@@ -64,11 +64,16 @@ views: layout
 datasheet: setup
 	$(ESTRIM) datasheet
 
+# Runs a command and prints how long the stage took (CI's budget is 60 minutes on 2 cores).
+define stage
+	@t0=$$(date +%s); $(2); rc=$$?; echo "[stage] $(1): $$(( $$(date +%s) - t0 )) s"; exit $$rc
+endef
+
 test: setup
-	$(PY) -m pytest -v --durations=0 tests
-	$(ESTRIM) spec opamp --short
-	$(ESTRIM) spec opamp --short --postlayout --mc 20
-	$(ESTRIM) faults
+	$(call stage,unit and block tests,$(PY) -m pytest -v --durations=0 tests)
+	$(call stage,op-amp short specification,$(ESTRIM) spec opamp --short)
+	$(call stage,op-amp short post-layout specification,$(ESTRIM) spec opamp --short --postlayout --mc 20)
+	$(call stage,planted-fault campaign,$(ESTRIM) faults)
 
 clean:
 	rm -rf build
