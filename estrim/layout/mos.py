@@ -140,3 +140,29 @@ def abba(a: str, b: str, k: int) -> list[str]:
         seq.extend([a, b] if i % 2 == 0 else [b, a])
         i += 1
     return seq[: 2 * k]
+
+
+def stack_rows(cv: Canvas, rt: Router, rows: list[Row], y: float, xc: float, track_pitch: float,
+               ch_margin: float, bars_after: tuple = ()) -> tuple[float, list, list]:
+    """Place rows bottom-up from y, centred on xc: gate tracks below each row, source/drain tracks
+    above it.  After each row index in bars_after a band is left for a guard-ring tie bar, so tall
+    stacks keep every active within the latch-up distance of a tie.
+    Returns (top y, [(row, {net: y of gate track}, {net: y of s/d track})], bar ys)."""
+    out = []
+    bars = []
+    for i, row in enumerate(rows):
+        measure(cv, row)
+        width = (len(row.pattern) - 1) * row.pitch + row.aw
+        row.x0 = snap(xc - width / 2)
+        down = list(reversed(row.nets_down()))
+        up = row.nets_up()
+        ys_down = [y + j * track_pitch for j in range(len(down))]
+        row.y0 = snap(ys_down[-1] + rt.wire / 2 + 0.75 + 0.45)
+        ys_up = [row.y0 + row.w + ch_margin + j * track_pitch for j in range(len(up))]
+        out.append((row, dict(zip(down, ys_down)), dict(zip(up, ys_up))))
+        y = ys_up[-1] + track_pitch + 0.6
+        if i in bars_after and i < len(rows) - 1:
+            y += 1.0
+            bars.append(snap(y))
+            y += 1.6
+    return y - track_pitch - 0.6, out, bars

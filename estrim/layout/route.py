@@ -10,6 +10,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
 from .. import EstrimError
 from .kit import Canvas, rules, snap, PIN_DT, PIN_TEXT_DT
 
@@ -38,6 +40,7 @@ class Router:
     tracks: list = field(default_factory=list)
     spines: dict = field(default_factory=dict)   # net -> x
     widths: dict = field(default_factory=dict)   # net -> wire width (tracks and spines)
+    spine_span: dict = field(default_factory=dict)  # net -> (y low, y high) of its drawn spine
 
     def __post_init__(self):
         r = rules()
@@ -121,9 +124,31 @@ class Router:
             if hi - lo < 2.0:  # give a user something to land on even for a one-track net
                 lo, hi = (lo + hi) / 2 - 1.0, (lo + hi) / 2 + 1.0
             self.cv.box("Metal3", sx - w / 2, lo, sx + w / 2, hi)
+            self.spine_span[net] = (snap(lo), snap(hi))
             if labels and net in labels:
                 self.cv.box("Metal3", sx - w / 2, lo, sx + w / 2, hi, dt=PIN_DT)
                 self.cv.text("Metal3", labels[net], sx, (lo + hi) / 2, dt=PIN_TEXT_DT)
+
+    def shift_spine(self, net: str, dx: float) -> int:
+        """Move a finished spine sideways with its Via2s, pads and pin: a planted layout fault (the
+        net stays connected, since its tracks run under the moved vias, but its spacing changes).
+        Returns the number of shapes moved."""
+        if net not in self.spine_span:
+            raise EstrimError(f"router: no finished spine for net {net}")
+        sx, w = self.spines[net], self.width(net)
+        lo, hi = self.spine_span[net]
+        col = db.DBox(sx - w / 2, lo, sx + w / 2, hi)
+        top = self.cv.top
+        moved = 0
+        for name, dt in (("Metal2", None), ("Via2", None), ("Metal3", None), ("Metal3", PIN_DT),
+                         ("Metal3", PIN_TEXT_DT)):
+            shapes = top.shapes(self.cv.li(name, dt))
+            hits = [s for s in shapes.each() if col.contains(s.dbbox())]
+            for s in hits:
+                shapes.transform(s, db.DTrans(snap(dx), 0.0))
+                moved += 1
+        self.spines[net] = snap(sx + dx)
+        return moved
 
     def ring_taps(self, ring_net: str, ring_rect: tuple, ring_w: float) -> int:
         """Via1 wherever a track of the ring's own net crosses the ring's left or right side."""

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from ... import BUILD, EstrimError
 from ...layout.kit import Canvas, snap
-from ...layout.mos import DUMMY, Row, abba, draw_row, measure, row_extent, symmetric_row
+from ...layout.mos import DUMMY, Row, abba, draw_row, measure, row_extent, stack_rows, symmetric_row
 from ...layout.rings import draw_ring, ring_width
 from ...layout.route import Router, width_for_current
 from .netlist import CONN, params as load
@@ -82,26 +82,9 @@ def plan(p: dict | None = None, fault: str | None = None) -> dict:
 
 def _stack(cv, rt, rows, y, xc):
     """Place rows bottom-up from y, centred on xc; returns (top y, row-track info, bar ys)."""
-    out = []
-    bars = []
-    for i, row in enumerate(rows):
-        measure(cv, row)
-        width = (len(row.pattern) - 1) * row.pitch + row.aw
-        row.x0 = snap(xc - width / 2)
-        down = list(reversed(row.nets_down()))
-        up = row.nets_up()
-        ys_down = [y + j * TRACK_PITCH for j in range(len(down))]
-        row.y0 = snap(ys_down[-1] + rt.wire / 2 + 0.75 + 0.45)
-        ys_up = [row.y0 + row.w + CH_MARGIN + j * TRACK_PITCH for j in range(len(up))]
-        out.append((row, dict(zip(down, ys_down)), dict(zip(up, ys_up))))
-        y = ys_up[-1] + TRACK_PITCH + 0.6
-        if i == 0 and len(rows) > 2:
-            # A tie bar between the mirror row and the pair keeps every active within the
-            # latch-up distance of the ring however tall the pair rows get.
-            y += 1.0
-            bars.append(snap(y))
-            y += 1.6
-    return y - TRACK_PITCH - 0.6, out, bars
+    # A tie bar between the mirror row and the pair keeps every active within the latch-up
+    # distance of the ring however tall the pair rows get.
+    return stack_rows(cv, rt, rows, y, xc, TRACK_PITCH, CH_MARGIN, bars_after=(0,) if len(rows) > 2 else ())
 
 
 def build_layout(params: dict | None = None, out: Path | str | None = None, fault: str | None = None) -> dict:
