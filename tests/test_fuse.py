@@ -37,3 +37,28 @@ def test_bad_input_is_one_clear_error():
         bench.parse("tt_27C_3v3_resxxx_fast")
     with pytest.raises(EstrimError):
         netlist.subckt(fault="nonsense")
+
+
+def test_every_active_row_is_judged_and_an_unmeasured_row_fails(monkeypatch):
+    from estrim.blocks import spec
+    from estrim.blocks.fuse import check
+    keys = [r["key"] for r in spec.load("fuse")["rows"] if not r.get("pending")]
+    full = {k: {"c": 0.0} for k in keys}
+    full["read_current"] = {"c": 10.0}
+    full["decision_margin"] = {"c": 1.0}
+    monkeypatch.setattr(check, "measure", lambda *a, **k: ({k2: dict(v) for k2, v in full.items()}, {}))
+    ok, rows, _ = check.run([bench.parse("tt_27C_3v3_restyp_fast")], out_name="spec_rowtest.json", quiet=True)
+    assert ok and sorted(r["key"] for r in rows) == sorted(keys)
+    partial = {k: v for k, v in full.items() if k != "decision_margin"}
+    monkeypatch.setattr(check, "measure", lambda *a, **k: (dict(partial), {}))
+    ok, rows, _ = check.run([bench.parse("tt_27C_3v3_restyp_fast")], out_name="spec_rowtest.json", quiet=True)
+    assert not ok
+    assert [r["ok"] for r in rows if r["key"] == "decision_margin"] == [False]
+
+
+def test_short_list_holds_the_extreme_corners_and_both_ramps():
+    from estrim.blocks.fuse import check
+    names = [c.name for c in check.short_corners()]
+    assert "ss_125C_2v7_reswcs_slow" in names and "ff_m40C_3v6_resbcs_fast" in names
+    assert {c.ramp for c in check.short_corners()} == {"fast", "slow"}
+    assert len(check.full_corners()) == 5 * 3 * 3 * 3 * 2

@@ -8,12 +8,15 @@ import numpy as np
 
 from ... import BUILD, EstrimError
 from ... import pdk
-from ...spice.netlist import render, mos_wrappers
+from ...spice.netlist import render
 from ...spice.run import Job
 from . import netlist
 
 HERE = Path(__file__).resolve().parent / "benches"
-RAMPS = {"fast": 1e-6, "slow": 100e-6}   # supply ramp 0 -> vdd
+# Supply ramps 0 -> vdd.  The slow one is 20x the fast one and longer than the whole read, so
+# the POR trips on the ramp itself and the read runs while the supply is still rising (the case a
+# slow supply makes hard); a longer ramp adds nothing the 20 us one does not already exercise.
+RAMPS = {"fast": 1e-6, "slow": 20e-6}
 PATTERN_SEED = 5
 FIXED_PATTERNS = (0x00, 0xFF, 0x55, 0xAA)
 
@@ -81,13 +84,14 @@ def link_values(pattern: int, p: dict) -> list[float]:
 
 def pattern_deck(fc: FuseCorner, pats: list[int], p: dict | None = None, fault: str | None = None) -> str:
     p = p or netlist.params()
-    parts = [mos_wrappers()]
+    parts = []
     for k, pat in enumerate(pats):
         parts.append(netlist.subckt(p, links=link_values(pat, p), fault=fault, tag=f"_{k}", shared=(k == 0)))
-    t_end = fc.t_ramp + 7e-6
+    t_end = fc.t_ramp + 6e-6
+    mp = [k for k, x in enumerate(pats) if x in (0x55, 0xAA)]
     return render(HERE / "pattern.cir.j2", fc=fc, patterns=pats, fuse="\n".join(parts),
                   r_intact=p["link"]["max_ohm"], r_blown=p["blown"]["min_ohm"], t_end=t_end,
-                  tstep=1e-9, tmax=10e-9)
+                  tstep=1e-9, tmax=20e-9, margin_patterns=mp)
 
 
 def pattern_job(fc: FuseCorner, pats: list[int] | None = None, p: dict | None = None, fault: str | None = None,
@@ -96,3 +100,30 @@ def pattern_job(fc: FuseCorner, pats: list[int] | None = None, p: dict | None = 
     sub = f"{tag}/" if tag else ""
     return Job(name=f"fuse {fc.name} pattern", deck=pattern_deck(fc, pats, p, fault),
                run_dir=BUILD / "fuse" / "runs" / f"{sub}{fc.name}" / "pattern")
+
+
+MC_SEED = 11
+MC_RUNS = 50
+MC_SWEEP = (0.0, -0.04, -0.0004)   # V on fsrc, past the largest sense differential; meas interpolates the 0.4 mV steps
+
+
+def mc_deck(fc: FuseCorner, mc: bool, p: dict | None = None, n_runs: int = MC_RUNS) -> str:
+    """The blown-state cell (link at the bottom of the blown band): its flip point is the sense
+    differential the comparator sees, less its offset."""
+    p = p or netlist.params()
+    sub = netlist.subckt(p, links=[p["blown"]["min_ohm"]] * 8, tag="_mc")
+    return render(HERE / "offset_mc.cir.j2", fc=fc, libs=fc.lib_lines(mismatch=mc), fuse=sub,
+                  bitname="fuse_bit_mc_0", r_link=p["blown"]["min_ohm"], mc=mc, seed=MC_SEED,
+                  n_runs=n_runs, sweep=MC_SWEEP)
+
+
+def mc_key(fc: FuseCorner) -> str:
+    """The offset depends on MOS corner, temperature, supply and RES corner, not on the ramp."""
+    return f"{fc.base.name}_res{fc.res}"
+
+
+def mc_jobs(fc: FuseCorner, p: dict | None = None, n_runs: int = MC_RUNS, tag: str = "") -> list[Job]:
+    sub = f"{tag}/" if tag else ""
+    d = BUILD / "fuse" / "runs" / f"{sub}{mc_key(fc)}"
+    return [Job(name=f"fuse {mc_key(fc)} nominal", deck=mc_deck(fc, False, p), run_dir=d / "nominal"),
+            Job(name=f"fuse {mc_key(fc)} mc", deck=mc_deck(fc, True, p, n_runs), run_dir=d / "mc")]

@@ -1,12 +1,27 @@
-"""`estrim spec fuse [--short]`: the read-pattern bench over the corners, held against specs/fuse.toml."""
+"""`estrim spec fuse [--short]`: the read-pattern bench and the offset Monte Carlo over the corners,
+held against specs/fuse.toml."""
 from __future__ import annotations
 
+import math
 import time
 from collections import defaultdict
 
+import numpy as np
+
+from ... import EstrimError
 from ...spice.run import run_many
 from .. import spec
 from . import bench, netlist
+
+SHORT = bench.SHORT
+
+
+def short_corners() -> list[bench.FuseCorner]:
+    return bench.short_grid()
+
+
+def full_corners() -> list[bench.FuseCorner]:
+    return bench.full_grid()
 
 
 def _bits(results: dict, k: int, vdd: float) -> int | None:
@@ -16,15 +31,38 @@ def _bits(results: dict, k: int, vdd: float) -> int | None:
         return None
 
 
-def measure(corners, p=None, fault=None, tag="", quiet=False):
-    """({row key: {corner: value}}, extras) for the read-pattern bench."""
+def _first(r: dict, key: str) -> float:
+    v = r.get(key)
+    return float(v[0]) if v else math.nan
+
+
+def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=bench.MC_RUNS):
+    """({row key: {corner: value}}, extras)."""
+    if not corners:
+        raise EstrimError("fuse check: no corners given")
     p = p or netlist.params()
     pats = bench.patterns()
     jobs = [bench.pattern_job(fc, pats, p, fault=fault, tag=tag) for fc in corners]
+    mcj = {}
+    if mc:
+        for fc in corners:
+            if bench.mc_key(fc) not in mcj:
+                mcj[bench.mc_key(fc)] = bench.mc_jobs(fc, p, n_runs=mc_runs, tag=tag)
     t0 = time.time()
-    run_many(jobs, label="fuse", quiet=quiet)
+    # longest first: the slow-ramp decks, then the Monte Carlo, so two cores stay busy to the end
+    order = sorted(jobs, key=lambda j: "slow" not in j.name) + [j for v in mcj.values() for j in v]
+    run_many(order, label="fuse", quiet=quiet)
+    offsets = {}
+    for key, (nom, mcr) in mcj.items():
+        v0 = _first(nom.results, "vf")
+        v = np.array(mcr.results.get("vf", []), dtype=float)
+        if not v.size or np.isnan(v).any() or math.isnan(v0):
+            offsets[key] = {"mean_mV": math.nan, "sigma_mV": math.nan, "n": int(v.size)}
+        else:
+            off = (v - v0) * 1e3
+            offsets[key] = {"mean_mV": float(off.mean()), "sigma_mV": float(off.std(ddof=1)), "n": int(v.size),
+                            "dc_flip_nominal_mV": -v0 * 1e3}
     m, detail = defaultdict(dict), {}
-    nan = float("nan")
     for fc, j in zip(corners, jobs):
         r = j.results
         errors, times, currents, idle = 0, [], [], 0.0
@@ -33,24 +71,35 @@ def measure(corners, p=None, fault=None, tag="", quiet=False):
             got = _bits(r, k, fc.vdd)
             reads[f"{pat:#04x}"] = None if got is None else f"{got:#04x}"
             errors += 8 if got is None else bin(got ^ pat).count("1")
-            tp, td = r.get(f"tpor{k}", [nan])[0], r.get(f"tdone{k}", [nan])[0]
+            tp, td = _first(r, f"tpor{k}"), _first(r, f"tdone{k}")
             times.append((td - tp) * 1e6)
-            q = r.get(f"q{k}", [nan])[0]
-            currents.append(-q / (td - tp) / 8 * 1e6)
-            idle = max(idle, -r.get(f"iend{k}", [nan])[0] * 1e6)
+            currents.append(abs(_first(r, f"q{k}")) / (td - tp) / 8 * 1e6)
+            idle = max(idle, abs(_first(r, f"iend{k}")) * 1e6)
+        # a missing figure stays NaN, which the checker fails (max() would drop it silently)
         m["read_errors"][fc.name] = float(errors)
-        m["read_time"][fc.name] = max(times)
-        m["read_current"][fc.name] = max(currents)
+        m["read_time"][fc.name] = math.nan if any(map(math.isnan, times)) else max(times)
+        m["read_current"][fc.name] = math.nan if any(map(math.isnan, currents)) else max(currents)
         m["idle_current"][fc.name] = idle
-        detail[fc.name] = {"reads": reads}
+        dvs = [v[0] for key, v in r.items() if key.startswith("dv")]
+        sense = min(dvs) * 1e3 if dvs and not any(map(math.isnan, dvs)) else math.nan
+        if mc:
+            o = offsets[bench.mc_key(fc)]
+            m["decision_margin"][fc.name] = sense - abs(o["mean_mV"]) - 3 * o["sigma_mV"]
+        detail[fc.name] = {"reads": reads, "sense_margin_mV": sense, "seconds": j.seconds}
     extras = {"wall_s": time.time() - t0, "patterns": [f"{x:#04x}" for x in pats], "fault": fault,
-              "per_corner": detail, "bands": {"intact": p["link"], "blown": p["blown"], "ref": p["ref"]}}
+              "per_corner": detail, "offset_mc": offsets, "mc_seed": bench.MC_SEED,
+              "bands": {"intact": p["link"], "blown": p["blown"], "ref": p["ref"]},
+              "ramps_s": bench.RAMPS}
     return dict(m), extras
 
 
-def run(corners, p=None, fault=None, tag="", out_name="spec.json", quiet=False):
-    """Returns (ok, rows, extras) and writes build/fuse/<out_name>."""
-    measured, extras = measure(corners, p, fault, tag, quiet)
+def run(corners, p=None, fault=None, tag="", out_name="spec.json", quiet=False, mc=True, mc_runs=bench.MC_RUNS):
+    """Returns (ok, rows, extras) and writes build/fuse/<out_name>.  Every active row of
+    specs/fuse.toml is judged: a row this run did not measure is a FAIL, never a silent pass."""
+    measured, extras = measure(corners, p, fault, tag, quiet, mc, mc_runs)
+    for r in spec.load("fuse")["rows"]:
+        if not r.get("pending"):
+            measured.setdefault(r["key"], {})
     ok, rows = spec.check("fuse", measured, extras, out_name=out_name,
                           title=f"fuse specification: {len(corners)} corners" + (f", planted fault {fault}" if fault else ""))
     return ok, rows, extras

@@ -4,7 +4,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from ... import EstrimError
-from ...spice.netlist import render, mos_wrappers
+from ...spice.netlist import render
 from .size import load_params
 
 HERE = Path(__file__).resolve().parent
@@ -31,12 +31,8 @@ def subckt(p: dict | None = None, links: list[float] | None = None, fault: str |
     return render(HERE / "fuse.spice.j2", p=p, variants=variants, bits=bits, fault=fault, tag=tag, shared=shared)
 
 
-def include_text(p: dict | None = None, **kw) -> str:
-    return "\n".join([mos_wrappers(), subckt(p, **kw)])
-
-
-KIT_DEVICES = {"mosmm_n", "mosmm_p", "rppd", "rsil", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos",
-               "fuse_cmp", "fuse_bit", "fuse_bias", "fuse_por", "fuse_dly", "fuse_ctrl"}
+KIT_DEVICES = {"rppd", "rsil", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos",
+               "fuse_cmp", "fuse_bit", "fuse_bias", "fuse_por", "fuse_ctrl"}
 
 
 def ideal_elements(text: str) -> list[str]:

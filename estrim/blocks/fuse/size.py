@@ -38,7 +38,7 @@ CHOICE = {
     # Sense bias: I = (VDD - VSG)/Rb, mirrored 1:1 into each leg.  The supply dependence (2.7 to
     # 3.6 V) and the rppd corners spread it ~2x; the top must stay within 50 µA per bit for
     # two legs, which leaves ~11 µA per leg at the bottom.
-    "bias_r": {"w": 0.5, "l": 300.0},
+    "bias_r": {"w": 0.5, "l": 340.0},
     "sense_vsg_est": 0.85,     # V, diode VSG at ~16 µA (hand estimate; the bench measures)
 }
 
@@ -152,7 +152,7 @@ def size(verbose: bool = True) -> dict:
     p = {"link": dict(c["link"], **intact), "blown": {"min_ohm": c["blown_min_ohm"], "max_ohm": "open"},
          "ref": ref, "margins": margins, "sense": sense, "prog": prog, "bias_r": c["bias_r"],
          "link_ohm_by_corner": {r: {f"{t:g}": v for t, v in d.items()} for r, d in link.items()},
-         "devices": DEVICES, "por": POR, "ctrl": CTRL}
+         "devices": DEVICES, "por": POR}
     PARAMS.write_text(json.dumps(p, indent=1) + "\n")
     if verbose:
         print(f"intact link rsil w={c['link']['w']} l={c['link']['l']}: {intact['min_ohm']:.1f} .. {intact['max_ohm']:.1f} Ohm "
@@ -175,26 +175,29 @@ def load_params() -> dict:
 
 
 # Device sizes of the bit cell, POR, bias and controller (µm).  Reasons:
-#  - comparator input pair PMOS (inputs sit within ~100 mV of vss): W*L = 48 µm² for
-#    sigma(dVGS) ~ 1 mV (kit notes: 6.8 mV*µm / sqrt(WL)); L = 2 for matching and low gds.
-#  - latch devices short (fast regeneration) but not minimum, NMOS 1 µm wide.
-#  - sense mirrors L = 2 µm: matched leg currents (the sense compares voltages I*R), W/L = 2
-#    keeps the diode's VSG near 1 V so (vdd - VSG)/Rb holds up at low supply.
-#  - delay stages: long, narrow PMOS/NMOS current limiters charging a MOS gate capacitor;
-#    the delay is set by the limiter current, so the limiters are stacks of long devices.
+#  - sense mirrors (mir) L = 2 µm, the bias diode the same device: legs carry the bias current 1:1.
+#  - comparator tail 1/2 and second-stage load 1/4 of the leg current (same L as the diode):
+#    the comparator follows the bias and is off with it.
+#  - input pair PMOS 2 x 20/4 (160 µm² each side): sigma(dVGS) ~ 0.5 mV (kit notes 6.8 mV·µm);
+#    the NMOS mirror load 40/4 (160 µm², ~0.8 mV): wide and short so it runs in weak inversion at a
+#    low VGS, leaving the input pair (gates at ~0 V) out of triode at cold sf; these two set the offset.
+#  - second stage NMOS the load's W/L (its current density at I/4, no systematic offset to first
+#    order) but 64x smaller: o1 is the high-impedance node, near balance it slews on gm*dV
+#    (~0.5 µA at 7 mV), so its capacitance, mostly this gate, sets the decision time.
+#  - delay legs 0.5/4 from biasp (~1/16 of the leg current) into MOS gate capacitors.
 DEVICES = {
-    "cmp_in": {"w": 12.0, "l": 2.0, "m": 2},
-    "cmp_tail": {"w": 4.0, "l": 1.0, "m": 1},
-    "cmp_cin": {"w": 10.0, "l": 10.0, "m": 4},
-    "cmp_xp": {"w": 2.0, "l": 0.5, "m": 1},
-    "cmp_xn": {"w": 1.0, "l": 0.5, "m": 1},
-    "cmp_rst": {"w": 0.5, "l": 0.5, "m": 1},
     "mir": {"w": 4.0, "l": 2.0, "m": 1},
+    "cmp_tail": {"w": 2.0, "l": 2.0, "m": 1},
+    "cmp_ld2": {"w": 1.0, "l": 2.0, "m": 1},
+    "cmp_in": {"w": 20.0, "l": 4.0, "m": 2},
+    "cmp_load": {"w": 40.0, "l": 4.0, "m": 1},
+    "cmp_s2": {"w": 5.0, "l": 0.5, "m": 1},
     "sw": {"w": 1.0, "l": 0.5, "m": 1},
     "inv_n": {"w": 0.5, "l": 0.5, "m": 1},
     "inv_p": {"w": 1.0, "l": 0.5, "m": 1},
-    "dly_lim": {"w": 0.5, "l": 10.0, "m": 1},
+    "dly_lim": {"w": 0.5, "l": 4.0, "m": 1},
     "dly_cap": {"w": 10.0, "l": 10.0, "m": 1},
+    "dly_cap2": {"w": 5.0, "l": 5.0, "m": 1},
     "por_dio": {"w": 10.0, "l": 1.0, "m": 2},
     "por_sink": {"w": 0.3, "l": 10.0, "m": 1},
     "por_inv_n": {"w": 8.0, "l": 0.5, "m": 1},
@@ -205,8 +208,6 @@ DEVICES = {
 # by an inverter skewed low (strong NMOS, weak PMOS, threshold ~0.3 vdd): trips where
 # 0.7 vdd ~ 2 VSG, about 2.0 to 2.5 V over corners, below the 2.7 V minimum supply.
 POR = {"n_diodes": 2, "n_sink": 4}
-# Each controller delay stage: a stack of long PMOS limiters (a few µA) into the gate capacitor.
-CTRL = {"n_lim": 4}
 
 if __name__ == "__main__":
     size()

@@ -15,6 +15,9 @@ x{{ k }} vdd{{ k }} vss fsrc {% for i in range(8) %}pg {% endfor %}{% for i in r
 {% endfor %}
 .control
 option reltol=1e-3
+* 1 TOhm from every node to ground: the POR diode string's internal node has no DC path at a few
+* hundred mV of supply and stalls the time step; 3.6 pA per node changes no figure measured here
+option rshunt=1e12
 tran {{ tstep }} {{ t_end }} 0 {{ tmax }}
 {% for k in range(patterns|length) %}
 meas tran tpor{{ k }} when v(x{{ k }}.por)={{ fc.vdd / 2 }} rise=1
@@ -30,12 +33,16 @@ meas tran b{{ k }}_{{ i }} find v(f{{ k }}_{{ i }}) at={{ t_end - 10e-9 }}
 echo "@@ b{{ k }}_{{ i }} $&b{{ k }}_{{ i }}"
 {% endfor %}
 {% endfor %}
-* sense differential at the decision (lat rising), pattern 0, every bit: v(fz) - v(ref)
+* sense differential at the decision (lat rising), signed so that positive is the right
+* side, for the patterns 0x55 and 0xAA (every bit in both states)
+{% for k in margin_patterns %}
 {% for i in range(8) %}
-let dvn{{ i }} = v(x0.xb{{ i }}.fz) - v(x0.xb{{ i }}.ref)
-meas tran dv{{ i }} find dvn{{ i }} when v(x0.lat)={{ fc.vdd / 2 }} rise=1
-echo "@@ dv{{ i }} $&dv{{ i }}"
+let dvn{{ k }}_{{ i }} = {{ '' if (patterns[k] // 2 ** i) % 2 else '-' }}(v(x{{ k }}.xb{{ i }}.fz) - v(x{{ k }}.xb{{ i }}.ref))
+meas tran dv{{ k }}_{{ i }} find dvn{{ k }}_{{ i }} when v(x{{ k }}.lat)={{ fc.vdd / 2 }} rise=1
+echo "@@ dv{{ k }}_{{ i }} $&dv{{ k }}_{{ i }}"
 {% endfor %}
-wrdata wave.txt v(x0.xb0.fz) v(x0.xb0.ref) v(x0.xb0.outp) v(x0.xb0.outn) v(vdd0) v(x0.por) v(x0.lat) v(done0) v(x0.en) v(x0.xpor.x) v(x0.biasp)
+{% endfor %}
+rusage totiter traniter tranpoints tranaccepted tranrejected totanalysis
+wrdata wave.txt v(vdd0) v(x0.por) v(x0.xctl.porb) v(x0.lat) v(x0.latb) v(x0.xctl.c1) v(x0.xctl.c2) v(x0.xctl.doneb) v(done0) v(x0.xpor.xd1) v(x0.en) v(x0.biasp) v(x0.xb0.o2) v(f0_0) v(f0_1) i(vm0)
 .endc
 .end
