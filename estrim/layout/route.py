@@ -143,7 +143,7 @@ class Router:
         for name, dt in (("Metal2", None), ("Via2", None), ("Metal3", None), ("Metal3", PIN_DT),
                          ("Metal3", PIN_TEXT_DT)):
             shapes = top.shapes(self.cv.li(name, dt))
-            hits = [s for s in shapes.each() if col.contains(s.dbbox())]
+            hits = [s for s in shapes.each() if col.contains(s.dbbox().p1) and col.contains(s.dbbox().p2)]
             for s in hits:
                 shapes.transform(s, db.DTrans(snap(dx), 0.0))
                 moved += 1

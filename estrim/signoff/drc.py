@@ -1,6 +1,7 @@
 """Full DRC (main + maximal rule sets, no density: that belongs to a finished tile) with the kit deck."""
 from __future__ import annotations
 
+import hashlib
 import json
 import shutil
 import time
@@ -59,5 +60,33 @@ def run_drc(block: str, gds, timeout: float = 900, parts: int | None = None) -> 
         "databases": [str(f) for f in dbs], "exit_code": proc.returncode,
     }
     result["passed"] = result["errors"] == 0 and proc.returncode == 0
+    result["key"] = _key(gds)
     (out_dir / "drc.json").write_text(json.dumps(result, indent=1))
     return result
+
+
+def _key(gds: Path) -> str:
+    """What a DRC result depends on: the GDS bytes and the kit's deck files."""
+    h = hashlib.sha256(Path(gds).read_bytes())
+    deck = klayout_path() / "tech" / "drc"
+    for f in sorted(deck.rglob("*")):
+        if f.is_file():
+            st = f.stat()
+            h.update(f"{f.relative_to(deck)}:{st.st_size}:{st.st_mtime_ns}".encode())
+    return h.hexdigest()
+
+
+def run_drc_reuse(block: str, gds, **kw) -> dict:
+    """run_drc, unless build/<block>/drc.json already holds the result for these very GDS bytes and
+    deck (a generator writing without timestamps makes equal layouts byte-equal): a test and the
+    fault campaign then share one run of the unplanted layout."""
+    gds = Path(gds)
+    f = BUILD / block / "drc.json"
+    if gds.is_file() and f.is_file():
+        try:
+            old = json.loads(f.read_text())
+        except ValueError:
+            old = {}
+        if old.get("key") == _key(gds) and Path(old.get("gds", "")) == gds:
+            return old | {"reused": True}
+    return run_drc(block, gds, **kw)

@@ -110,9 +110,32 @@ def _opamp_faults():
     ]
 
 
+def _trimdac_faults():
+    from ..blocks.trimdac import layout
+    from .drc import run_drc, run_drc_reuse
+
+    # The unplanted layout at its usual place: its DRC result is the one tests/test_trimdac_layout.py
+    # left in build/trimdac/drc.json when the bytes are unchanged (reused, not rerun).
+    base = layout.build_layout()
+    gds_cut = OUT / "trimdac" / "spacing_cut" / f"{layout.TOP}.gds"
+    planted = layout.build_layout(out=gds_cut, fault="spacing_cut")["planted"]
+
+    def drc_ok(r):
+        # Caught only if DRC fails naming the rule the fault breaks.
+        rule = planted["rule"]
+        return r["errors"] == 0 or rule not in r["rules"], (
+            f"{r['errors']} errors" + (f" ({', '.join(f'{k}: {v}' for k, v in r['rules'].items())})" if r["rules"] else ""))
+
+    return [
+        (f"a spacing cut in the trim DAC ({planted['nets'][0]}/{planted['nets'][1]} Metal3 at "
+         f"{planted['gap_um']} um)", f"DRC names {planted['rule']}",
+         lambda: drc_ok(run_drc_reuse("trimdac", base["gds"])),
+         lambda: drc_ok(run_drc("faults/trimdac/spacing_cut", gds_cut))),
+    ]
+
+
 NOT_YET = [
     ("the fuse reference leg opened", "fuse read pattern and LVS", "fuse read path not finished (issue 5)"),
-    ("a spacing cut in the trim DAC", "DRC", "trim DAC not laid out (issue 6)"),
 ]
 
 
@@ -120,7 +143,7 @@ def campaign() -> bool:
     t0 = time.time()
     rows = []
     baseline_cache = {}
-    for fault, chk, clean_fn, planted_fn in _opamp_faults():
+    for fault, chk, clean_fn, planted_fn in _opamp_faults() + _trimdac_faults():
         if clean_fn is not None and chk not in baseline_cache:
             baseline_cache[chk] = clean_fn()
         clean_ok, clean_val = baseline_cache.get(chk, (True, "see above"))
