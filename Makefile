@@ -39,12 +39,15 @@ spec-trimdac: setup
 
 layout: setup
 	$(ESTRIM) layout opamp
+	$(ESTRIM) layout trimdac
 
 drc: layout
 	$(ESTRIM) drc opamp
+	$(ESTRIM) drc trimdac
 
 lvs: layout
 	$(ESTRIM) lvs opamp
+	$(ESTRIM) lvs trimdac
 
 layoutcheck: layout
 	$(ESTRIM) layoutcheck opamp

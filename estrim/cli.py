@@ -7,7 +7,7 @@ import sys
 from . import EstrimError
 
 BLOCKS_WITH_SPEC = ("opamp", "trimdac")
-LAID_OUT = ("opamp",)
+LAID_OUT = ("opamp", "trimdac")
 
 
 def _corners(args):
@@ -32,7 +32,7 @@ def cmd_spec(args):
         from . import pdk
         from .blocks.trimdac import check as tcheck
         if args.postlayout:
-            raise EstrimError("the trim DAC is not laid out yet: no post-layout run")
+            raise EstrimError("no post-layout run for the trim DAC yet: its extraction bench is not written")
         corners = _corners(args) if args.corners else pdk.short_grid()
         ok, _, _ = tcheck.run(corners, mc_runs, mc_sweeps=3 if args.short else 20)
         return 0 if ok else 1
@@ -46,10 +46,12 @@ def cmd_spec(args):
 
 
 def cmd_layout(args):
+    import importlib
     _block(args.block, LAID_OUT)
-    from .blocks.opamp import cdl, layout
+    layout = importlib.import_module(f"estrim.blocks.{args.block}.layout")
+    cdl = importlib.import_module(f"estrim.blocks.{args.block}.cdl")
     info = layout.build_layout()
-    print(f"wrote {info['gds']} ({info['width_um']:.1f} x {info['height_um']:.1f} um = {info['area_um2']:.0f} um2)")
+    print(f"wrote {info['gds']} ({info['area_um2']:.0f} um2)")
     print(f"wrote {cdl.write_cdl()}")
     return 0
 
@@ -77,7 +79,7 @@ def cmd_lvs(args):
 
 def cmd_layoutcheck(args):
     from .signoff.layout_check import check_layout
-    r = check_layout(_gds(_block(args.block, LAID_OUT)))
+    r = check_layout(_gds(_block(args.block, ('opamp',))))
     for g in r["groups"]:
         print(f"  group {'/'.join(g['devices'])}: centroid offset {g['centroid_offset_um']:.3f} um, "
               f"{'pass' if g['passed'] else 'FAIL'}")
