@@ -82,24 +82,24 @@ def link_values(pattern: int, p: dict) -> list[float]:
     return [p["blown"]["min_ohm"] if (pattern >> i) & 1 else p["link"]["max_ohm"] for i in range(8)]
 
 
-def pattern_deck(fc: FuseCorner, pats: list[int], p: dict | None = None, fault: str | None = None) -> str:
+def pattern_deck(fc: FuseCorner, pat: int, p: dict | None = None, fault: str | None = None) -> str:
+    """One pattern per deck: a transient that stalls on one pattern cannot take the others with
+    it, and the decks run side by side."""
     p = p or netlist.params()
-    parts = []
-    for k, pat in enumerate(pats):
-        parts.append(netlist.subckt(p, links=link_values(pat, p), fault=fault, tag=f"_{k}", shared=(k == 0)))
-    t_end = fc.t_ramp + 6e-6
-    mp = [k for k, x in enumerate(pats) if x in (0x55, 0xAA)]
-    return render(HERE / "pattern.cir.j2", fc=fc, patterns=pats, fuse="\n".join(parts),
+    if not 0 <= pat <= 255:
+        raise EstrimError(f"fuse pattern {pat}: must be a byte, 0..255")
+    sub = netlist.subckt(p, links=link_values(pat, p), fault=fault, tag="_0")
+    t_end = fc.t_ramp + 4e-6
+    return render(HERE / "pattern.cir.j2", fc=fc, pattern=pat, fuse=sub,
                   r_intact=p["link"]["max_ohm"], r_blown=p["blown"]["min_ohm"], t_end=t_end,
-                  tstep=1e-9, tmax=20e-9, margin_patterns=mp)
+                  tstep=1e-9, tmax=5e-9)
 
 
-def pattern_job(fc: FuseCorner, pats: list[int] | None = None, p: dict | None = None, fault: str | None = None,
+def pattern_job(fc: FuseCorner, pat: int, p: dict | None = None, fault: str | None = None,
                 tag: str = "") -> Job:
-    pats = pats if pats is not None else patterns()
     sub = f"{tag}/" if tag else ""
-    return Job(name=f"fuse {fc.name} pattern", deck=pattern_deck(fc, pats, p, fault),
-               run_dir=BUILD / "fuse" / "runs" / f"{sub}{fc.name}" / "pattern")
+    return Job(name=f"fuse {fc.name} {pat:#04x}", deck=pattern_deck(fc, pat, p, fault),
+               run_dir=BUILD / "fuse" / "runs" / f"{sub}{fc.name}" / f"pattern_{pat:02x}")
 
 
 MC_SEED = 11

@@ -24,9 +24,9 @@ def full_corners() -> list[bench.FuseCorner]:
     return bench.full_grid()
 
 
-def _bits(results: dict, k: int, vdd: float) -> int | None:
+def _bits(r: dict, vdd: float) -> int | None:
     try:
-        return sum(int(results[f"b{k}_{i}"][0] > vdd / 2) << i for i in range(8))
+        return sum(int(r[f"b{i}"][0] > vdd / 2) << i for i in range(8))
     except (KeyError, IndexError):
         return None
 
@@ -42,7 +42,9 @@ def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=b
         raise EstrimError("fuse check: no corners given")
     p = p or netlist.params()
     pats = bench.patterns()
-    jobs = [bench.pattern_job(fc, pats, p, fault=fault, tag=tag) for fc in corners]
+    # one deck per (corner, pattern): a transient that stalls on one pattern costs that pattern
+    # only (its figures stay NaN and fail), and the decks spread over the cores
+    jobs = {(fc.name, pat): bench.pattern_job(fc, pat, p, fault=fault, tag=tag) for fc in corners for pat in pats}
     mcj = {}
     if mc:
         for fc in corners:
@@ -50,7 +52,7 @@ def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=b
                 mcj[bench.mc_key(fc)] = bench.mc_jobs(fc, p, n_runs=mc_runs, tag=tag)
     t0 = time.time()
     # longest first: the slow-ramp decks, then the Monte Carlo, so two cores stay busy to the end
-    order = sorted(jobs, key=lambda j: "slow" not in j.name) + [j for v in mcj.values() for j in v]
+    order = sorted(jobs.values(), key=lambda j: "slow" not in j.name) + [j for v in mcj.values() for j in v]
     run_many(order, label="fuse", quiet=quiet)
     offsets = {}
     for key, (nom, mcr) in mcj.items():
@@ -63,29 +65,30 @@ def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=b
             offsets[key] = {"mean_mV": float(off.mean()), "sigma_mV": float(off.std(ddof=1)), "n": int(v.size),
                             "dc_flip_nominal_mV": -v0 * 1e3}
     m, detail = defaultdict(dict), {}
-    for fc, j in zip(corners, jobs):
-        r = j.results
-        errors, times, currents, idle = 0, [], [], 0.0
+    for fc in corners:
+        errors, times, currents, idle, dvs, secs = 0, [], [], [], [], 0.0
         reads = {}
-        for k, pat in enumerate(pats):
-            got = _bits(r, k, fc.vdd)
+        for pat in pats:
+            j = jobs[(fc.name, pat)]
+            r, secs = j.results, secs + j.seconds
+            got = _bits(r, fc.vdd)
             reads[f"{pat:#04x}"] = None if got is None else f"{got:#04x}"
             errors += 8 if got is None else bin(got ^ pat).count("1")
-            tp, td = _first(r, f"tpor{k}"), _first(r, f"tdone{k}")
+            tp, td = _first(r, "tpor"), _first(r, "tdone")
             times.append((td - tp) * 1e6)
-            currents.append(abs(_first(r, f"q{k}")) / (td - tp) / 8 * 1e6)
-            idle = max(idle, abs(_first(r, f"iend{k}")) * 1e6)
+            currents.append(abs(_first(r, "q")) / (td - tp) / 8 * 1e6)
+            idle.append(abs(_first(r, "iend")) * 1e6)
+            dvs += [_first(r, f"dv{i}") for i in range(8)]
         # a missing figure stays NaN, which the checker fails (max() would drop it silently)
         m["read_errors"][fc.name] = float(errors)
         m["read_time"][fc.name] = math.nan if any(map(math.isnan, times)) else max(times)
         m["read_current"][fc.name] = math.nan if any(map(math.isnan, currents)) else max(currents)
-        m["idle_current"][fc.name] = idle
-        dvs = [v[0] for key, v in r.items() if key.startswith("dv")]
+        m["idle_current"][fc.name] = math.nan if any(map(math.isnan, idle)) else max(idle)
         sense = min(dvs) * 1e3 if dvs and not any(map(math.isnan, dvs)) else math.nan
         if mc:
             o = offsets[bench.mc_key(fc)]
             m["decision_margin"][fc.name] = sense - abs(o["mean_mV"]) - 3 * o["sigma_mV"]
-        detail[fc.name] = {"reads": reads, "sense_margin_mV": sense, "seconds": j.seconds}
+        detail[fc.name] = {"reads": reads, "sense_margin_mV": sense, "cpu_seconds": secs}
     extras = {"wall_s": time.time() - t0, "patterns": [f"{x:#04x}" for x in pats], "fault": fault,
               "per_corner": detail, "offset_mc": offsets, "mc_seed": bench.MC_SEED,
               "bands": {"intact": p["link"], "blown": p["blown"], "ref": p["ref"]},

@@ -39,6 +39,12 @@ xrb biasp nb vss rppd w={{ p.bias_r.w }}u l={{ p.bias_r.l }}u
 * can hold it; the gate capacitor keeps x low until the level is real.
 {{ mos('cx', 'n', 'vss', 'x', 'vss', 'vss', 'dly_cap') }}
 {% for i in range(1, p.por.n_diodes) %}
+* a bleeder from each diode midpoint while the detector is armed: with the diodes alone the midpoint
+* carries only the pA the sink lets through below the trip, a node nothing defines (the transient
+* stalls on it); off after the read with the sink
+{{ mos('bl%d' % i, 'n', 'xd%d' % i, 'doneb', 'vss', 'vss', 'por_sink') }}
+{% endfor %}
+{% for i in range(1, p.por.n_diodes) %}
 * the diode midpoint has no DC path at a few hundred mV of supply; a gate capacitor keeps it
 * from being a bare junction node (the simulator's time step stalls on it otherwise)
 {{ mos('cd%d' % i, 'n', 'vss', 'xd%d' % i, 'vss', 'vss', 'dly_cap2') }}
@@ -46,6 +52,7 @@ xrb biasp nb vss rppd w={{ p.bias_r.w }}u l={{ p.bias_r.l }}u
 {{ inv('idn', 'done', 'doneb') }}
 * with the sink off x would float on leakage alone (the diode midpoint may: both its diodes then sit at zero bias)
 {{ mos('px', 'p', 'x', 'doneb', 'vdd', 'vdd', 'sw') }}
+
 {{ mos('i1n', 'n', 'xb', 'x', 'vss', 'vss', 'por_inv_n') }}
 {{ mos('i1p', 'p', 'xb', 'x', 'vdd', 'vdd', 'por_inv_p') }}
 * xb held to vdd by a capacitor while a fast ramp outruns the weak pull-up: no early por glitch
@@ -58,12 +65,14 @@ xrb biasp nb vss rppd w={{ p.bias_r.w }}u l={{ p.bias_r.l }}u
 * numerator and denominator, so it spreads far less than a fixed current would.  done follows
 * when c2 (released only once lat is high) crosses; done ends the sense.  Both steps hold
 * themselves (keeper PMOS) so leakage of the floating capacitors after the bias is off cannot
-* reopen the bit latches; por low clears them.
+* reopen the bit latches; por low clears them.  lat's keeper is weak (a few µA): a strong one
+* closes a loop fast enough to swing lat rail to rail in well under a ns, an edge the bit latches
+* then see while both their paths conduct, and which a transient step can jump across.
 .subckt fuse_ctrl por biasp en lat latb done vdd vss
 {{ inv('ip', 'por', 'porb') }}
 {{ mos('l1', 'p', 'c1', 'biasp', 'vdd', 'vdd', 'dly_lim') }}
 {{ mos('r1', 'n', 'c1', 'porb', 'vss', 'vss', 'sw') }}
-{{ mos('k1', 'p', 'c1', 'latb', 'vdd', 'vdd', 'sw') }}
+{{ mos('k1', 'p', 'c1', 'latb', 'vdd', 'vdd', 'keep') }}
 {{ mos('c1', 'n', 'vss', 'c1', 'vss', 'vss', 'dly_cap') }}
 {{ inv('i1', 'c1', 'latb') }}
 {{ inv('i1b', 'latb', 'lat') }}
@@ -72,6 +81,8 @@ xrb biasp nb vss rppd w={{ p.bias_r.w }}u l={{ p.bias_r.l }}u
 {{ mos('l2', 'p', 'c2', 'biasp', 'vdd', 'vdd', 'dly_lim') }}
 {{ mos('r2', 'n', 'c2', 'porb', 'vss', 'vss', 'sw') }}
 {{ mos('r2b', 'n', 'c2', 'latb', 'vss', 'vss', 'sw') }}
+* strong keeper here: done turns the bias off and with it c2's charging leg, so the keeper must
+* take over at once or c2 would stall at the inverter threshold
 {{ mos('k2', 'p', 'c2', 'doneb', 'vdd', 'vdd', 'sw') }}
 {{ mos('c2', 'n', 'vss', 'c2', 'vss', 'vss', 'dly_cap2') }}
 {{ inv('i2', 'c2', 'doneb') }}
