@@ -28,8 +28,9 @@ CONN = {
     "mn1": ("x", "x", "vss", "vss"),
     "mn2": ("ng", "x", "vss", "vss"),
     "mnn": ("pg", "ng", "vss", "vss"),
-    "mpsu1": ("sp", "vss", "vdd", "vdd"),
-    "mpsu2": ("sj", "vss", "sp", "vdd"),
+    # gates on the OTA diode x (~0.85 V running, 0 when off): a gate on vss would see the full 3.6 V
+    "mpsu1": ("sp", "x", "vdd", "vdd"),
+    "mpsu2": ("sj", "x", "sp", "vdd"),
     "mnk": ("sj", "vref", "vss", "vss"),
     "mnsu": ("pg", "sj", "vss", "vss"),
 }

@@ -56,8 +56,8 @@ CHOICE = {
 }
 
 
-def _kit_deck() -> str:
-    c = pdk.Corner("tt", 27.0, 3.3)
+def _kit_deck(hbt: str) -> str:
+    c = pdk.Corner({"typ": "tt", "wcs": "ss", "bcs": "ff"}[hbt], 27.0, 3.3)
     n = CHOICE["n_ratio"]
     lines = ["* bandgap sizing: npn13G2 VBE(T) at a PTAT current, rppd sheet and heads", c.lib_lines(),
              "iq1 0 c1 dc 2u", "xq1 c1 c1 0 0 npn13G2 Nx=1",
@@ -76,13 +76,21 @@ def _kit_deck() -> str:
 
 
 def kit_facts() -> dict:
-    job = run_many([Job("bandgap sizing", _kit_deck(), BUILD / "bandgap" / "size")], label="bandgap", quiet=True)[0]
-    r = job.results
+    """VBE(T) of q1 and q2 at each HBT corner (the pdk pairing picks hbt with the MOS corner),
+    the rppd sheet and heads at typical, and the rppd sheet spread of the corners."""
+    jobs = [Job(f"bandgap sizing hbt_{h}", _kit_deck(h), BUILD / "bandgap" / "size" / h) for h in pdk.HBT_CORNERS]
+    run_many(jobs, label="bandgap", quiet=True)
     i27 = int(np.argmin(np.abs(np.array(TEMPS) - 27)))
-    r10, r100 = r["r10"][i27], r["r100"][i27]
-    sheet = (r100 - r10) / 90.0
-    return {"temps": TEMPS, "vbe1": r["vbe1"], "vbe2": r["vbe2"], "iq_ref": 2e-6,
-            "rppd_sheet": sheet, "rppd_heads": r10 - 10 * sheet}
+    out = {"temps": TEMPS, "iq_ref": 2e-6, "hbt": {}, "sheet": {}}
+    for h, j in zip(pdk.HBT_CORNERS, jobs):
+        r = j.results
+        out["hbt"][h] = {"vbe1": r["vbe1"], "vbe2": r["vbe2"]}
+        r10, r100 = r["r10"][i27], r["r100"][i27]
+        out["sheet"][h] = (r100 - r10) / 90.0
+        if h == "typ":
+            out["rppd_sheet"], out["rppd_heads"] = out["sheet"][h], r10 - 10 * out["sheet"][h]
+    out["vbe1"], out["vbe2"] = out["hbt"]["typ"]["vbe1"], out["hbt"]["typ"]["vbe2"]
+    return out
 
 
 def box_ppm(v: np.ndarray, temps) -> float:
@@ -119,7 +127,19 @@ def size(verbose: bool = True, facts: dict | None = None) -> dict:
         # the measured ΔVBE, not VT ln N: npn13G2's emitter scaling is not exactly Nx (a few mV at 125 °C)
         def drift(k):
             return box_ppm(vbe / k + dvbe_sim, temps)
-        k = minimize_scalar(drift, bounds=(2, 30), method="bounded").x
+
+        # Every current scales with 1/R, so a RES corner moves VBE by VT ln(R_typ/R): a PTAT term that
+        # tilts VREF by ~8 ppm/C; the HBT corners move VBE(T) itself.  k is chosen for the worst of
+        # the HBT x RES combinations (minimax), not for typical.
+        def worst(k):
+            w = 0.0
+            for h, d in f["hbt"].items():
+                dv = np.array(d["vbe1"]) - np.array(d["vbe2"])
+                for rs in f["sheet"].values():
+                    v = np.array(d["vbe1"]) + vt * math.log(iq / f["iq_ref"] * f["rppd_sheet"] / rs)
+                    w = max(w, box_ppm(v / k + dv, temps))
+            return w
+        k = minimize_scalar(worst, bounds=(2, 30), method="bounded").x
         i27 = int(np.argmin(np.abs(temps - 27)))
         ptat27, ctat27 = dvbe_sim[i27], vbe[i27] / k
         iq = c["i_branch"] * ptat27 / (ptat27 + ctat27)
@@ -199,7 +219,7 @@ def size(verbose: bool = True, facts: dict | None = None) -> dict:
         "choices": c,
         "kit_facts": {"rppd_sheet": sh, "rppd_heads": hd, "vbe1_27C": float(np.interp(27, temps, vbe_ref))},
         "predicted": {"k_r2_r1": k, "r1": r1, "r2": r2, "r3": r3, "iq_27C_uA": iq * 1e6,
-                      "drift_ppm": pred_drift, "vref": c["vref"],
+                      "drift_ppm": pred_drift, "drift_worst_ppm": worst(k), "vref": c["vref"],
                       "loop_gain_db": 20 * math.log10(loop), "vref_sigma_mv": g_off * sig_vos * 1e3,
                       "current_ua": i_total * 1e6},
     }
@@ -207,7 +227,7 @@ def size(verbose: bool = True, facts: dict | None = None) -> dict:
         pr = out["predicted"]
         print(f"R2/R1 = {k:.3f}, R1 = {r1/1e3:.2f} k, R2 = {r2/1e3:.1f} k, R3 = {r3/1e3:.1f} k, "
               f"iq = {iq*1e6:.2f} uA of {c['i_branch']*1e6:.1f} uA")
-        print(f"predicted drift {pred_drift:.1f} ppm/C (first-order, VBE curvature only), "
+        print(f"predicted drift {pred_drift:.1f} ppm/C typical, {pr['drift_worst_ppm']:.1f} worst HBT x RES corner, "
               f"loop gain {pr['loop_gain_db']:.0f} dB, sigma(VREF) from OTA offset {pr['vref_sigma_mv']:.2f} mV, "
               f"current {pr['current_ua']:.0f} uA incl. {out['ibias_out']*1e6:.0f} uA bias")
         for kk, d in devs.items():

@@ -1,0 +1,211 @@
+"""`estrim spec bandgap`: drift, line regulation, current, start-up, PSRR, Monte Carlo, bias current
+and ratings, held against specs/bandgap.toml; and the op-amp's short table on this generator's bias."""
+from __future__ import annotations
+
+import contextlib
+import time
+from collections import defaultdict
+
+import numpy as np
+
+from ... import pdk
+from ...spice import montecarlo as mc
+from ...spice.run import run_many
+from .. import spec
+from . import bench, netlist
+
+MC_SEED = 20261217
+VCE_RATING = 1.6     # npn13G2, kit model vce_max
+MOS_RATING = 3.3     # hv MOS
+SUPPLIES = (2.7, 3.3, 3.6)  # the order the drift bench reports them in
+T_SLOW, T_FAST, T_STOP = 200e-6, 1e-6, 400e-6
+
+
+def drift_sections(corners, cross: bool) -> list[bench.Sections]:
+    mos = sorted({c.mos for c in corners}, key=pdk.MOS_CORNERS.index)
+    if cross:
+        return [bench.Sections(m, h, r) for m in mos for h in pdk.HBT_CORNERS for r in pdk.RES_CORNERS]
+    return [bench.Sections(m) for m in mos]
+
+
+def _node(nodes: dict, name: str, i: int) -> float:
+    if name == "vss":
+        return 0.0
+    key = name if name in ("vdd", "vref", "ibias") else f"x1_{name}"
+    return nodes[f"node_{key}"][i]
+
+
+def ratings(res: dict, hbt_conn=None) -> dict:
+    """Worst VCE/VBC per HBT and worst |VDS|,|VGS|,|VGD| of the MOS over every point of a drift session."""
+    hbt_conn = hbt_conn or netlist.HBT_CONN
+    n = len(res["vref"])
+    out = {"hbt": {}, "mos": (0.0, "")}
+    for q, (c, b, e, _s) in hbt_conn.items():
+        vce = max(_node(res, c, i) - _node(res, e, i) for i in range(n))
+        vbc = max(_node(res, b, i) - _node(res, c, i) for i in range(n))
+        vcb = max(_node(res, c, i) - _node(res, b, i) for i in range(n))
+        out["hbt"][q] = {"vce": vce, "vbc_fwd": vbc, "vcb_rev": vcb}
+    worst, who = 0.0, ""
+    for dev, (d, g, s, _b) in netlist.CONN.items():
+        for i in range(n):
+            vd, vg, vs = (_node(res, x, i) for x in (d, g, s))
+            for label, val in (("VDS", vd - vs), ("VGS", vg - vs), ("VGD", vg - vd)):
+                if abs(val) > worst:
+                    worst, who = abs(val), f"{dev} {label}"
+    out["mos"] = (worst, who)
+    return out
+
+
+def _settle(path, col, final, band, t_from):
+    d = np.loadtxt(path)
+    t, v = d[:, 0], d[:, 2 * col + 1]
+    out = np.where(np.abs(v - final) > band)[0]
+    if len(out) == 0:
+        return 0.0
+    if out[-1] == len(t) - 1:
+        return float("inf")
+    return max(0.0, float(t[out[-1] + 1] - t_from))
+
+
+def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_conn=None):
+    p = p or netlist.params()
+    cross = len(corners) > len(pdk.SHORT_CORNERS) if cross is None else cross
+    secs = drift_sections(corners, cross)
+    kw = dict(p=p, tag=tag, hbt_conn=hbt_conn)
+    drift_jobs = [bench.job("drift", s, 27.0, 3.3, temps=bench.DRIFT_TEMPS, **kw) for s in secs]
+    psrr_jobs = [bench.job("psrr", bench.Sections(c.mos), c.temp, c.vdd, **kw) for c in corners]
+    su_jobs = [bench.job("startup", bench.Sections(c.mos), c.temp, c.vdd, t_slow=T_SLOW, t_fast=T_FAST,
+                         t_stop=T_STOP, **kw) for c in corners]
+    for j in su_jobs:
+        j.timeout = 300.0
+    typ = pdk.parse_corner("tt_27C_3v3")
+    mc_jobs = [bench.job("mc", bench.Sections("tt"), typ.temp, typ.vdd, mismatch=True, seed=MC_SEED,
+                         n_runs=mc_runs, **kw)] if mc_runs else []
+    t0 = time.time()
+    run_many(drift_jobs + psrr_jobs + su_jobs + mc_jobs, label="bandgap", quiet=quiet)
+    wall = time.time() - t0
+
+    m = defaultdict(dict)
+    detail = {"drift": {}, "hbt": {}, "mos_soa": {}}
+    nt, ns = len(bench.DRIFT_TEMPS), len(SUPPLIES)
+    i27 = bench.DRIFT_TEMPS.index(27.0)
+    for s, j in zip(secs, drift_jobs):
+        r = j.results
+        vref = np.array(r["vref"]).reshape(nt, ns)
+        iout = -np.array(r["iout"]).reshape(nt, ns)   # current into the stand-in diode
+        idd = -np.array(r["idd"]).reshape(nt, ns)
+        for k, v in enumerate(SUPPLIES):
+            name = f"{s.name} {v:g}V"
+            col = vref[:, k]
+            m["drift"][name] = float((col.max() - col.min()) / col.mean() / 165.0 * 1e6)
+            m["ibias_min"][name] = float(iout[:, k].min() * 1e6)
+            m["ibias_max"][name] = float(iout[:, k].max() * 1e6)
+            ic = iout[:, k]
+            m["ibias_tc"][name] = float((ic.max() - ic.min()) / ic.mean() / 165.0 * 1e6)
+            # the generator's own current: what the supply gives minus what it delivers to the op-amp
+            m["current"][name] = float((idd[:, k] - iout[:, k]).max() * 1e6)
+            m["vref_abs"][name] = float(np.abs(col - 1.0).max() / 1.0 * 100)
+            detail["drift"][name] = {"vref_min": float(col.min()), "vref_max": float(col.max()),
+                                     "t_min": bench.DRIFT_TEMPS[int(col.argmin())],
+                                     "t_max": bench.DRIFT_TEMPS[int(col.argmax())]}
+        for ti, t in enumerate(bench.DRIFT_TEMPS):
+            m["line_reg"][f"{s.name} {t:g}C"] = float(abs(vref[ti, 2] - vref[ti, 0]) / 0.9 * 1e3)
+        rt = ratings(r, hbt_conn)
+        m["vce"][s.name] = max(h["vce"] for h in rt["hbt"].values())
+        m["vbc_fwd"][s.name] = max(h["vbc_fwd"] for h in rt["hbt"].values())
+        m["soa"][s.name] = rt["mos"][0]
+        detail["hbt"][s.name] = rt["hbt"]
+        detail["mos_soa"][s.name] = rt["mos"][1]
+    for c, j in zip(corners, psrr_jobs):
+        m["psrr"][c.name] = j.results["psrr"][0]
+    for c, j in zip(corners, su_jobs):
+        path = j.run_dir / "startup.txt"
+        d = np.loadtxt(path)
+        for col, case, t_from in ((0, "slow", T_SLOW), (1, "fast", T_FAST), (2, "zero-state", 0.0)):
+            final = float(d[-1, 2 * col + 1])
+            # a start into a wrong state (diodes off: vref ~ 0.25 V) settles too, but not near 1 V
+            t = _settle(path, col, final, 0.01 * final, t_from) if abs(final - 1.0) < 0.05 else float("inf")
+            m["startup"][f"{c.name} {case}"] = t * 1e6
+    mc_stats = {}
+    if mc_jobs:
+        r = mc_jobs[0].results
+        v = np.array(r["vref"])
+        st = mc.stats(v * 1e3)
+        sti = mc.stats(-np.array(r["iout"]) * 1e6)
+        mc_stats = {"vref_mV": st, "ibias_uA": sti}
+        m["mc_vref"][f"{typ.name} MC{mc_runs}"] = 3 * st["sigma"] / st["mean"] * 100
+        m["mc_ibias"][f"{typ.name} MC{mc_runs}"] = 3 * sti["sigma"] / sti["mean"] * 100
+    extras = {"wall_s": wall, "mc_seed": MC_SEED, "mc_runs": mc_runs, "mc": mc_stats, "detail": detail,
+              "drift_sections": [s.name for s in secs], "n_corners": len(corners)}
+    return dict(m), extras
+
+
+def print_ratings(extras):
+    print("\nHBT ratings (npn13G2 VCE <= 1.6 V), worst over every drift point:")
+    per = defaultdict(lambda: {"vce": -9, "vbc_fwd": -9, "vcb_rev": -9})
+    for sec, d in extras["detail"]["hbt"].items():
+        for q, v in d.items():
+            for k in v:
+                per[q][k] = max(per[q][k], v[k])
+    for q, v in per.items():
+        print(f"  {q}: VCE {v['vce']:.3f} V, VBC (forward) {v['vbc_fwd']:.3f} V, VCB (reverse) {v['vcb_rev']:.3f} V")
+
+
+def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cross=None, hbt_conn=None,
+        opamp=True):
+    """The bandgap table; with opamp=True also the op-amp's table on this generator's bias (in extras)."""
+    measured, extras = measure(corners, p, mc_runs, tag=tag, quiet=quiet, cross=cross, hbt_conn=hbt_conn)
+    if opamp:
+        ok_o, rows_o, ex_o = opamp_on_bias(corners, p, quiet=quiet)
+        extras["opamp_on_bias"] = {"ok": ok_o, "rows": rows_o, "wall_s": ex_o["wall_s"]}
+        measured["opamp_table"] = {"opamp short table on real bias": 1.0 if ok_o else 0.0}
+    ok, rows = spec.check("bandgap", measured, extras, out_name=out_name,
+                          title=f"bandgap specification: {len(corners)} corners, drift on "
+                                f"{len(extras['drift_sections'])} MOS x HBT x RES sections x 3 supplies, "
+                                f"MC {mc_runs} runs (seed {MC_SEED})")
+    print_ratings(extras)
+    if mc_runs:
+        s = extras["mc"]["vref_mV"]
+        print(f"vref MC: mean {s['mean']:.2f} mV, sigma {s['sigma']:.2f} mV; ibias sigma "
+              f"{extras['mc']['ibias_uA']['sigma']:.3f} uA")
+    print(f"wall time {extras['wall_s']:.1f} s")
+    return ok, rows, extras
+
+
+@contextlib.contextmanager
+def _real_bias(p=None):
+    """Have the op-amp's benches take their bias from estrim_bandgap instead of the ideal source.
+
+    The op-amp's bench.job is wrapped for the duration: each deck's ideal bias source becomes the
+    generator, whose output drives the op-amp's ibias pin (the start-up bench's ramped source becomes
+    a generator on the ramped supply).  The op-amp's files are not changed."""
+    from ..opamp import bench as obench
+    orig = obench.job
+    bg = netlist.include_text(p, wrappers=False)
+
+    def job(b, corner, pp=None, tag="", **extra):
+        j = orig(b, corner, pp, tag=f"bandgap_bias/{tag}" if tag else "bandgap_bias", **extra)
+        lines = []
+        for line in j.deck.splitlines():
+            if line.startswith("ib vdd ibias "):
+                line = "xbg vdd vss vref_bg ibias estrim_bandgap"
+            elif line.startswith("ibr vdd_r ib_r "):
+                line = "xbgr vdd_r vss vref_bgr ib_r estrim_bandgap"
+            lines.append(line)
+        text = "\n".join(lines) + "\n"
+        if "xbg vdd" not in text:
+            raise RuntimeError(f"op-amp bench {b}: no ideal bias source to replace")
+        j.deck = text.replace("\n.control", "\n" + bg + "\n.control", 1)
+        return j
+
+    obench.job = job
+    try:
+        yield
+    finally:
+        obench.job = orig
+
+
+def opamp_on_bias(corners, p=None, mc_runs=50, quiet=False):
+    from ..opamp import check as ocheck
+    with _real_bias(p):
+        return ocheck.run(corners, mc_runs, tag="real_bias", out_name="spec_bandgap_bias.json", quiet=quiet)
