@@ -42,10 +42,11 @@ CHOICE = {
     "cmim_density": 1.5e-15,  # F/µm², kit notes
     "rppd_sheet": 258.0,   # Ω/□ typical
     "rppd_w": 1.0,         # µm
-    # Rz = rz_factor * (1 + CL/Cc)/gm6: 1.0 puts the zero on p2 at typical; gm6 and CL/Cc move
-    # with corners (ff/125 C/2.7 V left 61 deg at 1.0), so the zero sits 30 % lower, in the LHP,
-    # where its phase lead covers the spread (measured 68 deg worst at 1.3).
-    "rz_factor": 1.3,
+    # Rz = rz_factor * (1 + CL/Cc)/gm6: 1.0 puts the zero on p2 at typical; gm6 and CL/Cc move with
+    # corners, and the layout adds routing and rppd-body capacitance at n2.  At 1.3 the schematic held
+    # 68 deg but the extracted netlist fell to 57 deg at ff/125 C/2.7 V; at 2.0 the LHP zero sits low
+    # enough to hold >= 68 deg after extraction (measured), at the cost of a higher UGB (more margin there).
+    "rz_factor": 2.0,
 }
 
 
