@@ -6,31 +6,32 @@ Kit: IHP SG13G2 (`ihp-sg13g2`), ngspice batch, corner libraries cornerMOShv/HBT/
 ## estrim_opamp — two-stage Miller op-amp
 
 Pins: `inp` `inn` (inputs), `out`, `vdd`, `vss`, `ibias` (10 µA into a diode-connected NMOS).
-Supply 2.7 to 3.6 V, -40 to 125 °C. Compensation Cc = 1.72 pF (cap_cmim) with Rz = 4.11 kΩ (rppd).
+Supply 2.7 to 3.6 V, -40 to 125 °C. Compensation Cc = 1.72 pF (cap_cmim) with Rz = 6.32 kΩ (rppd).
 
-Run: 3 PVT corners, offset Monte Carlo 50 runs (seed 20261216), wall time 37 s.
+Run: 45 PVT corners, offset Monte Carlo 200 runs (seed 20261216), wall time 93 s.
+Offset σ at typical: mismatch wrappers 1.292 mV, kit mismatch library 1.248 mV.
 
 | Figure | Brief | Limit in force | Min | Typ | Max | Worst corner | Result |
 |---|---|---|---|---|---|---|---|
-| DC gain | ≥ 70 dB | 70 dB | 88.78 | 91.08 | 91.86 | ss_125C_2v7 | PASS |
-| Unity-gain bandwidth, 1 pF load | ≥ 10 MHz | 10 MHz | 12.84 | 17.88 | 22.93 | ss_125C_2v7 | PASS |
-| Phase margin | ≥ 60 deg | 60 deg | 76.35 | 78.76 | 78.76 | ff_m40C_3v6 | PASS |
-| CMRR at 1 kHz | ≥ 70 dB | 70 dB | 91.02 | 94.72 | 95.38 | ss_125C_2v7 | PASS |
-| PSRR+ (VDD) at 1 kHz | ≥ 60 dB | 60 dB | 81.96 | 84.91 | 87.04 | ss_125C_2v7 | PASS |
-| PSRR- (VSS) at 1 kHz | ≥ 60 dB | 60 dB | 94.88 | 106.8 | 112.5 | ss_125C_2v7 | PASS |
+| DC gain | ≥ 70 dB | 70 dB | 88.61 | 91.08 | 92.07 | fs_125C_2v7 | PASS |
+| Unity-gain bandwidth, 1 pF load | ≥ 10 MHz | 10 MHz | 16.16 | 24.86 | 41.53 | ss_125C_2v7 | PASS |
+| Phase margin | ≥ 60 deg | 60 deg | 81.57 | 92.74 | 97.4 | ff_125C_2v7 | PASS |
+| CMRR at 1 kHz | ≥ 70 dB | 70 dB | 91.02 | 94.72 | 95.56 | ss_125C_2v7 | PASS |
+| PSRR+ (VDD) at 1 kHz | ≥ 60 dB | 60 dB | 81.95 | 84.9 | 87.04 | ss_125C_2v7 | PASS |
+| PSRR- (VSS) at 1 kHz | ≥ 60 dB | 60 dB | 93.68 | 106.8 | 119.1 | ss_m40C_2v7 | PASS |
 | Input noise at 100 kHz | ≤ 40 nV/rtHz | 40 nV/rtHz | 15.26 | 18.45 | 23.69 | ss_125C_2v7 | PASS |
-| Slew rate, rising | ≥ 5 V/us | 5 V/us | 15.94 | 17.95 | 20.31 | ss_125C_2v7 | PASS |
-| Slew rate, falling | ≥ 5 V/us | 5 V/us | 13.98 | 15.61 | 17.39 | ss_125C_2v7 | PASS |
-| Offset, 3 sigma untrimmed (\|mean\| + 3 sigma) | ≤ 6 mV | 6 mV | 4.434 | 4.434 | 4.518 | ss_125C_2v7 MC50 | PASS |
-| Op-amp supply current (share of the 450 uA total) | ≤ 450 uA | 250 uA | 141.4 | 143.2 | 144.6 | ff_m40C_3v6 | PASS |
-| Settling to 0.1 %, 1 V step, unity buffer | none | 500 ns | 63.98 | 78.19 | 93.11 | ss_125C_2v7 | PASS |
-| Start-up: output at its operating point after a 10 us supply ramp | none | 20 us | 9.913 | 9.923 | 9.933 | ff_m40C_3v6 | PASS |
-| Worst \|VDS\|,\|VGS\|,\|VGD\| at the operating point | none | 3.3 V | 1.35 | 1.65 | 1.8 | ff_m40C_3v6 | PASS |
+| Slew rate, rising | ≥ 5 V/us | 5 V/us | 15.96 | 17.89 | 20.19 | ss_125C_2v7 | PASS |
+| Slew rate, falling | ≥ 5 V/us | 5 V/us | 13.93 | 15.66 | 17.43 | ss_m40C_2v7 | PASS |
+| Offset, 3 sigma untrimmed (\|mean\| + 3 sigma) | ≤ 6 mV | 6 mV | 4.057 | 4.057 | 4.117 | ss_125C_2v7 MC200 | PASS |
+| Op-amp supply current (share of the 450 uA total) | ≤ 450 uA | 250 uA | 141.1 | 143.2 | 144.6 | ff_m40C_3v6 | PASS |
+| Settling to 0.1 %, 1 V step, unity buffer | none | 500 ns | 81.83 | 104.2 | 127.6 | ss_125C_2v7 | PASS |
+| Start-up: output at its operating point after a 10 us supply ramp | none | 20 us | 9.913 | 9.923 | 9.933 | tt_m40C_3v6 | PASS |
+| Worst \|VDS\|,\|VGS\|,\|VGD\| at the operating point | none | 3.3 V | 1.35 | 1.65 | 1.8 | tt_125C_3v6 | PASS |
 | Offset, 3 sigma trimmed | ≤ 0.5 mV | 0.5 mV | | | | | pending: trim DAC and top-level bench (issues 6, 7) |
 | Bandgap drift, -40 to 125 C | ≤ 30 ppm/C | 30 ppm/C | | | | | pending: bandgap block (issue 4) |
 | Fuse read: correct at every corner, within 5 us of POR, <= 50 uA per bit | ≤ 5 us | 5 us | | | | | pending: fuse block (issue 5) |
 | Total current | ≤ 450 uA | 450 uA | | | | | pending: top level (issue 7) |
-| Area | ≤ 0.15 mm2 | 0.15 mm2 | | | | | pending: layout (issues 3, 7) |
+| Area, whole subsystem | ≤ 0.15 mm2 | 0.15 mm2 | | | | | pending: top-level layout (issue 7) |
 
 Revisions of the brief's limits and their reasons: Op-amp supply current (share of the 450 uA total): 250 uA (allocation, not a revision: 450 uA is the subsystem total; the op-amp gets 250, bandgap/bias 100, trim DAC 50, fuse read 0 static, 50 reserve)
 
@@ -38,9 +39,9 @@ Revisions of the brief's limits and their reasons: Op-amp supply current (share 
 
 | Corner | Runs | Mean (mV) | σ (mV) | abs(mean) + 3σ (mV) |
 |---|---|---|---|---|
-| tt_27C_3v3 | 50 | -0.200 | 1.411 | 4.434 |
-| ss_125C_2v7 | 50 | -0.230 | 1.429 | 4.518 |
-| ff_m40C_3v6 | 50 | -0.185 | 1.422 | 4.452 |
+| tt_27C_3v3 | 200 | -0.180 | 1.292 | 4.057 |
+| ss_125C_2v7 | 200 | -0.194 | 1.307 | 4.117 |
+| ff_m40C_3v6 | 200 | -0.176 | 1.307 | 4.096 |
 
 ![Loop gain (Tian probe) at tt_27C_3v3](opamp_loopgain.png)
 
@@ -65,11 +66,28 @@ Revisions of the brief's limits and their reasons: Op-amp supply current (share 
 | Figure | Transistor level | Model | Tolerance | Result |
 |---|---|---|---|---|
 | dc_gain | 91.08 | 91.08 | 1.0 | PASS |
-| ugb | 17.88 | 17.88 | 10 % | PASS |
-| phase_margin | 78.76 | 78.12 | 5.0 | PASS |
-| slew | 15.61 | 15.26 | 15 % | PASS |
+| ugb | 24.86 | 24.86 | 10 % | PASS |
+| phase_margin | 92.74 | 91.85 | 5.0 | PASS |
+| slew | 15.66 | 15.46 | 15 % | PASS |
 | swing_lo | 0.00273 | 0.00273 | 0.05 | PASS |
 | swing_hi | 3.262 | 3.262 | 0.05 | PASS |
+
+## trimdac
+
+| Figure | Brief | Limit in force | Worst corner | Value | Result |
+|---|---|---|---|---|---|
+| Smallest step of offset vs code | none | 0.001 LSB | tt_27C_3v3 MC#11 | 0.6183 | PASS |
+| DNL, worst |step/LSB - 1| | none | 0.5 LSB | tt_27C_3v3 MC#11 | 0.3817 | PASS |
+| INL, worst, endpoint fit | none | 1.0 LSB | tt_27C_3v3 MC#9 | 0.42 | PASS |
+| Trim range, smaller of +31 and -31 shift | ≥ 6 | 6 mV | ff_m40C_3v6 | 7.253 | PASS |
+| DAC supply current, any code | ≤ 450 | 50 uA | ff_m40C_3v6 | 4.492 | PASS |
+| Op-amp DC gain at codes +-31 | ≥ 70 | 70 dB | ss_125C_2v7 code-31 | 88.79 | PASS |
+| Op-amp UGB at codes +-31, 1 pF | ≥ 10 | 10 MHz | ss_125C_2v7 code+31 | 15.87 | PASS |
+| Op-amp phase margin at codes +-31 | ≥ 60 | 60 deg | ff_m40C_3v6 code-31 | 85.92 | PASS |
+| Op-amp input noise at 100 kHz, codes +-31 | ≤ 40 | 40 nV/rtHz | ss_125C_2v7 code-31 | 24.32 | PASS |
+| Offset 3 sigma, DAC at code 0 (|mean| + 3 sigma) | ≤ 6 | 6 mV | ss_125C_2v7 MC200 | 3.781 | PASS |
+| Offset 3 sigma trimmed (|mean| + 3 sigma) | ≤ 0.5 | 0.5 mV | ss_125C_2v7 MC200 | 0.3839 | PASS |
+| Trimmed offset drift -40..125 C at 3.3 V (|mean| + 3 sigma) | none | 4.5 uV/C | tt_3v3 -40..125C MC200 | 2.085 | PASS |
 
 ## Application notes
 
