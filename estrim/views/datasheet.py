@@ -76,16 +76,24 @@ def generate() -> Path:
         f = BUILD / blk / "spec.json"
         if f.is_file():
             others[blk] = json.loads(f.read_text())
+    post_path = BUILD / "opamp" / "spec_postlayout.json"
+    post = json.loads(post_path.read_text()) if post_path.is_file() else None
+    if post:
+        by_key = {r["key"]: r for r in post["rows"]}
+        for r in op["rows"]:
+            pr = by_key.get(r["key"], {})
+            r["post"] = pr.get("value")
+            r["post_ok"] = pr.get("pass")
     for blk in [op, *others.values()]:
         for r in blk.get("rows", []):
             r.setdefault("pending", False)
-            for k in ("min", "typ", "max", "value", "corner"):
+            for k in ("min", "typ", "max", "value", "corner", "post", "post_ok"):
                 r.setdefault(k, None)
     revisions = "; ".join(f"{r['figure']}: {r['limit']} {r['unit']} ({r['reason']})" for r in op["rows"]
                           if not r.get("pending") and isinstance(r.get("limit"), (int, float))
                           and r["brief_limit"] != "none" and str(r["limit"]) not in r["brief_limit"])
     text = render(HERE / "datasheet.md.j2", op=op, fmt=_fmt, plots=_plots(op), kit=pdk.KIT,
-                  generated=datetime.date.today().isoformat(), ibias_ua=p["ibias"] * 1e6,
+                  generated=datetime.date.today().isoformat(), post=post, ibias_ua=p["ibias"] * 1e6,
                   cc_pf=p["passives"]["cc"]["value"] * 1e12, rz_k=p["passives"]["rz"]["value"] / 1e3,
                   va=json.loads(va_json.read_text()) if va_json.is_file() else None, others=others,
                   revisions=revisions)

@@ -11,27 +11,29 @@ Supply 2.7 to 3.6 V, -40 to 125 °C. Compensation Cc = 1.72 pF (cap_cmim) with R
 Run: 45 PVT corners, offset Monte Carlo 200 runs (seed 20261216), wall time 93 s.
 Offset σ at typical: mismatch wrappers 1.292 mV, kit mismatch library 1.248 mV.
 
-| Figure | Brief | Limit in force | Min | Typ | Max | Worst corner | Result |
-|---|---|---|---|---|---|---|---|
-| DC gain | ≥ 70 dB | 70 dB | 88.61 | 91.08 | 92.07 | fs_125C_2v7 | PASS |
-| Unity-gain bandwidth, 1 pF load | ≥ 10 MHz | 10 MHz | 16.16 | 24.86 | 41.53 | ss_125C_2v7 | PASS |
-| Phase margin | ≥ 60 deg | 60 deg | 81.57 | 92.74 | 97.4 | ff_125C_2v7 | PASS |
-| CMRR at 1 kHz | ≥ 70 dB | 70 dB | 91.02 | 94.72 | 95.56 | ss_125C_2v7 | PASS |
-| PSRR+ (VDD) at 1 kHz | ≥ 60 dB | 60 dB | 81.95 | 84.9 | 87.04 | ss_125C_2v7 | PASS |
-| PSRR- (VSS) at 1 kHz | ≥ 60 dB | 60 dB | 93.68 | 106.8 | 119.1 | ss_m40C_2v7 | PASS |
-| Input noise at 100 kHz | ≤ 40 nV/rtHz | 40 nV/rtHz | 15.26 | 18.45 | 23.69 | ss_125C_2v7 | PASS |
-| Slew rate, rising | ≥ 5 V/us | 5 V/us | 15.96 | 17.89 | 20.19 | ss_125C_2v7 | PASS |
-| Slew rate, falling | ≥ 5 V/us | 5 V/us | 13.93 | 15.66 | 17.43 | ss_m40C_2v7 | PASS |
-| Offset, 3 sigma untrimmed (\|mean\| + 3 sigma) | ≤ 6 mV | 6 mV | 4.057 | 4.057 | 4.117 | ss_125C_2v7 MC200 | PASS |
-| Op-amp supply current (share of the 450 uA total) | ≤ 450 uA | 250 uA | 141.1 | 143.2 | 144.6 | ff_m40C_3v6 | PASS |
-| Settling to 0.1 %, 1 V step, unity buffer | none | 500 ns | 81.83 | 104.2 | 127.6 | ss_125C_2v7 | PASS |
-| Start-up: output at its operating point after a 10 us supply ramp | none | 20 us | 9.913 | 9.923 | 9.933 | tt_m40C_3v6 | PASS |
-| Worst \|VDS\|,\|VGS\|,\|VGD\| at the operating point | none | 3.3 V | 1.35 | 1.65 | 1.8 | tt_125C_3v6 | PASS |
-| Offset, 3 sigma trimmed | ≤ 0.5 mV | 0.5 mV | | | | | pending: trim DAC and top-level bench (issues 6, 7) |
-| Bandgap drift, -40 to 125 C | ≤ 30 ppm/C | 30 ppm/C | | | | | pending: bandgap block (issue 4) |
-| Fuse read: correct at every corner, within 5 us of POR, <= 50 uA per bit | ≤ 5 us | 5 us | | | | | pending: fuse block (issue 5) |
-| Total current | ≤ 450 uA | 450 uA | | | | | pending: top level (issue 7) |
-| Area, whole subsystem | ≤ 0.15 mm2 | 0.15 mm2 | | | | | pending: top-level layout (issue 7) |
+Post-layout: Magic R+C extraction, 45 corners, kit-mismatch Monte Carlo 200 runs; the column gives the worst post-layout value.
+
+| Figure | Brief | Limit in force | Min | Typ | Max | Worst corner | Result | Post-layout worst | Post-layout result |
+|---|---|---|---|---|---|---|---|---|---|
+| DC gain | ≥ 70 dB | 70 dB | 88.61 | 91.08 | 92.07 | fs_125C_2v7 | PASS | 88.52 | PASS |
+| Unity-gain bandwidth, 1 pF load | ≥ 10 MHz | 10 MHz | 16.16 | 24.86 | 41.53 | ss_125C_2v7 | PASS | 15.04 | PASS |
+| Phase margin | ≥ 60 deg | 60 deg | 81.57 | 92.74 | 97.4 | ff_125C_2v7 | PASS | 68.64 | PASS |
+| CMRR at 1 kHz | ≥ 70 dB | 70 dB | 91.02 | 94.72 | 95.56 | ss_125C_2v7 | PASS | 91.56 | PASS |
+| PSRR+ (VDD) at 1 kHz | ≥ 60 dB | 60 dB | 81.95 | 84.9 | 87.04 | ss_125C_2v7 | PASS | 81.71 | PASS |
+| PSRR- (VSS) at 1 kHz | ≥ 60 dB | 60 dB | 93.68 | 106.8 | 119.1 | ss_m40C_2v7 | PASS | 93.56 | PASS |
+| Input noise at 100 kHz | ≤ 40 nV/rtHz | 40 nV/rtHz | 15.26 | 18.45 | 23.69 | ss_125C_2v7 | PASS | 23.71 | PASS |
+| Slew rate, rising | ≥ 5 V/us | 5 V/us | 15.96 | 17.89 | 20.19 | ss_125C_2v7 | PASS | 15.52 | PASS |
+| Slew rate, falling | ≥ 5 V/us | 5 V/us | 13.93 | 15.66 | 17.43 | ss_m40C_2v7 | PASS | 13.13 | PASS |
+| Offset, 3 sigma untrimmed (\|mean\| + 3 sigma) | ≤ 6 mV | 6 mV | 4.057 | 4.057 | 4.117 | ss_125C_2v7 MC200 | PASS | 3.609 | PASS |
+| Op-amp supply current (share of the 450 uA total) | ≤ 450 uA | 250 uA | 141.1 | 143.2 | 144.6 | ff_m40C_3v6 | PASS | 144.7 | PASS |
+| Settling to 0.1 %, 1 V step, unity buffer | none | 500 ns | 81.83 | 104.2 | 127.6 | ss_125C_2v7 | PASS | 116.2 | PASS |
+| Start-up: output at its operating point after a 10 us supply ramp | none | 20 us | 9.913 | 9.923 | 9.933 | tt_m40C_3v6 | PASS | 9.933 | PASS |
+| Worst \|VDS\|,\|VGS\|,\|VGD\| at the operating point | none | 3.3 V | 1.35 | 1.65 | 1.8 | tt_125C_3v6 | PASS | 1.8 | PASS |
+| Offset, 3 sigma trimmed | ≤ 0.5 mV | 0.5 mV | | | | | pending: trim DAC and top-level bench (issues 6, 7) | | |
+| Bandgap drift, -40 to 125 C | ≤ 30 ppm/C | 30 ppm/C | | | | | pending: bandgap block (issue 4) | | |
+| Fuse read: correct at every corner, within 5 us of POR, <= 50 uA per bit | ≤ 5 us | 5 us | | | | | pending: fuse block (issue 5) | | |
+| Total current | ≤ 450 uA | 450 uA | | | | | pending: top level (issue 7) | | |
+| Area, whole subsystem | ≤ 0.15 mm2 | 0.15 mm2 | | | | | pending: top-level layout (issue 7) | | |
 
 Revisions of the brief's limits and their reasons: Op-amp supply current (share of the 450 uA total): 250 uA (allocation, not a revision: 450 uA is the subsystem total; the op-amp gets 250, bandgap/bias 100, trim DAC 50, fuse read 0 static, 50 reserve)
 
