@@ -8,17 +8,10 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ... import BUILD, EstrimError
-from ...layout.mos import DUMMY
+from ... import EstrimError
+from ...signoff.cdl import dummy_lines, mos_lines, u as _u, write
 from .layout import TOP, connections, plan
 from .netlist import PINS, params as load
-
-MODEL = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
-
-
-def _u(v: float) -> str:
-    return f"{v:.6g}u"
-
 
 def cdl_text(p: dict | None = None) -> str:
     p = p or load()
@@ -27,27 +20,15 @@ def cdl_text(p: dict | None = None) -> str:
     pl = plan(p)          # also validates the sizes
     lines = [f"* {TOP}: written by estrim.blocks.trimdac.cdl from params.json and trimdac.spice.j2",
              f".SUBCKT {TOP} {' '.join(PINS)}"]
-    for name, (d, g, s, b) in conn.items():
-        dv = devs[name]
-        lines.append(f"M{name} {d} {g} {s} {b} {MODEL[dv['type']]} W={_u(dv['w'])} L={_u(dv['l'])} "
-                     f"ng={int(dv['ng'])} m={int(dv['m'])}")
+    lines += mos_lines(devs, conn)
     for name, (a, b, body) in res.items():
         if name != "rd":
             raise EstrimError(f"trim DAC template has a resistor {name} the layout does not draw")
         lines.append(f"R{name} {a} {b} {body} rppd w={_u(p['rd']['w'])} l={_u(p['rd']['l'])} m=1")
-    k = 0
-    for row in pl["nmos"] + pl["pmos"]:
-        for slot in row.pattern:
-            if slot == DUMMY:
-                k += 1
-                n = row.dummy_net
-                lines.append(f"Mdummy{k} {n} {n} {n} {n} {MODEL[row.kind]} W={_u(row.w)} L={_u(row.l)} ng=1 m=1")
+    lines += dummy_lines(pl)
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
 
 
 def write_cdl(p: dict | None = None, out: Path | str | None = None) -> Path:
-    out = Path(out) if out else BUILD / "trimdac" / f"{TOP}.cdl"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(cdl_text(p))
-    return out
+    return write(cdl_text(p), "trimdac", TOP, out)
