@@ -6,8 +6,6 @@ import sys
 
 from . import EstrimError
 
-BLOCKS_WITH_SPEC = ("opamp", "trimdac")
-LAID_OUT = ("opamp", "trimdac")
 
 
 def _corners(args):
@@ -17,37 +15,42 @@ def _corners(args):
     return pdk.short_grid() if args.short else pdk.full_grid()
 
 
-def _block(name, allowed=BLOCKS_WITH_SPEC):
+def _block(name, allowed):
     if name not in allowed:
         raise EstrimError(f"block '{name}' has no such step yet: choose one of {', '.join(allowed)}")
     return name
 
 
 def cmd_spec(args):
-    _block(args.block)
-    mc_runs = args.mc if args.mc is not None else (50 if args.short else 200)
-    if mc_runs < 0:
-        raise EstrimError(f"--mc must be zero or positive, got {mc_runs}")
-    if args.block == "trimdac":
-        from . import pdk
-        from .blocks.trimdac import check as tcheck
-        if args.postlayout:
-            raise EstrimError("no post-layout run for the trim DAC yet: its extraction bench is not written")
-        corners = _corners(args) if args.corners else pdk.short_grid()
-        ok, _, _ = tcheck.run(corners, mc_runs, mc_sweeps=3 if args.short else 20)
-        return 0 if ok else 1
-    if args.postlayout:
-        from .blocks.opamp import postlayout
-        ok, _, _ = postlayout.run(_corners(args), mc_runs)
-        return 0 if ok else 1
-    from .blocks.opamp import check
-    ok, _, _ = check.run(_corners(args), mc_runs, kit_crosscheck=not args.short)
-    return 0 if ok else 1
+    """Each block's check module owns its CLI entry `cli(args, corners) -> bool`; corners is None unless
+    --corners was given, so the block picks its own short/full grid."""
+    import importlib
+    _block(args.block, _blocks_with("check", "cli"))
+    if args.mc is not None and args.mc < 0:
+        raise EstrimError(f"--mc must be zero or positive, got {args.mc}")
+    corners = _corners(args) if args.corners else None
+    mod = importlib.import_module(f"estrim.blocks.{args.block}.check")
+    return 0 if mod.cli(args, corners) else 1
+
+
+def _blocks_with(module: str, attr: str | None = None) -> tuple[str, ...]:
+    """Blocks whose folder holds `module` (and, if given, defines `attr` in it): a block joins the CLI
+    by writing the module, with no edit here."""
+    import importlib
+    import importlib.util
+    from . import ROOT
+    out = []
+    for d in sorted((ROOT / "estrim" / "blocks").iterdir()):
+        if not (d / f"{module}.py").exists():
+            continue
+        if attr is None or hasattr(importlib.import_module(f"estrim.blocks.{d.name}.{module}"), attr):
+            out.append(d.name)
+    return tuple(out)
 
 
 def cmd_layout(args):
     import importlib
-    _block(args.block, LAID_OUT)
+    _block(args.block, _blocks_with("layout"))
     layout = importlib.import_module(f"estrim.blocks.{args.block}.layout")
     cdl = importlib.import_module(f"estrim.blocks.{args.block}.cdl")
     info = layout.build_layout()
@@ -63,7 +66,7 @@ def _gds(block):
 
 def cmd_drc(args):
     from .signoff.drc import run_drc
-    r = run_drc(_block(args.block, LAID_OUT), _gds(args.block))
+    r = run_drc(_block(args.block, _blocks_with("layout")), _gds(args.block))
     print(f"DRC {args.block}: {r['errors']} errors in {r['time_s']} s" + "".join(f"\n  {k}: {v}" for k, v in r["rules"].items()))
     return 0 if r["errors"] == 0 else 1
 
@@ -71,7 +74,7 @@ def cmd_drc(args):
 def cmd_lvs(args):
     from .signoff.lvs import run_lvs
     from . import BUILD
-    r = run_lvs(_block(args.block, LAID_OUT), _gds(args.block), BUILD / args.block / f"estrim_{args.block}.cdl")
+    r = run_lvs(_block(args.block, _blocks_with("layout")), _gds(args.block), BUILD / args.block / f"estrim_{args.block}.cdl")
     print(f"LVS {args.block}: {'match' if r['match'] else 'MISMATCH'} ({r['layout']['devices']} devices, "
           f"{r['layout']['nets']} nets) in {r['time_s']} s" + "".join(f"\n  {m}" for m in r["mismatches"] + r["warnings"]))
     return 0 if r["match"] else 1
@@ -91,7 +94,7 @@ def cmd_layoutcheck(args):
 
 def cmd_pex(args):
     from .blocks.opamp import postlayout
-    _block(args.block, LAID_OUT)
+    _block(args.block, _blocks_with("layout"))
     info = postlayout.extract(_gds(args.block))
     print(f"extracted ({info['mode']}) {info['devices']} devices, {info['resistors']} R, {info['capacitors']} C "
           f"in {info['time_s']} s -> {info['netlist']}")

@@ -169,3 +169,15 @@ def offset_crosscheck(corner, mc_runs, p=None, tag="xcheck") -> tuple[dict, dict
     kj = _offset_jobs([corner], mc_runs, p, tag + "_kit", True)
     run_many(wj + kj, label="opamp offset cross-check", quiet=True)
     return _offset_result(wj), _offset_result(kj)
+
+
+def cli(args, corners) -> bool:
+    """`estrim spec opamp`: --short is typical plus the two extreme corners, --postlayout the extracted netlist."""
+    from ... import pdk
+    if corners is None:
+        corners = pdk.short_grid() if args.short else pdk.full_grid()
+    mc_runs = args.mc if args.mc is not None else (50 if args.short else 200)
+    if args.postlayout:
+        from . import postlayout
+        return postlayout.run(corners, mc_runs)[0]
+    return run(corners, mc_runs, kit_crosscheck=not args.short)[0]

@@ -168,3 +168,12 @@ def main(argv=None):
 
 if __name__ == "__main__":
     raise SystemExit(main())
+
+
+def cli(args, corners) -> bool:
+    """`estrim spec trimdac`: the short grid by default (the DAC's figures are set by the op-amp's corners)."""
+    from ... import EstrimError, pdk
+    if args.postlayout:
+        raise EstrimError("no post-layout run for the trim DAC yet: its extraction bench is not written")
+    mc_runs = args.mc if args.mc is not None else (50 if args.short else 200)
+    return run(corners or pdk.short_grid(), mc_runs, mc_sweeps=3 if args.short else 20)[0]
