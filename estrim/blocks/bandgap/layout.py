@@ -1,0 +1,422 @@
+"""The bandgap floorplan, generated from params.json and the CONN / HBT_CONN / RES_CONN tables.
+
+Left column, bottom to top: the NMOS group in a p+ substrate ring; one n-well ring per PMOS bulk net
+(the OTA pair sits in its own well tied to its tail, the rest in the vdd well); the HBT array
+(npn13G2 units, point-symmetric, q1 in the centre, a border of dummies) in a p+ ring.  In each
+group, devices of one unit size share rows: a matched pair as two cross-coupled ABBA rows, a large
+mirror as a point-symmetric array of rows, the rest as one mirrored row; dummies at every row end.
+Each net has one Metal3 spine right of the rings.  Below the column: the resistor bank (rppd
+segments side by side, every chain symmetric about the bank's centre, dummy strips at both ends,
+series joints on Metal2 jumpers) in a p+ ring, and the compensation cap right of the spines.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+from ... import BUILD, EstrimError
+from ...layout import hbt as hbtlay
+from ...layout.array import centroid_array
+from ...layout.kit import Canvas, snap
+from ...layout.mos import DUMMY, Row, abba, draw_row, measure, row_extent, stack_rows, symmetric_row
+from ...layout.rings import draw_ring, ring_width
+from ...layout.route import Router, width_for_current
+from .netlist import CONN, HBT_CONN, PINS, RES_CONN, params as load
+
+TOP = "estrim_bandgap"
+FAULTS = (None, "hbt_off_centroid", "hbt_unit_missing")
+# Matched pairs laid out as cross-coupled ABBA rows.
+PAIRS = (("mp1", "mp2"),)
+
+N_DUMMIES = 1
+TRACK_PITCH = 0.6
+CH_MARGIN = 0.6
+RING_MARGIN = 1.4
+GROUP_GAP = 5.0        # ring centre lines of neighbouring groups: two n-wells of different nets
+SPINE_PITCH = 0.8
+ROW_MAX = 12           # units of one size above which a mirror becomes a 2-D array
+STRIP_GAP = 0.6        # between rppd PCell outlines (SalBlock/pSD edges)
+BAND_GAP = 1.0         # strip head to the first jumper level
+
+
+def _check(p: dict) -> None:
+    devs, hbts, res = p.get("devices", {}), p.get("hbts", {}), p.get("resistors", {})
+    for table, have, what in ((CONN, devs, "MOS"), (HBT_CONN, hbts, "HBT"), (RES_CONN, res, "resistor")):
+        missing = [d for d in table if d not in have]
+        if missing:
+            raise EstrimError(f"bandgap params has no {what} size for {', '.join(missing)}")
+    for name in CONN:
+        d = devs[name]
+        if d.get("type") not in ("n", "p"):
+            raise EstrimError(f"{name}: device type must be 'n' or 'p', not {d.get('type')!r}")
+        if d.get("ng", 1) != 1 or int(d["m"]) != d["m"] or int(d["m"]) < 1:
+            raise EstrimError(f"{name}: the generator lays out ng=1 units, integer m>=1 (got ng={d.get('ng')} m={d['m']})")
+        if not (0.3 <= d["w"] <= 10 and 0 < d["l"] <= 10):
+            raise EstrimError(f"{name}: w={d['w']} l={d['l']} um outside the generator's range")
+        if d["type"] == "n" and CONN[name][3] != "vss":
+            raise EstrimError(f"{name}: NMOS bulk must be vss (one substrate), not {CONN[name][3]}")
+    for a, b in PAIRS:
+        if (devs[a]["w"], devs[a]["l"], devs[a]["m"]) != (devs[b]["w"], devs[b]["l"], devs[b]["m"]):
+            raise EstrimError(f"{a} and {b} must have equal sizes to be laid out as a matched pair")
+    for name, q in hbts.items():
+        if int(q.get("nx", 0)) != q.get("nx") or int(q["nx"]) < 1:
+            raise EstrimError(f"{name}: nx must be an integer >= 1 (got {q.get('nx')})")
+    for name, r in res.items():
+        if not (r.get("w", 0) > 0 and r.get("l", 0) > 0 and int(r.get("nseg", 0)) >= 1):
+            raise EstrimError(f"{name}: resistor needs positive w, l and nseg (got {r})")
+
+
+def _ends(seq: list[str]) -> list[str]:
+    return [DUMMY] * N_DUMMIES + seq + [DUMMY] * N_DUMMIES
+
+
+def _array_rows(counts: dict[str, int]) -> list[list[str]]:
+    """A point-symmetric array of rows (odd row count; odd cell count when an odd number of devices
+    has odd unit counts, so that one sits in the centre)."""
+    total = sum(counts.values())
+    odd = sum(1 for n in counts.values() if n % 2)
+    best = None
+    for r in (3, 5, 7):
+        c = math.ceil(total / r)
+        if odd % 2:
+            c += 1 - c % 2
+        elif c % 2:
+            c += 1
+        cost = (r * c - total, abs(c * 7.0 - r * 16.0))   # spare cells, then squareness (cell ~7 x 16 um)
+        if best is None or cost < best[0]:
+            best = (cost, (r, c))
+    return centroid_array(counts, *best[1])
+
+
+def _group_rows(devs: dict, names: list[str], kind: str, dummy: str) -> list[Row]:
+    """Rows of one well: one size class after another, in CONN order."""
+    classes: dict = {}
+    for n in names:
+        d = devs[n]
+        classes.setdefault((d["w"], d["l"]), []).append(n)
+    rows = []
+    for (w, l), members in classes.items():
+        counts = {n: int(devs[n]["m"]) for n in members}
+        pair = next((pr for pr in PAIRS if set(pr) == set(members)), None)
+        if pair and counts[pair[0]] % 2 == 0:
+            row0 = abba(pair[0], pair[1], counts[pair[0]] // 2)
+            row1 = [{pair[0]: pair[1], pair[1]: pair[0]}[x] for x in row0]
+            pats = [row0, row1]
+        elif pair:
+            pats = [abba(pair[0], pair[1], counts[pair[0]])]
+        elif sum(counts.values()) > ROW_MAX:
+            pats = _array_rows(counts)
+        else:
+            pats = [symmetric_row(counts)]
+        rows += [Row(kind, w, l, _ends(pt), CONN, dummy) for pt in pats]
+    return rows
+
+
+def hbt_counts(p: dict) -> dict[str, int]:
+    return {n: int(q["nx"]) for n, q in p["hbts"].items()}
+
+
+def plan(p: dict | None = None, fault: str | None = None) -> dict:
+    """Rows, HBT grid and resistor strip order (nothing drawn).  The CDL writer reads the dummies here."""
+    p = p or load()
+    if fault not in FAULTS:
+        raise EstrimError(f"unknown layout fault {fault!r}: choose one of {FAULTS[1:]}")
+    _check(p)
+    devs = p["devices"]
+    nmos = _group_rows(devs, [n for n in CONN if devs[n]["type"] == "n"], "n", "vss")
+    wells: dict = {}
+    for n in CONN:
+        if devs[n]["type"] == "p":
+            wells.setdefault(CONN[n][3], []).append(n)
+    # Wells other than vdd first (nearer the NMOS), the vdd well last, next to the HBT array.
+    order = sorted(wells, key=lambda b: b == "vdd")
+    pgroups = [(b, _group_rows(devs, wells[b], "p", b)) for b in order]
+    counts = hbt_counts(p)
+    if fault == "hbt_unit_missing":
+        # Planted: one q2 unit fewer drawn than the schematic has (LVS must see the count).
+        big = max(counts, key=counts.get)
+        counts = dict(counts, **{big: counts[big] - 1})
+    grid = hbtlay.unit_grid(counts)
+    if fault == "hbt_off_centroid":
+        # Planted: the centre unit swaps places with a neighbour of another device.
+        c = len(grid) // 2
+        grid[c][c], grid[c][c + 1] = grid[c][c + 1], grid[c][c]
+    return {"nmos": nmos, "pwells": pgroups, "pmos": [r for _b, rs in pgroups for r in rs],
+            "hbt_grid": grid, "hbt_counts": counts, "strips": strip_order(p)}
+
+
+def strip_order(p: dict) -> list[tuple[str, int]]:
+    """Resistor segments left to right: each chain mirrored about the bank's centre (symmetric_row),
+    a dummy strip at both ends.  Items are (resistor, segment index) or (DUMMY, neighbour's index)."""
+    res = p["resistors"]
+    names = symmetric_row({n: int(r["nseg"]) for n, r in res.items()})
+    seen: dict = {}
+    out = []
+    for n in names:
+        out.append((n, seen.get(n, 0)))
+        seen[n] = seen.get(n, 0) + 1
+    return [(DUMMY, out[0][0])] + out + [(DUMMY, out[-1][0])]
+
+
+def _nets(extra: list[str]) -> list[str]:
+    out = list(PINS)
+    for terms in list(CONN.values()) + list(HBT_CONN.values()) + list(RES_CONN.values()) + [extra]:
+        for n in terms:
+            if n not in out:
+                out.append(n)
+    out.remove("vdd")
+    return out + ["vdd"]
+
+
+def build_layout(params: dict | None = None, out: Path | str | None = None, fault: str | None = None) -> dict:
+    """Generate the bandgap GDS; returns a summary (path, bounding box, area, rings, rows, arrays)."""
+    p = params or load()
+    pl = plan(p, fault)
+    out = Path(out) if out else BUILD / "bandgap" / f"{TOP}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+
+    cv = Canvas(TOP)
+    rt = Router(cv, track_pitch=TRACK_PITCH)
+    # Supplies carry every mirror leg: the sum of the PMOS units' share of the branch current
+    # (tens of uA): the kit minimum width wins, sized from the numbers all the same.
+    i_total = p["choices"]["i_branch"] * sum(int(d["m"]) for d in p["devices"].values() if d["type"] == "p") / 3
+    rt.widths = {n: width_for_current(i_total, rt.wire) for n in ("vdd", "vss")}
+    rw = ring_width()
+
+    all_rows = pl["nmos"] + pl["pmos"]
+    for row in all_rows:
+        measure(cv, row)
+    width = lambda r: (len(r.pattern) - 1) * r.pitch + r.aw  # noqa: E731
+    g = hbtlay.geometry(cv)
+    n_h = len(pl["hbt_grid"][0])
+    hbt_w = (n_h - 1) * snap(g["bbox"].width() + hbtlay.CELL_GAP) + g["bbox"].width()
+    wide = max([width(r) for r in all_rows] + [hbt_w])
+    xc = snap(RING_MARGIN + wide / 2)
+
+    groups = []   # (kind, net, rect, bars, stacked rows)
+    ny_top, nstack, nbars = stack_rows(cv, rt, pl["nmos"], RING_MARGIN, xc, TRACK_PITCH, CH_MARGIN,
+                                       bars_after=tuple(range(len(pl["nmos"]) - 1)))
+    nw_ = max(width(r) for r in pl["nmos"])
+    groups.append(("p", "vss", (snap(xc - nw_ / 2 - RING_MARGIN), 0.0, snap(xc + nw_ / 2 + RING_MARGIN),
+                                snap(ny_top + RING_MARGIN)), nbars, nstack))
+    y = groups[-1][2][3]
+    for bulk, rows in pl["pwells"]:
+        y0 = snap(y + GROUP_GAP)
+        top, stack, bars = stack_rows(cv, rt, rows, y0 + RING_MARGIN, xc, TRACK_PITCH, CH_MARGIN,
+                                      bars_after=tuple(range(len(rows) - 1)))
+        pw = max(width(r) for r in rows)
+        groups.append(("n", bulk, (snap(xc - pw / 2 - RING_MARGIN), y0, snap(xc + pw / 2 + RING_MARGIN),
+                                   snap(top + RING_MARGIN)), bars, stack))
+        y = groups[-1][2][3]
+
+    # HBT array above the last well.
+    hy0 = snap(y + GROUP_GAP)
+    arr = hbtlay.draw_array(cv, rt, pl["hbt_grid"], HBT_CONN, "vss", snap(xc - hbt_w / 2), hy0 + RING_MARGIN,
+                            TRACK_PITCH)
+    ab = arr["bbox"]
+    hring = (snap(ab[0] - RING_MARGIN), hy0, snap(ab[2] + RING_MARGIN), snap(ab[3] + RING_MARGIN))
+
+    nets = _nets([])
+    bank_w = _bank_cells(cv, p, pl["strips"])[4]
+    right = max([gr[2][2] for gr in groups] + [hring[2], RING_MARGIN + bank_w])
+    spine_x0 = snap(right + rw / 2 + 1.5)
+    spine_x = {n: snap(spine_x0 + i * SPINE_PITCH) for i, n in enumerate(nets)}
+
+    for _k, _n, _rect, _bars, stack in groups:
+        for row, down, up in stack:
+            x0 = row_extent(row)[0]
+            dtr = {n: rt.track(n, yy, [x0, spine_x[n]]) for n, yy in down.items()}
+            utr = {n: rt.track(n, yy, [x0, spine_x[n]]) for n, yy in up.items()}
+            draw_row(cv, rt, row, utr, dtr)
+    for ch in arr["channels"]:
+        for n, (yy, xs) in ch.items():
+            rt.track(n, yy, xs + [spine_x[n]])
+
+    # Resistor bank below the column, then the cap right of the spines.
+    bank = _resistors(cv, rt, p, pl["strips"], RING_MARGIN, -GROUP_GAP, spine_x)
+    cap = _cap(cv, rt, p, max(spine_x[nets[-1]], bank["ring"][2]) + 3.0, bank["ring"][1], spine_x)
+
+    rings = []
+    for kind, net, rect, bars, _stack in groups:
+        rings.append(draw_ring(cv, kind, rect, bars=tuple(bars)) | {"net": net})
+        inner = rw / 2 + 0.4
+        cv.box("ThickGateOx", rect[0] + inner, rect[1] + inner, rect[2] - inner, rect[3] - inner)
+        if kind == "n":
+            enc = rw / 2 + 0.6
+            cv.box("NWell", rect[0] - enc, rect[1] - enc, rect[2] + enc, rect[3] + enc)
+    rings.append(draw_ring(cv, "p", hring) | {"net": "vss"})
+    rings.append(draw_ring(cv, "p", bank["ring"]) | {"net": "vss"})
+
+    rt.finish(spine_x, labels={n: n for n in nets})
+    for r in rings:
+        if rt.ring_taps(r["net"], r["rect"], rw) == 0:
+            raise EstrimError(f"guard ring of {r['net']} at {r['rect']} got no connection from the router")
+
+    opts = db.SaveLayoutOptions()
+    opts.gds2_write_timestamps = False   # same layout, same bytes: the DRC result can be reused
+    cv.ly.write(str(out), opts)
+    bb = cv.top.dbbox()
+    cents = hbtlay.centroids(arr["units"])
+    return {
+        "gds": str(out), "top": TOP,
+        "bbox_um": [bb.left, bb.bottom, bb.right, bb.top],
+        "width_um": bb.width(), "height_um": bb.height(), "area_um2": bb.width() * bb.height(),
+        "rings": rings,
+        "hbt": {"grid": pl["hbt_grid"], "counts": pl["hbt_counts"], "centroids": cents,
+                "pitch": arr["pitch"]},
+        "resistors": {"order": [f"{n}:{i}" for n, i in pl["strips"]], "ring": bank["ring"]},
+        "cap": cap,
+        "rows": [{"kind": r.kind, "w": r.w, "l": r.l, "pattern": r.pattern, "pitch": r.pitch} for r in all_rows],
+        "fault": fault,
+    }
+
+
+def _interval_levels(spans: list[tuple[float, float]]) -> list[int]:
+    """Greedy colouring: a level per span such that spans on one level do not overlap."""
+    order = sorted(range(len(spans)), key=lambda i: spans[i][0])
+    ends: list[float] = []
+    lev = [0] * len(spans)
+    for i in order:
+        a, b = spans[i]
+        for k, e in enumerate(ends):
+            if e < a:
+                ends[k] = b
+                lev[i] = k
+                break
+        else:
+            lev[i] = len(ends)
+            ends.append(b)
+    return lev
+
+
+def _bank_cells(cv, p, strips):
+    """rppd PCells per resistor, their pads, the strip pitch, the tallest outline, the ring width."""
+    res = p["resistors"]
+    cells, pads = {}, {}
+    for name, r in res.items():
+        c = cv.pcell("rppd", {"w": f"{snap(r['w']):g}u", "l": f"{snap(r['l']):g}u"})
+        pd = sorted(cv.shapes_of(c, "Metal1"), key=lambda b: b.bottom)
+        if len(pd) != 2:
+            raise EstrimError("unexpected rppd PCell geometry")
+        cells[name], pads[name] = c, pd
+    wmax = max(cells[n].dbbox().width() for n in res)
+    pitch = snap(wmax + STRIP_GAP)
+    lmax = max(cells[n].dbbox().height() for n in res)
+    width = snap(2 * RING_MARGIN + 0.5 + (len(strips) - 1) * pitch + wmax + 0.5)
+    return cells, pads, pitch, lmax, width
+
+
+def _resistors(cv, rt, p, strips, x0, y_top, spine_x):
+    """The rppd bank whose ring's top centre line is at y_top.  Segment i of a chain runs up for
+    even i, down for odd i; joints at the end where a segment finishes."""
+    res = p["resistors"]
+    cells, pads, pitch, lmax, width = _bank_cells(cv, p, strips)
+
+    # Heads: (strip index, 'bot'|'top') -> net (a joint gets a private name, never a spine).
+    heads = {}
+    pos = {}
+    for k, (n, i) in enumerate(strips):
+        if n != DUMMY:
+            pos[(n, i)] = k
+    for name, r in res.items():
+        a, b = RES_CONN[name]
+        ns = int(r["nseg"])
+        for i in range(ns):
+            k = pos[(name, i)]
+            start, end = ("bot", "top") if i % 2 == 0 else ("top", "bot")
+            heads[(k, start)] = a if i == 0 else f"{name}_j{i}"
+            heads[(k, end)] = b if i == ns - 1 else f"{name}_j{i + 1}"
+    for k, (n, _i) in enumerate(strips):
+        if n == DUMMY:
+            heads[(k, "bot")] = heads[(k, "top")] = "vss"
+    ext = [n for n in spine_x]
+    bands = {}
+    for side in ("bot", "top"):
+        joints: dict = {}
+        outer: dict = {}
+        for (k, s), net in heads.items():
+            if s != side:
+                continue
+            (outer if net in ext else joints).setdefault(net, []).append(k)
+        jn = sorted(joints)
+        lev = _interval_levels([(min(joints[n]), max(joints[n])) for n in jn])
+        nj = max(lev) + 1 if lev else 0
+        levels = {n: lev[i] for i, n in enumerate(jn)}
+        for j, n in enumerate(sorted(outer)):
+            levels[n] = nj + j
+        bands[side] = (levels, joints, outer)
+
+    n_bot = len(bands["bot"][0])
+    n_top = len(bands["top"][0])
+    h = rt.wire / 2
+    # Vertical budget, top down: ring, top band, strips (bottoms aligned), bottom band, ring.
+    y_top_band0 = snap(y_top - RING_MARGIN - (n_top - 1) * TRACK_PITCH)     # outermost top level
+    strip_top = snap(y_top_band0 - BAND_GAP - h)
+    y_bot0 = snap(strip_top - lmax)        # PCell origin y (bbox bottom is below it)
+    ybot_first = snap(y_bot0 + min(pads[n][0].bottom for n in res) - BAND_GAP - h)
+    ring_bottom = snap(ybot_first - (n_bot - 1) * TRACK_PITCH - RING_MARGIN)
+    xs0 = snap(x0 + RING_MARGIN + 0.5)
+    xk = {}
+    head_y = {}
+    for k, (n, i) in enumerate(strips):
+        name = n if n != DUMMY else i
+        c = cells[name]
+        ox = snap(xs0 + k * pitch - c.dbbox().left)
+        cv.place(c, ox, y_bot0)
+        cv.text("TEXT", f"res:{n}", ox + pads[name][0].center().x, y_bot0 + 2.0, size=0.5)
+        xk[k] = snap(ox + pads[name][0].center().x)
+        head_y[(k, "bot")] = snap(y_bot0 + pads[name][0].center().y)
+        head_y[(k, "top")] = snap(y_bot0 + pads[name][1].center().y)
+
+    def level_y(side, lv):
+        if side == "top":
+            return snap(strip_top + BAND_GAP + h + lv * TRACK_PITCH)
+        return snap(ybot_first - lv * TRACK_PITCH)
+
+    for side in ("bot", "top"):
+        levels, joints, outer = bands[side]
+        for net, ks in list(joints.items()) + list(outer.items()):
+            yy = level_y(side, levels[net])
+            for k in ks:
+                rt.stub(xk[k], min(head_y[(k, side)], yy), max(head_y[(k, side)], yy), w=rt.m1_w * 2)
+                rt.via1(xk[k], yy)
+            if net in joints:
+                if len(ks) != 2:
+                    raise EstrimError(f"resistor joint {net} has {len(ks)} heads")
+                cv.box("Metal2", xk[min(ks)] - h, yy - h, xk[max(ks)] + h, yy + h)
+            else:
+                rt.track(net, yy, [xk[k] for k in ks] + [spine_x[net]])
+    ring = (snap(x0), ring_bottom, snap(x0 + width), snap(y_top))
+    return {"ring": ring, "pitch": pitch}
+
+
+def _cap(cv, rt, p, x0, y_low, spine_x):
+    """cmim with its minus plate (Metal5) and plus plate (TopMetal1) brought down to two tracks
+    below the resistor ring's bottom."""
+    cc = p["cc"]
+    a, b = "ng", "vss"   # plus (top plate), minus (bottom plate), as in the template
+    ccell = cv.pcell("cmim", {"w": f"{snap(cc['w']):g}u", "l": f"{snap(cc['l']):g}u"})
+    m5 = max(cv.shapes_of(ccell, "Metal5"), key=lambda bx: bx.area())
+    y_b = snap(y_low - 2.0)
+    y_a = snap(y_b - 2.0)
+    cx = snap(x0 - m5.left)
+    cy = snap(y_low + 1.0 - m5.bottom)
+    cv.place(ccell, cx, cy)
+    vs5 = cv.pcell("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5"})
+    vst = cv.pcell("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1"})
+    xb = snap(cx + m5.left + 1.5)
+    xa = snap(cx + m5.left + 5.5)
+    cv.box("Metal5", xb - 0.5, y_b - 0.5, xb + 0.5, cy + m5.bottom + 0.5)
+    cv.place(vs5, xb, y_b)
+    rt.track(b, y_b, [xb, spine_x[b]])
+    cv.box("TopMetal1", xa - 0.82, y_a - 0.82, xa + 0.82, cy + m5.bottom + 1.0)
+    cv.place(vst, xa, y_a)
+    rt.track(a, y_a, [xa, spine_x[a]])
+    return {"origin": [cx, cy], "w": cc["w"], "l": cc["l"]}
+
+
+if __name__ == "__main__":
+    import json
+    print(json.dumps(build_layout(), indent=1, default=str)[:3000])
