@@ -1,0 +1,174 @@
+"""The 8-bit fuse read path floorplan, generated from the rendered subcircuits of fuse.spice.j2.
+
+Every device, size and net is read from `netlist.subckt()` (layout/spice.py), so a circuit change
+flows into the layout and the CDL without touching this file.  Each top-level instance (bias,
+controller, POR, the eight bits) becomes one two-ring block (layout/block.py); the blocks stack
+upward in one column, left edges aligned.  Right of the rings, each block's own nets get Metal3
+spines in a shared band of columns, and the nets two blocks share run as continuous Metal3 spines
+in columns further right, the supply rails outermost.  Pins (Metal3, text /25): vdd, vss, fsrc,
+read_done on the shared spines, prog<i> and fuse<i> on bit i's own spines.
+
+The programming path (fsrc -> link -> fz -> program switch -> vss) is drawn wide end to end
+(PROG_WIDTH) with via arrays where it changes layer.
+
+Planted fault "ref_open": the reference resistor's head on the sense side of bit FAULT_BIT is
+left unconnected, the layout twin of the netlist's opened reference leg.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+from ... import BUILD, EstrimError
+from ...layout.block import draw_block, plan_block
+from ...layout.kit import Canvas, PIN_DT, PIN_TEXT_DT, snap
+from ...layout.rings import ring_width
+from ...layout.spice import flatten, parse
+from .netlist import subckt
+
+TOP = "estrim_fuse"
+SUBCKT = "estrim_fuse8"
+FAULTS = (None, "ref_open")
+FAULT_BIT = 3
+# Programming current (~22 mA typical, params.json prog.i_mA_typ) flows for the blow pulse only;
+# the path is drawn this wide, with via arrays.  The kit publishes no pulsed electromigration
+# limit, so this width is a choice, not a checked rating.
+PROG_WIDTH = 2.0
+SPINE_GAP = 0.5          # Metal3 edge to edge between spine columns (kit M3.b 0.21, 0.24 beside wide)
+BLOCK_GAP = 2.0          # n-well edge of one block to the substrate ring of the next
+ORDER = ("bias", "ctl", "por")   # bottom up, then the bits
+
+
+def netlist_text(fault: str | None = None) -> str:
+    # The layout's own fault is drawn, never rendered: the CDL always holds the intact circuit.
+    return subckt()
+
+
+def groups() -> tuple[list[str], dict]:
+    subs = parse(netlist_text())
+    if SUBCKT not in subs:
+        raise EstrimError(f"fuse netlist has no {SUBCKT}")
+    g = flatten(subs, SUBCKT)
+    if g.pop(""):
+        raise EstrimError(f"{SUBCKT} holds devices at the top level; the floorplan expects only instances")
+    return subs[SUBCKT].pins, g
+
+
+def _order(names) -> list[str]:
+    first = [n for n in ORDER if n in names]
+    return first + sorted(n for n in names if n not in first)
+
+
+def plan(cv: Canvas | None = None) -> dict:
+    """Blocks and their rows (the CDL writer reads the dummies here)."""
+    cv = cv or Canvas(TOP)
+    pins, g = groups()
+    blocks = [plan_block(cv, name, g[name]) for name in _order(g)]
+    return {"pins": pins, "blocks": blocks, "devices": g,
+            "nmos": [r for b in blocks for r in b.nrows], "pmos": [r for b in blocks for r in b.prows]}
+
+
+def _widths(blk) -> dict:
+    wide = {}
+    for d in blk.res:
+        if d.model == "rsil":
+            wide.update({n: PROG_WIDTH for n in d.nets[:2]})
+            wide["vss"] = PROG_WIDTH
+    return wide
+
+
+def build_layout(out: Path | str | None = None, fault: str | None = None) -> dict:
+    if fault not in FAULTS:
+        raise EstrimError(f"unknown layout fault {fault!r}: choose one of {FAULTS[1:]}")
+    out = Path(out) if out else BUILD / "fuse" / f"{TOP}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    cv = Canvas(TOP)
+    pl = plan(cv)
+    blocks = pl["blocks"]
+    pins = pl["pins"]
+    owners: dict = {}
+    for b in blocks:
+        for n in b.nets:
+            owners.setdefault(n, []).append(b.name)
+    shared = [n for n, bs in owners.items() if len(bs) > 1]
+    rails = [n for n in ("fsrc", "vss", "vdd") if n in shared]
+    shared = [n for n in shared if n not in rails] + rails
+    widths = {b.name: _widths(b) for b in blocks}
+    wmax = {}
+    for w in widths.values():
+        for n, v in w.items():
+            wmax[n] = max(wmax.get(n, 0.0), v)
+    wire = 0.3
+
+    def wof(n):
+        return max(wire, wmax.get(n, wire))
+
+    # Columns: each block's own nets from x_local, shared ones after the widest local band.
+    rw = ring_width()
+    x_local = snap(max(2 * 1.4 + b.width for b in blocks) + rw / 2 + 1.5)
+    spine_x, local_end = {}, x_local
+    for b in blocks:
+        x = x_local
+        for n in b.nets:
+            if n in shared:
+                continue
+            x = snap(x + wof(n) / 2)
+            spine_x[n] = x
+            x = snap(x + wof(n) / 2 + SPINE_GAP)
+        local_end = max(local_end, x)
+    x = local_end
+    for n in shared:
+        x = snap(x + wof(n) / 2)
+        spine_x[n] = x
+        x = snap(x + wof(n) / 2 + SPINE_GAP)
+
+    fault_heads = set()
+    if fault == "ref_open":
+        bit = f"b{FAULT_BIT}"
+        refs = [d for d in pl["devices"].get(bit, []) if d.model == "rppd"]
+        if len(refs) != 1:
+            raise EstrimError(f"bit {FAULT_BIT} has {len(refs)} rppd reference legs; cannot plant ref_open")
+        r = refs[0]
+        sense = [n for n in r.nets[:2] if n != "vss"]
+        if not sense:
+            raise EstrimError(f"{r.name} has no terminal off vss to open")
+        fault_heads = {(r.name, sense[0])}
+
+    infos = []
+    y = 0.0
+    enc = rw / 2 + 0.6
+    for b in blocks:
+        labels = {n: n for n in b.nets if n in pins and n not in shared}
+        info = draw_block(cv, b, snap(y + enc), spine_x, widths[b.name], labels=labels, open_heads=fault_heads)
+        infos.append(info)
+        y = snap(info["top"] + BLOCK_GAP)
+
+    # Shared spines run continuously from the lowest to the highest block that uses the net.
+    for n in shared:
+        spans = [i["router"].spine_span[n] for i in infos if n in i["router"].spine_span]
+        lo, hi = min(s[0] for s in spans), max(s[1] for s in spans)
+        w = wof(n)
+        cv.box("Metal3", spine_x[n] - w / 2, lo, spine_x[n] + w / 2, hi)
+        if n in pins:
+            cv.box("Metal3", spine_x[n] - w / 2, lo, spine_x[n] + w / 2, hi, dt=PIN_DT)
+            cv.text("Metal3", n, spine_x[n], (lo + hi) / 2, dt=PIN_TEXT_DT)
+    missing = [p for p in pins if p not in spine_x]
+    if missing:
+        raise EstrimError(f"pins {missing} reach no device in the layout")
+
+    opts = db.SaveLayoutOptions()
+    opts.gds2_write_timestamps = False
+    cv.ly.write(str(out), opts)
+    bb = cv.top.dbbox()
+    return {"gds": str(out), "top": TOP, "bbox_um": [bb.left, bb.bottom, bb.right, bb.top],
+            "width_um": bb.width(), "height_um": bb.height(), "area_um2": bb.width() * bb.height(),
+            "blocks": [{"name": i["name"], "y0": i["y0"], "top": i["top"],
+                        "res": [{k: v for k, v in r.items() if k != "heads"} for r in i["res"]]} for i in infos],
+            "rows": [{"kind": r.kind, "w": r.w, "l": r.l, "pattern": r.pattern} for r in pl["nmos"] + pl["pmos"]],
+            "fault": fault, "opened": sorted(fault_heads)}
+
+
+if __name__ == "__main__":
+    import json
+    print(json.dumps(build_layout(), indent=1, default=str)[:3000])

@@ -1,0 +1,312 @@
+"""A block of kit devices in two guard rings, drawn from a list of parsed devices (layout/spice.py).
+
+Bottom to top: the NMOS rows in a p+ substrate ring with the poly resistors in a band at its top
+(their body is the substrate, so they belong there), then the PMOS rows in an n-well ring.  Each
+MOS device becomes equal fingers of at most MAX_FINGER_W (the kit's per-finger limit), devices of
+one finger size share rows with a dummy at each end, two devices of equal finger count are
+interleaved A B B A so a pair shares its centroid.  A resistor longer than RES_SEG_MAX is drawn as
+an even number of equal series segments side by side (the kit's LVS adds series segments of one
+width back into one device).  Gates route below their row, sources and drains above, onto Metal2
+tracks that run right to one Metal3 spine per net (layout/route.py); a track's width follows the
+router's per-net widths, so a net that carries a programming current gets wide metal end to end.
+Tall groups get tie bars so every active stays within the latch-up distance of a tie.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+from .. import EstrimError
+from .kit import Canvas, rules, snap
+from .mos import DUMMY, Row, abba, draw_row, measure
+from .rings import draw_ring, ring_width
+from .route import Router
+from .spice import Device
+
+MAX_FINGER_W = 10.0
+ROW_MAX_W = 75.0        # split longer rows: keeps blocks near square and rows within tie reach
+N_DUMMIES = 1           # per row end
+TRACK_GAP = 0.3         # edge to edge between Metal2 tracks (kit: 0.21, 0.24 beside wide metal)
+CH_MARGIN = 0.6
+GATE_CLEAR = 1.2        # last gate track centre + half width to the active (gate pad below it)
+ROW_GAP = 0.6
+RING_MARGIN = 1.4
+GROUP_GAP = 4.0         # substrate ring to n-well ring centre lines
+NWELL_ENC = 0.6
+BAR_H = 26.0            # rows between tie bars at most this tall (latch-up: 20 um to a tie)
+RES_SEG_MAX = 40.0
+RES_SEG_PITCH = 2.0     # the kit PCell's own segment spacing
+RES_GAP = 2.0
+RES_BAND_GAP = 2.0      # MOS thick oxide to the resistor band
+VIA_PITCH_EXTRA = 0.29  # via-array spacing (kit V1.b1/Vn.b1)
+
+
+def fingers(d: Device) -> tuple[int, float]:
+    """(count, width) of equal fingers for a device: total W*m over as few fingers as the kit's
+    limit allows, never fewer than m or ng, each finger width on the layout grid."""
+    total = d.params["w"] * d.params["m"]
+    n = max(int(d.params["m"]), int(d.params["ng"]), math.ceil(total / MAX_FINGER_W - 1e-9))
+    for k in range(n, n + 64):
+        wu = total / k
+        if abs(wu / 0.005 - round(wu / 0.005)) < 1e-6 and wu >= 0.3 - 1e-9:
+            return k, snap(wu)
+    raise EstrimError(f"{d.name}: W={total:g} um cannot be split into grid-sized fingers")
+
+
+def res_segments(d: Device) -> tuple[int, float]:
+    l = d.params["l"]
+    if l <= RES_SEG_MAX:
+        return 1, l
+    k = 2 * math.ceil(l / (2 * RES_SEG_MAX))
+    for kk in range(k, k + 40, 2):
+        ls = l / kk
+        if abs(ls / 0.005 - round(ls / 0.005)) < 1e-6:
+            return kk, snap(ls)
+    raise EstrimError(f"{d.name}: l={l:g} um cannot be split into grid-sized segments")
+
+
+@dataclass
+class Block:
+    name: str
+    mos: list
+    res: list
+    nrows: list = field(default_factory=list)
+    prows: list = field(default_factory=list)
+    nets: list = field(default_factory=list)      # every net touched, first-seen order
+    width: float = 0.0
+
+    @property
+    def rows(self):
+        return self.nrows + self.prows
+
+
+def plan_block(cv: Canvas, name: str, devices: list[Device], rails=("vss", "vdd")) -> Block:
+    vss, vdd = rails
+    mos = [d for d in devices if d.kind]
+    res = [d for d in devices if d.model in ("rppd", "rsil")]
+    other = [d for d in devices if d not in mos and d not in res]
+    if other:
+        raise EstrimError(f"block {name}: the generator does not draw {', '.join(d.model for d in other)}")
+    for d in mos:
+        want = vss if d.kind == "n" else vdd
+        if d.nets[3] != want:
+            raise EstrimError(f"{d.name}: body on {d.nets[3]}, the block's {d.kind}MOS ring ties {want}")
+    for d in res:
+        if d.nets[2] != vss:
+            raise EstrimError(f"{d.name}: resistor body on {d.nets[2]}; resistors sit on the substrate ({vss})")
+    blk = Block(name, mos, res)
+    groups: dict = {}
+    for d in mos:
+        k, wu = fingers(d)
+        groups.setdefault((d.kind, wu, d.params["l"]), []).append((d, k))
+    conn = {d.name: d.nets for d in mos}
+    for (kind, wu, l), devs in sorted(groups.items(), key=lambda kv: (kv[0][0], -kv[0][1], kv[0][2])):
+        if len(devs) == 2 and devs[0][1] == devs[1][1] and devs[0][1] >= 2:
+            seq = abba(devs[0][0].name, devs[1][0].name, devs[0][1])
+        else:
+            seq = [d.name for d, k in devs for _ in range(k)]
+        probe = Row(kind, wu, l, [DUMMY], conn, vss)
+        measure(cv, probe)
+        per = max(1, int((ROW_MAX_W - probe.aw) / probe.pitch) + 1 - 2 * N_DUMMIES)
+        nchunks = math.ceil(len(seq) / per)
+        size = math.ceil(len(seq) / nchunks)
+        for i in range(0, len(seq), size):
+            pat = [DUMMY] * N_DUMMIES + seq[i:i + size] + [DUMMY] * N_DUMMIES
+            row = Row(kind, wu, l, pat, conn, vss if kind == "n" else vdd)
+            measure(cv, row)
+            (blk.nrows if kind == "n" else blk.prows).append(row)
+    if not blk.nrows or not blk.prows:
+        raise EstrimError(f"block {name}: the two-ring floorplan needs NMOS and PMOS devices")
+    for d in mos + res:
+        for n in d.nets:
+            if n not in blk.nets:
+                blk.nets.append(n)
+    widths = [(len(r.pattern) - 1) * r.pitch + r.aw for r in blk.rows]
+    blk.width = snap(max(widths + [res_band_width(cv, res)]))
+    return blk
+
+
+def res_band_width(cv: Canvas, res: list) -> float:
+    w = 0.0
+    for d in res:
+        k, ls = res_segments(d)
+        w += (d.params["l"] + 1.3 if k == 1 else k * RES_SEG_PITCH) + RES_GAP
+    return w
+
+
+def _track_ys(rt: Router, nets: list, y: float) -> tuple[dict, float]:
+    """Centres of tracks stacked upward from y (first track's lower edge); returns (ys, top edge)."""
+    ys = {}
+    for n in nets:
+        w = rt.width(n)
+        ys[n] = snap(y + w / 2)
+        y = ys[n] + w / 2 + TRACK_GAP
+    return ys, y - TRACK_GAP
+
+
+def _stack(rt: Router, rows: list, y: float, xc: float) -> tuple[float, list, list]:
+    out, bars, seg0 = [], [], y
+    for i, row in enumerate(rows):
+        width = (len(row.pattern) - 1) * row.pitch + row.aw
+        row.x0 = snap(xc - width / 2)
+        down = list(reversed(row.nets_down()))
+        up = row.nets_up()
+        ys_down, top = _track_ys(rt, down, y)
+        row.y0 = snap(top + GATE_CLEAR)
+        ys_up, top = _track_ys(rt, up, row.y0 + row.w + CH_MARGIN - rt.wire / 2)
+        out.append((row, ys_down, ys_up))
+        y = top + ROW_GAP
+        nxt = rows[i + 1] if i + 1 < len(rows) else None
+        if nxt is not None and (y - seg0) + nxt.w + 6.0 > BAR_H:
+            y += 1.0
+            bars.append(snap(y))
+            y += 1.6
+            seg0 = y
+    return y - ROW_GAP, out, bars
+
+
+def via_fill(cv: Canvas, cut: str, lo: str, hi: str, box: tuple, enc: float = 0.06) -> int:
+    """An array of cuts filling box (x1, y1, x2, y2) with both metals drawn over it, centred on
+    the box."""
+    r = rules()
+    a = r["V1_a"]
+    pitch = a + VIA_PITCH_EXTRA
+    x1, y1, x2, y2 = box
+    nx = max(1, int((x2 - x1 - 2 * enc - a) / pitch) + 1)
+    ny = max(1, int((y2 - y1 - 2 * enc - a) / pitch) + 1)
+    # Odd counts put one cut on the centre, where the router already dropped its single via.
+    nx -= 1 - nx % 2
+    ny -= 1 - ny % 2
+    ox = (x1 + x2) / 2 - (nx - 1) * pitch / 2
+    oy = (y1 + y2) / 2 - (ny - 1) * pitch / 2
+    for layer in (lo, hi):
+        cv.box(layer, x1, y1, x2, y2)
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = snap(ox + i * pitch), snap(oy + j * pitch)
+            cv.box(cut, cx - a / 2, cy - a / 2, cx + a / 2, cy + a / 2)
+    return nx * ny
+
+
+def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, labels: dict | None = None,
+               open_heads: set = frozenset(), rails=("vss", "vdd")) -> dict:
+    """Draw blk with its substrate ring's lower centre line at y0, ring left edge at x = 0.
+    open_heads: {(resistor, net)} terminals left unconnected (a planted open)."""
+    vss, vdd = rails
+    rt = Router(cv, track_pitch=0.6)
+    rt.widths = dict(widths)
+    rw = ring_width()
+    xc = snap(RING_MARGIN + blk.width / 2)
+    ny_top, nstack, nbars = _stack(rt, blk.nrows, y0 + RING_MARGIN, xc)
+    n_mos_top = ny_top
+    res_info = []
+    if blk.res:
+        rnets = []
+        for d in blk.res:
+            for n in d.nets[:2]:
+                if n not in rnets:
+                    rnets.append(n)
+        rys, top = _track_ys(rt, rnets, ny_top + RES_BAND_GAP)
+        band_y = snap(top + 1.2)
+        x = snap(xc - blk.width / 2)
+        band_top = band_y
+        for d in blk.res:
+            info = _resistor(cv, d, x, band_y)
+            for net, hx, hy in info["heads"]:
+                if (d.name, net) in open_heads:
+                    continue
+                tr = rt.track(net, rys[net], [hx, spine_x[net]])
+                rt.connect_up(net, hx, hy, tr, w=rt.m1_w * 2)
+            x = snap(info["right"] + RES_GAP)
+            band_top = max(band_top, info["top"])
+            res_info.append(info)
+        ny_top = band_top
+    nring = (0.0, y0, snap(2 * RING_MARGIN + blk.width), snap(ny_top + RING_MARGIN))
+    py0 = snap(nring[3] + GROUP_GAP)
+    py_top, pstack, pbars = _stack(rt, blk.prows, py0 + RING_MARGIN, xc)
+    pring = (0.0, py0, nring[2], snap(py_top + RING_MARGIN))
+
+    for row, down, up in nstack + pstack:
+        x0 = row.x0
+        dtr = {n: rt.track(n, yy, [x0, spine_x[n]]) for n, yy in down.items()}
+        utr = {n: rt.track(n, yy, [x0, spine_x[n]]) for n, yy in up.items()}
+        draw_row(cv, rt, row, utr, dtr)
+        _widen_stubs(cv, rt, row, utr)
+    rings = [draw_ring(cv, "p", nring, bars=tuple(nbars)) | {"net": vss},
+             draw_ring(cv, "n", pring, bars=tuple(pbars)) | {"net": vdd}]
+    inner = rw / 2 + 0.4
+    cv.box("ThickGateOx", nring[0] + inner, nring[1] + inner, nring[2] - inner, snap(n_mos_top + 0.3))
+    cv.box("ThickGateOx", pring[0] + inner, pring[1] + inner, pring[2] - inner, pring[3] - inner)
+    enc = rw / 2 + NWELL_ENC
+    cv.box("NWell", pring[0] - enc, pring[1] - enc, pring[2] + enc, pring[3] + enc)
+    mine = {n: spine_x[n] for n in blk.nets}
+    rt.finish(mine, labels=labels)
+    _wide_crossings(cv, rt)
+    for net, rect in ((vss, nring), (vdd, pring)):
+        if rt.ring_taps(net, rect, rw) == 0:
+            raise EstrimError(f"block {blk.name}: guard ring of {net} got no connection from the router")
+    top = snap(pring[3] + enc)
+    return {"name": blk.name, "y0": snap(y0 - enc), "top": top, "rings": rings, "router": rt,
+            "res": res_info, "nring": nring, "pring": pring}
+
+
+def _widen_stubs(cv: Canvas, rt: Router, row: Row, tracks: dict) -> None:
+    """Source/drain stubs of wide nets widened as far as the neighbouring stubs allow, with a via
+    array where they land on their track: one minimum via would choke a programming current."""
+    sd = row.sd_x
+    d_min = min(sd[1] - sd[0], row.pitch - (sd[1] - sd[0]))
+    cap = snap(d_min - rules()["M1_e"] - 0.01)
+    for u in row.units:
+        d, _g, s, _b = row._conn(u["dev"])
+        for net, sx in ((s, sd[0]), (d, sd[1])):
+            w = min(rt.width(net), cap)
+            if rt.width(net) <= rt.wire or w <= rt.wire:
+                continue
+            t = tracks[net]
+            x = snap(u["x"] + sx)
+            cv.box("Metal1", x - w / 2, u["y"] + row.w - 0.3, x + w / 2, t.y + t.w / 2)
+            via_fill(cv, "Via1", "Metal1", "Metal2", (x - w / 2, t.y - t.w / 2, x + w / 2, t.y + t.w / 2))
+
+
+def _wide_crossings(cv: Canvas, rt: Router) -> None:
+    for t in rt.tracks:
+        if t.w <= rt.wire:
+            continue
+        sx, w = rt.spines[t.net], rt.width(t.net)
+        via_fill(cv, "Via2", "Metal2", "Metal3", (sx - w / 2, t.y - t.w / 2, sx + w / 2, t.y + t.w / 2))
+
+
+def _resistor(cv: Canvas, d: Device, x_left: float, yb: float) -> dict:
+    """Draw resistor d with its bounding box's lower left at (x_left, yb).  Returns the heads
+    [(net, x, y)] to stub down from, and the right and top edges."""
+    w, l = d.params["w"], d.params["l"]
+    k, ls = res_segments(d)
+    cell = cv.pcell(d.model, {"w": f"{snap(w):g}u", "l": f"{snap(ls):g}u"})
+    bb = cell.dbbox()
+    pads = sorted(cv.shapes_of(cell, "Metal1"), key=lambda b: b.bottom)
+    if len(pads) != 2:
+        raise EstrimError(f"unexpected {d.model} PCell geometry")
+    a, b = d.nets[:2]
+    if k == 1:
+        # Rotated by 90 degrees, (x, y) -> (-y, x): the body lies along x, both heads at one height.
+        ox, oy = snap(x_left + bb.top), snap(yb - bb.left)
+        cv.place(cell, ox, oy, rot=1)
+        hy = snap(oy + pads[0].center().x)
+        heads = [(a, snap(ox - pads[0].center().y), hy), (b, snap(ox - pads[1].center().y), hy)]
+        return {"name": d.name, "segments": 1, "heads": heads, "right": snap(ox - bb.bottom),
+                "top": snap(oy + bb.right)}
+    # Series segments side by side, joined alternately at the top and the bottom; k is even, so
+    # both terminals are bottom heads of the outer segments.
+    oy = snap(yb - bb.bottom)
+    ox0 = snap(x_left - bb.left)
+    for i in range(k):
+        cv.place(cell, ox0 + i * RES_SEG_PITCH, oy)
+    for i in range(k - 1):
+        pad = pads[1] if i % 2 == 0 else pads[0]
+        cv.box("Metal1", ox0 + i * RES_SEG_PITCH + pad.left, oy + pad.bottom,
+               ox0 + (i + 1) * RES_SEG_PITCH + pad.right, oy + pad.top)
+    hy = snap(oy + pads[0].center().y)
+    cx = pads[0].center().x
+    heads = [(a, snap(ox0 + cx), hy), (b, snap(ox0 + (k - 1) * RES_SEG_PITCH + cx), hy)]
+    return {"name": d.name, "segments": k, "heads": heads,
+            "right": snap(ox0 + (k - 1) * RES_SEG_PITCH + bb.right), "top": snap(oy + bb.top)}
