@@ -1,0 +1,63 @@
+"""The top-level power-up bench: render, name and place the jobs."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ... import BUILD
+from ...pdk import Corner
+from ...spice.netlist import render
+from ...spice.run import Job
+from ..fuse import netlist as fuse_netlist
+from . import netlist
+
+HERE = Path(__file__).resolve().parent / "benches"
+# Supply ramp, then POR + read (< 5 us by the fuse spec) + the bandgap's and the buffer's settling;
+# the offset and the steady current are averages over the last T_AVG.
+T_RAMP = 5e-6
+T_STOP = 30e-6
+T_AVG = 2e-6
+T_STEP = 20e-9
+C_LOAD = "5p"
+
+
+@dataclass
+class Run:
+    label: str
+    mm: dict                       # mismatch parameter -> unit-sigma draw
+    links: list = field(default_factory=list)   # 8 link resistances, Ohm
+
+
+def bands() -> tuple[float, float]:
+    """(intact link at the top of its band, blown link at the bottom of its band), Ohm, from the
+    fuse block's own stated bands."""
+    p = fuse_netlist.params()
+    return float(p["link"]["max_ohm"]), float(p["blown"]["min_ohm"])
+
+
+def links_for(bits: list[int]) -> list[float]:
+    """Link resistances for trim bits t0..t5 (1 = blown); reserved links 6, 7 stay intact."""
+    intact, blown = bands()
+    b = list(bits) + [0] * (8 - len(bits))
+    return [blown if x else intact for x in b]
+
+
+def job(corner: Corner, runs: list[Run], name: str, tag: str = "", dut: str | None = None) -> Job:
+    intact, _ = bands()
+    deck = render(HERE / "power_up.cir.j2", bench=name, corner=corner, dut=dut or netlist.text(bench_links=True),
+                  runs=runs, links_intact=intact, t_ramp=T_RAMP, t_stop=T_STOP, t_avg=T_AVG, t_step=T_STEP,
+                  c_load=C_LOAD)
+    run_dir = BUILD / "top" / "runs" / (f"{tag}/" if tag else "") / corner.name / name
+    return Job(f"top {corner.name} {name}", deck, run_dir, timeout=3600.0)
+
+
+def results(j: Job, n_runs: int, vdd: float) -> list[dict]:
+    """Per run: offset (V), steady supply current (A, positive), peak read current (A), read_done
+    time (s), the eight bits read at the end (1 above vdd/2, -1 if not reported)."""
+    r = j.results
+    out = []
+    for k in range(n_runs):
+        g = lambda key: r.get(f"r{k}_{key}", [float("nan")])[0]
+        out.append({"off": g("off"), "idd": -g("idd"), "ipk": -g("ipk"), "tdone": g("tdone"),
+                    "bits": [(1 if g(f"b{i}") > vdd / 2 else 0) if g(f"b{i}") == g(f"b{i}") else -1 for i in range(8)]})
+    return out

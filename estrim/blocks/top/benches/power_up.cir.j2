@@ -1,0 +1,45 @@
+* estrim top bench: {{ bench }} at {{ corner.name }}
+.temp {{ corner.temp }}
+{{ corner.lib_lines() }}
+{{ dut }}
+.param vdd={{ corner.vdd }} vcm={{ corner.vdd / 2 }}
+{% for i in range(8) %}
+.param rl{{ i }}={{ links_intact }}
+{% endfor %}
+* supply and common mode ramp together from zero: the POR, the bandgap's start-up and the read all
+* happen inside this one transient, as on the product.
+vdd vdd 0 pwl(0 0 {{ t_ramp }} {vdd})
+vcm inp 0 pwl(0 0 {{ t_ramp }} {vcm})
+* unity-gain buffer: offset = v(out) - v(inp); fsrc and the program switches tied off as in use
+x1 vdd 0 inp out out 0 {% for i in range(8) %}0 {% endfor %}read_done estrim_top
+cl out 0 {{ c_load }}
+.control
+set noaskquit
+{% for run in runs %}
+{% set r = loop.index0 %}
+* run {{ r }}: {{ run.label }}
+{% for k, v in run.mm.items() %}
+alterparam {{ k }} = {{ '%.6f' % v }}
+{% endfor %}
+{% for i in range(8) %}
+alterparam rl{{ i }} = {{ run.links[i] }}
+{% endfor %}
+reset
+tran {{ t_step }} {{ t_stop }}
+let vos = v(out) - v(inp)
+meas tran off avg vos from={{ t_stop - t_avg }} to={{ t_stop }}
+meas tran idd avg i(vdd) from={{ t_stop - t_avg }} to={{ t_stop }}
+meas tran ipk min i(vdd) from={{ t_ramp }} to={{ t_stop - t_avg }}
+meas tran tdone when v(read_done)={{ corner.vdd / 2 }} rise=1
+{% for i in range(8) %}
+let b{{ i }} = v(x1.f{{ i }})[length(v(x1.f{{ i }})) - 1]
+echo "@@ r{{ r }}_b{{ i }} $&b{{ i }}"
+{% endfor %}
+echo "@@ r{{ r }}_off $&off"
+echo "@@ r{{ r }}_idd $&idd"
+echo "@@ r{{ r }}_ipk $&ipk"
+echo "@@ r{{ r }}_tdone $&tdone"
+destroy all
+{% endfor %}
+.endc
+.end

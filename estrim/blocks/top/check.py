@@ -1,0 +1,165 @@
+"""`estrim spec top`: power-up -> fuse read -> trim -> offset, per Monte Carlo sample, at transistor
+level, held against specs/top.toml (build/top/spec.json).
+
+Per sample: power up with every link intact at its process corner's trim condition (27 C, 3.3 V) and
+measure the untrimmed offset; the trim algorithm (estrim.blocks.trimdac.trim) picks the code from
+that offset and the DAC's measured transfer; the links are set blown/intact for the code and the part
+is powered up again at the corner named, where the trimmed offset is read.  Each power-up is one
+transient: supply ramp, POR, read, settle."""
+from __future__ import annotations
+
+import math
+import os
+import time
+from collections import defaultdict
+
+import numpy as np
+
+from ... import EstrimError, pdk
+from ...spice import montecarlo as mc
+from ...spice.run import run_many
+from .. import spec
+from ..opamp import netlist as op_netlist
+from ..trimdac import bench as dac_bench
+from ..trimdac import check as dac_check
+from ..trimdac import netlist as dac_netlist
+from ..trimdac import trim
+from . import bench
+
+MC_SEED = 20261218
+INTACT = [0] * 6
+
+
+def trim_corner(c: pdk.Corner) -> pdk.Corner:
+    return pdk.Corner(c.mos, 27.0, 3.3)
+
+
+def _chunks(items: list, n_chunks: int) -> list[list]:
+    n_chunks = max(1, min(n_chunks, len(items)))
+    return [items[i::n_chunks] for i in range(n_chunks)]
+
+
+def _jobs(corner, runs, name, tag, n_chunks, dut):
+    """Runs split over parallel decks; returns [(job, [index of each run in `runs`])]."""
+    idx = _chunks(list(range(len(runs))), n_chunks)
+    return [(bench.job(corner, [runs[i] for i in ix], f"{name}_{k}", tag, dut), ix) for k, ix in enumerate(idx)]
+
+
+def _collect(pairs, n, vdd):
+    out = [None] * n
+    for j, ix in pairs:
+        for i, r in zip(ix, bench.results(j, len(ix), vdd)):
+            out[i] = r
+    return out
+
+
+def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swapped: bool = False):
+    if mc_runs < 2:
+        raise EstrimError(f"top Monte Carlo needs at least 2 samples, got {mc_runs}")
+    t0 = time.time()
+    dut = bench.netlist.text(bench_links=True)
+    insts = op_netlist.instances() + list(dac_netlist.MATCHED)
+    samples = mc.wrapper_samples(insts, mc_runs, MC_SEED)
+    intact_links = bench.links_for(INTACT)
+    cpu = os.cpu_count() or 1
+    tcs = {c.mos: trim_corner(c) for c in corners}
+    n_jobs = len(tcs) + len(corners)
+    per = max(1, math.ceil(2 * cpu / n_jobs))
+
+    # Phase 1: untrimmed power-up at each process's trim condition; the DAC's nominal transfer there;
+    # and a nominal power-up at every corner for the steady and peak current
+    p1 = {m: _jobs(tc, [bench.Run(f"sample {i} untrimmed", s, intact_links) for i, s in enumerate(samples)],
+                   "untrimmed_at_trim", tag, per, dut) for m, tc in tcs.items()}
+    sweeps = {m: dac_bench.sweep_job(tc, [{}], tag=f"top/{tag}" if tag else "top") for m, tc in tcs.items()}
+    nominal = {c.name: bench.job(c, [bench.Run("nominal", {}, intact_links)], "nominal", tag, dut) for c in corners}
+    run_many([j for v in p1.values() for j, _ in v] + list(sweeps.values()) + list(nominal.values()),
+             label="top", quiet=quiet)
+
+    codes = {}
+    untrimmed_tc = {}
+    for m, tc in tcs.items():
+        (v,), _ = dac_check._sweep(sweeps[m], 1)
+        transfer = {c: float(v[i] - v[trim.FULL]) for i, (c, _) in enumerate(dac_bench.CODES)}
+        res = _collect(p1[m], mc_runs, tc.vdd)
+        offs = np.array([r["off"] for r in res]) * 1e3
+        if not np.all(np.isfinite(offs)):
+            raise EstrimError(f"top: untrimmed power-up at {tc.name} gave no offset for "
+                              f"{int(np.sum(~np.isfinite(offs)))} samples (see build/top/runs)")
+        untrimmed_tc[m] = offs
+        codes[m] = [trim.trim(float(o), transfer, sign_swapped=sign_swapped) for o in offs]
+
+    # Phase 2: at every corner, the untrimmed power-up (unless it is the trim condition) and the trimmed one
+    p2 = {}
+    for c in corners:
+        runs = []
+        for i, s in enumerate(samples):
+            if c.name != tcs[c.mos].name:
+                runs.append(bench.Run(f"sample {i} untrimmed", s, intact_links))
+            runs.append(bench.Run(f"sample {i} trimmed code {codes[c.mos][i]['code']:+d}", s,
+                                  bench.links_for(codes[c.mos][i]["bits"])))
+        p2[c.name] = (_jobs(c, runs, "power_up", tag, per, dut), len(runs))
+    run_many([j for v, _ in p2.values() for j in (x for x, _ in v)], label="top", quiet=quiet)
+
+    m = defaultdict(dict)
+    before, after, readback, tdone = {}, {}, {}, {}
+    for c in corners:
+        pairs, n = p2[c.name]
+        res = _collect(pairs, n, c.vdd)
+        same = c.name == tcs[c.mos].name
+        step = 1 if same else 2
+        unt = untrimmed_tc[c.mos] if same else np.array([res[2 * i]["off"] for i in range(mc_runs)]) * 1e3
+        trimmed = [res[step * i + step - 1] for i in range(mc_runs)]
+        before[c.name] = unt
+        after[c.name] = np.array([r["off"] for r in trimmed]) * 1e3
+        bad = sum(1 for r, t in zip(trimmed, codes[c.mos]) if r["bits"][:6] != t["bits"])
+        readback[c.name] = bad
+        tdone[c.name] = max(r["tdone"] for r in trimmed)
+        m["offset_untrimmed"][f"{c.name} MC{mc_runs}"] = mc.stats(unt)["abs_mean_plus_3sigma"]
+        m["offset_trimmed"][f"{c.name} MC{mc_runs}"] = mc.stats(after[c.name])["abs_mean_plus_3sigma"]
+        m["readback"][c.name] = bad
+    current = {}
+    for name, j in nominal.items():
+        (r,) = bench.results(j, 1, pdk.parse_corner(name).vdd)
+        current[name] = {"steady_uA": r["idd"] * 1e6, "peak_uA": r["ipk"] * 1e6, "tdone_us": r["tdone"] * 1e6}
+        m["total_current"][name] = r["idd"] * 1e6
+    allcodes = np.array([t["code"] for v in codes.values() for t in v])
+    extras = {
+        "wall_s": round(time.time() - t0, 1), "mc_seed": MC_SEED, "mc_runs": mc_runs,
+        "trim_conditions": {m: tc.name for m, tc in tcs.items()},
+        "offset_before_mV": {k: mc.stats(v) for k, v in before.items()},
+        "offset_after_mV": {k: mc.stats(v) for k, v in after.items()},
+        "histogram_mV": {k: {"before": [round(float(x), 4) for x in before[k]],
+                             "after": [round(float(x), 4) for x in after[k]]} for k in before},
+        "current": current, "read_done_us_max": {k: v * 1e6 for k, v in tdone.items()},
+        "codes": {"min": int(allcodes.min()), "max": int(allcodes.max()),
+                  "at_full_scale": int(np.sum(np.abs(allcodes) == trim.FULL))},
+        "bench": {"t_ramp_us": bench.T_RAMP * 1e6, "t_stop_us": bench.T_STOP * 1e6, "c_load": bench.C_LOAD},
+    }
+    return dict(m), extras
+
+
+def run(corners, mc_runs, tag="", out_name="spec.json", quiet=False, sign_swapped=False):
+    measured, extras = measure(corners, mc_runs, tag, quiet, sign_swapped)
+    ok, rows = spec.check("top", measured, extras, out_name=out_name,
+                          title=f"top specification: {len(corners)} corners, MC {mc_runs} samples (seed {MC_SEED}), "
+                                f"power-up -> read -> trim -> offset, transistor level")
+    print("offset |mean|+3 sigma before -> after trim, mV:")
+    for k in extras["offset_after_mV"]:
+        b, a = extras["offset_before_mV"][k], extras["offset_after_mV"][k]
+        print(f"  {k:14s} {b['abs_mean_plus_3sigma']:7.3f} -> {a['abs_mean_plus_3sigma']:7.3f}  "
+              f"(sigma {b['sigma']:.3f} -> {a['sigma']:.3f})")
+    for k, v in extras["current"].items():
+        print(f"  {k:14s} steady {v['steady_uA']:6.1f} uA, peak during read {v['peak_uA']:6.1f} uA, "
+              f"read_done at {v['tdone_us']:.2f} us")
+    print(f"wall time {extras['wall_s']:.0f} s")
+    return ok, rows, extras
+
+
+def cli(args, corners) -> bool:
+    """`estrim spec top`: --short is typical and the two extreme corners with 20 samples; the full run
+    the same three corners with 200 samples (the offset rows) and the nominal current at every corner."""
+    if args.postlayout:
+        raise EstrimError("top post-layout run not written yet (issue 7 item 5)")
+    corners = corners or pdk.short_grid()
+    mc_runs = args.mc if args.mc is not None else (20 if args.short else 200)
+    return run(corners, mc_runs)[0]

@@ -1,0 +1,61 @@
+"""The subsystem's netlist: estrim_top from the four blocks' own subcircuits (nothing is copied;
+each block renders its own from its params.json)."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from ... import EstrimError
+from ...spice.netlist import mos_wrappers, render
+from ..bandgap import netlist as bg_netlist
+from ..fuse import netlist as fuse_netlist
+from ..opamp import netlist as op_netlist
+from ..trimdac import netlist as dac_netlist
+
+HERE = Path(__file__).resolve().parent
+PINS = ("vdd", "vss", "inp", "inn", "out", "fsrc") + tuple(f"prog{i}" for i in range(8)) + ("read_done",)
+TRIM_BITS = 6        # fuse0..fuse5 steer the DAC; fuse6, fuse7 reserved
+OWN_CELLS = {"estrim_bandgap", "estrim_fuse8", "estrim_trimdac", "estrim_opamp_trim"}
+
+
+def _fuse_for_bench() -> str:
+    """The fuse path with each link a bench resistor of value {rl<i>}: the programmed state of a link
+    (intact at its band's top, blown at its band's bottom) is a stated band, not a kit model."""
+    text = fuse_netlist.subckt(links=[1.0] * 8, tag="_tb")
+    n = 0
+
+    def sub(m):
+        nonlocal n
+        n += 1
+        return f"{m.group(1)}{{rl{n - 1}}}"
+    text = re.sub(r"^(rlink\s+\S+\s+\S+\s+)\S+\s*$", sub, text, flags=re.M)
+    if n != 8:
+        raise EstrimError(f"fuse bench netlist: expected 8 link resistors, found {n} (fuse template changed?)")
+    return text
+
+
+def text(bench_links: bool = False, op: dict | None = None) -> str:
+    """Every subcircuit the top needs, with every mismatch parameter at zero (benches alter them).
+
+    bench_links: the fuse links as parameters rl0..rl7 (benches) instead of the kit's rsil."""
+    op = op or op_netlist.params()
+    fuse = _fuse_for_bench() if bench_links else fuse_netlist.subckt()
+    parts = [mos_wrappers(),
+             op_netlist.subckt(op, trim_pins=True), op_netlist.mismatch_params(op),
+             dac_netlist.subckt(), dac_netlist.mismatch_params(),
+             bg_netlist.subckt(), bg_netlist.mismatch_params(),
+             fuse,
+             render(HERE / "top.spice.j2", pins=PINS, fuse_cell="estrim_fuse8_tb" if bench_links else "estrim_fuse8")]
+    out = "\n".join(parts)
+    params = re.findall(r"^\.param\s+(\w+)=", out, flags=re.M)
+    dup = {p for p in params if params.count(p) > 1}
+    if dup:
+        raise EstrimError(f"top netlist: mismatch parameters defined twice across blocks: {', '.join(sorted(dup))}")
+    return out
+
+
+def ideal_elements(netlist_text: str) -> list[str]:
+    """Lines of estrim_top that are not instances of the blocks' own cells."""
+    body = netlist_text.split(".subckt estrim_top")[1].split(".ends")[0].splitlines()[1:]
+    devs = [l for l in body if l.strip() and not l.lstrip().startswith(("*", "+"))]
+    return [l for l in devs if l[0].lower() != "x" or l.split()[-1] not in OWN_CELLS | {"estrim_fuse8_tb"}]
