@@ -146,3 +146,52 @@ def centroids(units: list[dict]) -> dict[str, tuple[float, float]]:
         if u["dev"] != DUMMY:
             out.setdefault(u["dev"], []).append((u["x"], u["y"]))
     return {d: (sum(p[0] for p in v) / len(v), sum(p[1] for p in v) / len(v)) for d, v in out.items()}
+
+
+def check_arrays(ly, top, expected: dict | None = None) -> tuple[list[dict], list[str]]:
+    """Read the HBT units back from a GDS (PCell instances + 'hbt:' labels): every device's centroid
+    on the array's centre (exactly, or within half a pitch when more than one device has an odd unit
+    count), one PCell variant in one orientation, dummies all round the outside."""
+    from .kit import GRID, LAYERS
+    labels = [(sh.text_dpos, sh.text_string[len(HBT_TEXT_PREFIX):])
+              for sh in top.shapes(ly.layer(*LAYERS["TEXT"])).each()
+              if sh.is_text() and sh.text_string.startswith(HBT_TEXT_PREFIX)]
+    units = []
+    for inst in top.each_inst():
+        cell = inst.cell
+        base = cell.basic_name() if hasattr(cell, "basic_name") else cell.name
+        if not base.startswith(PCELL):
+            continue
+        box = cell.dbbox().transformed(inst.dcplx_trans)
+        names = [n for pos, n in labels if box.contains(pos)]
+        if len(names) != 1:
+            raise EstrimError(f"HBT unit at {box.center()} has {len(names)} labels; cannot tell its device")
+        units.append({"dev": names[0], "cell": cell.name, "x": box.center().x, "y": box.center().y,
+                      "orient": (inst.dcplx_trans.angle, inst.dcplx_trans.is_mirror())})
+    if not units:
+        return [], []
+    xs = sorted({round(u["x"], 3) for u in units})
+    ys = sorted({round(u["y"], 3) for u in units})
+    cx, cy = (xs[0] + xs[-1]) / 2, (ys[0] + ys[-1]) / 2
+    edge = [u for u in units if round(u["x"], 3) in (xs[0], xs[-1]) or round(u["y"], 3) in (ys[0], ys[-1])]
+    active = [u for u in units if u["dev"] != DUMMY]
+    cents = centroids(active)
+    counts = {d: sum(1 for u in active if u["dev"] == d) for d in cents}
+    odd = sum(1 for n in counts.values() if n % 2)
+    pitch = min(b - a for a, b in zip(xs, xs[1:])) if len(xs) > 1 else 0.0
+    tol = GRID if odd <= 1 else pitch / 2 + GRID
+    off = max(math.hypot(x - cx, y - cy) for x, y in cents.values()) if cents else 0.0
+    entry = {"devices": sorted(cents), "kind": "hbt", "unit_counts": counts,
+             "centroids": {d: [round(c[0], 4), round(c[1], 4)] for d, c in cents.items()},
+             "array_centre": [round(cx, 4), round(cy, 4)], "centroid_offset_um": round(off, 4),
+             "tolerance_um": round(tol, 4), "one_cell_variant": len({u["cell"] for u in units}) == 1,
+             "one_orientation": len({u["orient"] for u in units}) == 1,
+             "dummy_border": all(u["dev"] == DUMMY for u in edge),
+             "counts_match_sizes": expected is None or all(counts[d] == expected.get(d) for d in counts)}
+    checks = (("centroid", off <= tol + 1e-9), ("cell", entry["one_cell_variant"]),
+              ("orientation", entry["one_orientation"]), ("dummies", entry["dummy_border"]),
+              ("counts", entry["counts_match_sizes"]))
+    entry["passed"] = all(ok for _k, ok in checks)
+    fails = [] if entry["passed"] else [f"HBT array {'/'.join(entry['devices'])}: " +
+                                        ", ".join(k for k, ok in checks if not ok)]
+    return [entry], fails

@@ -73,21 +73,66 @@ def _ends(seq: list[str]) -> list[str]:
 
 
 def _array_rows(counts: dict[str, int]) -> list[list[str]]:
-    """A point-symmetric array of rows (odd row count; odd cell count when an odd number of devices
-    has odd unit counts, so that one sits in the centre)."""
+    """A mirror as an array of rows whose every device has its centroid on the array's centre.
+
+    With several odd unit counts a point-symmetric array cannot centre them all (only one cell is
+    the centre); an exact centroid needs only that each device's unit coordinates sum to zero, e.g.
+    three units at (a, +1), (b, -1), (-a-b, 0).  A small search finds such an assignment; the
+    point-symmetric array is the fallback."""
     total = sum(counts.values())
-    odd = sum(1 for n in counts.values() if n % 2)
     best = None
     for r in (3, 5, 7):
         c = math.ceil(total / r)
-        if odd % 2:
-            c += 1 - c % 2
-        elif c % 2:
-            c += 1
-        cost = (r * c - total, abs(c * 7.0 - r * 16.0))   # spare cells, then squareness (cell ~7 x 16 um)
+        cost = (abs(c * 7.0 - r * 16.0), r * c - total)   # squareness (cell ~7 x 16 um), spare cells
         if best is None or cost < best[0]:
             best = (cost, (r, c))
-    return centroid_array(counts, *best[1])
+    rows, cols = best[1]
+    grid = _exact_centroid(counts, rows, cols)
+    if grid is not None:
+        return grid
+    odd = sum(1 for n in counts.values() if n % 2)
+    cols += (cols % 2) != (odd % 2)
+    return centroid_array(counts, rows, cols)
+
+
+def _exact_centroid(counts: dict[str, int], rows: int, cols: int, tries: int = 12):
+    """Cells per device, each device's coordinates summing to zero; spare cells become dummies.
+    Devices with the most units first; among the zero-sum choices those whose spread (mean squared
+    distance from the centre) is closest to that of all cells, so every device sees the gradients'
+    curvature alike.  None if the search finds nothing."""
+    from itertools import combinations
+    cells = [(2 * r - (rows - 1), 2 * c - (cols - 1)) for r in range(rows) for c in range(cols)]
+    if sum(counts.values()) > len(cells) or (rows * cols) % 2 == 0 and sum(counts.values()) % 2:
+        return None
+    spread0 = sum(y * y + x * x for y, x in cells) / len(cells)
+    order = sorted(counts, key=lambda d: (-counts[d], d))
+    budget = [400]      # search nodes: a failed search falls back rather than hang
+
+    def solve(i, free):
+        if i == len(order):
+            return {}
+        m = counts[order[i]]
+        budget[0] -= 1
+        if m > 8 or budget[0] < 0:
+            return None
+        cands = [cb for cb in combinations(sorted(free), m)
+                 if sum(y for y, _ in cb) == 0 and sum(x for _, x in cb) == 0]
+        cands.sort(key=lambda cb: (abs(sum(y * y + x * x for y, x in cb) / m - spread0),
+                                   -len({y for y, _ in cb}), cb))
+        for cb in cands[:tries]:
+            rest = solve(i + 1, free - set(cb))
+            if rest is not None:
+                return {order[i]: cb, **rest}
+        return None
+
+    sol = solve(0, frozenset(cells))
+    if sol is None:
+        return None
+    grid = [[DUMMY] * cols for _ in range(rows)]
+    for d, cb in sol.items():
+        for y, x in cb:
+            grid[(y + rows - 1) // 2][(x + cols - 1) // 2] = d
+    return grid
 
 
 def _group_rows(devs: dict, names: list[str], kind: str, dummy: str) -> list[Row]:
@@ -134,11 +179,13 @@ def plan(p: dict | None = None, fault: str | None = None) -> dict:
     order = sorted(wells, key=lambda b: b == "vdd")
     pgroups = [(b, _group_rows(devs, wells[b], "p", b)) for b in order]
     counts = hbt_counts(p)
-    if fault == "hbt_unit_missing":
-        # Planted: one q2 unit fewer drawn than the schematic has (LVS must see the count).
-        big = max(counts, key=counts.get)
-        counts = dict(counts, **{big: counts[big] - 1})
     grid = hbtlay.unit_grid(counts)
+    if fault == "hbt_unit_missing":
+        # Planted: one unit of the larger HBT drawn as a dummy (LVS must see the count).
+        big = max(counts, key=counts.get)
+        r, c = next((r, c) for r, row in enumerate(grid) for c, d in enumerate(row) if d == big)
+        grid[r][c] = DUMMY
+        counts = dict(counts, **{big: counts[big] - 1})
     if fault == "hbt_off_centroid":
         # Planted: the centre unit swaps places with a neighbour of another device.
         c = len(grid) // 2

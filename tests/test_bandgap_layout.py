@@ -1,0 +1,115 @@
+"""Bandgap layout: generation from params.json and the netlist tables, kit DRC and LVS (HBT units with
+Nx and m compared), common centroid of the MOS groups and of the npn13G2 array, planted faults.
+
+DRC runs once on the signed-off sizing (about 25 s); the planted faults are checked here by the
+cheap checks that must catch them (layout check, LVS) and again in the fault campaign.
+"""
+import json
+
+import pytest
+
+from estrim import BUILD, EstrimError
+from estrim.blocks.bandgap.cdl import cdl_text, write_cdl
+from estrim.blocks.bandgap.layout import build_layout, plan
+from estrim.blocks.bandgap.netlist import HBT_CONN, RES_CONN, params
+from estrim.layout.mos import DUMMY
+from estrim.signoff.drc import run_drc
+from estrim.signoff.layout_check import check_layout
+from estrim.signoff.lvs import run_lvs
+
+
+@pytest.fixture(scope="module")
+def built():
+    return build_layout(), write_cdl()
+
+
+def test_layout_generates(built):
+    info, _ = built
+    p = params()
+    assert info["gds"].endswith("build/bandgap/estrim_bandgap.gds")
+    assert 0 < info["area_um2"] < 80000
+    assert [r["net"] for r in info["rings"] if r["kind"] == "n"] == ["tail", "vdd"]
+    assert sum(1 for r in info["rings"] if r["kind"] == "p") == 3
+    # HBT array: every unit of q1/q2 present, a dummy border, q1 in the centre, centroids coincide.
+    grid = info["hbt"]["grid"]
+    flat = [d for row in grid for d in row]
+    for q, spec in p["hbts"].items():
+        assert flat.count(q) == spec["nx"]
+    assert all(d == DUMMY for d in grid[0] + grid[-1] + [row[0] for row in grid] + [row[-1] for row in grid])
+    c = len(grid) // 2
+    assert grid[c][c] == "q1"
+    cents = list(info["hbt"]["centroids"].values())
+    assert all(abs(a - b) < 1e-6 for pt in cents for a, b in zip(pt, cents[0]))
+    # Every resistor segment drawn, dummy strips at both ends.
+    order = info["resistors"]["order"]
+    for name, r in p["resistors"].items():
+        assert sum(1 for s in order if s.startswith(name + ":")) == r["nseg"]
+    assert order[0].startswith(DUMMY) and order[-1].startswith(DUMMY)
+
+
+def test_drc_clean(built):
+    info, _ = built
+    r = run_drc("bandgap", info["gds"])
+    assert r["errors"] == 0, r["rules"]
+    assert r["passed"]
+    assert json.loads((BUILD / "bandgap" / "drc.json").read_text())["errors"] == 0
+
+
+def test_lvs_match(built):
+    info, cdl = built
+    r = run_lvs("bandgap", info["gds"], cdl)
+    assert r["match"], r["mismatches"] + r["warnings"]
+    assert r["layout"]["devices"] > 0 and r["layout"]["devices"] == r["schematic"]["devices"]
+    text = cdl.read_text()
+    nx = params()["hbts"]
+    assert f"Qq2 {' '.join(HBT_CONN['q2'])} npn13G2 we=0.07u le=0.9u Nx=1 m={nx['q2']['nx']}" in text
+
+
+def test_layout_check_passes(built):
+    info, _ = built
+    r = check_layout(info["gds"], out=BUILD / "bandgap" / "layout_check.json")
+    assert r["passed"], r["failures"]
+    hbt = [g for g in r["groups"] if g.get("kind") == "hbt"]
+    assert len(hbt) == 1 and hbt[0]["centroid_offset_um"] == 0.0
+    mos = [g for g in r["groups"] if g.get("kind") != "hbt"]
+    assert {"mp1", "mp2"} in [set(g["devices"]) for g in mos]
+
+
+def test_hbt_off_centroid_fails_symmetry(tmp_path):
+    info = build_layout(out=tmp_path / "off.gds", fault="hbt_off_centroid")
+    r = check_layout(info["gds"], out=tmp_path / "off.json")
+    assert not r["passed"]
+    assert any(f.startswith("HBT array") and "centroid" in f for f in r["failures"])
+
+
+def test_hbt_unit_missing_fails_lvs(tmp_path):
+    info = build_layout(out=tmp_path / "miss.gds", fault="hbt_unit_missing")
+    assert info["hbt"]["counts"]["q2"] == params()["hbts"]["q2"]["nx"] - 1
+    r = run_lvs("bandgap_missing", info["gds"], write_cdl(out=tmp_path / "miss.cdl"))
+    assert not r["match"]
+    assert r["mismatches"]
+
+
+def test_layout_follows_sizes(tmp_path):
+    # A larger ratio and a longer r3 chain: array, bank, CDL and layout change together and still match.
+    p = params({"q2": {"nx": 24}, "r3": {"nseg": 10}})
+    info = build_layout(p, out=tmp_path / "big.gds")
+    assert len(info["hbt"]["grid"]) == 7             # 25 units: a 5x5 core in a dummy border
+    assert sum(1 for s in info["resistors"]["order"] if s.startswith("r3:")) == 10
+    text = cdl_text(p)
+    assert "npn13G2 we=0.07u le=0.9u Nx=1 m=24" in text and "Rr3_9 r3_9 vss vss rppd" in text
+    cdl = tmp_path / "big.cdl"
+    cdl.write_text(text)
+    assert run_lvs("bandgap_big", info["gds"], cdl)["match"]
+
+
+def test_bad_input_one_clear_error():
+    with pytest.raises(EstrimError, match="unknown layout fault"):
+        build_layout(fault="nonsense", out="/tmp/never.gds")
+    with pytest.raises(EstrimError, match="matched pair"):
+        plan(params({"mp2": {"w": 5.0}}))
+    with pytest.raises(EstrimError, match="integer m"):
+        plan(params({"mnk": {"m": 0}}))
+    with pytest.raises(EstrimError, match="nx must be an integer"):
+        plan(params({"q2": {"nx": 2.5}}))
+    assert set(RES_CONN) == set(params()["resistors"])
