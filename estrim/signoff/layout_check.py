@@ -127,6 +127,10 @@ def check_layout(gds, expected_m: dict | None = None, out: Path | str | None = N
     if expected_m is None and top.name == "estrim_opamp":
         from ..blocks.opamp.netlist import params
         expected_m = {k: int(v["m"]) for k, v in params()["devices"].items()}
+    if expected_m is None and top.name == "estrim_bandgap":
+        from ..blocks.bandgap.netlist import params as bg_params
+        bp = bg_params()
+        expected_m = {k: int(v["m"]) for k, v in bp["devices"].items()} | {k: int(v["nx"]) for k, v in bp["hbts"].items()}
     units = _units(ly, top)
     if not units:
         raise EstrimError(f"{gds}: no MOS units found")
@@ -162,6 +166,12 @@ def check_layout(gds, expected_m: dict | None = None, out: Path | str | None = N
                 k for k, ok in (("centroid", spread <= tol + 1e-9), ("cell", len(cells) == 1),
                                 ("orientation", len(orients) == 1), ("dummies", ends_ok), ("counts", count_ok)) if not ok))
         res_groups.append(entry)
+
+    # HBT arrays (npn13G2 units labelled 'hbt:<device>'), if the layout has any.
+    from ..layout.hbt import check_arrays
+    hbt_groups, hbt_failures = check_arrays(ly, top, expected_m)
+    res_groups += hbt_groups
+    failures += hbt_failures
 
     lu = rules()["LU_a"]
     rings = _rings(ly, top)
