@@ -24,7 +24,7 @@ C_LOAD = "5p"
 @dataclass
 class Run:
     label: str
-    mm: dict                       # mismatch parameter -> unit-sigma draw
+    seed: int                      # the kit mismatch draw of this sample (setseed before reset)
     links: list = field(default_factory=list)   # 8 link resistances, Ohm
 
 
@@ -42,11 +42,12 @@ def links_for(bits: list[int]) -> list[float]:
     return [blown if x else intact for x in b]
 
 
-def job(corner: Corner, runs: list[Run], name: str, tag: str = "", dut: str | None = None) -> Job:
+def job(corner: Corner, runs: list[Run], name: str, tag: str = "", dut: str | None = None,
+        mismatch: bool = True) -> Job:
     intact, _ = bands()
     deck = render(HERE / "power_up.cir.j2", bench=name, corner=corner, dut=dut or netlist.text(bench_links=True),
                   runs=runs, links_intact=intact, t_ramp=T_RAMP, t_stop=T_STOP, t_avg=T_AVG, t_step=T_STEP,
-                  c_load=C_LOAD)
+                  c_load=C_LOAD, mismatch=mismatch)
     run_dir = BUILD / "top" / "runs" / (f"{tag}/" if tag else "") / corner.name / name
     return Job(f"top {corner.name} {name}", deck, run_dir, timeout=3600.0)
 

@@ -19,10 +19,8 @@ from ... import EstrimError, pdk
 from ...spice import montecarlo as mc
 from ...spice.run import run_many
 from .. import spec
-from ..opamp import netlist as op_netlist
 from ..trimdac import bench as dac_bench
 from ..trimdac import check as dac_check
-from ..trimdac import netlist as dac_netlist
 from ..trimdac import trim
 from . import bench
 
@@ -58,8 +56,7 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
         raise EstrimError(f"top Monte Carlo needs at least 2 samples, got {mc_runs}")
     t0 = time.time()
     dut = bench.netlist.text(bench_links=True)
-    insts = op_netlist.instances() + list(dac_netlist.MATCHED)
-    samples = mc.wrapper_samples(insts, mc_runs, MC_SEED)
+    samples = [MC_SEED + i for i in range(mc_runs)]
     intact_links = bench.links_for(INTACT)
     cpu = os.cpu_count() or 1
     tcs = {c.mos: trim_corner(c) for c in corners}
@@ -71,7 +68,8 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     p1 = {m: _jobs(tc, [bench.Run(f"sample {i} untrimmed", s, intact_links) for i, s in enumerate(samples)],
                    "untrimmed_at_trim", tag, per, dut) for m, tc in tcs.items()}
     sweeps = {m: dac_bench.sweep_job(tc, [{}], tag=f"top/{tag}" if tag else "top") for m, tc in tcs.items()}
-    nominal = {c.name: bench.job(c, [bench.Run("nominal", {}, intact_links)], "nominal", tag, dut) for c in corners}
+    nominal = {c.name: bench.job(c, [bench.Run("nominal", 0, intact_links)], "nominal", tag, dut,
+                                   mismatch=False) for c in corners}
     run_many([j for v in p1.values() for j, _ in v] + list(sweeps.values()) + list(nominal.values()),
              label="top", quiet=quiet)
 

@@ -1,6 +1,6 @@
 * estrim top bench: {{ bench }} at {{ corner.name }}
 .temp {{ corner.temp }}
-{{ corner.lib_lines() }}
+{{ corner.lib_lines(mismatch=mismatch) }}
 {{ dut }}
 .param vdd={{ corner.vdd }} vcm={{ corner.vdd / 2 }}
 {% for i in range(8) %}
@@ -18,12 +18,13 @@ set noaskquit
 {% for run in runs %}
 {% set r = loop.index0 %}
 * run {{ r }}: {{ run.label }}
-{% for k, v in run.mm.items() %}
-alterparam {{ k }} = {{ '%.6f' % v }}
-{% endfor %}
 {% for i in range(8) %}
 alterparam rl{{ i }} = {{ run.links[i] }}
 {% endfor %}
+* the kit's _mismatch libraries draw at reset: the same seed, the same part
+{% if mismatch %}
+setseed {{ run.seed }}
+{% endif %}
 reset
 tran {{ t_step }} {{ t_stop }}
 let vos = v(out) - v(inp)

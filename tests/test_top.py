@@ -1,0 +1,56 @@
+"""The subsystem netlist and its power-up bench: nothing ideal, the kit's mismatch reproducible per
+sample, and the planted fault (a programmer with the sign convention inverted) fails the trimmed row."""
+import pytest
+
+from estrim import EstrimError, pdk
+from estrim.blocks.opamp import bench as obench
+from estrim.blocks.top import bench, check, netlist
+from estrim.spice.run import run
+
+
+def test_top_is_own_cells_only_and_pins():
+    text = netlist.text()
+    assert netlist.ideal_elements(text) == []
+    head = text.split(".subckt estrim_top ")[1].splitlines()[0].split()
+    assert head == list(netlist.PINS)
+    planted = text.replace("xop inp inn out", "eop out vss inp inn 1e5\nxop inp inn out", 1)
+    assert netlist.ideal_elements(planted) == ["eop out vss inp inn 1e5"]
+
+
+def test_bench_links_are_the_fuse_bands():
+    text = netlist.text(bench_links=True)
+    assert all(f"{{rl{i}}}" in text for i in range(8))
+    intact, blown = bench.bands()
+    assert blown > 10 * intact
+    assert bench.links_for([1, 0, 0, 0, 0, 1]) == [blown, intact, intact, intact, intact, blown, intact, intact]
+
+
+def test_same_seed_same_part():
+    """setseed before reset redraws the kit's _mismatch values identically: the untrimmed and the
+    trimmed power-up of a sample see the same part."""
+    c = pdk.parse_corner("tt_27C_3v3")
+    j = obench.job("offset_mc", c, None, tag="top_seed", kit_mc=True, mismatch=True, seed=1, n_runs=1, samples=[])
+    blk = 'setseed {s}\nreset\nop\nlet off = v(out) - v(cm)\necho "@@ {k} $&off"\n'
+    j.deck = j.deck.split(".control")[0] + ".control\n" + blk.format(s=7, k="a") + blk.format(s=8, k="b") + \
+        blk.format(s=7, k="c") + ".endc\n.end\n"
+    run(j)
+    a, b, c_ = j.results["a"][0], j.results["b"][0], j.results["c"][0]
+    assert a == c_ and a != b
+
+
+def test_bad_sample_count_is_one_clear_error():
+    with pytest.raises(EstrimError):
+        check.measure([pdk.parse_corner("tt_27C_3v3")], 1)
+
+
+def test_swapped_sign_fails_trimmed_offset():
+    """Unplanted: trimmed offset within 0.5 mV and every read right; planted (sign inverted): the trim
+    doubles the offset and the row fails."""
+    corners = [pdk.parse_corner("tt_27C_3v3")]
+    ok, rows, ex = check.run(corners, 4, tag="t_clean", out_name="spec_test_clean.json", quiet=True)
+    r = {x["key"]: x for x in rows}
+    assert r["offset_trimmed"]["ok"] and r["readback"]["value"] == 0, r
+    ok2, rows2, _ = check.run(corners, 4, tag="t_swap", out_name="spec_test_swapped.json", quiet=True,
+                              sign_swapped=True)
+    r2 = {x["key"]: x for x in rows2}
+    assert not ok2 and not r2["offset_trimmed"]["ok"]
