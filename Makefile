@@ -40,14 +40,17 @@ spec-trimdac: setup
 layout: setup
 	$(ESTRIM) layout opamp
 	$(ESTRIM) layout trimdac
+	$(ESTRIM) layout bandgap
 
 drc: layout
 	$(ESTRIM) drc opamp
 	$(ESTRIM) drc trimdac
+	$(ESTRIM) drc bandgap
 
 lvs: layout
 	$(ESTRIM) lvs opamp
 	$(ESTRIM) lvs trimdac
+	$(ESTRIM) lvs bandgap
 
 layoutcheck: layout
 	$(ESTRIM) layoutcheck opamp

@@ -134,6 +134,36 @@ def _trimdac_faults():
     ]
 
 
+def _bandgap_faults():
+    from ..blocks.bandgap import layout
+    from ..blocks.bandgap.cdl import write_cdl
+    from .layout_check import check_layout
+    from .lvs import run_lvs
+
+    d = OUT / "bandgap"
+    base = layout.build_layout(out=d / "clean" / f"{layout.TOP}.gds")
+    cdl = write_cdl(out=d / "clean" / f"{layout.TOP}.cdl")
+    gds_off = d / "hbt_off_centroid" / f"{layout.TOP}.gds"
+    layout.build_layout(out=gds_off, fault="hbt_off_centroid")
+    gds_miss = d / "hbt_unit_missing" / f"{layout.TOP}.gds"
+    layout.build_layout(out=gds_miss, fault="hbt_unit_missing")
+
+    def sym_ok(gds, tag):
+        r = check_layout(gds, out=d / tag / "layout_check.json")
+        return r["passed"], "; ".join(r["failures"])[:80] or "passed"
+
+    def lvs_ok(gds, tag):
+        r = run_lvs(f"faults/bandgap/{tag}", gds, cdl)
+        return r["match"], f"{len(r['mismatches'])} mismatches"
+
+    return [
+        ("bandgap q1 swapped with a q2 unit (HBT off-centroid)", "HBT symmetry (layout check)",
+         lambda: sym_ok(Path(base["gds"]), "clean_sym"), lambda: sym_ok(gds_off, "hbt_off_centroid")),
+        ("bandgap HBT array one q2 unit short", "LVS (bandgap)",
+         lambda: lvs_ok(Path(base["gds"]), "clean_lvs"), lambda: lvs_ok(gds_miss, "hbt_unit_missing")),
+    ]
+
+
 NOT_YET = [
     ("the fuse reference leg opened", "fuse read pattern and LVS", "fuse read path not finished (issue 5)"),
 ]
@@ -143,7 +173,7 @@ def campaign() -> bool:
     t0 = time.time()
     rows = []
     baseline_cache = {}
-    for fault, chk, clean_fn, planted_fn in _opamp_faults() + _trimdac_faults():
+    for fault, chk, clean_fn, planted_fn in _opamp_faults() + _trimdac_faults() + _bandgap_faults():
         if clean_fn is not None and chk not in baseline_cache:
             baseline_cache[chk] = clean_fn()
         clean_ok, clean_val = baseline_cache.get(chk, (True, "see above"))
