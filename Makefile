@@ -40,16 +40,19 @@ spec-trimdac: setup
 layout: setup
 	$(ESTRIM) layout opamp
 	$(ESTRIM) layout trimdac
+	$(ESTRIM) layout fuse
 	$(ESTRIM) layout bandgap
 
 drc: layout
 	$(ESTRIM) drc opamp
 	$(ESTRIM) drc trimdac
+	$(ESTRIM) drc fuse
 	$(ESTRIM) drc bandgap
 
 lvs: layout
 	$(ESTRIM) lvs opamp
 	$(ESTRIM) lvs trimdac
+	$(ESTRIM) lvs fuse
 	$(ESTRIM) lvs bandgap
 
 layoutcheck: layout

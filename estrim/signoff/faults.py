@@ -134,6 +134,29 @@ def _trimdac_faults():
     ]
 
 
+def _fuse_faults():
+    from ..blocks.fuse import layout
+    from ..blocks.fuse.cdl import write_cdl
+    from .lvs import run_lvs
+
+    # The LVS half of the opened reference leg: the layout leaves one bit's rppd head unconnected.
+    d = OUT / "fuse"
+    base = layout.build_layout(out=d / "clean" / f"{layout.TOP}.gds")
+    cdl = write_cdl(out=d / "clean" / f"{layout.TOP}.cdl")
+    gds_open = d / "ref_open" / f"{layout.TOP}.gds"
+    opened = layout.build_layout(out=gds_open, fault="ref_open")["opened"]
+
+    def lvs_ok(gds, tag):
+        r = run_lvs(f"faults/fuse/{tag}", gds, cdl)
+        return r["match"], f"{len(r['mismatches'])} mismatches"
+
+    # The check is named apart from the op-amp's "LVS": the campaign keys unplanted results by check.
+    return [
+        (f"the fuse reference leg opened in the layout ({opened[0][0]})", "LVS (fuse)",
+         lambda: lvs_ok(Path(base["gds"]), "clean_lvs"), lambda: lvs_ok(gds_open, "ref_open_lvs")),
+    ]
+
+
 def _bandgap_faults():
     from ..blocks.bandgap import layout
     from ..blocks.bandgap.cdl import write_cdl
@@ -173,7 +196,7 @@ def campaign() -> bool:
     t0 = time.time()
     rows = []
     baseline_cache = {}
-    for fault, chk, clean_fn, planted_fn in _opamp_faults() + _trimdac_faults() + _bandgap_faults():
+    for fault, chk, clean_fn, planted_fn in _opamp_faults() + _trimdac_faults() + _fuse_faults() + _bandgap_faults():
         if clean_fn is not None and chk not in baseline_cache:
             baseline_cache[chk] = clean_fn()
         clean_ok, clean_val = baseline_cache.get(chk, (True, "see above"))

@@ -13,8 +13,8 @@ from .layout import TOP, plan
 
 
 
-def cdl_text() -> str:
-    pl = plan()
+def cdl_text(p: dict | None = None) -> str:
+    pl = plan(p=p)
     lines = [f"* {TOP}: written by estrim.blocks.fuse.cdl from the rendered fuse.spice.j2",
              f".SUBCKT {TOP} {' '.join(pl['pins'])}"]
     for name in sorted(pl["devices"]):
@@ -32,5 +32,5 @@ def cdl_text() -> str:
     return "\n".join(lines) + "\n"
 
 
-def write_cdl(out: Path | str | None = None) -> Path:
-    return write(cdl_text(), "fuse", TOP, out)
+def write_cdl(out: Path | str | None = None, p: dict | None = None) -> Path:
+    return write(cdl_text(p), "fuse", TOP, out)

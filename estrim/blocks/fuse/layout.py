@@ -40,13 +40,10 @@ BLOCK_GAP = 2.0          # n-well edge of one block to the substrate ring of the
 ORDER = ("bias", "ctl", "por")   # bottom up, then the bits
 
 
-def netlist_text(fault: str | None = None) -> str:
-    # The layout's own fault is drawn, never rendered: the CDL always holds the intact circuit.
-    return subckt()
-
-
-def groups() -> tuple[list[str], dict]:
-    subs = parse(netlist_text())
+def groups(p: dict | None = None) -> tuple[list[str], dict]:
+    """(pins, {instance: devices}); p: params (default params.json).  The layout's own fault is
+    drawn, never rendered: the netlist read here is always the intact circuit."""
+    subs = parse(subckt(p))
     if SUBCKT not in subs:
         raise EstrimError(f"fuse netlist has no {SUBCKT}")
     g = flatten(subs, SUBCKT)
@@ -60,10 +57,10 @@ def _order(names) -> list[str]:
     return first + sorted(n for n in names if n not in first)
 
 
-def plan(cv: Canvas | None = None) -> dict:
+def plan(cv: Canvas | None = None, p: dict | None = None) -> dict:
     """Blocks and their rows (the CDL writer reads the dummies here)."""
     cv = cv or Canvas(TOP)
-    pins, g = groups()
+    pins, g = groups(p)
     blocks = [plan_block(cv, name, g[name]) for name in _order(g)]
     return {"pins": pins, "blocks": blocks, "devices": g,
             "nmos": [r for b in blocks for r in b.nrows], "pmos": [r for b in blocks for r in b.prows]}
@@ -78,13 +75,13 @@ def _widths(blk) -> dict:
     return wide
 
 
-def build_layout(out: Path | str | None = None, fault: str | None = None) -> dict:
+def build_layout(out: Path | str | None = None, fault: str | None = None, p: dict | None = None) -> dict:
     if fault not in FAULTS:
         raise EstrimError(f"unknown layout fault {fault!r}: choose one of {FAULTS[1:]}")
     out = Path(out) if out else BUILD / "fuse" / f"{TOP}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     cv = Canvas(TOP)
-    pl = plan(cv)
+    pl = plan(cv, p)
     blocks = pl["blocks"]
     pins = pl["pins"]
     owners: dict = {}

@@ -1,0 +1,98 @@
+"""Fuse read path layout: generated from the rendered subcircuits, kit DRC and LVS, sizes followed,
+the opened reference leg caught by LVS.
+
+DRC runs once (about 30 s); the fault campaign reuses nothing of it but runs its own LVS pair.
+"""
+import copy
+import json
+
+import pytest
+
+from estrim import BUILD, EstrimError
+from estrim.blocks.fuse.cdl import cdl_text, write_cdl
+from estrim.blocks.fuse.layout import FAULT_BIT, build_layout, groups
+from estrim.blocks.fuse.netlist import params
+from estrim.layout.block import fingers, res_segments
+from estrim.layout.mos import DUMMY
+from estrim.layout.spice import parse
+from estrim.signoff.drc import run_drc_reuse
+from estrim.signoff.lvs import run_lvs
+
+
+@pytest.fixture(scope="module")
+def built():
+    return build_layout(), write_cdl()
+
+
+def test_layout_generates(built):
+    info, cdl = built
+    assert info["gds"].endswith("build/fuse/estrim_fuse.gds")
+    assert 0 < info["area_um2"] < 600000
+    names = [b["name"] for b in info["blocks"]]
+    assert [f"b{i}" for i in range(8)] == [n for n in names if n.startswith("b") and n[1:].isdigit()]
+    assert all(r["pattern"][0] == DUMMY and r["pattern"][-1] == DUMMY for r in info["rows"])
+    # Every parsed device is in the CDL, and every unit drawn is accounted for by the devices' fingers.
+    pins, g = groups()
+    text = cdl.read_text()
+    devs = [d for ds in g.values() for d in ds]
+    for d in devs:
+        assert f"\n{'M' if d.kind else 'R'}{d.name} " in text
+    drawn = sum(1 for r in info["rows"] for s in r["pattern"] if s != DUMMY)
+    assert drawn == sum(fingers(d)[0] for d in devs if d.kind)
+    assert text.splitlines()[1].split()[2:] == pins
+
+
+def test_finger_and_segment_split():
+    from estrim.layout.spice import Device
+    k, w = fingers(Device("x", "sg13_hv_nmos", ("d", "g", "s", "b"), {"w": 40.0, "l": 0.45, "ng": 4, "m": 1}))
+    assert (k, w) == (4, 10.0)
+    k, w = fingers(Device("x", "sg13_hv_pmos", ("d", "g", "s", "b"), {"w": 20.0, "l": 4.0, "ng": 1, "m": 2}))
+    assert (k, w) == (4, 10.0)
+    k, ls = res_segments(Device("r", "rppd", ("a", "b", "vss"), {"w": 0.5, "l": 340.0, "ng": 1, "m": 1}))
+    assert k % 2 == 0 and abs(k * ls - 340.0) < 1e-9 and ls <= 40
+
+
+def test_drc_clean(built):
+    info, _ = built
+    r = run_drc_reuse("fuse", info["gds"])
+    assert r["errors"] == 0, r["rules"]
+    assert r["passed"]
+    assert json.loads((BUILD / "fuse" / "drc.json").read_text())["errors"] == 0
+
+
+def test_lvs_match(built):
+    info, cdl = built
+    r = run_lvs("fuse", info["gds"], cdl)
+    assert r["match"], r["mismatches"] + r["warnings"]
+    assert r["layout"]["devices"] > 0 and r["layout"]["devices"] == r["schematic"]["devices"]
+
+
+def test_ref_open_fails_lvs(built, tmp_path):
+    _, cdl = built
+    info = build_layout(out=tmp_path / "estrim_fuse.gds", fault="ref_open")
+    assert info["opened"] == [(f"b{FAULT_BIT}_ref", f"b{FAULT_BIT}_ref")]
+    r = run_lvs("fuse_ref_open", info["gds"], cdl)
+    assert not r["match"]
+    assert any(f"B{FAULT_BIT}_REF" in m.upper() for m in r["mismatches"]), r["mismatches"]
+
+
+def test_layout_follows_sizes(built, tmp_path):
+    # A wider sense mirror: the old CDL no longer matches (W is compared), the regenerated pair does.
+    _, cdl = built
+    p = copy.deepcopy(params())
+    p["devices"]["mir"]["w"] = p["devices"]["mir"]["w"] + 1.0
+    info = build_layout(out=tmp_path / "wide.gds", p=p)
+    assert not run_lvs("fuse_wide_old", info["gds"], cdl)["match"]
+    new = tmp_path / "wide.cdl"
+    new.write_text(cdl_text(p))
+    assert f"W={p['devices']['mir']['w']:g}u" in new.read_text()
+    assert run_lvs("fuse_wide", info["gds"], new)["match"]
+
+
+def test_bad_input_one_clear_error():
+    with pytest.raises(EstrimError, match="unknown layout fault"):
+        build_layout(fault="nonsense", out="/tmp/never.gds")
+    with pytest.raises(EstrimError, match="reads only X lines"):
+        parse(".subckt a x y\nr1 x y 1k\n.ends\n")
+    with pytest.raises(EstrimError, match="no kit device"):
+        parse(".subckt a x y\nx1 x y mystery w=1u\n.ends\n")
