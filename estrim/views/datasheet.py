@@ -64,6 +64,40 @@ def _plots(op: dict) -> list[tuple[str, str]]:
     return out
 
 
+def _top_plots(top: dict) -> list[tuple[str, str]]:
+    """Offset before/after trim per corner, and the power-up read timing, from the top-level bench."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    out = []
+    hist = top.get("histogram_mV") or {}
+    if hist:
+        fig, axes = plt.subplots(1, len(hist), figsize=(4 * len(hist), 3.2), squeeze=False)
+        for ax, (c, h) in zip(axes[0], hist.items()):
+            ax.hist(h["before"], bins=20, alpha=0.6, label="untrimmed")
+            ax.hist(h["after"], bins=20, alpha=0.8, label="trimmed")
+            ax.set_title(c, fontsize=9); ax.set_xlabel("offset (mV)"); ax.legend(fontsize=7)
+        axes[0][0].set_ylabel("samples")
+        fig.tight_layout(); fig.savefig(DOCS / "top_offset_hist.png", dpi=90); plt.close(fig)
+        out.append(("top_offset_hist.png", f"Offset before and after trim, {top.get('mc_runs')} samples per corner "
+                                           "(power-up, fuse read, trim, transistor level)"))
+    wave = BUILD / "top" / "runs" / TYP / "nominal" / "wave0.txt"
+    if wave.is_file():
+        d = np.loadtxt(wave)
+        t = d[:, 0] * 1e6
+        col = lambda k: d[:, 2 * k + 1]
+        fig, (a1, a2) = plt.subplots(2, 1, sharex=True, figsize=(6.5, 5))
+        a1.plot(t, col(0), label="vdd"); a1.plot(t, col(1), label="read_done")
+        a1.plot(t, col(10), label="vref"); a1.set_ylabel("V"); a1.legend(fontsize=7); a1.grid(True)
+        for k in range(8):
+            a2.plot(t, col(2 + k), label=f"fuse{k}")
+        a2.set_ylabel("V"); a2.set_xlabel("time (us)"); a2.legend(fontsize=6, ncol=4); a2.grid(True)
+        fig.suptitle(f"Power-up and fuse read at {TYP} (pattern 0x5F)")
+        fig.savefig(DOCS / "top_read_timing.png", dpi=90); plt.close(fig)
+        out.append(("top_read_timing.png", f"Supply ramp, POR, fuse read and latched bits at {TYP}"))
+    return out
+
+
 def generate() -> Path:
     path = BUILD / "opamp" / "spec.json"
     if not path.is_file():
@@ -96,7 +130,7 @@ def generate() -> Path:
                   generated=datetime.date.today().isoformat(), post=post, ibias_ua=p["ibias"] * 1e6,
                   cc_pf=p["passives"]["cc"]["value"] * 1e12, rz_k=p["passives"]["rz"]["value"] / 1e3,
                   va=json.loads(va_json.read_text()) if va_json.is_file() else None, others=others,
-                  revisions=revisions)
+                  revisions=revisions, top_plots=_top_plots(others["top"]) if "top" in others else [])
     DOCS.mkdir(exist_ok=True)
     out = DOCS / "datasheet.md"
     out.write_text(text)

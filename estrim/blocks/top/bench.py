@@ -43,11 +43,11 @@ def links_for(bits: list[int]) -> list[float]:
 
 
 def job(corner: Corner, runs: list[Run], name: str, tag: str = "", dut: str | None = None,
-        mismatch: bool = True) -> Job:
+        mismatch: bool = True, wave: bool = False) -> Job:
     intact, _ = bands()
     deck = render(HERE / "power_up.cir.j2", bench=name, corner=corner, dut=dut or netlist.text(bench_links=True),
                   runs=runs, links_intact=intact, t_ramp=T_RAMP, t_stop=T_STOP, t_avg=T_AVG, t_step=T_STEP,
-                  c_load=C_LOAD, mismatch=mismatch)
+                  c_load=C_LOAD, mismatch=mismatch, wave=wave)
     run_dir = BUILD / "top" / "runs" / (f"{tag}/" if tag else "") / corner.name / name
     return Job(f"top {corner.name} {name}", deck, run_dir, timeout=3600.0)
 

@@ -26,6 +26,9 @@ from . import bench
 
 MC_SEED = 20261218
 INTACT = [0] * 6
+# The nominal power-up (current, read timing): DAC at full scale, the most current it can draw, and a
+# reserved link blown, so the read shows both states on every kind of bit
+NOMINAL_BITS = [1, 1, 1, 1, 1, 0, 1, 0]
 
 
 def trim_corner(c: pdk.Corner) -> pdk.Corner:
@@ -51,11 +54,12 @@ def _collect(pairs, n, vdd):
     return out
 
 
-def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swapped: bool = False):
+def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swapped: bool = False,
+            opamp_pex: dict | None = None):
     if mc_runs < 2:
         raise EstrimError(f"top Monte Carlo needs at least 2 samples, got {mc_runs}")
     t0 = time.time()
-    dut = bench.netlist.text(bench_links=True)
+    dut = bench.netlist.text(bench_links=True, opamp_pex=opamp_pex)
     samples = [MC_SEED + i for i in range(mc_runs)]
     intact_links = bench.links_for(INTACT)
     cpu = os.cpu_count() or 1
@@ -68,8 +72,8 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     p1 = {m: _jobs(tc, [bench.Run(f"sample {i} untrimmed", s, intact_links) for i, s in enumerate(samples)],
                    "untrimmed_at_trim", tag, per, dut) for m, tc in tcs.items()}
     sweeps = {m: dac_bench.sweep_job(tc, [{}], tag=f"top/{tag}" if tag else "top") for m, tc in tcs.items()}
-    nominal = {c.name: bench.job(c, [bench.Run("nominal", 0, intact_links)], "nominal", tag, dut,
-                                   mismatch=False) for c in corners}
+    nominal = {c.name: bench.job(c, [bench.Run("nominal", 0, bench.links_for(NOMINAL_BITS))], "nominal", tag, dut,
+                                   mismatch=False, wave=True) for c in corners}
     run_many([j for v in p1.values() for j, _ in v] + list(sweeps.values()) + list(nominal.values()),
              label="top", quiet=quiet)
 
@@ -118,8 +122,10 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     current = {}
     for name, j in nominal.items():
         (r,) = bench.results(j, 1, pdk.parse_corner(name).vdd)
-        current[name] = {"steady_uA": r["idd"] * 1e6, "peak_uA": r["ipk"] * 1e6, "tdone_us": r["tdone"] * 1e6}
+        current[name] = {"steady_uA": r["idd"] * 1e6, "peak_uA": r["ipk"] * 1e6, "tdone_us": r["tdone"] * 1e6,
+                         "bits": r["bits"]}
         m["total_current"][name] = r["idd"] * 1e6
+        m["readback"][name] = m["readback"].get(name, 0) + int(r["bits"] != NOMINAL_BITS)
     allcodes = np.array([t["code"] for v in codes.values() for t in v])
     extras = {
         "wall_s": round(time.time() - t0, 1), "mc_seed": MC_SEED, "mc_runs": mc_runs,
@@ -136,11 +142,12 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     return dict(m), extras
 
 
-def run(corners, mc_runs, tag="", out_name="spec.json", quiet=False, sign_swapped=False):
-    measured, extras = measure(corners, mc_runs, tag, quiet, sign_swapped)
+def run(corners, mc_runs, tag="", out_name="spec.json", quiet=False, sign_swapped=False, opamp_pex=None):
+    measured, extras = measure(corners, mc_runs, tag, quiet, sign_swapped, opamp_pex)
+    what = "op-amp extracted (Magic R+C)" if opamp_pex else "schematic"
     ok, rows = spec.check("top", measured, extras, out_name=out_name,
                           title=f"top specification: {len(corners)} corners, MC {mc_runs} samples (seed {MC_SEED}), "
-                                f"power-up -> read -> trim -> offset, transistor level")
+                                f"power-up -> read -> trim -> offset, transistor level, {what}")
     print("offset |mean|+3 sigma before -> after trim, mV:")
     for k in extras["offset_after_mV"]:
         b, a = extras["offset_before_mV"][k], extras["offset_after_mV"][k]
@@ -156,8 +163,10 @@ def run(corners, mc_runs, tag="", out_name="spec.json", quiet=False, sign_swappe
 def cli(args, corners) -> bool:
     """`estrim spec top`: --short is typical and the two extreme corners with 20 samples; the full run
     the same three corners with 200 samples (the offset rows) and the nominal current at every corner."""
-    if args.postlayout:
-        raise EstrimError("top post-layout run not written yet (issue 7 item 5)")
     corners = corners or pdk.short_grid()
     mc_runs = args.mc if args.mc is not None else (20 if args.short else 200)
+    if args.postlayout:
+        from ..opamp import layout, postlayout
+        info = postlayout.extract(layout.build_layout()["gds"])
+        return run(corners, mc_runs, tag="postlayout", out_name="spec_postlayout.json", opamp_pex=info)[0]
     return run(corners, mc_runs)[0]

@@ -34,14 +34,28 @@ def _fuse_for_bench() -> str:
     return text
 
 
-def text(bench_links: bool = False, op: dict | None = None) -> str:
+def _opamp_extracted(pex_info: dict) -> str:
+    """The op-amp's extracted netlist (Magic R+C) as estrim_opamp_trim, the trim pins n1/n2 included."""
+    from ..opamp import postlayout
+    missing = {"n1", "n2"} - set(pex_info["ports"])
+    if missing:
+        raise EstrimError(f"extracted op-amp lacks the trim pins {sorted(missing)}: label them in its layout")
+    return "\n".join([postlayout.include_text(pex_info),
+                      ".subckt estrim_opamp_trim inp inn out vdd vss ibias n1 n2",
+                      f"xpex {' '.join(pex_info['ports'])} {pex_info['subckt']}", ".ends estrim_opamp_trim"])
+
+
+def text(bench_links: bool = False, op: dict | None = None, opamp_pex: dict | None = None) -> str:
     """Every subcircuit the top needs, with every mismatch parameter at zero (benches alter them).
 
-    bench_links: the fuse links as parameters rl0..rl7 (benches) instead of the kit's rsil."""
+    bench_links: the fuse links as parameters rl0..rl7 (benches) instead of the kit's rsil.
+    opamp_pex: the op-amp's extraction summary (estrim.blocks.opamp.postlayout.extract): the op-amp is
+    then its extracted netlist."""
     op = op or op_netlist.params()
     fuse = _fuse_for_bench() if bench_links else fuse_netlist.subckt()
-    parts = [mos_wrappers(),
-             op_netlist.subckt(op, trim_pins=True), op_netlist.mismatch_params(op),
+    opamp = _opamp_extracted(opamp_pex) if opamp_pex else \
+        "\n".join([op_netlist.subckt(op, trim_pins=True), op_netlist.mismatch_params(op)])
+    parts = [mos_wrappers(), opamp,
              dac_netlist.subckt(), dac_netlist.mismatch_params(),
              bg_netlist.subckt(), bg_netlist.mismatch_params(),
              fuse,

@@ -40,6 +40,10 @@ echo "@@ r{{ r }}_off $&off"
 echo "@@ r{{ r }}_idd $&idd"
 echo "@@ r{{ r }}_ipk $&ipk"
 echo "@@ r{{ r }}_tdone $&tdone"
+{% if wave %}
+* kept for the datasheet's read-timing plot
+wrdata wave{{ r }}.txt v(vdd) v(read_done) {% for i in range(8) %}v(x1.f{{ i }}) {% endfor %}v(x1.vref) v(x1.ibias) vos i(vdd)
+{% endif %}
 destroy all
 {% endfor %}
 .endc
