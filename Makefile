@@ -57,6 +57,7 @@ lvs: layout
 
 layoutcheck: layout
 	$(ESTRIM) layoutcheck opamp
+	$(ESTRIM) layoutcheck bandgap
 
 pex: layout
 	$(ESTRIM) pex opamp
