@@ -22,7 +22,7 @@ DBU = 0.001
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "MIM": (36, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "MIM": (36, 0),
     "TEXT": (63, 0),
 }
 # Only text on <metal>/25 names a net for the kit's LVS; <metal>/2 marks the pin shape.

@@ -3,10 +3,11 @@
 Every device, size and net is read from `netlist.subckt()` (layout/spice.py), so a circuit change
 flows into the layout and the CDL without touching this file.  Each top-level instance (bias,
 controller, POR, the eight bits) becomes one two-ring block (layout/block.py); the blocks stack
-upward in one column, left edges aligned.  Right of the rings, each block's own nets get Metal3
-spines in a shared band of columns, and the nets two blocks share run as continuous Metal3 spines
-in columns further right, the supply rails outermost.  Pins (Metal3, text /25): vdd, vss, fsrc,
-read_done on the shared spines, prog<i> and fuse<i> on bit i's own spines.
+upward in two columns split for equal height.  Right of the left column's rings, each block's own
+nets get Metal3 spines, then the nets two blocks share run as continuous Metal3 spines, the supply
+rails outermost.  The right column is the same drawing mirrored beside it (its spine band faces
+the left one); Metal4 straps above both columns join each shared net's two spines.  Pins (Metal3,
+text /25): vdd, vss, fsrc, read_done on the left shared spines, prog<i> and fuse<i> on bit i's own.
 
 The programming path (fsrc -> link -> fz -> program switch -> vss) is drawn wide end to end
 (PROG_WIDTH) with via arrays where it changes layer.
@@ -21,7 +22,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ... import BUILD, EstrimError
-from ...layout.block import draw_block, plan_block
+from ...layout.block import draw_block, plan_block, via_fill
 from ...layout.kit import Canvas, PIN_DT, PIN_TEXT_DT, snap
 from ...layout.rings import ring_width
 from ...layout.spice import flatten, parse
@@ -36,6 +37,8 @@ FAULT_BIT = 3
 # limit, so this width is a choice, not a checked rating.
 PROG_WIDTH = 2.0
 SPINE_GAP = 0.5          # Metal3 edge to edge between spine columns (kit M3.b 0.21, 0.24 beside wide)
+COLUMN_GAP = 1.0         # between the two spine bands (Metal2 tracks of the columns end there)
+STRAP_GAP = 0.5          # Metal4 edge to edge between straps
 BLOCK_GAP = 2.0          # n-well edge of one block to the substrate ring of the next
 ORDER = ("bias", "ctl", "por")   # bottom up, then the bits
 
@@ -75,7 +78,29 @@ def _widths(blk) -> dict:
     return wide
 
 
-def build_layout(out: Path | str | None = None, fault: str | None = None, p: dict | None = None) -> dict:
+def _heights(p: dict | None) -> list[float]:
+    """Block heights from a throwaway one-column draw (the draw fills the rows, so plan afresh)."""
+    cv = Canvas(TOP)
+    pl = plan(cv, p)
+    out, y = [], 0.0
+    spine_x = {}
+    for b in pl["blocks"]:
+        for n in b.nets:
+            spine_x.setdefault(n, 400.0 + 1.0 * len(spine_x))
+    for b in pl["blocks"]:
+        info = draw_block(cv, b, y, spine_x, _widths(b))
+        out.append(info["top"] - y)
+        y = snap(info["top"] + BLOCK_GAP + 10.0)
+    return out
+
+
+def _split(h: list[float]) -> int:
+    """Blocks [0, k) go left, the rest right: the k that makes the taller column shortest."""
+    return min(range(1, len(h) + 1), key=lambda k: max(sum(h[:k]), sum(h[k:])))
+
+
+def build_layout(out: Path | str | None = None, fault: str | None = None, p: dict | None = None,
+                 columns: int = 2) -> dict:
     if fault not in FAULTS:
         raise EstrimError(f"unknown layout fault {fault!r}: choose one of {FAULTS[1:]}")
     out = Path(out) if out else BUILD / "fuse" / f"{TOP}.gds"
@@ -119,6 +144,11 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
         x = snap(x + wof(n) / 2)
         spine_x[n] = x
         x = snap(x + wof(n) / 2 + SPINE_GAP)
+    band_end = snap(x - SPINE_GAP)
+    # The right column is drawn like the left one and mirrored beside it: its spines form a second
+    # band mirrored right of the first (the two columns' Metal2 tracks must not meet), and Metal4
+    # straps above both columns join each shared net's two spines.
+    axis2 = snap(2 * band_end + COLUMN_GAP)
 
     fault_heads = set()
     if fault == "ref_open":
@@ -132,24 +162,57 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
             raise EstrimError(f"{r.name} has no terminal off vss to open")
         fault_heads = {(r.name, sense[0])}
 
+    k = _split(_heights(p)) if columns == 2 else len(blocks)
     infos = []
-    y = 0.0
     enc = rw / 2 + 0.6
-    for b in blocks:
-        labels = {n: n for n in b.nets if n in pins and n not in shared}
-        info = draw_block(cv, b, snap(y + enc), spine_x, widths[b.name], labels=labels, open_heads=fault_heads)
-        infos.append(info)
-        y = snap(info["top"] + BLOCK_GAP)
+    main = cv.top
+    for col, part, sx in ((0, blocks[:k], spine_x), (1, blocks[k:], spine_x)):
+        if not part:
+            continue
+        if col == 1:
+            cv.top = cv.ly.create_cell(f"{TOP}_right")
+        y = 0.0
+        for b in part:
+            labels = {n: n for n in b.nets if n in pins and n not in shared}
+            info = draw_block(cv, b, snap(y + enc), sx, widths[b.name], labels=labels, open_heads=fault_heads)
+            infos.append(info | {"column": col})
+            y = snap(info["top"] + BLOCK_GAP)
+        if col == 1:
+            right, cv.top = cv.top, main
+            inst = main.insert(db.DCellInstArray(right.cell_index(), db.DTrans(db.DTrans.M90, axis2, 0.0)))
+            inst.flatten(1)
+            cv.ly.delete_cell(right.cell_index())
 
-    # Shared spines run continuously from the lowest to the highest block that uses the net.
+    # Shared spines run continuously from the lowest to the highest block that uses the net in
+    # each column, and on up to the net's strap when both columns use it.
+    cols = {}
     for n in shared:
-        spans = [i["router"].spine_span[n] for i in infos if n in i["router"].spine_span]
-        lo, hi = min(s[0] for s in spans), max(s[1] for s in spans)
+        for c in (0, 1):
+            spans = [i["router"].spine_span[n] for i in infos if i["column"] == c and n in i["router"].spine_span]
+            if spans:
+                cols.setdefault(n, {})[c] = (min(s[0] for s in spans), max(s[1] for s in spans))
+    y_strap = snap(max(i["top"] for i in infos) + BLOCK_GAP)
+    straps = []
+    for n in shared:
         w = wof(n)
-        cv.box("Metal3", spine_x[n] - w / 2, lo, spine_x[n] + w / 2, hi)
+        xs = {0: spine_x[n], 1: snap(axis2 - spine_x[n])}
+        both = len(cols[n]) == 2
+        if both:
+            y_strap = snap(y_strap + w / 2)
+            straps.append((n, y_strap))
+        for c, (lo, hi) in cols[n].items():
+            hi = snap(y_strap + w / 2) if both else hi
+            cv.box("Metal3", xs[c] - w / 2, lo, xs[c] + w / 2, hi)
+        if both:
+            cv.box("Metal4", xs[0] - w / 2, y_strap - w / 2, xs[1] + w / 2, y_strap + w / 2)
+            for c in (0, 1):
+                via_fill(cv, "Via3", "Metal3", "Metal4", (xs[c] - w / 2, y_strap - w / 2, xs[c] + w / 2, y_strap + w / 2))
+            y_strap = snap(y_strap + w / 2 + STRAP_GAP)
         if n in pins:
-            cv.box("Metal3", spine_x[n] - w / 2, lo, spine_x[n] + w / 2, hi, dt=PIN_DT)
-            cv.text("Metal3", n, spine_x[n], (lo + hi) / 2, dt=PIN_TEXT_DT)
+            c = min(cols[n])
+            lo, hi = cols[n][c]
+            cv.box("Metal3", xs[c] - w / 2, lo, xs[c] + w / 2, hi, dt=PIN_DT)
+            cv.text("Metal3", n, xs[c], (lo + hi) / 2, dt=PIN_TEXT_DT)
     missing = [p for p in pins if p not in spine_x]
     if missing:
         raise EstrimError(f"pins {missing} reach no device in the layout")
@@ -160,7 +223,7 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
     bb = cv.top.dbbox()
     return {"gds": str(out), "top": TOP, "bbox_um": [bb.left, bb.bottom, bb.right, bb.top],
             "width_um": bb.width(), "height_um": bb.height(), "area_um2": bb.width() * bb.height(),
-            "blocks": [{"name": i["name"], "y0": i["y0"], "top": i["top"],
+            "blocks": [{"name": i["name"], "column": i["column"], "y0": i["y0"], "top": i["top"],
                         "res": [{k: v for k, v in r.items() if k != "heads"} for r in i["res"]]} for i in infos],
             "rows": [{"kind": r.kind, "w": r.w, "l": r.l, "pattern": r.pattern} for r in pl["nmos"] + pl["pmos"]],
             "fault": fault, "opened": sorted(fault_heads)}
