@@ -20,41 +20,25 @@ xrb biasp nb vss rppd w={{ p.bias_r.w }}u l={{ p.bias_r.l }}u
 {{ mos('mpu', 'p', 'biasp', 'en', 'vdd', 'vdd', 'sw') }}
 .ends fuse_bias
 
-* Power-on reset: supply-level detector.  x follows vdd through {{ p.por.n_diodes }} diode-connected PMOS once vdd
-* exceeds their threshold sum; a long NMOS sink holds x low below it.  After the read (done
-* high) the sink is switched off so the detector draws no static current; x is then pinned to vdd.
-* por is the buffered level; it is low while vdd is below the trip point.
+* Power-on reset: supply-level detector.  An rppd divider ({{ p.por.n_seg }} equal segments, tap x
+* {{ p.por.n_seg - p.por.n_top }} segments above vss) feeds an NMOS (i1n) against a long PMOS pull-up (gate at vss): xb
+* falls once the tap reaches about one NMOS threshold, i.e. at vdd ~ Vthn * {{ p.por.n_seg }}/{{ p.por.n_seg - p.por.n_top }}.
+* Every node of the divider has a resistive path at any supply, so none is left to junction leakage.
+* The divider's switch is at its top (PMOS, on while done is low): at a few hundred mV of supply a
+* weak switch only lowers the tap, which holds por low (a foot switch would float the tap up and
+* release por early).  After the read (done high) the divider and the pull-up are cut (no static
+* current) and i1h holds xb low, so por stays high.  por is low while vdd is below the trip.
 .subckt fuse_por done por vdd vss
-{% for i in range(p.por.n_diodes) %}
-{% set top = 'vdd' if i == 0 else 'xd%d' % i %}
-{% set bot = 'x' if i == p.por.n_diodes - 1 else 'xd%d' % (i + 1) %}
-{{ mos('d%d' % i, 'p', bot, bot, top, 'vdd', 'por_dio') }}
+{{ mos('s0', 'p', 'xs', 'done', 'vdd', 'vdd', 'sw') }}
+{% for i in range(p.por.n_seg) %}
+{% set top = 'xs' if i == 0 else ('x' if i == p.por.n_top else 'xd%d' % i) %}
+{% set bot = 'vss' if i == p.por.n_seg - 1 else ('x' if i + 1 == p.por.n_top else 'xd%d' % (i + 1)) %}
+xr{{ i }} {{ top }} {{ bot }} vss rppd w={{ p.por.seg.w }}u l={{ p.por.seg.l }}u
 {% endfor %}
-{% for i in range(p.por.n_sink) %}
-{% set top = 'x' if i == 0 else 'xs%d' % i %}
-{% set bot = 'vss' if i == p.por.n_sink - 1 else 'xs%d' % (i + 1) %}
-{{ mos('s%d' % i, 'n', top, 'doneb', bot, 'vss', 'por_sink') }}
-{% endfor %}
-* a fast supply ramp couples x up through the diodes' own capacitance faster than the µA sink
-* can hold it; the gate capacitor keeps x low until the level is real.
-{{ mos('cx', 'n', 'vss', 'x', 'vss', 'vss', 'dly_cap') }}
-{% for i in range(1, p.por.n_diodes) %}
-* a bleeder from each diode midpoint while the detector is armed: with the diodes alone the midpoint
-* carries only the pA the sink lets through below the trip, a node nothing defines (the transient
-* stalls on it); off after the read with the sink
-{{ mos('bl%d' % i, 'n', 'xd%d' % i, 'doneb', 'vss', 'vss', 'por_sink') }}
-{% endfor %}
-{% for i in range(1, p.por.n_diodes) %}
-* the diode midpoint has no DC path at a few hundred mV of supply; a gate capacitor keeps it
-* from being a bare junction node (the simulator's time step stalls on it otherwise)
-{{ mos('cd%d' % i, 'n', 'vss', 'xd%d' % i, 'vss', 'vss', 'dly_cap2') }}
-{% endfor %}
-{{ inv('idn', 'done', 'doneb') }}
-* with the sink off x would float on leakage alone (the diode midpoint may: both its diodes then sit at zero bias)
-{{ mos('px', 'p', 'x', 'doneb', 'vdd', 'vdd', 'sw') }}
-
 {{ mos('i1n', 'n', 'xb', 'x', 'vss', 'vss', 'por_inv_n') }}
-{{ mos('i1p', 'p', 'xb', 'x', 'vdd', 'vdd', 'por_inv_p') }}
+{{ mos('i1p', 'p', 'xb', 'vss', 'xp', 'vdd', 'por_inv_p') }}
+{{ mos('i1s', 'p', 'xp', 'done', 'vdd', 'vdd', 'sw') }}
+{{ mos('i1h', 'n', 'xb', 'done', 'vss', 'vss', 'sw') }}
 * xb held to vdd by a capacitor while a fast ramp outruns the weak pull-up: no early por glitch
 {{ mos('cxb', 'p', 'vdd', 'xb', 'vdd', 'vdd', 'dly_cap') }}
 {{ inv('i2', 'xb', 'por') }}

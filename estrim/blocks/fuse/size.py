@@ -199,16 +199,18 @@ DEVICES = {
     "keep": {"w": 0.5, "l": 4.0, "m": 1},
     "dly_cap": {"w": 10.0, "l": 10.0, "m": 1},
     "dly_cap2": {"w": 5.0, "l": 5.0, "m": 1},
-    "por_dio": {"w": 10.0, "l": 1.0, "m": 2},
-    "por_sink": {"w": 0.3, "l": 10.0, "m": 1},
-    "por_inv_n": {"w": 8.0, "l": 0.5, "m": 1},
-    "por_inv_p": {"w": 0.3, "l": 4.0, "m": 1},
+    "por_inv_n": {"w": 2.0, "l": 2.0, "m": 1},
+    "por_inv_p": {"w": 0.3, "l": 10.0, "m": 1},
 }
 
-# POR: two wide PMOS diodes (VSG near threshold) above a stack of long NMOS (a µA sink), read
-# by an inverter skewed low (strong NMOS, weak PMOS, threshold ~0.3 vdd): trips where
-# 0.7 vdd ~ 2 VSG, about 2.0 to 2.5 V over corners, below the 2.7 V minimum supply.
-POR = {"n_diodes": 2, "n_sink": 4}
+# POR: an rppd divider (20 x 50 um segments, ~520 kOhm, ~7 uA at 3.6 V while armed) tapped at
+# 7/20 of vdd into an inverter whose NMOS (2/2) outpulls a weak PMOS (0.3/4) near its threshold.
+# Measured on 20 us ramps: trip 1.38 V (ff/fs, 125 C) to 2.40 V (ss/sf, -40 C), below the 2.7 V
+# minimum at every corner; it tracks the threshold voltages, and so does the supply the sense path
+# needs (a PMOS VSG plus a saturation voltage), so a low trip comes with a low need.  The
+# previous two-diode string left a node between two subthreshold diodes with no DC path that the
+# transient stalled on; here every node sits on the divider.
+POR = {"n_seg": 21, "n_top": 13, "seg": {"w": 0.5, "l": 50.0}}
 
 if __name__ == "__main__":
     size()

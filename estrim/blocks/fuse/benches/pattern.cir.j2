@@ -17,8 +17,12 @@ echo "@@ started 1"
 * gear: the trapezoidal rule rings on the regenerative edges (controller keepers, bit latches) and
 * once let a latch flip on a nonphysical step
 option method=gear
-* 1 TOhm from every node to ground: the POR diode string's internal node has no DC path at a few
-* hundred mV of supply; 3.6 pA per node changes no figure measured here
+* reltol 1e-4: at the default 1e-3 a bit latch was seen to land in its other state within one
+* step of lat's edge (ff, -40 C, fast ramp), a jump no device in it can make: with lat high, qb
+* has no path to vss unless fuse is already high
+option reltol=1e-4
+* 1 TOhm from every node to ground (2.7 to 3.6 pA, below every figure measured here): without it
+* the transient was seen to stall at the POR trip on the divider's top node (sf, -40 C, slow ramp)
 option rshunt=1e12
 tran {{ tstep }} {{ t_end }} 0 {{ tmax }}
 meas tran tpor when v(x.por)={{ fc.vdd / 2 }} rise=1
