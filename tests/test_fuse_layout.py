@@ -16,6 +16,7 @@ from estrim.layout.block import fingers, res_segments
 from estrim.layout.mos import DUMMY
 from estrim.layout.spice import parse
 from estrim.signoff.drc import run_drc_reuse
+from estrim.signoff.layout_check import check_layout
 from estrim.signoff.lvs import run_lvs
 
 
@@ -65,6 +66,20 @@ def test_lvs_match(built):
     r = run_lvs("fuse", info["gds"], cdl)
     assert r["match"], r["mismatches"] + r["warnings"]
     assert r["layout"]["devices"] > 0 and r["layout"]["devices"] == r["schematic"]["devices"]
+
+
+def test_ties_and_pairs(built, tmp_path):
+    # Every active within the kit's latch-up distance of a tie of its ring; the bit's comparator
+    # pairs (m1/m2, m3/m4) interleaved on one centroid with dummies at the row ends.
+    info, _ = built
+    r = check_layout(info["gds"], out=tmp_path / "lc.json")
+    assert r["max_distance_to_tie_um"] <= r["latchup_limit_um"]
+    assert r["rings"] and all(g["passed"] for g in r["rings"])
+    assert not [f for f in r["failures"] if not f.startswith("group")], r["failures"]
+    for i in range(8):
+        for pair in (["m1", "m2"], ["m3", "m4"]):
+            g = [g for g in r["groups"] if g["devices"] == [f"b{i}_{d}" for d in pair]]
+            assert len(g) == 1 and g[0]["passed"] and g[0]["centroid_offset_um"] <= 0.005, (i, pair)
 
 
 def test_ref_open_fails_lvs(built, tmp_path):

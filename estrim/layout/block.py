@@ -217,6 +217,11 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
                     continue
                 tr = rt.track(net, rys[net], [hx, spine_x[net]])
                 rt.connect_up(net, hx, hy, tr, w=rt.m1_w * 2)
+                if tr.w > rt.wire:
+                    # A programming current leaves the head: the stub as wide as the head, a via column.
+                    hw = info["head_w"]
+                    cv.box("Metal1", hx - hw / 2, tr.y, hx + hw / 2, hy)
+                    via_fill(cv, "Via1", "Metal1", "Metal2", (hx - hw / 2, tr.y - tr.w / 2, hx + hw / 2, tr.y + tr.w / 2))
             x = snap(info["right"] + RES_GAP)
             band_top = max(band_top, info["top"])
             res_info.append(info)
@@ -293,7 +298,7 @@ def _resistor(cv: Canvas, d: Device, x_left: float, yb: float) -> dict:
         cv.place(cell, ox, oy, rot=1)
         hy = snap(oy + pads[0].center().x)
         heads = [(a, snap(ox - pads[0].center().y), hy), (b, snap(ox - pads[1].center().y), hy)]
-        return {"name": d.name, "segments": 1, "heads": heads, "right": snap(ox - bb.bottom),
+        return {"name": d.name, "segments": 1, "heads": heads, "head_w": snap(pads[0].height()), "right": snap(ox - bb.bottom),
                 "top": snap(oy + bb.right)}
     # Series segments side by side, joined alternately at the top and the bottom; k is even, so
     # both terminals are bottom heads of the outer segments.
@@ -308,5 +313,5 @@ def _resistor(cv: Canvas, d: Device, x_left: float, yb: float) -> dict:
     hy = snap(oy + pads[0].center().y)
     cx = pads[0].center().x
     heads = [(a, snap(ox0 + cx), hy), (b, snap(ox0 + (k - 1) * RES_SEG_PITCH + cx), hy)]
-    return {"name": d.name, "segments": k, "heads": heads,
+    return {"name": d.name, "segments": k, "heads": heads, "head_w": snap(pads[0].width()),
             "right": snap(ox0 + (k - 1) * RES_SEG_PITCH + bb.right), "top": snap(oy + bb.top)}
