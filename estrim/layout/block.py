@@ -37,6 +37,7 @@ BAR_H = 26.0            # rows between tie bars at most this tall (latch-up: 20 
 RES_SEG_MAX = 40.0
 RES_SEG_PITCH = 2.0     # the kit PCell's own segment spacing
 RES_GAP = 2.0
+RES_LINE_W = 60.0       # a resistor line may be this wide even beside narrower MOS rows
 RES_BAND_GAP = 2.0      # MOS thick oxide to the resistor band
 VIA_PITCH_EXTRA = 0.29  # via-array spacing (kit V1.b1/Vn.b1)
 
@@ -73,6 +74,7 @@ class Block:
     nrows: list = field(default_factory=list)
     prows: list = field(default_factory=list)
     nets: list = field(default_factory=list)      # every net touched, first-seen order
+    res_lines: list = field(default_factory=list)
     width: float = 0.0
 
     @property
@@ -122,16 +124,26 @@ def plan_block(cv: Canvas, name: str, devices: list[Device], rails=("vss", "vdd"
             if n not in blk.nets:
                 blk.nets.append(n)
     widths = [(len(r.pattern) - 1) * r.pitch + r.aw for r in blk.rows]
-    blk.width = snap(max(widths + [res_band_width(cv, res)]))
+    # Resistors fill lines no wider than the MOS rows (at least RES_LINE_W), in template order.
+    limit = max(widths + [RES_LINE_W])
+    line, lw = [], 0.0
+    for d in res:
+        w = res_width(d) + RES_GAP
+        if line and lw + w - RES_GAP > limit:
+            blk.res_lines.append(line)
+            line, lw = [], 0.0
+        line.append(d)
+        lw += w
+    if line:
+        blk.res_lines.append(line)
+    blk.width = snap(max(widths + [sum(res_width(d) + RES_GAP for d in ln) - RES_GAP for ln in blk.res_lines]))
     return blk
 
 
-def res_band_width(cv: Canvas, res: list) -> float:
-    w = 0.0
-    for d in res:
-        k, ls = res_segments(d)
-        w += (d.params["l"] + 1.3 if k == 1 else k * RES_SEG_PITCH) + RES_GAP
-    return w
+def res_width(d: Device) -> float:
+    """Drawn width of a resistor (body along x when one segment, segments side by side else)."""
+    k, _ls = res_segments(d)
+    return d.params["l"] + 1.3 if k == 1 else (k - 1) * RES_SEG_PITCH + d.params["w"] + 0.4
 
 
 def _track_ys(rt: Router, nets: list, y: float) -> tuple[dict, float]:
@@ -200,17 +212,18 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
     ny_top, nstack, nbars = _stack(rt, blk.nrows, y0 + RING_MARGIN, xc)
     n_mos_top = ny_top
     res_info = []
-    if blk.res:
+    y = ny_top + RES_BAND_GAP
+    for line in blk.res_lines:
         rnets = []
-        for d in blk.res:
+        for d in line:
             for n in d.nets[:2]:
                 if n not in rnets:
                     rnets.append(n)
-        rys, top = _track_ys(rt, rnets, ny_top + RES_BAND_GAP)
+        rys, top = _track_ys(rt, rnets, y)
         band_y = snap(top + 1.2)
         x = snap(xc - blk.width / 2)
         band_top = band_y
-        for d in blk.res:
+        for d in line:
             info = _resistor(cv, d, x, band_y)
             for net, hx, hy in info["heads"]:
                 if (d.name, net) in open_heads:
@@ -226,6 +239,7 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
             band_top = max(band_top, info["top"])
             res_info.append(info)
         ny_top = band_top
+        y = band_top + 1.0
     nring = (0.0, y0, snap(2 * RING_MARGIN + blk.width), snap(ny_top + RING_MARGIN))
     py0 = snap(nring[3] + GROUP_GAP)
     py_top, pstack, pbars = _stack(rt, blk.prows, py0 + RING_MARGIN, xc)

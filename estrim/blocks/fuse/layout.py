@@ -38,6 +38,7 @@ FAULT_BIT = 3
 PROG_WIDTH = 2.0
 SPINE_GAP = 0.5          # Metal3 edge to edge between spine columns (kit M3.b 0.21, 0.24 beside wide)
 COLUMN_GAP = 1.0         # between the two spine bands (Metal2 tracks of the columns end there)
+PAIR_GAP = 3.0           # n-well to n-well between column pairs
 STRAP_GAP = 0.5          # Metal4 edge to edge between straps
 BLOCK_GAP = 2.0          # n-well edge of one block to the substrate ring of the next
 ORDER = ("bias", "ctl", "por")   # bottom up, then the bits
@@ -94,9 +95,23 @@ def _heights(p: dict | None) -> list[float]:
     return out
 
 
-def _split(h: list[float]) -> int:
-    """Blocks [0, k) go left, the rest right: the k that makes the taller column shortest."""
-    return min(range(1, len(h) + 1), key=lambda k: max(sum(h[:k]), sum(h[k:])))
+def _split(h: list[float], n: int) -> list[int]:
+    """End indices of n contiguous column groups of blocks whose tallest column is the shortest."""
+    from functools import lru_cache
+
+    @lru_cache(maxsize=None)
+    def best(i: int, k: int) -> tuple[float, tuple]:
+        if k == 1:
+            return sum(h[i:]), (len(h),)
+        out = None
+        for j in range(i + 1, len(h) - k + 2):
+            rest, cuts = best(j, k - 1)
+            cand = (max(sum(h[i:j]), rest), (j,) + cuts)
+            if out is None or cand[0] < out[0]:
+                out = cand
+        return out
+
+    return list(best(0, min(n, len(h)))[1])
 
 
 def build_layout(out: Path | str | None = None, fault: str | None = None, p: dict | None = None,
@@ -145,10 +160,14 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
         spine_x[n] = x
         x = snap(x + wof(n) / 2 + SPINE_GAP)
     band_end = snap(x - SPINE_GAP)
-    # The right column is drawn like the left one and mirrored beside it: its spines form a second
-    # band mirrored right of the first (the two columns' Metal2 tracks must not meet), and Metal4
-    # straps above both columns join each shared net's two spines.
+    # Columns come in pairs: the right one of a pair is the same drawing mirrored beside the left,
+    # its spine band facing the left one's (their Metal2 tracks must not meet); pairs repeat to the
+    # right.  Metal4 straps above all columns join each shared net's spines.
     axis2 = snap(2 * band_end + COLUMN_GAP)
+    pair_w = snap(axis2 + 2 * (ring_width() / 2 + 0.6) + PAIR_GAP)
+
+    def col_x(c: int, x: float) -> float:
+        return snap(c // 2 * pair_w + (axis2 - x if c % 2 else x))
 
     fault_heads = set()
     if fault == "ref_open":
@@ -162,50 +181,49 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
             raise EstrimError(f"{r.name} has no terminal off vss to open")
         fault_heads = {(r.name, sense[0])}
 
-    k = _split(_heights(p)) if columns == 2 else len(blocks)
+    if columns < 1 or (columns > 1 and columns % 2):
+        raise EstrimError(f"fuse layout columns must be 1 or even, not {columns}")
+    cuts = _split(_heights(p), columns) if columns > 1 else [len(blocks)]
     infos = []
     enc = rw / 2 + 0.6
     main = cv.top
-    for col, part, sx in ((0, blocks[:k], spine_x), (1, blocks[k:], spine_x)):
-        if not part:
-            continue
-        if col == 1:
-            cv.top = cv.ly.create_cell(f"{TOP}_right")
+    start = 0
+    for c, stop in enumerate(cuts):
+        part = blocks[start:stop]
+        start = stop
+        cv.top = cv.ly.create_cell(f"{TOP}_col{c}")
         y = 0.0
         for b in part:
             labels = {n: n for n in b.nets if n in pins and n not in shared}
-            info = draw_block(cv, b, snap(y + enc), sx, widths[b.name], labels=labels, open_heads=fault_heads)
-            infos.append(info | {"column": col})
+            info = draw_block(cv, b, snap(y + enc), spine_x, widths[b.name], labels=labels, open_heads=fault_heads)
+            infos.append(info | {"column": c})
             y = snap(info["top"] + BLOCK_GAP)
-        if col == 1:
-            right, cv.top = cv.top, main
-            inst = main.insert(db.DCellInstArray(right.cell_index(), db.DTrans(db.DTrans.M90, axis2, 0.0)))
-            inst.flatten(1)
-            cv.ly.delete_cell(right.cell_index())
+        col, cv.top = cv.top, main
+        t = db.DTrans(db.DTrans.M90, col_x(c, 0.0), 0.0) if c % 2 else db.DTrans(col_x(c, 0.0), 0.0)
+        main.insert(db.DCellInstArray(col.cell_index(), t)).flatten(1)
+        cv.ly.delete_cell(col.cell_index())
 
     # Shared spines run continuously from the lowest to the highest block that uses the net in
-    # each column, and on up to the net's strap when both columns use it.
+    # each column, and on up to the net's strap when more than one column uses it.
     cols = {}
     for n in shared:
-        for c in (0, 1):
+        for c in range(len(cuts)):
             spans = [i["router"].spine_span[n] for i in infos if i["column"] == c and n in i["router"].spine_span]
             if spans:
                 cols.setdefault(n, {})[c] = (min(s[0] for s in spans), max(s[1] for s in spans))
     y_strap = snap(max(i["top"] for i in infos) + BLOCK_GAP)
-    straps = []
     for n in shared:
         w = wof(n)
-        xs = {0: spine_x[n], 1: snap(axis2 - spine_x[n])}
-        both = len(cols[n]) == 2
-        if both:
+        xs = {c: col_x(c, spine_x[n]) for c in cols[n]}
+        many = len(cols[n]) > 1
+        if many:
             y_strap = snap(y_strap + w / 2)
-            straps.append((n, y_strap))
         for c, (lo, hi) in cols[n].items():
-            hi = snap(y_strap + w / 2) if both else hi
+            hi = snap(y_strap + w / 2) if many else hi
             cv.box("Metal3", xs[c] - w / 2, lo, xs[c] + w / 2, hi)
-        if both:
-            cv.box("Metal4", xs[0] - w / 2, y_strap - w / 2, xs[1] + w / 2, y_strap + w / 2)
-            for c in (0, 1):
+        if many:
+            cv.box("Metal4", min(xs.values()) - w / 2, y_strap - w / 2, max(xs.values()) + w / 2, y_strap + w / 2)
+            for c in xs:
                 via_fill(cv, "Via3", "Metal3", "Metal4", (xs[c] - w / 2, y_strap - w / 2, xs[c] + w / 2, y_strap + w / 2))
             y_strap = snap(y_strap + w / 2 + STRAP_GAP)
         if n in pins:
