@@ -107,6 +107,8 @@ def test_layout_follows_sizes(built, tmp_path):
 def test_bad_input_one_clear_error():
     with pytest.raises(EstrimError, match="unknown layout fault"):
         build_layout(fault="nonsense", out="/tmp/never.gds")
+    with pytest.raises(EstrimError, match="columns must be 1 or even"):
+        build_layout(columns=3, out="/tmp/never.gds")
     with pytest.raises(EstrimError, match="reads only X lines"):
         parse(".subckt a x y\nr1 x y 1k\n.ends\n")
     with pytest.raises(EstrimError, match="no kit device"):

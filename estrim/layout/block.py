@@ -1,7 +1,8 @@
 """A block of kit devices in two guard rings, drawn from a list of parsed devices (layout/spice.py).
 
-Bottom to top: the NMOS rows in a p+ substrate ring with the poly resistors in a band at its top
-(their body is the substrate, so they belong there), then the PMOS rows in an n-well ring.  Each
+Bottom to top: the NMOS rows in a p+ substrate ring with the poly resistors in lines at its top
+(their body is the substrate, so they belong there; a line is no wider than the MOS rows), then the
+PMOS rows in an n-well ring.  Each
 MOS device becomes equal fingers of at most MAX_FINGER_W (the kit's per-finger limit), devices of
 one finger size share rows with a dummy at each end, two devices of equal finger count are
 interleaved A B B A so a pair shares its centroid.  A resistor longer than RES_SEG_MAX is drawn as
