@@ -42,18 +42,21 @@ layout: setup
 	$(ESTRIM) layout trimdac
 	$(ESTRIM) layout fuse
 	$(ESTRIM) layout bandgap
+	$(ESTRIM) layout top
 
 drc: layout
 	$(ESTRIM) drc opamp
 	$(ESTRIM) drc trimdac
 	$(ESTRIM) drc fuse
 	$(ESTRIM) drc bandgap
+	$(ESTRIM) drc top
 
 lvs: layout
 	$(ESTRIM) lvs opamp
 	$(ESTRIM) lvs trimdac
 	$(ESTRIM) lvs fuse
 	$(ESTRIM) lvs bandgap
+	$(ESTRIM) lvs top
 
 layoutcheck: layout
 	$(ESTRIM) layoutcheck opamp

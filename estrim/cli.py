@@ -130,6 +130,9 @@ def cmd_views(args):
     import shutil
     print(f"wrote {symbol.write_opamp()}")
     print(f"wrote {lef.write('opamp', symbol.subckt_pins(netlist.subckt(), 'estrim_opamp'))}")
+    from .blocks.top import netlist as top_netlist
+    print(f"wrote {symbol.write_top()}")
+    print(f"wrote {lef.write('top', symbol.subckt_pins(top_netlist.text(), 'estrim_top'))}")
     from .views.layout_png import write_png
     from . import ROOT
     print(f"wrote {write_png(_gds('opamp'), ROOT / 'docs' / 'opamp_layout.png')}")

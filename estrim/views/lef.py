@@ -20,7 +20,8 @@ port makeall
 lef write {top}.lef -hide
 quit -noprompt
 """
-USE = {"vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"), "out": ("OUTPUT", "SIGNAL")}
+USE = {"vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"), "out": ("OUTPUT", "SIGNAL"),
+       "read_done": ("OUTPUT", "SIGNAL"), "fsrc": ("INOUT", "SIGNAL")}
 
 
 def pin_names(lef_text: str) -> list[str]:

@@ -62,6 +62,48 @@ def write_opamp() -> Path:
     return path
 
 
+# estrim_top drawn as a box: supplies top and bottom, outputs right, everything else left.
+TOP_SIDES = {"vdd": ("top", "inout"), "vss": ("bottom", "inout"), "out": ("right", "out"),
+             "read_done": ("right", "out"), "fsrc": ("left", "inout")}
+
+
+def box_symbol(pins: list[str], sides: dict) -> str:
+    """A rectangle with one pin per line, 20 units apart; sides: pin -> (side, dir), default left/in."""
+    side = {p: sides.get(p, ("left", "in")) for p in pins}
+    left = [p for p in pins if side[p][0] == "left"]
+    right = [p for p in pins if side[p][0] == "right"]
+    h = 20 * max(len(left), len(right), 1) + 20
+    w = 160
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {type=subcircuit",
+             'format="@name @pinlist @symname"', 'template="name=x1"', "}", "V {}", "S {}", "E {}",
+             f"L 4 -{w // 2} 0 {w // 2} 0 {{}}", f"L 4 -{w // 2} {h} {w // 2} {h} {{}}",
+             f"L 4 -{w // 2} 0 -{w // 2} {h} {{}}", f"L 4 {w // 2} 0 {w // 2} {h} {{}}"]
+    # Pins are written in subcircuit order: xschem netlists an instance's nets in the order of the
+    # symbol's pin boxes, which must be the order of the .subckt line.
+    for p in pins:
+        where = side[p][0]
+        if where in ("left", "right"):
+            col, x0, x1, xt = ((left, -w // 2 - 20, -w // 2, -w // 2 + 4) if where == "left"
+                               else (right, w // 2 + 20, w // 2, w // 2 - 60))
+            y = 20 + 20 * col.index(p)
+            lines += [f"L 4 {x0} {y} {x1} {y} {{}}", _pin(p, x0, y, side[p][1]),
+                      f"T {{{p}}} {xt} {y - 6} 0 0 0.2 0.2 {{}}"]
+        else:
+            y0, y1 = (-20, 0) if where == "top" else (h + 20, h)
+            lines += [f"L 4 0 {y0} 0 {y1} {{}}", _pin(p, 0, y0, side[p][1]), f"T {{{p}}} 4 {y0} 0 0 0.2 0.2 {{}}"]
+    lines += [f"T {{@symname}} -{w // 2} {h + 30} 0 0 0.25 0.25 {{}}", f"T {{@name}} -{w // 2} -40 0 0 0.25 0.25 {{}}"]
+    return "\n".join(lines) + "\n"
+
+
+def write_top() -> Path:
+    from ..blocks.top import netlist
+    pins = subckt_pins(netlist.text(), "estrim_top")
+    VIEWS.mkdir(exist_ok=True)
+    path = VIEWS / "estrim_top.sym"
+    path.write_text(box_symbol(pins, TOP_SIDES))
+    return path
+
+
 def xschem_pins(sym: Path, work: Path) -> list[str]:
     """The pin order xschem netlists for a symbol: place it in a one-instance schematic and netlist it."""
     import shutil

@@ -5,12 +5,13 @@ Left the fuse read path (the tallest block); right of it the channel, one Metal3
 net; right of the channel the bandgap, trim DAC and op-amp stacked upward, mirrored so their pin
 spines face the channel.  Each block pin is reached by a Metal4 stub (layout/assemble.py).  What
 connects to what is read from the top netlist (estrim_top in netlist.py), never restated here:
-a net is routed when it joins two block pins or is a pin of estrim_top.  Top pins sit at the foot
+every net of estrim_top gets a column.  Top pins sit at the foot
 of their columns on the bottom edge.  Column widths follow the widest block pin of the net, so the
 fuse's programming path (fsrc, vss, 2 um) stays as wide as the fuse block draws it.
 
 Planted faults: "short_f0_f1" bridges two adjacent fuse-output columns on Metal3; "open_ibias"
-leaves out the trim DAC's ibias stub.
+leaves out the trim DAC's ibias stub (both for LVS); "m4_space" adds a Metal4 scrap closer than
+the kit's Metal4 space (M4.b) to a stub (for DRC).
 """
 from __future__ import annotations
 
@@ -22,11 +23,11 @@ import klayout.db as db
 
 from ... import BUILD, EstrimError
 from ...layout.assemble import Channel, block_pins, load_block, obstacles
-from ...layout.kit import Canvas, snap
+from ...layout.kit import Canvas, rules, snap
 from . import netlist as top_netlist
 
 TOP = "estrim_top"
-FAULTS = (None, "short_f0_f1", "open_ibias")
+FAULTS = (None, "short_f0_f1", "open_ibias", "m4_space")
 # schematic cell of each instance -> block package (whose layout.TOP is the layout cell)
 BLOCK_OF = {"estrim_bandgap": "bandgap", "estrim_fuse8": "fuse", "estrim_trimdac": "trimdac",
             "estrim_opamp_trim": "opamp"}
@@ -66,12 +67,14 @@ def connections(text: str | None = None) -> tuple[list[str], dict]:
 
 
 def routed_nets(pins, inst) -> dict[str, list[tuple[str, str]]]:
-    """net -> [(block, block pin)] for every net that needs a wire."""
+    """net -> [(block, block pin)] for every net that needs a wire.  A net of one block pin that is no
+    top pin (the reserved fuse outputs, vref) still gets a short labelled column: it is a net of
+    estrim_top, and LVS compares net for net, so the layout's top level has to hold it too."""
     terms: dict[str, list] = {}
     for block, conn in inst.values():
         for bp, net in conn.items():
             terms.setdefault(net, []).append((block, bp))
-    return {n: t for n, t in terms.items() if len(t) > 1 or n in pins}
+    return terms
 
 
 def _column_order(nets: dict, pins) -> list[str]:
@@ -127,7 +130,10 @@ def build_layout(out: Path | str | None = None, fault: str | None = None) -> dic
     hs = [cells[b].dbbox().height() for b in STACK]
     fo = [snap(bx.center().y) for n, ts in nets.items() for b, bp in ts if b == "fuse" and n.startswith("f")
           for bx in [max(bpins["fuse"][bp], key=lambda q: q.height()).transformed(trans["fuse"])]]
-    y = snap(max(0.0, (sum(fo) / len(fo) if fo else fuse_box.center().y) - (sum(hs) + BLOCK_GAP * 2) / 2))
+    stack_h = sum(hs) + BLOCK_GAP * (len(hs) - 1)
+    y = (sum(fo) / len(fo) if fo else fuse_box.center().y) - stack_h / 2
+    # inside the fuse's height when it fits: the bounding box is then the fuse's height
+    y = snap(max(0.0, min(y, fuse_box.top - stack_h)))
     for b in STACK:
         bb = cells[b].dbbox()
         trans[b] = db.DTrans(db.DTrans.M90, db.DVector(snap(x_right + bb.right), snap(y - bb.bottom)))
@@ -149,6 +155,8 @@ def build_layout(out: Path | str | None = None, fault: str | None = None) -> dic
     if fault == "short_f0_f1":
         planted = _bridge(cv, columns, spans, "f0", "f1")
 
+    if fault == "m4_space":
+        planted = _scrap(cv, ch.stubs[0])
     cv.write(out)
     bb = cv.top.dbbox()
     return {"gds": str(out), "top": TOP, "bbox_um": [bb.left, bb.bottom, bb.right, bb.top],
@@ -156,6 +164,14 @@ def build_layout(out: Path | str | None = None, fault: str | None = None) -> dic
             "columns": {n: list(v) for n, v in columns.items()}, "stubs": len(ch.stubs),
             "placement": {b: [t.disp.x, t.disp.y, t.is_mirror()] for b, t in trans.items()},
             "fault": fault, "planted": planted}
+
+
+def _scrap(cv, st):
+    """A Metal4 square above a stub's end, half the kit's Metal4 space away from it."""
+    gap = snap(rules()["Mn_b"] / 2)
+    y0 = st.y + st.w / 2 + gap
+    cv.box("Metal4", st.x1, y0, st.x1 + 0.5, y0 + 0.5)
+    return {"rule": "M4.b", "gap_um": gap, "net": st.net}
 
 
 def _bridge(cv, columns, spans, a, b):
@@ -166,6 +182,8 @@ def _bridge(cv, columns, spans, a, b):
     if hi - lo < 1.0:
         raise EstrimError(f"fault: columns {a} and {b} share no height to bridge")
     (xa, wa), (xb, wb) = columns[a], columns[b]
+    if any(min(xa, xb) < x < max(xa, xb) for x, _ in columns.values()):
+        raise EstrimError(f"fault: columns {a} and {b} are not neighbours")
     ym = snap((lo + hi) / 2)
     cv.box("Metal3", min(xa, xb), ym - 0.25, max(xa, xb), ym + 0.25)
     return {"nets": [a, b], "y": ym}
