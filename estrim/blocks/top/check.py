@@ -142,8 +142,12 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     return dict(m), extras
 
 
-def run(corners, mc_runs, tag="", out_name="spec.json", quiet=False, sign_swapped=False, opamp_pex=None):
+def run(corners, mc_runs, tag="", out_name="spec.json", quiet=False, sign_swapped=False, opamp_pex=None,
+        area_um2: float | None = None):
+    """area_um2: the top layout's bounding box (the area row), when the layout was built."""
     measured, extras = measure(corners, mc_runs, tag, quiet, sign_swapped, opamp_pex)
+    if area_um2 is not None:
+        measured["area"] = {"layout": area_um2 * 1e-6}
     what = "op-amp extracted (Magic R+C)" if opamp_pex else "schematic"
     ok, rows = spec.check("top", measured, extras, out_name=out_name,
                           title=f"top specification: {len(corners)} corners, MC {mc_runs} samples (seed {MC_SEED}), "
@@ -163,10 +167,13 @@ def run(corners, mc_runs, tag="", out_name="spec.json", quiet=False, sign_swappe
 def cli(args, corners) -> bool:
     """`estrim spec top`: --short is typical and the two extreme corners with 20 samples; the full run
     the same three corners with 200 samples (the offset rows) and the nominal current at every corner."""
+    from . import layout as top_layout
     corners = corners or pdk.short_grid()
     mc_runs = args.mc if args.mc is not None else (20 if args.short else 200)
+    area = top_layout.build_layout()["area_um2"]
     if args.postlayout:
         from ..opamp import layout, postlayout
         info = postlayout.extract(layout.build_layout()["gds"])
-        return run(corners, mc_runs, tag="postlayout", out_name="spec_postlayout.json", opamp_pex=info)[0]
-    return run(corners, mc_runs)[0]
+        return run(corners, mc_runs, tag="postlayout", out_name="spec_postlayout.json", opamp_pex=info,
+                   area_um2=area)[0]
+    return run(corners, mc_runs, area_um2=area)[0]
