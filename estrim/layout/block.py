@@ -40,6 +40,7 @@ RES_SEG_PITCH = 2.0     # the kit PCell's own segment spacing
 RES_GAP = 2.0
 RES_LINE_W = 60.0       # a resistor line may be this wide even beside narrower MOS rows
 RES_BAND_GAP = 2.0      # MOS thick oxide to the resistor band
+SHELF_GAP = 2.0         # active to active between rows sharing a shelf (gate pads, poly, stubs clear)
 VIA_PITCH_EXTRA = 0.29  # via-array spacing (kit V1.b1/Vn.b1)
 
 
@@ -76,6 +77,8 @@ class Block:
     prows: list = field(default_factory=list)
     nets: list = field(default_factory=list)      # every net touched, first-seen order
     res_lines: list = field(default_factory=list)
+    nshelves: list = field(default_factory=list)  # rows side by side sharing one band of tracks
+    pshelves: list = field(default_factory=list)
     width: float = 0.0
 
     @property
@@ -124,7 +127,10 @@ def plan_block(cv: Canvas, name: str, devices: list[Device], rails=("vss", "vdd"
         for n in d.nets:
             if n not in blk.nets:
                 blk.nets.append(n)
-    widths = [(len(r.pattern) - 1) * r.pitch + r.aw for r in blk.rows]
+    widths = [row_width(r) for r in blk.rows]
+    blk.nshelves = _shelves(blk.nrows, max(widths))
+    blk.pshelves = _shelves(blk.prows, max(widths))
+    widths = [shelf_width(sh) for sh in blk.nshelves + blk.pshelves]
     # Resistors fill lines no wider than the MOS rows (at least RES_LINE_W), in template order.
     limit = max(widths + [RES_LINE_W])
     line, lw = [], 0.0
@@ -139,6 +145,30 @@ def plan_block(cv: Canvas, name: str, devices: list[Device], rails=("vss", "vdd"
         blk.res_lines.append(line)
     blk.width = snap(max(widths + [sum(res_width(d) + RES_GAP for d in ln) - RES_GAP for ln in blk.res_lines]))
     return blk
+
+
+def row_width(row: Row) -> float:
+    return (len(row.pattern) - 1) * row.pitch + row.aw
+
+
+def shelf_width(shelf: list) -> float:
+    return sum(row_width(r) for r in shelf) + SHELF_GAP * (len(shelf) - 1)
+
+
+def _shelves(rows: list, limit: float) -> list[list]:
+    """Rows packed side by side into shelves no wider than limit (first fit, widest first).  Two
+    rows of one PCell variant never share a shelf: the layout check reads units of one variant at
+    one height as one row, and a row's dummies must stand at its ends."""
+    shelves: list[list] = []
+    for row in sorted(rows, key=row_width, reverse=True):
+        for sh in shelves:
+            if (shelf_width(sh) + SHELF_GAP + row_width(row) <= limit + 1e-9
+                    and all((r.w, r.l) != (row.w, row.l) for r in sh)):
+                sh.append(row)
+                break
+        else:
+            shelves.append([row])
+    return shelves
 
 
 def res_width(d: Device) -> float:
@@ -157,20 +187,28 @@ def _track_ys(rt: Router, nets: list, y: float) -> tuple[dict, float]:
     return ys, y - TRACK_GAP
 
 
-def _stack(rt: Router, rows: list, y: float, xc: float) -> tuple[float, list, list]:
+def _stack(rt: Router, shelves: list, y: float, xc: float) -> tuple[float, list, list]:
+    """Shelves bottom-up from y, centred on xc.  The rows of a shelf share their active bottom and
+    one set of tracks (a net used by two of them gets one track), so a net's track y is unique
+    within the shelf and a track crossing a neighbour row meets only other nets' Metal1 stubs."""
     out, bars, seg0 = [], [], y
-    for i, row in enumerate(rows):
-        width = (len(row.pattern) - 1) * row.pitch + row.aw
-        row.x0 = snap(xc - width / 2)
-        down = list(reversed(row.nets_down()))
-        up = row.nets_up()
+    for i, shelf in enumerate(shelves):
+        x = snap(xc - shelf_width(shelf) / 2)
+        down, up = [], []
+        for row in shelf:
+            row.x0 = x
+            x = snap(x + row_width(row) + SHELF_GAP)
+            down += [n for n in reversed(row.nets_down()) if n not in down]
+            up += [n for n in row.nets_up() if n not in up]
         ys_down, top = _track_ys(rt, down, y)
-        row.y0 = snap(top + GATE_CLEAR)
-        ys_up, top = _track_ys(rt, up, row.y0 + row.w + CH_MARGIN - rt.wire / 2)
-        out.append((row, ys_down, ys_up))
+        y0 = snap(top + GATE_CLEAR)
+        ys_up, top = _track_ys(rt, up, y0 + max(r.w for r in shelf) + CH_MARGIN - rt.wire / 2)
+        for row in shelf:
+            row.y0 = y0
+            out.append((row, {n: ys_down[n] for n in row.nets_down()}, {n: ys_up[n] for n in row.nets_up()}))
         y = top + ROW_GAP
-        nxt = rows[i + 1] if i + 1 < len(rows) else None
-        if nxt is not None and (y - seg0) + nxt.w + 6.0 > BAR_H:
+        nxt = shelves[i + 1] if i + 1 < len(shelves) else None
+        if nxt is not None and (y - seg0) + max(r.w for r in nxt) + 6.0 > BAR_H:
             y += 1.0
             bars.append(snap(y))
             y += 1.6
@@ -210,7 +248,7 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
     rt.widths = dict(widths)
     rw = ring_width()
     xc = snap(RING_MARGIN + blk.width / 2)
-    ny_top, nstack, nbars = _stack(rt, blk.nrows, y0 + RING_MARGIN, xc)
+    ny_top, nstack, nbars = _stack(rt, blk.nshelves, y0 + RING_MARGIN, xc)
     n_mos_top = ny_top
     res_info = []
     y = ny_top + RES_BAND_GAP
@@ -243,13 +281,19 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
         y = band_top + 1.0
     nring = (0.0, y0, snap(2 * RING_MARGIN + blk.width), snap(ny_top + RING_MARGIN))
     py0 = snap(nring[3] + GROUP_GAP)
-    py_top, pstack, pbars = _stack(rt, blk.prows, py0 + RING_MARGIN, xc)
+    py_top, pstack, pbars = _stack(rt, blk.pshelves, py0 + RING_MARGIN, xc)
     pring = (0.0, py0, nring[2], snap(py_top + RING_MARGIN))
 
+    # Rail tracks reach the ring's right side (the router drops a Via1 there): the spines may sit
+    # over the block, inside the ring.
+    x_side = nring[2]
+
+    def xs(n, row):
+        return [row.x0, row.x0 + row_width(row), spine_x[n]] + ([x_side] if n in rails else [])
+
     for row, down, up in nstack + pstack:
-        x0 = row.x0
-        dtr = {n: rt.track(n, yy, [x0, spine_x[n]]) for n, yy in down.items()}
-        utr = {n: rt.track(n, yy, [x0, spine_x[n]]) for n, yy in up.items()}
+        dtr = {n: rt.track(n, yy, xs(n, row)) for n, yy in down.items()}
+        utr = {n: rt.track(n, yy, xs(n, row)) for n, yy in up.items()}
         draw_row(cv, rt, row, utr, dtr)
         _widen_stubs(cv, rt, row, utr)
     rings = [draw_ring(cv, "p", nring, bars=tuple(nbars)) | {"net": vss},

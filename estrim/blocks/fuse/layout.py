@@ -22,7 +22,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ... import BUILD, EstrimError
-from ...layout.block import draw_block, plan_block, via_fill
+from ...layout.block import NWELL_ENC, RING_MARGIN, draw_block, plan_block, via_fill
 from ...layout.kit import Canvas, PIN_DT, PIN_TEXT_DT, snap
 from ...layout.rings import ring_width
 from ...layout.spice import flatten, parse
@@ -141,9 +141,10 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
     def wof(n):
         return max(wire, wmax.get(n, wire))
 
-    # Columns: each block's own nets from x_local, shared ones after the widest local band.
+    # Spines run over the blocks (Metal3 above the Metal2 tracks): each block's own nets from
+    # x_local, shared ones after the widest local band.
     rw = ring_width()
-    x_local = snap(max(2 * 1.4 + b.width for b in blocks) + rw / 2 + 1.5)
+    x_local = snap(RING_MARGIN + SPINE_GAP)
     spine_x, local_end = {}, x_local
     for b in blocks:
         x = x_local
@@ -160,10 +161,11 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
         spine_x[n] = x
         x = snap(x + wof(n) / 2 + SPINE_GAP)
     band_end = snap(x - SPINE_GAP)
+    col_right = max(band_end, max(2 * RING_MARGIN + b.width for b in blocks) + rw / 2 + NWELL_ENC)
     # Columns come in pairs: the right one of a pair is the same drawing mirrored beside the left,
     # its spine band facing the left one's (their Metal2 tracks must not meet); pairs repeat to the
     # right.  Metal4 straps above all columns join each shared net's spines.
-    axis2 = snap(2 * band_end + COLUMN_GAP)
+    axis2 = snap(2 * col_right + PAIR_GAP)
     pair_w = snap(axis2 + 2 * (ring_width() / 2 + 0.6) + PAIR_GAP)
 
     def col_x(c: int, x: float) -> float:
