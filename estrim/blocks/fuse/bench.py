@@ -65,12 +65,9 @@ def full_grid() -> list[FuseCorner]:
     return [FuseCorner(c, r, rp) for c in pdk.full_grid() for r in pdk.RES_CORNERS for rp in RAMPS]
 
 
-# Short form: typical, and the extremes of sense current and resistance placement: slow MOS,
-# hot, low supply, high-sheet passives on the slow ramp (least current, read during the ramp);
-# fast MOS, cold, high supply, low-sheet passives on the fast ramp (most current); and the
-# skewed corners at the opposite temperature/resistance ends.
-SHORT = ("tt_27C_3v3_restyp_fast", "ss_125C_2v7_reswcs_slow", "ff_m40C_3v6_resbcs_fast",
-         "sf_m40C_2v7_resbcs_slow", "fs_125C_3v6_reswcs_fast")
+# Short form: the kit-paired corners (tt/typ 27 C 3.3 V, ss/wcs 125 C 2.7 V, ff/bcs -40 C 3.6 V:
+# least and most sense current, resistances at both band edges) on both ramps.
+SHORT = tuple(f"{c}_res{pdk.PAIRING[c.split('_')[0]]}_{r}" for c in pdk.SHORT_CORNERS for r in RAMPS)
 
 
 def short_grid() -> list[FuseCorner]:
@@ -82,7 +79,91 @@ def link_values(pattern: int, p: dict) -> list[float]:
     return [p["blown"]["min_ohm"] if (pattern >> i) & 1 else p["link"]["max_ohm"] for i in range(8)]
 
 
-def pattern_deck(fc: FuseCorner, pat: int, p: dict | None = None, fault: str | None = None) -> str:
+# Devices whose voltages are set by the sense currents (bias, legs, comparator input stage): they
+# must hold the kit rating at every supply.  The rest switch rail to rail (logic, latches, the
+# comparator's second stage, delay legs, POR, the bias switches): one device of each gate carries
+# the supply.
+SENSE_DEVICES = {"mb", "mf", "mr", "mfc", "mrc", "mt", "m1", "m2", "m3", "m4", "prog"}
+BENCH_PORTS = {"vdd": "vdd", "vss": "vss", "fsrc": "fsrc", "read_done": "done",
+               **{f"prog{i}": "pg" for i in range(8)}, **{f"fuse{i}": f"f{i}" for i in range(8)}}
+
+
+def flat_mos(sub: str, top: str = "estrim_fuse8_0", inst: str = "x") -> list[tuple[str, str, tuple[str, str, str]]]:
+    """Every MOS of the rendered subcircuits, flattened as the bench instantiates them:
+    (hierarchical name, group 'sense'|'logic', (drain, gate, source) as ngspice node names)."""
+    cells, cur = {}, None
+    for line in sub.splitlines():
+        w = line.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].lower() == ".subckt":
+            cur = cells[w[1]] = {"ports": w[2:], "lines": []}
+        elif w[0].lower() == ".ends":
+            cur = None
+        elif cur is not None:
+            cur["lines"].append(w)
+    if top not in cells:
+        raise EstrimError(f"fuse bench: subcircuit {top} not in the netlist")
+    out = []
+
+    def walk(cell, path, nets):
+        def node(n):
+            return nets.get(n, f"{path}.{n}")
+        for w in cells[cell]["lines"]:
+            if w[0][0].lower() != "x":
+                continue
+            model = next((t for t in w[1:] if "=" not in t and (t.startswith("sg13_hv_") or t in cells)), None)
+            if model in cells:
+                ports = w[1:1 + len(cells[model]["ports"])]
+                walk(model, f"{path}.{w[0]}", dict(zip(cells[model]["ports"], map(node, ports))))
+            elif model and model.startswith("sg13_hv_"):
+                name = w[0][1:]
+                out.append((f"{path}.{w[0]}", "sense" if name in SENSE_DEVICES else "logic",
+                            tuple(node(n) for n in w[1:4])))
+    walk(top, inst, {p: BENCH_PORTS.get(p, p) for p in cells[top]["ports"]})
+    return out
+
+
+def deck_nodes(sub: str) -> list[str]:
+    return sorted({n for _, _, dgs in flat_mos(sub) for n in dgs} - {"vss"})
+
+
+def pattern_sub(pat: int, p: dict, fault: str | None = None) -> str:
+    return netlist.subckt(p, links=link_values(pat, p), fault=fault, tag="_0")
+
+
+def soa(results: dict, sub: str) -> dict:
+    """{group: (worst |V|, 'device VXX at lat|end')} over the two sampled instants; NaN if a node is missing."""
+    nodes = deck_nodes(sub)
+    worst = {"sense": (0.0, ""), "logic": (0.0, "")}
+    for tag, when in (("na", "lat"), ("ne", "end")):
+        v = {"vss": 0.0}
+        for i, n in enumerate(nodes):
+            x = results.get(f"{tag}{i}")
+            v[n] = float(x[0]) if x else float("nan")
+        for dev, grp, (d, g, s_) in flat_mos(sub):
+            for label, val in (("VDS", v[d] - v[s_]), ("VGS", v[g] - v[s_]), ("VGD", v[g] - v[d])):
+                if val != val:
+                    worst[grp] = (float("nan"), f"{dev} {label} at {when}: not measured")
+                elif worst[grp][0] == worst[grp][0] and abs(val) > worst[grp][0]:
+                    worst[grp] = (abs(val), f"{dev} {label} at {when}")
+    return worst
+
+
+# Integration settings, tried in turn on a deck whose transient stalls ("timestep too small"): the
+# stall was seen at the POR trip on one of the divider's nodes, on one deck in ten or so, and
+# moves with any setting; the next setting has always run through.  Every try is a full run
+# judged on its own figures; the one used is reported.
+NUMERICS = ("reltol=1e-4", "reltol=2e-4", "reltol=1e-4 trtol=1")
+
+
+def stalled(job) -> bool:
+    log = job.run_dir / "ngspice.log"
+    return "tdone" not in job.results or (log.is_file() and "Timestep too small" in log.read_text())
+
+
+def pattern_deck(fc: FuseCorner, pat: int, p: dict | None = None, fault: str | None = None,
+                 numerics: str = NUMERICS[0]) -> str:
     """One pattern per deck: a transient that stalls on one pattern cannot take the others with
     it, and the decks run side by side."""
     p = p or netlist.params()
@@ -90,16 +171,18 @@ def pattern_deck(fc: FuseCorner, pat: int, p: dict | None = None, fault: str | N
         raise EstrimError(f"fuse pattern {pat}: must be a byte, 0..255")
     sub = netlist.subckt(p, links=link_values(pat, p), fault=fault, tag="_0")
     t_end = fc.t_ramp + 4e-6
-    return render(HERE / "pattern.cir.j2", fc=fc, pattern=pat, fuse=sub,
+    nodes = deck_nodes(sub)
+    return render(HERE / "pattern.cir.j2", fc=fc, pattern=pat, fuse=sub, nodes=nodes,
                   r_intact=p["link"]["max_ohm"], r_blown=p["blown"]["min_ohm"], t_end=t_end,
-                  tstep=1e-9, tmax=5e-9)
+                  tstep=1e-9, tmax=5e-9, numerics=numerics)
 
 
 def pattern_job(fc: FuseCorner, pat: int, p: dict | None = None, fault: str | None = None,
-                tag: str = "") -> Job:
+                tag: str = "", attempt: int = 0) -> Job:
     sub = f"{tag}/" if tag else ""
-    return Job(name=f"fuse {fc.name} {pat:#04x}", deck=pattern_deck(fc, pat, p, fault),
-               run_dir=BUILD / "fuse" / "runs" / f"{sub}{fc.name}" / f"pattern_{pat:02x}")
+    try_dir = f"_try{attempt}" if attempt else ""
+    return Job(name=f"fuse {fc.name} {pat:#04x}", deck=pattern_deck(fc, pat, p, fault, NUMERICS[attempt]),
+               run_dir=BUILD / "fuse" / "runs" / f"{sub}{fc.name}" / f"pattern_{pat:02x}{try_dir}")
 
 
 MC_SEED = 11

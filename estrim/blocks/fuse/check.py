@@ -54,6 +54,17 @@ def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=b
     # longest first: the slow-ramp decks, then the Monte Carlo, so two cores stay busy to the end
     order = sorted(jobs.values(), key=lambda j: "slow" not in j.name) + [j for v in mcj.values() for j in v]
     run_many(order, label="fuse", quiet=quiet)
+    retried = {}
+    for attempt in range(1, len(bench.NUMERICS)):
+        again = {k: bench.pattern_job(next(fc for fc in corners if fc.name == k[0]), k[1], p, fault=fault, tag=tag,
+                                      attempt=attempt) for k, j in jobs.items() if bench.stalled(j)}
+        if not again:
+            break
+        if not quiet:
+            print(f"[fuse] {len(again)} deck(s) stalled; rerun with {bench.NUMERICS[attempt]}")
+        run_many(list(again.values()), label="fuse retry", quiet=quiet)
+        jobs.update(again)
+        retried.update({f"{k[0]} {k[1]:#04x}": bench.NUMERICS[attempt] for k in again})
     offsets = {}
     for key, (nom, mcr) in mcj.items():
         v0 = _first(nom.results, "vf")
@@ -65,9 +76,10 @@ def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=b
             offsets[key] = {"mean_mV": float(off.mean()), "sigma_mV": float(off.std(ddof=1)), "n": int(v.size),
                             "dc_flip_nominal_mV": -v0 * 1e3}
     m, detail = defaultdict(dict), {}
+    subs = {pat: bench.pattern_sub(pat, p, fault) for pat in pats}
     for fc in corners:
         errors, times, currents, idle, dvs, secs = 0, [], [], [], [], 0.0
-        reads = {}
+        reads, soa = {}, {"sense": [], "logic": []}
         for pat in pats:
             j = jobs[(fc.name, pat)]
             r, secs = j.results, secs + j.seconds
@@ -79,20 +91,28 @@ def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=b
             currents.append(abs(_first(r, "q")) / (td - tp) / 8 * 1e6)
             idle.append(abs(_first(r, "iend")) * 1e6)
             dvs += [_first(r, f"dv{i}") for i in range(8)]
+            for grp, w in bench.soa(r, subs[pat]).items():
+                soa[grp].append(w)
         # a missing figure stays NaN, which the checker fails (max() would drop it silently)
         m["read_errors"][fc.name] = float(errors)
         m["read_time"][fc.name] = math.nan if any(map(math.isnan, times)) else max(times)
         m["read_current"][fc.name] = math.nan if any(map(math.isnan, currents)) else max(currents)
         m["idle_current"][fc.name] = math.nan if any(map(math.isnan, idle)) else max(idle)
+        for grp in soa:
+            vals = soa[grp]
+            w = next((x for x in vals if math.isnan(x[0])), None) or max(vals)
+            m[f"soa_{grp}"][fc.name] = w[0]
+            soa[grp] = w[1]
         sense = min(dvs) * 1e3 if dvs and not any(map(math.isnan, dvs)) else math.nan
         if mc:
             o = offsets[bench.mc_key(fc)]
             m["decision_margin"][fc.name] = sense - abs(o["mean_mV"]) - 3 * o["sigma_mV"]
-        detail[fc.name] = {"reads": reads, "sense_margin_mV": sense, "cpu_seconds": secs}
+        detail[fc.name] = {"reads": reads, "sense_margin_mV": sense, "cpu_seconds": secs,
+                           "soa_worst_device": soa}
     extras = {"wall_s": time.time() - t0, "patterns": [f"{x:#04x}" for x in pats], "fault": fault,
               "per_corner": detail, "offset_mc": offsets, "mc_seed": bench.MC_SEED,
               "bands": {"intact": p["link"], "blown": p["blown"], "ref": p["ref"]},
-              "ramps_s": bench.RAMPS}
+              "ramps_s": bench.RAMPS, "rerun_numerics": retried}
     return dict(m), extras
 
 
@@ -106,3 +126,24 @@ def run(corners, p=None, fault=None, tag="", out_name="spec.json", quiet=False, 
     ok, rows = spec.check("fuse", measured, extras, out_name=out_name,
                           title=f"fuse specification: {len(corners)} corners" + (f", planted fault {fault}" if fault else ""))
     return ok, rows, extras
+
+
+def cli(args, corners) -> bool:
+    """`estrim spec fuse [--short] [--mc N] [--corners ...]`: corners are pdk corner names (each taken
+    with its paired RES corner on both ramps) or fuse corner names (<corner>_res<r>_<ramp>)."""
+    if args.postlayout:
+        raise EstrimError("no post-layout run for the fuse read path: its extraction bench is not written")
+    if corners:
+        fcs = []
+        for c in corners:
+            name = getattr(c, "name", str(c))
+            if "_res" in name:
+                fcs.append(bench.parse(name))
+            else:
+                base = c if hasattr(c, "mos") else bench.pdk.parse_corner(name)
+                fcs += [bench.FuseCorner(base, base.passive, r) for r in bench.RAMPS]
+    else:
+        fcs = short_corners() if args.short else full_corners()
+    mc_runs = args.mc if args.mc is not None else (bench.MC_RUNS if args.short else 200)
+    print(f"fuse: {len(fcs)} corners x {len(bench.patterns())} patterns, offset Monte Carlo {mc_runs} runs")
+    return run(fcs, mc_runs=mc_runs)[0]

@@ -20,22 +20,28 @@ xrb biasp nb vss rppd w={{ p.bias_r.w }}u l={{ p.bias_r.l }}u
 {{ mos('mpu', 'p', 'biasp', 'en', 'vdd', 'vdd', 'sw') }}
 .ends fuse_bias
 
-* Power-on reset: supply-level detector.  An rppd divider ({{ p.por.n_seg }} equal segments, tap x
-* {{ p.por.n_seg - p.por.n_top }} segments above vss) feeds an NMOS (i1n) against a long PMOS pull-up (gate at vss): xb
-* falls once the tap reaches about one NMOS threshold, i.e. at vdd ~ Vthn * {{ p.por.n_seg }}/{{ p.por.n_seg - p.por.n_top }}.
-* Every node of the divider has a resistive path at any supply, so none is left to junction leakage.
-* The divider's switch is at its top (PMOS, on while done is low): at a few hundred mV of supply a
-* weak switch only lowers the tap, which holds por low (a foot switch would float the tap up and
-* release por early).  After the read (done high) the divider and the pull-up are cut (no static
-* current) and i1h holds xb low, so por stays high.  por is low while vdd is below the trip.
+* Power-on reset: supply-level detector.  An rppd divider ({{ p.por.n_seg }} segment lengths, tap x
+* {{ p.por.n_seg - p.por.n_top }} of them above the foot) feeds an NMOS (i1n) against a long PMOS pull-up (gate at vss):
+* xb falls once the tap reaches about one NMOS threshold, at vdd ~ Vthn * {{ p.por.n_seg }}/{{ p.por.n_seg - p.por.n_top }}.
+* Every node of the divider has a resistive path at any supply: none is left to junction leakage.
+* The divider and i1n sit on foot switches (s0, s1, on while done is low): at a few hundred mV of
+* supply the weak feet lift the tap and i1n's source together, so i1n cannot pull xb down and
+* release por early.  After the read (done high) the foot and the pull-up are cut (no static current) and
+* i1h holds xb low, so por stays high.  por is low while vdd is below the trip.
 .subckt fuse_por done por vdd vss
-{{ mos('s0', 'p', 'xs', 'done', 'vdd', 'vdd', 'sw') }}
-{% for i in range(p.por.n_seg) %}
-{% set top = 'xs' if i == 0 else ('x' if i == p.por.n_top else 'xd%d' % i) %}
-{% set bot = 'vss' if i == p.por.n_seg - 1 else ('x' if i + 1 == p.por.n_top else 'xd%d' % (i + 1)) %}
-xr{{ i }} {{ top }} {{ bot }} vss rppd w={{ p.por.seg.w }}u l={{ p.por.seg.l }}u
-{% endfor %}
-{{ mos('i1n', 'n', 'xb', 'x', 'vss', 'vss', 'por_inv_n') }}
+* three resistors, not {{ p.por.n_seg }}: a chain of short rppd segments left nodes the transient stalled on
+xr0 vdd xd1 vss rppd w={{ p.por.seg.w }}u l={{ p.por.seg.l }}u
+xr1 xd1 x vss rppd w={{ p.por.seg.w }}u l={{ p.por.seg.l * (p.por.n_top - 1) }}u
+xr2 x xf vss rppd w={{ p.por.seg.w }}u l={{ p.por.seg.l * (p.por.n_seg - p.por.n_top) }}u
+{{ mos('s0', 'n', 'xf', 'doneb', 'vss', 'vss', 'sw') }}
+{{ inv('idn', 'done', 'doneb') }}
+* hysteresis: once xb falls, hy shorts the top segment and lifts the tap by ~1/{{ p.por.n_seg }}: on a slow
+* ramp xb would otherwise linger near mid-supply and por with it (the controller then half-starts).
+* Gated by xb, not por: at a few hundred mV of supply xb is held high, so hy cannot start on.
+{{ mos('hy', 'p', 'xd1', 'xb', 'vdd', 'vdd', 'sw') }}
+{{ mos('i1n', 'n', 'xb', 'x', 'xn', 'vss', 'por_inv_n') }}
+* i1n's own foot, driven like s0: sharing the divider's foot left a path vdd-divider-i1n-i1h after the read
+{{ mos('s1', 'n', 'xn', 'doneb', 'vss', 'vss', 'sw') }}
 {{ mos('i1p', 'p', 'xb', 'vss', 'xp', 'vdd', 'por_inv_p') }}
 {{ mos('i1s', 'p', 'xp', 'done', 'vdd', 'vdd', 'sw') }}
 {{ mos('i1h', 'n', 'xb', 'done', 'vss', 'vss', 'sw') }}
@@ -87,8 +93,13 @@ xr{{ i }} {{ top }} {{ bot }} vss rppd w={{ p.por.seg.w }}u l={{ p.por.seg.l }}u
 * after the bias is off.  fuse = 1 when the link reads above the reference (blown).
 {% for bitname, link_ohm in variants %}
 .subckt {{ bitname }} fsrc prog fuse biasp lat latb vdd vss
-{{ mos('mf', 'p', 'fz', 'biasp', 'vdd', 'vdd', 'mir') }}
-{{ mos('mr', 'p', 'ref', 'biasp', 'vdd', 'vdd', 'mir') }}
+{{ mos('mf', 'p', 'fzc', 'biasp', 'vdd', 'vdd', 'mir') }}
+{{ mos('mr', 'p', 'refc', 'biasp', 'vdd', 'vdd', 'mir') }}
+* cascodes, gate at vss: the legs' ends sit within ~50 mV of vss, so without them the mirrors
+* would carry the whole supply (3.6 V, over the hv MOS 3.3 V rating); here each takes vdd - VSG
+* and the cascode about one VSG
+{{ mos('mfc', 'p', 'fz', 'vss', 'fzc', 'vdd', 'casc') }}
+{{ mos('mrc', 'p', 'ref', 'vss', 'refc', 'vdd', 'casc') }}
 {% if link_ohm is not none %}
 * bench only: the link modelled at its band edge, {{ link_ohm }} Ohm
 rlink fz fsrc {{ link_ohm }}

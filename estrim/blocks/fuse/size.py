@@ -175,6 +175,7 @@ def load_params() -> dict:
 
 
 # Device sizes of the bit cell, POR, bias and controller (µm).  Reasons:
+#  - sense cascodes (casc) the mirrors' width at half their length: they only hold voltage.
 #  - sense mirrors (mir) L = 2 µm, the bias diode the same device: legs carry the bias current 1:1.
 #  - comparator tail 1/2 and second-stage load 1/4 of the leg current (same L as the diode):
 #    the comparator follows the bias and is off with it.
@@ -187,6 +188,7 @@ def load_params() -> dict:
 #  - delay legs 0.5/4 from biasp (~1/16 of the leg current) into MOS gate capacitors.
 DEVICES = {
     "mir": {"w": 4.0, "l": 2.0, "m": 1},
+    "casc": {"w": 4.0, "l": 1.0, "m": 1},
     "cmp_tail": {"w": 2.0, "l": 2.0, "m": 1},
     "cmp_ld2": {"w": 1.0, "l": 2.0, "m": 1},
     "cmp_in": {"w": 20.0, "l": 4.0, "m": 2},
@@ -203,9 +205,9 @@ DEVICES = {
     "por_inv_p": {"w": 0.3, "l": 10.0, "m": 1},
 }
 
-# POR: an rppd divider (20 x 50 um segments, ~520 kOhm, ~7 uA at 3.6 V while armed) tapped at
-# 7/20 of vdd into an inverter whose NMOS (2/2) outpulls a weak PMOS (0.3/4) near its threshold.
-# Measured on 20 us ramps: trip 1.38 V (ff/fs, 125 C) to 2.40 V (ss/sf, -40 C), below the 2.7 V
+# POR: an rppd divider (21 x 50 um of w 0.5 um in three resistors, ~540 kOhm, ~7 uA at 3.6 V
+# while armed) tapped at 8/21 of vdd into an NMOS (2/2) against a long PMOS (0.3/10, gate at vss).
+# Measured on 20 us ramps: trip 1.35 V (ff/fs, 125 C) to 2.23 V (ss/sf, -40 C), below the 2.7 V
 # minimum at every corner; it tracks the threshold voltages, and so does the supply the sense path
 # needs (a PMOS VSG plus a saturation voltage), so a low trip comes with a low need.  The
 # previous two-diode string left a node between two subthreshold diodes with no DC path that the

@@ -17,10 +17,10 @@ echo "@@ started 1"
 * gear: the trapezoidal rule rings on the regenerative edges (controller keepers, bit latches) and
 * once let a latch flip on a nonphysical step
 option method=gear
-* reltol 1e-4: at the default 1e-3 a bit latch was seen to land in its other state within one
+* {{ numerics }} (reltol 1e-4 first): at the default 1e-3 a bit latch was seen to land in its other state within one
 * step of lat's edge (ff, -40 C, fast ramp), a jump no device in it can make: with lat high, qb
 * has no path to vss unless fuse is already high
-option reltol=1e-4
+option {{ numerics }}
 * 1 TOhm from every node to ground (2.7 to 3.6 pA, below every figure measured here): without it
 * the transient was seen to stall at the POR trip on the divider's top node (sf, -40 C, slow ramp)
 option rshunt=1e12
@@ -35,6 +35,15 @@ meas tran iend avg i(vm) from={{ t_end - 1e-6 }} to={{ t_end }}
 echo "@@ iend $&iend"
 meas tran vpor find v(vdd) when v(x.por)={{ fc.vdd / 2 }} rise=1
 echo "@@ vpor $&vpor"
+* every MOS terminal at the decision (lat rising, all sense currents on) and at the end (static):
+* the checker forms |VDS| |VGS| |VGD| of every device from them
+meas tran tlat when v(x.lat)={{ fc.vdd / 2 }} rise=1
+{% for n in nodes %}
+meas tran na{{ loop.index0 }} find v({{ n }}) at=tlat
+meas tran ne{{ loop.index0 }} find v({{ n }}) at={{ t_end - 10e-9 }}
+echo "@@ na{{ loop.index0 }} $&na{{ loop.index0 }}"
+echo "@@ ne{{ loop.index0 }} $&ne{{ loop.index0 }}"
+{% endfor %}
 {% for i in range(8) %}
 meas tran b{{ i }} find v(f{{ i }}) at={{ t_end - 10e-9 }}
 echo "@@ b{{ i }} $&b{{ i }}"
