@@ -40,6 +40,7 @@ RES_SEG_PITCH = 2.0     # the kit PCell's own segment spacing
 RES_GAP = 2.0
 RES_LINE_W = 60.0       # a resistor line may be this wide even beside narrower MOS rows
 RES_BAND_GAP = 2.0      # MOS thick oxide to the resistor band
+OVER_ACTIVE_MARGIN = 0.3  # track edge inside the active's top and bottom edges
 SHELF_GAP = 2.0         # active to active between rows sharing a shelf (gate pads, poly, stubs clear)
 VIA_PITCH_EXTRA = 0.29  # via-array spacing (kit V1.b1/Vn.b1)
 
@@ -187,6 +188,23 @@ def _track_ys(rt: Router, nets: list, y: float) -> tuple[dict, float]:
     return ys, y - TRACK_GAP
 
 
+def _over_active(rt: Router, nets: list, y0: float, wmax: float, tops: list) -> dict:
+    """Source/drain tracks laid over the shelf's tallest active (Metal2 above the PCell's Metal1
+    strips, a Via1 straight onto the strip of a unit of the net): they cost no height.  A track
+    never centres on a row's active top, where a stub up to it would be empty."""
+    ys, y = {}, y0 + OVER_ACTIVE_MARGIN
+    for n in nets:
+        w = rt.width(n)
+        c = snap(y + w / 2)
+        while any(abs(c - (y0 + t)) < 0.05 for t in tops):
+            c = snap(c + 0.05)
+        if c + w / 2 > y0 + wmax - OVER_ACTIVE_MARGIN:
+            break
+        ys[n] = c
+        y = c + w / 2 + TRACK_GAP
+    return ys
+
+
 def _stack(rt: Router, shelves: list, y: float, xc: float) -> tuple[float, list, list]:
     """Shelves bottom-up from y, centred on xc.  The rows of a shelf share their active bottom and
     one set of tracks (a net used by two of them gets one track), so a net's track y is unique
@@ -202,7 +220,13 @@ def _stack(rt: Router, shelves: list, y: float, xc: float) -> tuple[float, list,
             up += [n for n in row.nets_up() if n not in up]
         ys_down, top = _track_ys(rt, down, y)
         y0 = snap(top + GATE_CLEAR)
-        ys_up, top = _track_ys(rt, up, y0 + max(r.w for r in shelf) + CH_MARGIN - rt.wire / 2)
+        wmax = max(r.w for r in shelf)
+        ys_up = _over_active(rt, up, y0, wmax, [r.w for r in shelf])
+        rest = [n for n in up if n not in ys_up]
+        above, top = _track_ys(rt, rest, y0 + wmax + CH_MARGIN - rt.wire / 2)
+        ys_up.update(above)
+        if not rest:
+            top = y0 + wmax + CH_MARGIN
         for row in shelf:
             row.y0 = y0
             out.append((row, {n: ys_down[n] for n in row.nets_down()}, {n: ys_up[n] for n in row.nets_up()}))
