@@ -4,7 +4,7 @@ PY     := $(VENV)/bin/python
 ESTRIM := $(VENV)/bin/estrim
 export PDK := ihp-sg13g2
 
-.PHONY: all setup sim corners mc spec spec-trimdac size pelgrom layout drc lvs layoutcheck pex postlayout faults views datasheet test clean
+.PHONY: all setup sim corners mc spec spec-trimdac spec-fuse size pelgrom layout drc lvs layoutcheck pex postlayout faults views datasheet test clean
 
 all: setup spec spec-trimdac layout drc lvs layoutcheck postlayout views datasheet
 
@@ -36,6 +36,9 @@ spec: setup
 
 spec-trimdac: setup
 	$(ESTRIM) spec trimdac
+
+spec-fuse: setup
+	$(ESTRIM) spec fuse
 
 layout: setup
 	$(ESTRIM) layout opamp

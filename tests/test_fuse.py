@@ -62,3 +62,25 @@ def test_short_list_holds_the_extreme_corners_and_both_ramps():
     assert "ss_125C_2v7_reswcs_slow" in names and "ff_m40C_3v6_resbcs_fast" in names
     assert {c.ramp for c in check.short_corners()} == {"fast", "slow"}
     assert len(check.full_corners()) == 5 * 3 * 3 * 3 * 2
+
+
+def test_reference_leg_opened_fails_the_read_pattern_and_unplanted_passes():
+    from estrim.blocks.fuse import check
+    fc = [bench.parse("tt_27C_3v3_restyp_fast")]
+    good, _ = check.measure(fc, tag="test_clean", quiet=True, mc=False)
+    bad, _ = check.measure(fc, fault="ref_open", tag="test_ref_open", quiet=True, mc=False)
+    assert good["read_errors"][fc[0].name] == 0
+    assert bad["read_errors"][fc[0].name] > 0
+
+
+def test_short_spec_reads_every_pattern_right_within_time_current_and_sense_soa():
+    # The short grid with the offset Monte Carlo, as `estrim spec fuse --short` runs it.  Rows held
+    # here: the read pattern, read time, read and idle current, the sense devices' SOA.  Not held
+    # (they fail, see specs/fuse.toml and the session report): decision_margin on the slow ramp at
+    # ss/125 C/2.7 V, and the switching devices' SOA at 3.6 V.
+    from estrim.blocks.fuse import check
+    ok, rows, extras = check.run(check.short_corners(), tag="test_short", out_name="spec_test.json", quiet=True)
+    by = {r["key"]: r for r in rows}
+    for key in ("read_errors", "read_time", "read_current", "idle_current", "soa_sense"):
+        assert by[key]["ok"], (key, by[key].get("corner"), by[key].get("value"))
+    assert all(v == f"{int(k, 16):#04x}" for d in extras["per_corner"].values() for k, v in d["reads"].items())

@@ -150,10 +150,20 @@ def _fuse_faults():
         r = run_lvs(f"faults/fuse/{tag}", gds, cdl)
         return r["match"], f"{len(r['mismatches'])} mismatches"
 
+    def read_ok(fault):
+        # The netlist half: the six read patterns at the typical corner; any wrong bit fails.
+        from ..blocks.fuse import bench, check
+        m, _ = check.measure([bench.parse("tt_27C_3v3_restyp_fast")], fault=fault, tag=f"faults/{fault}",
+                             quiet=True, mc=False)
+        errs = next(iter(m["read_errors"].values()))
+        return errs == 0, f"{errs:.0f} wrong bits"
+
     # The check is named apart from the op-amp's "LVS": the campaign keys unplanted results by check.
     return [
         (f"the fuse reference leg opened in the layout ({opened[0][0]})", "LVS (fuse)",
          lambda: lvs_ok(Path(base["gds"]), "clean_lvs"), lambda: lvs_ok(gds_open, "ref_open_lvs")),
+        ("the fuse reference leg opened (netlist, every bit)", "fuse read pattern (tt, fast ramp)",
+         lambda: read_ok(None), lambda: read_ok("ref_open")),
     ]
 
 
@@ -188,7 +198,6 @@ def _bandgap_faults():
 
 
 NOT_YET = [
-    ("the fuse reference leg opened", "fuse read pattern and LVS", "fuse read path not finished (issue 5)"),
 ]
 
 
