@@ -73,14 +73,14 @@ def test_reference_leg_opened_fails_the_read_pattern_and_unplanted_passes():
     assert bad["read_errors"][fc[0].name] > 0
 
 
-def test_short_spec_reads_every_pattern_right_within_time_current_and_sense_soa():
-    # The short grid with the offset Monte Carlo, as `estrim spec fuse --short` runs it.  Rows held
-    # here: the read pattern, read time, read and idle current, the sense devices' SOA.  Not held
-    # (they fail, see specs/fuse.toml and the session report): decision_margin on the slow ramp at
-    # ss/125 C/2.7 V, and the switching devices' SOA at 3.6 V.
+def test_short_spec_reads_every_pattern_right_within_time_current_margin_and_sense_soa():
+    # The short grid with the offset Monte Carlo, as `estrim spec fuse --short` runs it.  Every row
+    # is held but one: the switching devices' SOA, which fails at 3.6 V (specs/fuse.toml says why).
+    from estrim.blocks import spec
     from estrim.blocks.fuse import check
     ok, rows, extras = check.run(check.short_corners(), tag="test_short", out_name="spec_test.json", quiet=True)
     by = {r["key"]: r for r in rows}
-    for key in ("read_errors", "read_time", "read_current", "idle_current", "soa_sense"):
+    assert sorted(by) == sorted(r["key"] for r in spec.load("fuse")["rows"])
+    for key in [k for k in by if k != "soa_logic"]:
         assert by[key]["ok"], (key, by[key].get("corner"), by[key].get("value"))
     assert all(v == f"{int(k, 16):#04x}" for d in extras["per_corner"].values() for k, v in d["reads"].items())

@@ -63,7 +63,7 @@ xr2 x xf vss rppd w={{ p.por.seg.w }}u l={{ p.por.seg.l * (p.por.n_seg - p.por.n
 {{ mos('l1', 'p', 'c1', 'biasp', 'vdd', 'vdd', 'dly_lim') }}
 {{ mos('r1', 'n', 'c1', 'porb', 'vss', 'vss', 'sw') }}
 {{ mos('k1', 'p', 'c1', 'latb', 'vdd', 'vdd', 'keep') }}
-{{ mos('c1', 'n', 'vss', 'c1', 'vss', 'vss', 'dly_cap') }}
+{{ mos('c1', 'n', 'vss', 'c1', 'vss', 'vss', 'lat_cap') }}
 {{ inv('i1', 'c1', 'latb') }}
 {{ inv('i1b', 'latb', 'lat') }}
 * c2's leg runs from the start but into a short until lat: a series switch instead would leave

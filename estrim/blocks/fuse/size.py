@@ -185,14 +185,17 @@ def load_params() -> dict:
 #  - second stage NMOS the load's W/L (its current density at I/4, no systematic offset to first
 #    order) but 64x smaller: o1 is the high-impedance node, near balance it slews on gm*dV
 #    (~0.5 µA at 7 mV), so its capacitance, mostly this gate, sets the decision time.
+#  - lat's capacitor 3x dly_cap: the comparator (input pair 4 x 20/4, load 2 x 40/4, for a 3-sigma
+#    offset under the 3.3 mV sense differential of a slow ramp at ss/125 C) needs that long to
+#    settle at the low supply a slow ramp reads at.
 #  - delay legs 0.5/4 from biasp (~1/16 of the leg current) into MOS gate capacitors.
 DEVICES = {
     "mir": {"w": 4.0, "l": 2.0, "m": 1},
     "casc": {"w": 4.0, "l": 1.0, "m": 1},
     "cmp_tail": {"w": 2.0, "l": 2.0, "m": 1},
     "cmp_ld2": {"w": 1.0, "l": 2.0, "m": 1},
-    "cmp_in": {"w": 20.0, "l": 4.0, "m": 2},
-    "cmp_load": {"w": 40.0, "l": 4.0, "m": 1},
+    "cmp_in": {"w": 20.0, "l": 4.0, "m": 4},
+    "cmp_load": {"w": 40.0, "l": 4.0, "m": 2},
     "cmp_s2": {"w": 5.0, "l": 0.5, "m": 1},
     "sw": {"w": 1.0, "l": 0.5, "m": 1},
     "inv_n": {"w": 0.5, "l": 0.5, "m": 1},
@@ -200,6 +203,7 @@ DEVICES = {
     "dly_lim": {"w": 0.5, "l": 4.0, "m": 1},
     "keep": {"w": 0.5, "l": 4.0, "m": 1},
     "dly_cap": {"w": 10.0, "l": 10.0, "m": 1},
+    "lat_cap": {"w": 10.0, "l": 10.0, "m": 3},
     "dly_cap2": {"w": 5.0, "l": 5.0, "m": 1},
     "por_inv_n": {"w": 2.0, "l": 2.0, "m": 1},
     "por_inv_p": {"w": 0.3, "l": 10.0, "m": 1},
