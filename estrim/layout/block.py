@@ -17,6 +17,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
 from .. import EstrimError
 from .kit import Canvas, rules, snap
 from .mos import DUMMY, Row, abba, draw_row, measure
@@ -34,14 +36,15 @@ ROW_GAP = 0.6
 RING_MARGIN = 1.4
 GROUP_GAP = 4.0         # substrate ring to n-well ring centre lines
 NWELL_ENC = 0.6
-BAR_H = 26.0            # rows between tie bars at most this tall (latch-up: 20 um to a tie)
+BAR_MARGIN = 1.0        # kept inside the kit's latch-up distance (LU_a) between tie centre lines
+BAR_ROOM = 1.6          # shelf top to the next tie's centre line (bar: ROW_GAP + 1.0; ring top: RING_MARGIN)
 RES_SEG_MAX = 40.0
 RES_SEG_PITCH = 2.0     # the kit PCell's own segment spacing
 RES_GAP = 2.0
 RES_LINE_W = 60.0       # a resistor line may be this wide even beside narrower MOS rows
 RES_BAND_GAP = 2.0      # MOS thick oxide to the resistor band
 OVER_ACTIVE_MARGIN = 0.3  # track edge inside the active's top and bottom edges
-SHELF_GAP = 2.0         # active to active between rows sharing a shelf (gate pads, poly, stubs clear)
+SHELF_GAP = 1.0         # active to active between rows sharing a shelf (gate pads, poly, stubs clear)
 VIA_PITCH_EXTRA = 0.29  # via-array spacing (kit V1.b1/Vn.b1)
 
 
@@ -132,10 +135,22 @@ def plan_block(cv: Canvas, name: str, devices: list[Device], rails=("vss", "vdd"
     blk.nshelves = _shelves(blk.nrows, max(widths))
     blk.pshelves = _shelves(blk.prows, max(widths))
     widths = [shelf_width(sh) for sh in blk.nshelves + blk.pshelves]
-    # Resistors fill lines no wider than the MOS rows (at least RES_LINE_W), in template order.
+    # A one-segment resistor no taller than a shelf's MOS goes at that shelf's right end (its body
+    # on the substrate, so NMOS shelves only); the rest fill lines no wider than the MOS rows (at
+    # least RES_LINE_W), in template order.
     limit = max(widths + [RES_LINE_W])
-    line, lw = [], 0.0
+    rest = []
     for d in res:
+        item = _res_item(cv, d)
+        for sh in blk.nshelves:
+            if (item is not None and item.height <= max(r.w for r in sh if isinstance(r, Row))
+                    and shelf_width(sh + [item]) <= max(widths) + 1e-9):
+                sh.append(item)
+                break
+        else:
+            rest.append(d)
+    line, lw = [], 0.0
+    for d in rest:
         w = res_width(d) + RES_GAP
         if line and lw + w - RES_GAP > limit:
             blk.res_lines.append(line)
@@ -148,12 +163,39 @@ def plan_block(cv: Canvas, name: str, devices: list[Device], rails=("vss", "vdd"
     return blk
 
 
-def row_width(row: Row) -> float:
+@dataclass
+class ResItem:
+    """A one-segment resistor standing in a shelf beside MOS rows.  Its heads sit low (mid-height
+    of a body no taller than the shelf's MOS), so they stub up to the source/drain tracks over the
+    tallest active, sharing a net's track with the MOS."""
+    d: Device
+    width: float
+    height: float
+    x0: float = 0.0
+    y0: float = 0.0
+
+    def nets_down(self) -> list:
+        return []
+
+    def nets_up(self) -> list:
+        return list(dict.fromkeys(self.d.nets[:2]))
+
+
+def _res_item(cv: Canvas, d: Device) -> ResItem | None:
+    if res_segments(d)[0] != 1:
+        return None
+    bb = cv.pcell(d.model, {"w": f"{snap(d.params['w']):g}u", "l": f"{snap(d.params['l']):g}u"}).dbbox()
+    return ResItem(d, res_width(d), snap(bb.width()))
+
+
+def row_width(row) -> float:
+    if isinstance(row, ResItem):
+        return row.width
     return (len(row.pattern) - 1) * row.pitch + row.aw
 
 
 def shelf_width(shelf: list) -> float:
-    return sum(row_width(r) for r in shelf) + SHELF_GAP * (len(shelf) - 1)
+    return sum(row_width(r) + (RES_GAP if isinstance(r, ResItem) else SHELF_GAP) for r in shelf[1:]) + row_width(shelf[0])
 
 
 def _shelves(rows: list, limit: float) -> list[list]:
@@ -205,38 +247,55 @@ def _over_active(rt: Router, nets: list, y0: float, wmax: float, tops: list) -> 
     return ys
 
 
+def _place_shelf(rt: Router, shelf: list, y: float, xc: float) -> tuple[list, float]:
+    """The rows of a shelf share their active bottom and one set of tracks (a net used by two of
+    them gets one track), so a net's track y is unique within the shelf and a track crossing a
+    neighbour row meets only other nets' Metal1 stubs.  Returns (entries, top)."""
+    x = snap(xc - shelf_width(shelf) / 2)
+    down, up = [], []
+    for i, row in enumerate(shelf):
+        if i:
+            x = snap(x + (RES_GAP if isinstance(row, ResItem) else SHELF_GAP))
+        row.x0 = x
+        x = snap(x + row_width(row))
+        down += [n for n in reversed(row.nets_down()) if n not in down]
+        up += [n for n in row.nets_up() if n not in up]
+    ys_down, top = _track_ys(rt, down, y)
+    y0 = snap(top + GATE_CLEAR)
+    mos = [r for r in shelf if isinstance(r, Row)]
+    wmax = max(r.w for r in mos)
+    ys_up = _over_active(rt, up, y0, wmax, [r.w for r in mos])
+    rest = [n for n in up if n not in ys_up]
+    above, top = _track_ys(rt, rest, y0 + wmax + CH_MARGIN - rt.wire / 2)
+    ys_up.update(above)
+    if not rest:
+        top = y0 + wmax + CH_MARGIN
+    out = []
+    for row in shelf:
+        row.y0 = y0
+        out.append((row, {n: ys_down[n] for n in row.nets_down()}, {n: ys_up[n] for n in row.nets_up()}))
+    return out, top
+
+
 def _stack(rt: Router, shelves: list, y: float, xc: float) -> tuple[float, list, list]:
-    """Shelves bottom-up from y, centred on xc.  The rows of a shelf share their active bottom and
-    one set of tracks (a net used by two of them gets one track), so a net's track y is unique
-    within the shelf and a track crossing a neighbour row meets only other nets' Metal1 stubs."""
-    out, bars, seg0 = [], [], y
+    """Shelves bottom-up from y (RING_MARGIN above the ring's centre line), centred on xc.  A tie
+    bar goes in wherever the next shelf would take the span between two tie centre lines past
+    twice the latch-up distance less a margin: then every point of an active lies within the
+    distance of the tie below or above it."""
+    seg_max = 2 * (rules()["LU_a"] - BAR_MARGIN)
+    out, bars, tie = [], [], y - RING_MARGIN
     for i, shelf in enumerate(shelves):
-        x = snap(xc - shelf_width(shelf) / 2)
-        down, up = [], []
-        for row in shelf:
-            row.x0 = x
-            x = snap(x + row_width(row) + SHELF_GAP)
-            down += [n for n in reversed(row.nets_down()) if n not in down]
-            up += [n for n in row.nets_up() if n not in up]
-        ys_down, top = _track_ys(rt, down, y)
-        y0 = snap(top + GATE_CLEAR)
-        wmax = max(r.w for r in shelf)
-        ys_up = _over_active(rt, up, y0, wmax, [r.w for r in shelf])
-        rest = [n for n in up if n not in ys_up]
-        above, top = _track_ys(rt, rest, y0 + wmax + CH_MARGIN - rt.wire / 2)
-        ys_up.update(above)
-        if not rest:
-            top = y0 + wmax + CH_MARGIN
-        for row in shelf:
-            row.y0 = y0
-            out.append((row, {n: ys_down[n] for n in row.nets_down()}, {n: ys_up[n] for n in row.nets_up()}))
+        entries, top = _place_shelf(rt, shelf, y, xc)
+        if i and top + BAR_ROOM - tie > seg_max:
+            bar = snap(y + 1.0)
+            bars.append(bar)
+            y = snap(bar + 1.6)
+            tie = bar
+            entries, top = _place_shelf(rt, shelf, y, xc)
+            if top + BAR_ROOM - tie > seg_max:
+                raise EstrimError("a shelf alone spans more than twice the latch-up distance")
+        out += entries
         y = top + ROW_GAP
-        nxt = shelves[i + 1] if i + 1 < len(shelves) else None
-        if nxt is not None and (y - seg0) + max(r.w for r in nxt) + 6.0 > BAR_H:
-            y += 1.0
-            bars.append(snap(y))
-            y += 1.6
-            seg0 = y
     return y - ROW_GAP, out, bars
 
 
@@ -288,16 +347,7 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
         band_top = band_y
         for d in line:
             info = _resistor(cv, d, x, band_y)
-            for net, hx, hy in info["heads"]:
-                if (d.name, net) in open_heads:
-                    continue
-                tr = rt.track(net, rys[net], [hx, spine_x[net]])
-                rt.connect_up(net, hx, hy, tr, w=rt.m1_w * 2)
-                if tr.w > rt.wire:
-                    # A programming current leaves the head: the stub as wide as the head, a via column.
-                    hw = info["head_w"]
-                    cv.box("Metal1", hx - hw / 2, tr.y, hx + hw / 2, hy)
-                    via_fill(cv, "Via1", "Metal1", "Metal2", (hx - hw / 2, tr.y - tr.w / 2, hx + hw / 2, tr.y + tr.w / 2))
+            _res_heads(cv, rt, d, info, rys, spine_x, open_heads)
             x = snap(info["right"] + RES_GAP)
             band_top = max(band_top, info["top"])
             res_info.append(info)
@@ -315,7 +365,15 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
     def xs(n, row):
         return [row.x0, row.x0 + row_width(row), spine_x[n]] + ([x_side] if n in rails else [])
 
+    notches = []
     for row, down, up in nstack + pstack:
+        if isinstance(row, ResItem):
+            info = _resistor(cv, row.d, row.x0, row.y0)
+            _res_heads(cv, rt, row.d, info, up, spine_x, open_heads)
+            res_info.append(info)
+            notches.append((snap(row.x0 - RES_GAP / 2), snap(row.y0 - RES_GAP / 2), nring[2],
+                            snap(info["top"] + RES_GAP / 2)))
+            continue
         dtr = {n: rt.track(n, yy, xs(n, row)) for n, yy in down.items()}
         utr = {n: rt.track(n, yy, xs(n, row)) for n, yy in up.items()}
         draw_row(cv, rt, row, utr, dtr)
@@ -323,7 +381,12 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
     rings = [draw_ring(cv, "p", nring, bars=tuple(nbars)) | {"net": vss},
              draw_ring(cv, "n", pring, bars=tuple(pbars)) | {"net": vdd}]
     inner = rw / 2 + 0.4
-    cv.box("ThickGateOx", nring[0] + inner, nring[1] + inner, nring[2] - inner, snap(n_mos_top + 0.3))
+    # Thick oxide over the NMOS, cut back around the resistors in the shelves (poly resistors
+    # stay out of it); the cuts reach the box's right side, so they leave no narrow gap.
+    tgo = db.Region(db.DBox(nring[0] + inner, nring[1] + inner, nring[2] - inner, snap(n_mos_top + 0.3)).to_itype(cv.ly.dbu))
+    for nb in notches:
+        tgo -= db.Region(db.DBox(*nb).to_itype(cv.ly.dbu))
+    cv.region("ThickGateOx", tgo)
     cv.box("ThickGateOx", pring[0] + inner, pring[1] + inner, pring[2] - inner, pring[3] - inner)
     enc = rw / 2 + NWELL_ENC
     cv.box("NWell", pring[0] - enc, pring[1] - enc, pring[2] + enc, pring[3] + enc)
@@ -336,6 +399,20 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
     top = snap(pring[3] + enc)
     return {"name": blk.name, "y0": snap(y0 - enc), "top": top, "rings": rings, "router": rt,
             "res": res_info, "nring": nring, "pring": pring}
+
+
+def _res_heads(cv: Canvas, rt: Router, d: Device, info: dict, ys: dict, spine_x: dict, open_heads) -> None:
+    """Stub each resistor head down to its net's track (a track below the resistor)."""
+    for net, hx, hy in info["heads"]:
+        if (d.name, net) in open_heads:
+            continue
+        tr = rt.track(net, ys[net], [hx, spine_x[net]])
+        rt.connect_up(net, hx, hy, tr, w=rt.m1_w * 2)
+        if tr.w > rt.wire:
+            # A programming current leaves the head: the stub as wide as the head, a via column.
+            hw = info["head_w"]
+            cv.box("Metal1", hx - hw / 2, tr.y, hx + hw / 2, hy)
+            via_fill(cv, "Via1", "Metal1", "Metal2", (hx - hw / 2, tr.y - tr.w / 2, hx + hw / 2, tr.y + tr.w / 2))
 
 
 def _widen_stubs(cv: Canvas, rt: Router, row: Row, tracks: dict) -> None:
