@@ -31,8 +31,11 @@ ROW_MAX_W = 75.0        # split longer rows: keeps blocks near square and rows w
 N_DUMMIES = 1           # per row end
 TRACK_GAP = 0.3         # edge to edge between Metal2 tracks (kit: 0.21, 0.24 beside wide metal)
 CH_MARGIN = 0.6
-GATE_CLEAR = 1.2        # last gate track centre + half width to the active (gate pad below it)
+GATE_CLEAR = 0.9        # last gate track centre + half width to the active (gate pad below it)
 ROW_GAP = 0.6
+GATE_OVER_L = 2.0       # gate length from which gate tracks may run over the active
+GATE_PAD_ROOM = 0.9     # shelf start to active bottom when no gate track runs below (gate pad)
+UNIT_GAP = 0.8         # active to active between units of a row (kit Activ space 0.21; Metal1 strips clear)
 RING_MARGIN = 1.4
 GROUP_GAP = 4.0         # substrate ring to n-well ring centre lines
 NWELL_ENC = 0.6
@@ -115,14 +118,14 @@ def plan_block(cv: Canvas, name: str, devices: list[Device], rails=("vss", "vdd"
             seq = abba(devs[0][0].name, devs[1][0].name, devs[0][1])
         else:
             seq = [d.name for d, k in devs for _ in range(k)]
-        probe = Row(kind, wu, l, [DUMMY], conn, vss)
+        probe = Row(kind, wu, l, [DUMMY], conn, vss, gap=UNIT_GAP)
         measure(cv, probe)
         per = max(1, int((ROW_MAX_W - probe.aw) / probe.pitch) + 1 - 2 * N_DUMMIES)
         nchunks = math.ceil(len(seq) / per)
         size = math.ceil(len(seq) / nchunks)
         for i in range(0, len(seq), size):
             pat = [DUMMY] * N_DUMMIES + seq[i:i + size] + [DUMMY] * N_DUMMIES
-            row = Row(kind, wu, l, pat, conn, vss if kind == "n" else vdd)
+            row = Row(kind, wu, l, pat, conn, vss if kind == "n" else vdd, gap=UNIT_GAP)
             measure(cv, row)
             (blk.nrows if kind == "n" else blk.prows).append(row)
     if not blk.nrows or not blk.prows:
@@ -260,11 +263,20 @@ def _place_shelf(rt: Router, shelf: list, y: float, xc: float) -> tuple[list, fl
         x = snap(x + row_width(row))
         down += [n for n in reversed(row.nets_down()) if n not in down]
         up += [n for n in row.nets_up() if n not in up]
-    ys_down, top = _track_ys(rt, down, y)
-    y0 = snap(top + GATE_CLEAR)
     mos = [r for r in shelf if isinstance(r, Row)]
     wmax = max(r.w for r in mos)
-    ys_up = _over_active(rt, up, y0, wmax, [r.w for r in mos])
+    # Gate tracks too go over the active when every gate is long enough for a Metal1 stub to run
+    # up the channel between the source/drain strips; what does not fit goes below / above.
+    gates_over = min(r.l for r in mos) >= GATE_OVER_L
+    over = (down if gates_over else []) + [n for n in up if not (gates_over and n in down)]
+    rel = _over_active(rt, over, 0.0, wmax, [r.w for r in mos])
+    below = [n for n in down if not (gates_over and n in rel)]
+    ys_down, top = _track_ys(rt, below, y)
+    y0 = snap(top + GATE_CLEAR) if below else snap(y + GATE_PAD_ROOM)
+    over_ys = {n: snap(y0 + v) for n, v in rel.items()}
+    if gates_over:
+        ys_down.update({n: v for n, v in over_ys.items() if n in down})
+    ys_up = {n: v for n, v in over_ys.items() if n in up}
     rest = [n for n in up if n not in ys_up]
     above, top = _track_ys(rt, rest, y0 + wmax + CH_MARGIN - rt.wire / 2)
     ys_up.update(above)
