@@ -21,7 +21,7 @@ import klayout.db as db
 
 from .. import EstrimError
 from .kit import Canvas, rules, snap
-from .mos import DUMMY, Row, abba, draw_row, measure
+from .mos import DUMMY, Row, abba, draw_row, measure, pcell_for
 from .rings import draw_ring, ring_width
 from .route import Router
 from .spice import Device
@@ -35,7 +35,7 @@ GATE_CLEAR = 0.9        # last gate track centre + half width to the active (gat
 ROW_GAP = 0.6
 GATE_OVER_L = 2.0       # gate length from which gate tracks may run over the active
 GATE_PAD_ROOM = 0.9     # shelf start to active bottom when no gate track runs below (gate pad)
-UNIT_GAP = 0.8         # active to active between units of a row (kit Activ space 0.21; Metal1 strips clear)
+UNIT_GAP = 0.6         # active to active between units of a row (kit Activ space 0.21; Metal1 strips clear)
 RING_MARGIN = 1.4
 GROUP_GAP = 4.0         # substrate ring to n-well ring centre lines
 NWELL_ENC = 0.6
@@ -48,6 +48,7 @@ RES_LINE_W = 60.0       # a resistor line may be this wide even beside narrower 
 RES_BAND_GAP = 2.0      # MOS thick oxide to the resistor band
 OVER_ACTIVE_MARGIN = 0.3  # track edge inside the active's top and bottom edges
 SHELF_GAP = 1.0         # active to active between rows sharing a shelf (gate pads, poly, stubs clear)
+TGO_MIN_W = 1.0         # thick-oxide strips narrower than this are not left beside a cut (kit TGO.f 0.86)
 VIA_PITCH_EXTRA = 0.29  # via-array spacing (kit V1.b1/Vn.b1)
 
 
@@ -93,7 +94,9 @@ class Block:
         return self.nrows + self.prows
 
 
-def plan_block(cv: Canvas, name: str, devices: list[Device], rails=("vss", "vdd")) -> Block:
+def plan_block(cv: Canvas, name: str, devices: list[Device], rails=("vss", "vdd"), width: float = 0.0) -> Block:
+    """width: shelves and resistor lines may fill this much even where the block's own widest row
+    is narrower (blocks stacked in one column of that width lose nothing by it)."""
     vss, vdd = rails
     mos = [d for d in devices if d.kind]
     res = [d for d in devices if d.model in ("rppd", "rsil")]
@@ -135,19 +138,20 @@ def plan_block(cv: Canvas, name: str, devices: list[Device], rails=("vss", "vdd"
             if n not in blk.nets:
                 blk.nets.append(n)
     widths = [row_width(r) for r in blk.rows]
-    blk.nshelves = _shelves(blk.nrows, max(widths))
-    blk.pshelves = _shelves(blk.prows, max(widths))
+    fill = max(widths + [width])
+    blk.nshelves = _shelves(blk.nrows, fill)
+    blk.pshelves = _shelves(blk.prows, fill)
     widths = [shelf_width(sh) for sh in blk.nshelves + blk.pshelves]
     # A one-segment resistor no taller than a shelf's MOS goes at that shelf's right end (its body
     # on the substrate, so NMOS shelves only); the rest fill lines no wider than the MOS rows (at
     # least RES_LINE_W), in template order.
-    limit = max(widths + [RES_LINE_W])
+    limit = max(widths + [RES_LINE_W, width])
     rest = []
     for d in res:
         item = _res_item(cv, d)
         for sh in blk.nshelves:
             if (item is not None and item.height <= max(r.w for r in sh if isinstance(r, Row))
-                    and shelf_width(sh + [item]) <= max(widths) + 1e-9):
+                    and shelf_width(sh + [item]) <= max(widths + [width]) + 1e-9):
                 sh.append(item)
                 break
         else:
@@ -390,14 +394,19 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
         utr = {n: rt.track(n, yy, xs(n, row)) for n, yy in up.items()}
         draw_row(cv, rt, row, utr, dtr)
         _widen_stubs(cv, rt, row, utr)
+        _join_implant(cv, row)
     rings = [draw_ring(cv, "p", nring, bars=tuple(nbars)) | {"net": vss},
              draw_ring(cv, "n", pring, bars=tuple(pbars)) | {"net": vdd}]
     inner = rw / 2 + 0.4
     # Thick oxide over the NMOS, cut back around the resistors in the shelves (poly resistors
     # stay out of it); the cuts reach the box's right side, so they leave no narrow gap.
-    tgo = db.Region(db.DBox(nring[0] + inner, nring[1] + inner, nring[2] - inner, snap(n_mos_top + 0.3)).to_itype(cv.ly.dbu))
-    for nb in notches:
-        tgo -= db.Region(db.DBox(*nb).to_itype(cv.ly.dbu))
+    tb = (nring[0] + inner, nring[1] + inner, nring[2] - inner, snap(n_mos_top + 0.3))
+    tgo = db.Region(db.DBox(*tb).to_itype(cv.ly.dbu))
+    for x1, y1, x2, y2 in notches:
+        # a cut within a thick-oxide width of the box's edge takes the strip beyond it too
+        y1 = y1 if y1 - tb[1] >= TGO_MIN_W else tb[1] - 0.1
+        y2 = y2 if tb[3] - y2 >= TGO_MIN_W else tb[3] + 0.1
+        tgo -= db.Region(db.DBox(x1, y1, x2, y2).to_itype(cv.ly.dbu))
     cv.region("ThickGateOx", tgo)
     cv.box("ThickGateOx", pring[0] + inner, pring[1] + inner, pring[2] - inner, pring[3] - inner)
     enc = rw / 2 + NWELL_ENC
@@ -411,6 +420,22 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
     top = snap(pring[3] + enc)
     return {"name": blk.name, "y0": snap(y0 - enc), "top": top, "rings": rings, "router": rt,
             "res": res_info, "nring": nring, "pring": pring}
+
+
+def _join_implant(cv: Canvas, row: Row) -> None:
+    """One p+ implant box over a PMOS row: units closer than UNIT_GAP leaves the PCells' own
+    pSD boxes nearer than the kit's pSD spacing."""
+    if row.kind != "p":
+        return
+    boxes = cv.shapes_of(pcell_for(cv, "p", row.w, row.l), "pSD")
+    if not boxes:
+        return
+    lo = min(b.left for b in boxes)
+    hi = max(b.right for b in boxes)
+    y1 = min(b.bottom for b in boxes)
+    y2 = max(b.top for b in boxes)
+    last = row.x0 + (len(row.pattern) - 1) * row.pitch
+    cv.box("pSD", row.x0 + lo, row.y0 + y1, last + hi, row.y0 + y2)
 
 
 def _res_heads(cv: Canvas, rt: Router, d: Device, info: dict, ys: dict, spine_x: dict, open_heads) -> None:

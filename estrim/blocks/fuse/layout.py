@@ -65,7 +65,11 @@ def plan(cv: Canvas | None = None, p: dict | None = None) -> dict:
     """Blocks and their rows (the CDL writer reads the dummies here)."""
     cv = cv or Canvas(TOP)
     pins, g = groups(p)
-    blocks = [plan_block(cv, name, g[name]) for name in _order(g)]
+    # Blocks share a column width: plan once for each block's own width, then again letting
+    # every block fill the widest.
+    names = _order(g)
+    w = max(plan_block(cv, name, g[name]).width for name in names)
+    blocks = [plan_block(cv, name, g[name], width=w) for name in names]
     return {"pins": pins, "blocks": blocks, "devices": g,
             "nmos": [r for b in blocks for r in b.nrows], "pmos": [r for b in blocks for r in b.prows]}
 
