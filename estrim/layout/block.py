@@ -36,11 +36,12 @@ ROW_GAP = 0.6
 GATE_OVER_L = 2.0       # gate length from which gate tracks may run over the active
 GATE_PAD_ROOM = 0.9     # shelf start to active bottom when no gate track runs below (gate pad)
 UNIT_GAP = 0.6         # active to active between units of a row (kit Activ space 0.21; Metal1 strips clear)
-RING_MARGIN = 1.4
-GROUP_GAP = 4.0         # substrate ring to n-well ring centre lines
+RING_MARGIN = 1.4       # ring centre line to the rows beside it
+RING_MARGIN_Y = 1.0     # ring centre line to the shelves below and above it (Metal2 tracks first)
+GROUP_GAP = 2.2         # substrate ring to n-well ring centre lines
 NWELL_ENC = 0.6
 BAR_MARGIN = 1.0        # kept inside the kit's latch-up distance (LU_a) between tie centre lines
-BAR_ROOM = 1.6          # shelf top to the next tie's centre line (bar: ROW_GAP + 1.0; ring top: RING_MARGIN)
+BAR_ROOM = 1.6          # shelf top to the next tie's centre line (bar: ROW_GAP + 1.0; ring top: RING_MARGIN_Y)
 RES_SEG_MAX = 40.0
 RES_SEG_PITCH = 2.0     # the kit PCell's own segment spacing
 RES_GAP = 2.0
@@ -294,12 +295,12 @@ def _place_shelf(rt: Router, shelf: list, y: float, xc: float) -> tuple[list, fl
 
 
 def _stack(rt: Router, shelves: list, y: float, xc: float) -> tuple[float, list, list]:
-    """Shelves bottom-up from y (RING_MARGIN above the ring's centre line), centred on xc.  A tie
+    """Shelves bottom-up from y (RING_MARGIN_Y above the ring's centre line), centred on xc.  A tie
     bar goes in wherever the next shelf would take the span between two tie centre lines past
     twice the latch-up distance less a margin: then every point of an active lies within the
     distance of the tie below or above it."""
     seg_max = 2 * (rules()["LU_a"] - BAR_MARGIN)
-    out, bars, tie = [], [], y - RING_MARGIN
+    out, bars, tie = [], [], y - RING_MARGIN_Y
     for i, shelf in enumerate(shelves):
         entries, top = _place_shelf(rt, shelf, y, xc)
         if i and top + BAR_ROOM - tie > seg_max:
@@ -347,7 +348,7 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
     rt.widths = dict(widths)
     rw = ring_width()
     xc = snap(RING_MARGIN + blk.width / 2)
-    ny_top, nstack, nbars = _stack(rt, blk.nshelves, y0 + RING_MARGIN, xc)
+    ny_top, nstack, nbars = _stack(rt, blk.nshelves, y0 + RING_MARGIN_Y, xc)
     n_mos_top = ny_top
     res_info = []
     y = ny_top + RES_BAND_GAP
@@ -369,10 +370,10 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
             res_info.append(info)
         ny_top = band_top
         y = band_top + 1.0
-    nring = (0.0, y0, snap(2 * RING_MARGIN + blk.width), snap(ny_top + RING_MARGIN))
+    nring = (0.0, y0, snap(2 * RING_MARGIN + blk.width), snap(ny_top + RING_MARGIN_Y))
     py0 = snap(nring[3] + GROUP_GAP)
-    py_top, pstack, pbars = _stack(rt, blk.pshelves, py0 + RING_MARGIN, xc)
-    pring = (0.0, py0, nring[2], snap(py_top + RING_MARGIN))
+    py_top, pstack, pbars = _stack(rt, blk.pshelves, py0 + RING_MARGIN_Y, xc)
+    pring = (0.0, py0, nring[2], snap(py_top + RING_MARGIN_Y))
 
     # Rail tracks reach the ring's right side (the router drops a Via1 there): the spines may sit
     # over the block, inside the ring.

@@ -40,7 +40,7 @@ SPINE_GAP = 0.5          # Metal3 edge to edge between spine columns (kit M3.b 0
 COLUMN_GAP = 1.0         # between the two spine bands (Metal2 tracks of the columns end there)
 PAIR_GAP = 3.0           # n-well to n-well between column pairs
 STRAP_GAP = 0.5          # Metal4 edge to edge between straps
-BLOCK_GAP = 2.0          # n-well edge of one block to the substrate ring of the next
+BLOCK_GAP = 0.6          # n-well edge of one block to the substrate ring of the next
 ORDER = ("bias", "ctl", "por")   # bottom up, then the bits
 
 
