@@ -43,7 +43,10 @@ NWELL_ENC = 0.6
 BAR_MARGIN = 1.0        # kept inside the kit's latch-up distance (LU_a) between tie centre lines
 BAR_ROOM = 1.6          # shelf top to the next tie's centre line (bar: ROW_GAP + 1.0; ring top: RING_MARGIN_Y)
 RES_SEG_MAX = 40.0
-RES_SEG_PITCH = 2.0     # the kit PCell's own segment spacing
+RES_SEG_MIN = 8.0       # shortest segment tried when folding (heads cost length below it)
+RES_HEAD_H = 2.0        # a segment's heads and contacts beyond its body length (estimate for planning)
+RES_SEG_PITCH = 1.2     # segment to segment; their salicide blocks are joined (JOINED_RES_LAYERS)
+JOINED_RES_LAYERS = ((28, 0), (111, 0), (14, 0))   # SalBlock, EXTBlock, pSD
 RES_GAP = 2.0
 RES_LINE_W = 60.0       # a resistor line may be this wide even beside narrower MOS rows
 RES_BAND_GAP = 2.0      # MOS thick oxide to the resistor band
@@ -65,11 +68,11 @@ def fingers(d: Device) -> tuple[int, float]:
     raise EstrimError(f"{d.name}: W={total:g} um cannot be split into grid-sized fingers")
 
 
-def res_segments(d: Device) -> tuple[int, float]:
+def res_segments(d: Device, seg_max: float = RES_SEG_MAX) -> tuple[int, float]:
     l = d.params["l"]
-    if l <= RES_SEG_MAX:
+    if l <= seg_max:
         return 1, l
-    k = 2 * math.ceil(l / (2 * RES_SEG_MAX))
+    k = 2 * math.ceil(l / (2 * seg_max))
     for kk in range(k, k + 40, 2):
         ls = l / kk
         if abs(ls / 0.005 - round(ls / 0.005)) < 1e-6:
@@ -86,6 +89,7 @@ class Block:
     prows: list = field(default_factory=list)
     nets: list = field(default_factory=list)      # every net touched, first-seen order
     res_lines: list = field(default_factory=list)
+    res_seg_max: float = RES_SEG_MAX
     nshelves: list = field(default_factory=list)  # rows side by side sharing one band of tracks
     pshelves: list = field(default_factory=list)
     width: float = 0.0
@@ -138,37 +142,83 @@ def plan_block(cv: Canvas, name: str, devices: list[Device], rails=("vss", "vdd"
         for n in d.nets:
             if n not in blk.nets:
                 blk.nets.append(n)
+    # Two packings (widest rows first, tallest first); the one whose block stacks lower is kept.
+    best = None
+    for key in (row_width, lambda r: (r.w, row_width(r))):
+        _arrange(cv, blk, res, width, key)
+        h = block_height(blk)
+        if best is None or h < best[0] - 1e-9:
+            best = (h, key)
+    _arrange(cv, blk, res, width, best[1])
+    return blk
+
+
+def _arrange(cv: Canvas, blk: Block, res: list, width: float, key) -> None:
     widths = [row_width(r) for r in blk.rows]
     fill = max(widths + [width])
-    blk.nshelves = _shelves(blk.nrows, fill)
-    blk.pshelves = _shelves(blk.prows, fill)
+    blk.nshelves = _shelves(blk.nrows, fill, key)
+    blk.pshelves = _shelves(blk.prows, fill, key)
     widths = [shelf_width(sh) for sh in blk.nshelves + blk.pshelves]
     # A one-segment resistor no taller than a shelf's MOS goes at that shelf's right end (its body
-    # on the substrate, so NMOS shelves only); the rest fill lines no wider than the MOS rows (at
-    # least RES_LINE_W), in template order.
-    limit = max(widths + [RES_LINE_W, width])
+    # on the substrate, so NMOS shelves only); the rest fill lines no wider than the block.
+    limit = max(widths + [width])
     rest = []
     for d in res:
         item = _res_item(cv, d)
         for sh in blk.nshelves:
             if (item is not None and item.height <= max(r.w for r in sh if isinstance(r, Row))
-                    and shelf_width(sh + [item]) <= max(widths + [width]) + 1e-9):
+                    and shelf_width(sh + [item]) <= limit + 1e-9):
                 sh.append(item)
                 break
         else:
             rest.append(d)
-    line, lw = [], 0.0
-    for d in rest:
-        w = res_width(d) + RES_GAP
+    # Segment length: the one whose lines stack lowest within the width (long resistors fold
+    # into more, shorter segments when the block is wide).
+    best = None
+    for seg_max in [RES_SEG_MAX - 2.0 * i for i in range(int((RES_SEG_MAX - RES_SEG_MIN) / 2.0) + 1)]:
+        lines = _res_lines(rest, limit, seg_max)
+        fits = all(res_width(d, seg_max) <= limit + 1e-9 for d in rest)
+        h = sum(max(_res_height(d, seg_max) for d in ln) for ln in lines)
+        if best is None or (fits and h < best[0] - 1e-9):
+            best = (h, seg_max, lines)
+    _h, blk.res_seg_max, blk.res_lines = best
+    blk.width = snap(max(widths + [sum(res_width(d, blk.res_seg_max) + RES_GAP for d in ln) - RES_GAP
+                                   for ln in blk.res_lines]))
+
+
+def block_height(blk: Block, widths: dict | None = None) -> float:
+    """Planned height of the drawn block, ring centre line to ring centre line (no drawing);
+    widths: per-net track widths as the draw will get them."""
+    rt = Router(None, track_pitch=0.6)     # only its wire widths are read: nothing is drawn
+    rt.widths = dict(widths or {})
+    top, _o, _b = _stack(rt, blk.nshelves, RING_MARGIN_Y, 0.0)
+    y = top + RES_BAND_GAP
+    for line in blk.res_lines:
+        nets = list(dict.fromkeys(n for d in line for n in d.nets[:2]))
+        _ys, t = _track_ys(rt, nets, y)
+        y = t + 1.2 + max(_res_height(d, blk.res_seg_max) for d in line) + 1.0
+    ntop = (y - 1.0 if blk.res_lines else top) + RING_MARGIN_Y
+    ptop, _o, _b = _stack(rt, blk.pshelves, ntop + GROUP_GAP + RING_MARGIN_Y, 0.0)
+    return ptop + RING_MARGIN_Y
+
+
+def _res_lines(res: list, limit: float, seg_max: float) -> list[list]:
+    lines, line, lw = [], [], 0.0
+    for d in res:
+        w = res_width(d, seg_max) + RES_GAP
         if line and lw + w - RES_GAP > limit:
-            blk.res_lines.append(line)
+            lines.append(line)
             line, lw = [], 0.0
         line.append(d)
         lw += w
     if line:
-        blk.res_lines.append(line)
-    blk.width = snap(max(widths + [sum(res_width(d) + RES_GAP for d in ln) - RES_GAP for ln in blk.res_lines]))
-    return blk
+        lines.append(line)
+    return lines
+
+
+def _res_height(d: Device, seg_max: float) -> float:
+    k, ls = res_segments(d, seg_max)
+    return d.params["w"] + RES_HEAD_H if k == 1 else ls + RES_HEAD_H
 
 
 @dataclass
@@ -206,12 +256,13 @@ def shelf_width(shelf: list) -> float:
     return sum(row_width(r) + (RES_GAP if isinstance(r, ResItem) else SHELF_GAP) for r in shelf[1:]) + row_width(shelf[0])
 
 
-def _shelves(rows: list, limit: float) -> list[list]:
-    """Rows packed side by side into shelves no wider than limit (first fit, widest first).  Two
+def _shelves(rows: list, limit: float, key=None) -> list[list]:
+    """Rows packed side by side into shelves no wider than limit (first fit, tallest first, so rows
+    of like height share a shelf; widest first among equals).  Two
     rows of one PCell variant never share a shelf: the layout check reads units of one variant at
     one height as one row, and a row's dummies must stand at its ends."""
     shelves: list[list] = []
-    for row in sorted(rows, key=row_width, reverse=True):
+    for row in sorted(rows, key=key or row_width, reverse=True):
         for sh in shelves:
             if (shelf_width(sh) + SHELF_GAP + row_width(row) <= limit + 1e-9
                     and all((r.w, r.l) != (row.w, row.l) for r in sh)):
@@ -222,9 +273,9 @@ def _shelves(rows: list, limit: float) -> list[list]:
     return shelves
 
 
-def res_width(d: Device) -> float:
+def res_width(d: Device, seg_max: float = RES_SEG_MAX) -> float:
     """Drawn width of a resistor (body along x when one segment, segments side by side else)."""
-    k, _ls = res_segments(d)
+    k, _ls = res_segments(d, seg_max)
     return d.params["l"] + 1.3 if k == 1 else (k - 1) * RES_SEG_PITCH + d.params["w"] + 0.4
 
 
@@ -363,7 +414,7 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
         x = snap(xc - blk.width / 2)
         band_top = band_y
         for d in line:
-            info = _resistor(cv, d, x, band_y)
+            info = _resistor(cv, d, x, band_y, blk.res_seg_max)
             _res_heads(cv, rt, d, info, rys, spine_x, open_heads)
             x = snap(info["right"] + RES_GAP)
             band_top = max(band_top, info["top"])
@@ -479,11 +530,11 @@ def _wide_crossings(cv: Canvas, rt: Router) -> None:
         via_fill(cv, "Via2", "Metal2", "Metal3", (sx - w / 2, t.y - t.w / 2, sx + w / 2, t.y + t.w / 2))
 
 
-def _resistor(cv: Canvas, d: Device, x_left: float, yb: float) -> dict:
+def _resistor(cv: Canvas, d: Device, x_left: float, yb: float, seg_max: float = RES_SEG_MAX) -> dict:
     """Draw resistor d with its bounding box's lower left at (x_left, yb).  Returns the heads
     [(net, x, y)] to stub down from, and the right and top edges."""
     w, l = d.params["w"], d.params["l"]
-    k, ls = res_segments(d)
+    k, ls = res_segments(d, seg_max)
     cell = cv.pcell(d.model, {"w": f"{snap(w):g}u", "l": f"{snap(ls):g}u"})
     bb = cell.dbbox()
     pads = sorted(cv.shapes_of(cell, "Metal1"), key=lambda b: b.bottom)
@@ -504,6 +555,14 @@ def _resistor(cv: Canvas, d: Device, x_left: float, yb: float) -> dict:
     ox0 = snap(x_left - bb.left)
     for i in range(k):
         cv.place(cell, ox0 + i * RES_SEG_PITCH, oy)
+    # Segments closer than the kit's salicide-block spacing share one block (and one implant and
+    # extraction-block box) over the whole fold, as one folded resistor would.
+    for gds in JOINED_RES_LAYERS:
+        li = cv.ly.find_layer(*gds)
+        lb = cell.dbbox_per_layer(li) if li is not None else db.DBox()
+        if not lb.empty():
+            cv.top.shapes(cv.ly.layer(*gds)).insert(db.DBox(ox0 + lb.left, oy + lb.bottom,
+                                                           ox0 + (k - 1) * RES_SEG_PITCH + lb.right, oy + lb.top))
     for i in range(k - 1):
         pad = pads[1] if i % 2 == 0 else pads[0]
         cv.box("Metal1", ox0 + i * RES_SEG_PITCH + pad.left, oy + pad.bottom,

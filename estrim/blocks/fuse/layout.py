@@ -22,7 +22,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ... import BUILD, EstrimError
-from ...layout.block import NWELL_ENC, RING_MARGIN, draw_block, plan_block, via_fill
+from ...layout.block import NWELL_ENC, RING_MARGIN, block_height, draw_block, plan_block, via_fill
 from ...layout.kit import Canvas, PIN_DT, PIN_TEXT_DT, snap
 from ...layout.rings import ring_width
 from ...layout.spice import flatten, parse
@@ -41,6 +41,7 @@ COLUMN_GAP = 1.0         # between the two spine bands (Metal2 tracks of the col
 PAIR_GAP = 3.0           # n-well to n-well between column pairs
 STRAP_GAP = 0.5          # Metal4 edge to edge between straps
 BLOCK_GAP = 0.6          # n-well edge of one block to the substrate ring of the next
+FILL_EXTRA = (0.0, 1.0, 2.0, 4.0, 6.0)   # column widths tried beyond the widest block's own, um
 ORDER = ("bias", "ctl", "por")   # bottom up, then the bits
 
 
@@ -66,10 +67,17 @@ def plan(cv: Canvas | None = None, p: dict | None = None) -> dict:
     cv = cv or Canvas(TOP)
     pins, g = groups(p)
     # Blocks share a column width: plan once for each block's own width, then again letting
-    # every block fill the widest.
+    # every block fill the widest or a little more, keeping the width whose planned stack of
+    # blocks covers the least area.
     names = _order(g)
-    w = max(plan_block(cv, name, g[name]).width for name in names)
-    blocks = [plan_block(cv, name, g[name], width=w) for name in names]
+    w0 = max(plan_block(cv, name, g[name]).width for name in names)
+    best = None
+    for extra in FILL_EXTRA:
+        bl = [plan_block(cv, name, g[name], width=w0 + extra) for name in names]
+        cost = max(b.width for b in bl) * sum(block_height(b, _widths(b)) for b in bl)
+        if best is None or cost < best[0] - 1e-6:
+            best = (cost, bl)
+    blocks = best[1]
     return {"pins": pins, "blocks": blocks, "devices": g,
             "nmos": [r for b in blocks for r in b.nrows], "pmos": [r for b in blocks for r in b.prows]}
 
