@@ -107,23 +107,24 @@ def _heights(p: dict | None) -> list[float]:
     return out
 
 
-def _split(h: list[float], n: int) -> list[int]:
-    """End indices of n contiguous column groups of blocks whose tallest column is the shortest."""
-    from functools import lru_cache
-
-    @lru_cache(maxsize=None)
-    def best(i: int, k: int) -> tuple[float, tuple]:
-        if k == 1:
-            return sum(h[i:]), (len(h),)
-        out = None
-        for j in range(i + 1, len(h) - k + 2):
-            rest, cuts = best(j, k - 1)
-            cand = (max(sum(h[i:j]), rest), (j,) + cuts)
-            if out is None or cand[0] < out[0]:
-                out = cand
-        return out
-
-    return list(best(0, min(n, len(h)))[1])
+def _split(h: list[float], n: int) -> list[list[int]]:
+    """Blocks (indices, each column in the given order) into n columns whose tallest is shortest:
+    every split tried for two columns, longest-first onto the shortest column beyond."""
+    idx = range(len(h))
+    gap = BLOCK_GAP
+    if n == 2 and len(h) <= 16:
+        best = None
+        for mask in range(1 << (len(h) - 1)):      # block 0 stays in column 0 (mirror symmetry)
+            a = [i for i in idx if not (mask >> i) & 1]
+            b = [i for i in idx if (mask >> i) & 1]
+            tall = max(sum(h[i] + gap for i in a), sum(h[i] + gap for i in b))
+            if best is None or tall < best[0] - 1e-9:
+                best = (tall, [a, b])
+        return [g for g in best[1] if g]
+    cols: list[list[int]] = [[] for _ in range(n)]
+    for i in sorted(idx, key=lambda i: -h[i]):
+        min(cols, key=lambda c: sum(h[j] for j in c)).append(i)
+    return [sorted(c) for c in cols if c]
 
 
 def build_layout(out: Path | str | None = None, fault: str | None = None, p: dict | None = None,
@@ -197,14 +198,12 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
 
     if columns < 1 or (columns > 1 and columns % 2):
         raise EstrimError(f"fuse layout columns must be 1 or even, not {columns}")
-    cuts = _split(_heights(p), columns) if columns > 1 else [len(blocks)]
+    column_blocks = _split(_heights(p), columns) if columns > 1 else [list(range(len(blocks)))]
     infos = []
     enc = rw / 2 + 0.6
     main = cv.top
-    start = 0
-    for c, stop in enumerate(cuts):
-        part = blocks[start:stop]
-        start = stop
+    for c, group in enumerate(column_blocks):
+        part = [blocks[i] for i in group]
         cv.top = cv.ly.create_cell(f"{TOP}_col{c}")
         y = 0.0
         for b in part:
@@ -221,11 +220,12 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
     # each column, and on up to the net's strap when more than one column uses it.
     cols = {}
     for n in shared:
-        for c in range(len(cuts)):
+        for c in range(len(column_blocks)):
             spans = [i["router"].spine_span[n] for i in infos if i["column"] == c and n in i["router"].spine_span]
             if spans:
                 cols.setdefault(n, {})[c] = (min(s[0] for s in spans), max(s[1] for s in spans))
-    y_strap = snap(max(i["top"] for i in infos) + BLOCK_GAP)
+    # The straps run over the blocks (nothing else there is Metal4), from the bottom up.
+    y_strap = snap(min(i["y0"] for i in infos) + STRAP_GAP)
     for n in shared:
         w = wof(n)
         xs = {c: col_x(c, spine_x[n]) for c in cols[n]}
@@ -233,7 +233,8 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
         if many:
             y_strap = snap(y_strap + w / 2)
         for c, (lo, hi) in cols[n].items():
-            hi = snap(y_strap + w / 2) if many else hi
+            if many:
+                lo, hi = min(lo, snap(y_strap - w / 2)), max(hi, snap(y_strap + w / 2))
             cv.box("Metal3", xs[c] - w / 2, lo, xs[c] + w / 2, hi)
         if many:
             cv.box("Metal4", min(xs.values()) - w / 2, y_strap - w / 2, max(xs.values()) + w / 2, y_strap + w / 2)
