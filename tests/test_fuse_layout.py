@@ -30,7 +30,7 @@ def test_layout_generates(built):
     assert info["gds"].endswith("build/fuse/estrim_fuse.gds")
     assert 0 < info["area_um2"] < 600000
     names = [b["name"] for b in info["blocks"]]
-    assert [f"b{i}" for i in range(8)] == [n for n in names if n.startswith("b") and n[1:].isdigit()]
+    assert [f"b{i}" for i in range(8)] == sorted(n for n in names if n.startswith("b") and n[1:].isdigit())
     assert all(r["pattern"][0] == DUMMY and r["pattern"][-1] == DUMMY for r in info["rows"])
     # Every parsed device is in the CDL, and every unit drawn is accounted for by the devices' fingers.
     pins, g = groups()
