@@ -5,13 +5,18 @@ make          # all set-up, then the whole sign-off and the datasheet (docs/data
 make test     # all set-up, then what CI runs: unit tests, short specification, post-layout, planted faults
 ```
 
-`make` runs the op-amp specification over the full PVT grid (5 MOS corners × -40/27/125 °C ×
-2.7/3.3/3.6 V) with a 200-run Monte Carlo, the layout, full DRC, LVS, the layout check, extraction and the
-post-layout specification, the views (symbol, LEF, Verilog-A) and the datasheet.
+`make` runs the whole sign-off: the op-amp over the full PVT grid (5 MOS corners × -40/27/125 °C ×
+2.7/3.3/3.6 V) with a 200-run Monte Carlo, the trim DAC, the bandgap and bias generator, the fuse read
+path, the subsystem's power-up → fuse read → trim → offset bench (200 samples of the kit's mismatch),
+every block's layout with full DRC and LVS, the layout checks, extraction and the post-layout tables, the
+views (symbols, LEFs, Verilog-A) and the datasheet.
+`make test` is the CI form: unit and block tests (short specifications, DRC/LVS of every layout, planted
+faults of each block), the op-amp's short and post-layout tables, the subsystem's short bench (20 samples at
+typical and the two extreme corners) and the fault campaign; it prints each stage's time.
 Both commands create a virtual environment in `.venv` and install the package with its imports
 (numpy, scipy, jinja2, klayout, matplotlib for the datasheet plots, pytest) from PyPI; they need `python3`, ngspice 45 and the IHP SG13G2
-kit under `$PDK_ROOT` (default `/opt/pdk`). `PDK` is forced to `ihp-sg13g2` for every run whatever the
-shell says. No package substitutes were used.
+kit under `$PDK_ROOT` (default `/opt/pdk`), Magic (extraction, LEF), xschem (symbol check) and OpenVAF
+(Verilog-A). `PDK` is forced to `ihp-sg13g2` for every run whatever the shell says. No package substitutes were used.
 
 estrim designs, verifies and hands over a fuse-trimmed two-stage Miller op-amp subsystem on IHP SG13G2
 for sensor chips (-40 to 125 °C, 2.7 to 3.6 V). The brief is `../shared/reference/brief.md`; the
@@ -31,8 +36,9 @@ specification tables are `specs/*.toml` (brief limit, limit in force, reason).
 | `specs/` | specification tables |
 | `views/`, `docs/` | committed hand-over views and the generated datasheet |
 
-Blocks beyond the op-amp (bandgap, fuse, trimdac, top) are in progress in `estrim/blocks/`; their
-rows stay in the op-amp's table as pending until they are signed off.
+Every block has its folder in `estrim/blocks/` (`opamp`, `trimdac`, `bandgap`, `fuse`, `top`) with the
+same shape: `size.py` → `params.json`, the netlist template, `benches/`, `check.py` (its `cli` is what
+`estrim spec <block>` runs), `layout.py` and `cdl.py` (what `estrim layout|drc|lvs <block>` run).
 
 ## Designer's steps
 
