@@ -29,7 +29,7 @@ from .spice import Device
 MAX_FINGER_W = 10.0
 ROW_MAX_W = 75.0        # split longer rows: keeps blocks near square and rows within tie reach
 N_DUMMIES = 1           # per row end
-TRACK_GAP = 0.3         # edge to edge between Metal2 tracks (kit: 0.21, 0.24 beside wide metal)
+TRACK_GAP = 0.25         # edge to edge between Metal2 tracks (kit: 0.21, 0.24 beside wide metal)
 CH_MARGIN = 0.6
 GATE_CLEAR = 0.9        # last gate track centre + half width to the active (gate pad below it)
 ROW_GAP = 0.6
@@ -323,15 +323,16 @@ def _place_shelf(rt: Router, shelf: list, y: float, xc: float) -> tuple[list, fl
     wmax = max(r.w for r in mos)
     # Gate tracks too go over the active when every gate is long enough for a Metal1 stub to run
     # up the channel between the source/drain strips; what does not fit goes below / above.
-    gates_over = min(r.l for r in mos) >= GATE_OVER_L
-    over = (down if gates_over else []) + [n for n in up if not (gates_over and n in down)]
+    # (per gate net: every row it gates has such a gate).
+    short = {n for r in mos if r.l < GATE_OVER_L for n in r.nets_down()}
+    gates_over = [n for n in down if n not in short]
+    over = gates_over + [n for n in up if n not in gates_over]
     rel = _over_active(rt, over, 0.0, wmax, [r.w for r in mos])
-    below = [n for n in down if not (gates_over and n in rel)]
+    below = [n for n in down if not (n in gates_over and n in rel)]
     ys_down, top = _track_ys(rt, below, y)
     y0 = snap(top + GATE_CLEAR) if below else snap(y + GATE_PAD_ROOM)
     over_ys = {n: snap(y0 + v) for n, v in rel.items()}
-    if gates_over:
-        ys_down.update({n: v for n, v in over_ys.items() if n in down})
+    ys_down.update({n: v for n, v in over_ys.items() if n in gates_over})
     ys_up = {n: v for n, v in over_ys.items() if n in up}
     rest = [n for n in up if n not in ys_up]
     above, top = _track_ys(rt, rest, y0 + wmax + CH_MARGIN - rt.wire / 2)
