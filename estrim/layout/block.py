@@ -35,7 +35,7 @@ GATE_CLEAR = 0.9        # last gate track centre + half width to the active (gat
 ROW_GAP = 0.3
 GATE_OVER_L = 2.0       # gate length from which gate tracks may run over the active
 GATE_PAD_ROOM = 0.9     # shelf start to active bottom when no gate track runs below (gate pad)
-UNIT_GAP = 0.6         # active to active between units of a row (kit Activ space 0.21; Metal1 strips clear)
+UNIT_GAP = 0.4         # active to active between units of a row (kit Activ space 0.21; Metal1 strips clear)
 RING_MARGIN = 1.4       # ring centre line to the rows beside it
 RING_MARGIN_Y = 1.0     # ring centre line to the shelves below and above it (Metal2 tracks first)
 GROUP_GAP = 1.8         # substrate ring to n-well ring centre lines
@@ -182,6 +182,7 @@ def _arrange(cv: Canvas, blk: Block, res: list, width: float, key) -> None:
         if best is None or (fits and h < best[0] - 1e-9):
             best = (h, seg_max, lines)
     _h, blk.res_seg_max, blk.res_lines = best
+    widths = [shelf_width(sh) for sh in blk.nshelves + blk.pshelves]     # with the resistors in them
     blk.width = snap(max(widths + [sum(res_width(d, blk.res_seg_max) + RES_GAP for d in ln) - RES_GAP
                                    for ln in blk.res_lines]))
 
@@ -400,6 +401,8 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
     rt.widths = dict(widths)
     rw = ring_width()
     xc = snap(RING_MARGIN + blk.width / 2)
+    if any(shelf_width(sh) > blk.width + 1e-6 for sh in blk.nshelves + blk.pshelves):
+        raise EstrimError(f"block {blk.name}: a shelf is wider than the block (planning error)")
     ny_top, nstack, nbars = _stack(rt, blk.nshelves, y0 + RING_MARGIN_Y, xc)
     n_mos_top = ny_top
     res_info = []
