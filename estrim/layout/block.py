@@ -36,12 +36,12 @@ ROW_GAP = 0.3
 GATE_OVER_L = 2.0       # gate length from which gate tracks may run over the active
 GATE_PAD_ROOM = 0.9     # shelf start to active bottom when no gate track runs below (gate pad)
 UNIT_GAP = 0.4         # active to active between units of a row (kit Activ space 0.21; Metal1 strips clear)
-RING_MARGIN = 1.4       # ring centre line to the rows beside it
+RING_MARGIN = 1.0       # ring centre line to the rows beside it
 RING_MARGIN_Y = 1.0     # ring centre line to the shelves below and above it (Metal2 tracks first)
 GROUP_GAP = 1.8         # substrate ring to n-well ring centre lines
 NWELL_ENC = 0.6
-BAR_MARGIN = 1.0        # kept inside the kit's latch-up distance (LU_a) between tie centre lines
-BAR_ROOM = 1.6          # shelf top to the next tie's centre line (bar: ROW_GAP + 1.0; ring top: RING_MARGIN_Y)
+BAR_BELOW = 0.7         # shelf top + ROW_GAP to a tie bar's centre line (ring top: RING_MARGIN_Y)
+BAR_MARGIN = 0.5        # kept inside the kit's latch-up distance (LU_a), from tie centre lines
 RES_SEG_MAX = 40.0
 RES_SEG_MIN = 8.0       # shortest segment tried when folding (heads cost length below it)
 RES_HEAD_H = 2.0        # a segment's heads and contacts beyond its body length (estimate for planning)
@@ -349,24 +349,38 @@ def _place_shelf(rt: Router, shelf: list, y: float, xc: float) -> tuple[list, fl
 
 def _stack(rt: Router, shelves: list, y: float, xc: float) -> tuple[float, list, list]:
     """Shelves bottom-up from y (RING_MARGIN_Y above the ring's centre line), centred on xc.  A tie
-    bar goes in wherever the next shelf would take the span between two tie centre lines past
-    twice the latch-up distance less a margin: then every point of an active lies within the
-    distance of the tie below or above it."""
-    seg_max = 2 * (rules()["LU_a"] - BAR_MARGIN)
-    out, bars, tie = [], [], y - RING_MARGIN_Y
+    bar goes in below a shelf wherever, without it, some point of an active (of that shelf or one
+    below it since the last tie) would lie farther than the latch-up distance less BAR_MARGIN from
+    both the tie below and the next tie above (a bar right after the shelf, or the ring's top)."""
+    lu = rules()["LU_a"] - BAR_MARGIN
+    out, bars, tie, acts = [], [], y - RING_MARGIN_Y, []
     for i, shelf in enumerate(shelves):
+        last = i == len(shelves) - 1
         entries, top = _place_shelf(rt, shelf, y, xc)
-        if i and top + BAR_ROOM - tie > seg_max:
-            bar = snap(y + 1.0)
+        room = RING_MARGIN_Y if last else ROW_GAP + BAR_BELOW
+        if i and _farthest(acts + _actives(shelf), tie, top + room) > lu:
+            # a bar sits like the ring's sides: as far from the shelves as the ring's top and bottom
+            bar = snap(y + BAR_BELOW)
             bars.append(bar)
-            y = snap(bar + 1.6)
-            tie = bar
+            y = snap(bar + RING_MARGIN_Y)
+            tie, acts = bar, []
             entries, top = _place_shelf(rt, shelf, y, xc)
-            if top + BAR_ROOM - tie > seg_max:
-                raise EstrimError("a shelf alone spans more than twice the latch-up distance")
+        acts += _actives(shelf)
+        if _farthest(acts, tie, top + room) > lu:
+            raise EstrimError("a shelf alone spans more than twice the latch-up distance")
         out += entries
         y = top + ROW_GAP
     return y - ROW_GAP, out, bars
+
+
+def _actives(shelf: list) -> list:
+    return [(r.y0, r.y0 + r.w) for r in shelf if isinstance(r, Row)]
+
+
+def _farthest(acts: list, lo: float, hi: float) -> float:
+    """Largest distance from the nearer of two tie lines lo < hi over the active spans acts."""
+    mid = (lo + hi) / 2
+    return max((min(y - lo, hi - y) for y in (min(max(mid, a), b) for a, b in acts)), default=0.0)
 
 
 def via_fill(cv: Canvas, cut: str, lo: str, hi: str, box: tuple, enc: float = 0.06) -> int:
