@@ -40,7 +40,7 @@ SPINE_GAP = 0.5          # Metal3 edge to edge between spine columns (kit M3.b 0
 COLUMN_GAP = 1.0         # between the two spine bands (Metal2 tracks of the columns end there)
 PAIR_GAP = 0.8           # n-well to n-well between column pairs
 STRAP_GAP = 0.5          # Metal4 edge to edge between straps
-BLOCK_GAP = 0.6          # n-well edge of one block to the substrate ring of the next
+BLOCK_GAP = 0.45         # n-well edge of one block to the substrate ring of the next
 FILL_EXTRA = (0.0, 1.0, 2.0, 4.0, 6.0)   # column widths tried beyond the widest block's own, um
 ORDER = ("bias", "ctl", "por")   # bottom up, then the bits
 
@@ -179,7 +179,7 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
     # its spine band facing the left one's (their Metal2 tracks must not meet); pairs repeat to the
     # right.  Metal4 straps above all columns join each shared net's spines.
     axis2 = snap(2 * col_right + PAIR_GAP)
-    pair_w = snap(axis2 + 2 * (ring_width() / 2 + 0.6) + PAIR_GAP)
+    pair_w = snap(axis2 + 2 * (ring_width() / 2 + NWELL_ENC) + PAIR_GAP)
 
     def col_x(c: int, x: float) -> float:
         return snap(c // 2 * pair_w + (axis2 - x if c % 2 else x))
@@ -200,7 +200,7 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
         raise EstrimError(f"fuse layout columns must be 1 or even, not {columns}")
     column_blocks = _split(_heights(p), columns) if columns > 1 else [list(range(len(blocks)))]
     infos = []
-    enc = rw / 2 + 0.6
+    enc = rw / 2 + NWELL_ENC
     main = cv.top
     for c, group in enumerate(column_blocks):
         part = [blocks[i] for i in group]
