@@ -41,7 +41,8 @@ def _subckt_pins(text: str, name: str) -> list[str]:
     m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
     if not m:
         raise EstrimError(f"top netlist has no subcircuit {name}")
-    return m.group(1).split()
+    # name=value tokens are subcircuit parameters, not pins
+    return [t for t in m.group(1).split() if "=" not in t]
 
 
 def connections(text: str | None = None) -> tuple[list[str], dict]:
