@@ -99,9 +99,11 @@ class Block:
         return self.nrows + self.prows
 
 
-def plan_block(cv: Canvas, name: str, devices: list[Device], rails=("vss", "vdd"), width: float = 0.0) -> Block:
+def plan_block(cv: Canvas, name: str, devices: list[Device], rails=("vss", "vdd"), width: float = 0.0,
+               row_max: float = ROW_MAX_W) -> Block:
     """width: shelves and resistor lines may fill this much even where the block's own widest row
-    is narrower (blocks stacked in one column of that width lose nothing by it)."""
+    is narrower (blocks stacked in one column of that width lose nothing by it); row_max: rows
+    longer than this are split."""
     vss, vdd = rails
     mos = [d for d in devices if d.kind]
     res = [d for d in devices if d.model in ("rppd", "rsil")]
@@ -122,15 +124,20 @@ def plan_block(cv: Canvas, name: str, devices: list[Device], rails=("vss", "vdd"
         groups.setdefault((d.kind, wu, d.params["l"]), []).append((d, k))
     conn = {d.name: d.nets for d in mos}
     for (kind, wu, l), devs in sorted(groups.items(), key=lambda kv: (kv[0][0], -kv[0][1], kv[0][2])):
-        if len(devs) == 2 and devs[0][1] == devs[1][1] and devs[0][1] >= 2:
+        pair = len(devs) == 2 and devs[0][1] == devs[1][1] and devs[0][1] >= 2
+        if pair:
             seq = abba(devs[0][0].name, devs[1][0].name, devs[0][1])
         else:
             seq = [d.name for d, k in devs for _ in range(k)]
         probe = Row(kind, wu, l, [DUMMY], conn, vss, gap=UNIT_GAP)
         measure(cv, probe)
-        per = max(1, int((ROW_MAX_W - probe.aw) / probe.pitch) + 1 - 2 * N_DUMMIES)
+        per = max(2 if pair else 1, int((row_max - probe.aw) / probe.pitch) + 1 - 2 * N_DUMMIES)
         nchunks = math.ceil(len(seq) / per)
         size = math.ceil(len(seq) / nchunks)
+        if pair and size % 2:
+            # an ABBA sequence cut into even pieces keeps each piece's A and B counts equal, so
+            # the pair's centroids still coincide across the rows
+            size += 1
         for i in range(0, len(seq), size):
             pat = [DUMMY] * N_DUMMIES + seq[i:i + size] + [DUMMY] * N_DUMMIES
             row = Row(kind, wu, l, pat, conn, vss if kind == "n" else vdd, gap=UNIT_GAP)

@@ -22,7 +22,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ... import BUILD, EstrimError
-from ...layout.block import NWELL_ENC, RING_MARGIN, block_height, draw_block, plan_block, via_fill
+from ...layout.block import NWELL_ENC, RING_MARGIN, ROW_MAX_W, block_height, draw_block, plan_block, via_fill
 from ...layout.kit import Canvas, PIN_DT, PIN_TEXT_DT, snap
 from ...layout.rings import ring_width
 from ...layout.spice import flatten, parse
@@ -41,7 +41,7 @@ COLUMN_GAP = 1.0         # between the two spine bands (Metal2 tracks of the col
 PAIR_GAP = 0.8           # n-well to n-well between column pairs
 STRAP_GAP = 0.5          # Metal4 edge to edge between straps
 BLOCK_GAP = 0.45         # n-well edge of one block to the substrate ring of the next
-FILL_EXTRA = (0.0, 1.0, 2.0, 4.0, 6.0)   # column widths tried beyond the widest block's own, um
+FILL_EXTRA = (-8.0, -6.0, -4.0, -3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 4.0, 6.0)   # column widths tried about the widest block's own, um
 ORDER = ("bias", "ctl", "por")   # bottom up, then the bits
 
 
@@ -62,19 +62,22 @@ def _order(names) -> list[str]:
     return first + sorted(n for n in names if n not in first)
 
 
-def plan(cv: Canvas | None = None, p: dict | None = None) -> dict:
+def plan(cv: Canvas | None = None, p: dict | None = None, columns: int = 2) -> dict:
     """Blocks and their rows (the CDL writer reads the dummies here)."""
     cv = cv or Canvas(TOP)
     pins, g = groups(p)
     # Blocks share a column width: plan once for each block's own width, then again letting
-    # every block fill the widest or a little more, keeping the width whose planned stack of
-    # blocks covers the least area.
+    # every block fill the widest or a little more, or splitting rows to fit a little less,
+    # keeping the width whose planned stack of blocks covers the least area.
     names = _order(g)
     w0 = max(plan_block(cv, name, g[name]).width for name in names)
     best = None
     for extra in FILL_EXTRA:
-        bl = [plan_block(cv, name, g[name], width=w0 + extra) for name in names]
-        cost = max(b.width for b in bl) * sum(block_height(b, _widths(b)) for b in bl)
+        bl = [plan_block(cv, name, g[name], width=w0 + extra, row_max=min(ROW_MAX_W, w0 + extra))
+              for name in names]
+        h = [block_height(b, _widths(b)) + 2 * (ring_width() / 2 + NWELL_ENC) for b in bl]
+        tall = max(sum(h[i] + BLOCK_GAP for i in col) for col in _split(h, columns)) if columns > 1 else sum(h)
+        cost = (max(b.width for b in bl) + 2 * RING_MARGIN) * tall
         if best is None or cost < best[0] - 1e-6:
             best = (cost, bl)
     blocks = best[1]
@@ -91,10 +94,10 @@ def _widths(blk) -> dict:
     return wide
 
 
-def _heights(p: dict | None) -> list[float]:
+def _heights(p: dict | None, columns: int) -> list[float]:
     """Block heights from a throwaway one-column draw (the draw fills the rows, so plan afresh)."""
     cv = Canvas(TOP)
-    pl = plan(cv, p)
+    pl = plan(cv, p, columns)
     out, y = [], 0.0
     spine_x = {}
     for b in pl["blocks"]:
@@ -134,7 +137,7 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
     out = Path(out) if out else BUILD / "fuse" / f"{TOP}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     cv = Canvas(TOP)
-    pl = plan(cv, p)
+    pl = plan(cv, p, columns)
     blocks = pl["blocks"]
     pins = pl["pins"]
     owners: dict = {}
@@ -198,7 +201,7 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
 
     if columns < 1 or (columns > 1 and columns % 2):
         raise EstrimError(f"fuse layout columns must be 1 or even, not {columns}")
-    column_blocks = _split(_heights(p), columns) if columns > 1 else [list(range(len(blocks)))]
+    column_blocks = _split(_heights(p, columns), columns) if columns > 1 else [list(range(len(blocks)))]
     infos = []
     enc = rw / 2 + NWELL_ENC
     main = cv.top
