@@ -38,9 +38,9 @@ FAULT_BIT = 3
 PROG_WIDTH = 2.0
 SPINE_GAP = 0.5          # Metal3 edge to edge between spine columns (kit M3.b 0.21, 0.24 beside wide)
 COLUMN_GAP = 1.0         # between the two spine bands (Metal2 tracks of the columns end there)
-PAIR_GAP = 0.8           # n-well to n-well between column pairs
+PAIR_GAP = 0.4           # n-well to n-well between column pairs
 STRAP_GAP = 0.5          # Metal4 edge to edge between straps
-BLOCK_GAP = 0.45         # n-well edge of one block to the substrate ring of the next
+BLOCK_GAP = 0.05         # n-well edge of one block to the next one's outline (n-well to p+ tie 0.45 um)
 FILL_EXTRA = (-8.0, -6.0, -4.0, -3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 4.0, 6.0)   # column widths tried about the widest block's own, um
 ORDER = ("bias", "ctl", "por")   # bottom up, then the bits
 
