@@ -10,7 +10,7 @@ import pytest
 
 from estrim import BUILD, EstrimError
 from estrim.blocks.fuse.cdl import cdl_text, write_cdl
-from estrim.blocks.fuse.layout import FAULT_BIT, build_layout, groups
+from estrim.blocks.fuse.layout import AREA_ALLOC_UM2, FAULT_BIT, build_layout, groups
 from estrim.blocks.fuse.netlist import params
 from estrim.layout.block import fingers, res_segments
 from estrim.layout.mos import DUMMY
@@ -41,6 +41,17 @@ def test_layout_generates(built):
     drawn = sum(1 for r in info["rows"] for s in r["pattern"] if s != DUMMY)
     assert drawn == sum(fingers(d)[0] for d in devs if d.kind)
     assert text.splitlines()[1].split()[2:] == pins
+
+
+def test_area_within_allocation(built, tmp_path):
+    # The bounding box fits the fuse's share of the subsystem area; the same check refuses a
+    # layout whose comparator input pair is twice as large.
+    info, _ = built
+    assert info["area_um2"] <= AREA_ALLOC_UM2, (info["width_um"], info["height_um"])
+    p = copy.deepcopy(params())
+    p["devices"]["cmp_in"]["m"] *= 2
+    big = build_layout(out=tmp_path / "big.gds", p=p)
+    assert big["area_um2"] > AREA_ALLOC_UM2, big["area_um2"]
 
 
 def test_finger_and_segment_split():

@@ -1,16 +1,18 @@
 """A block of kit devices in two guard rings, drawn from a list of parsed devices (layout/spice.py).
 
-Bottom to top: the NMOS rows in a p+ substrate ring with the poly resistors in lines at its top
-(their body is the substrate, so they belong there; a line is no wider than the MOS rows), then the
-PMOS rows in an n-well ring.  Each
-MOS device becomes equal fingers of at most MAX_FINGER_W (the kit's per-finger limit), devices of
-one finger size share rows with a dummy at each end, two devices of equal finger count are
-interleaved A B B A so a pair shares its centroid.  A resistor longer than RES_SEG_MAX is drawn as
-an even number of equal series segments side by side (the kit's LVS adds series segments of one
-width back into one device).  Gates route below their row, sources and drains above, onto Metal2
-tracks that run right to one Metal3 spine per net (layout/route.py); a track's width follows the
-router's per-net widths, so a net that carries a programming current gets wide metal end to end.
-Tall groups get tie bars so every active stays within the latch-up distance of a tie.
+Bottom to top: the NMOS rows in a p+ substrate ring with the poly resistors at its top (their
+body is the substrate, so they belong there), then the PMOS rows in an n-well ring.  Each MOS
+device becomes equal fingers of at most MAX_FINGER_W (the kit's per-finger limit), devices of one
+finger size share rows with a dummy at each end, two devices of equal finger count are interleaved
+A B B A so a pair shares its centroid.  Rows stand side by side in shelves (packed first fit; the
+packing whose block plans lowest is kept) that share one set of Metal2 tracks; source/drain
+tracks, and gate tracks of long gates, lie over the shelf's tallest active, the rest below (gates)
+or above it.  A short resistor stands at the right end of an NMOS shelf; longer ones fold into an
+even number of equal series segments (the kit's LVS adds series segments of one width back into
+one device), their length chosen so the resistor lines stack lowest within the block's width.
+Tracks run to one Metal3 spine per net (layout/route.py), which may lie over the block; a track's
+width follows the router's per-net widths, so a net that carries a programming current gets wide
+metal end to end.  Tie bars go in where an active would otherwise be beyond the latch-up distance.
 """
 from __future__ import annotations
 
@@ -48,7 +50,6 @@ RES_HEAD_H = 2.0        # a segment's heads and contacts beyond its body length 
 RES_SEG_PITCH = 1.2     # segment to segment; their salicide blocks are joined (JOINED_RES_LAYERS)
 JOINED_RES_LAYERS = ((28, 0), (111, 0), (14, 0))   # SalBlock, EXTBlock, pSD
 RES_GAP = 2.0
-RES_LINE_W = 60.0       # a resistor line may be this wide even beside narrower MOS rows
 RES_BAND_GAP = 2.0      # MOS thick oxide to the resistor band
 OVER_ACTIVE_MARGIN = 0.3  # track edge inside the active's top and bottom edges
 SHELF_GAP = 1.0         # active to active between rows sharing a shelf (gate pads, poly, stubs clear)

@@ -2,12 +2,15 @@
 
 Every device, size and net is read from `netlist.subckt()` (layout/spice.py), so a circuit change
 flows into the layout and the CDL without touching this file.  Each top-level instance (bias,
-controller, POR, the eight bits) becomes one two-ring block (layout/block.py); the blocks stack
-upward in two columns split for equal height.  Right of the left column's rings, each block's own
-nets get Metal3 spines, then the nets two blocks share run as continuous Metal3 spines, the supply
-rails outermost.  The right column is the same drawing mirrored beside it (its spine band faces
-the left one); Metal4 straps above both columns join each shared net's two spines.  Pins (Metal3,
-text /25): vdd, vss, fsrc, read_done on the left shared spines, prog<i> and fuse<i> on bit i's own.
+controller, POR, the eight bits) becomes one two-ring block (layout/block.py) of shelves of rows;
+all blocks fill one common width, the one (searched about the widest block's own) whose planned
+columns cover the least area.  The blocks stack upward in two columns grouped for equal height.
+Metal3 spines run over the blocks: each block's own nets from the left, then the nets blocks share
+as continuous spines through the column, the supply rails last.  The right column is the same
+drawing mirrored beside it; Metal4 straps over the blocks join each shared net's two spines.  Pins
+(Metal3, text /25): vdd, vss, fsrc, read_done on a shared spine, prog<i> and fuse<i> on bit i's own.
+
+Area: AREA_ALLOC_UM2 is the fuse's share of the subsystem's area (its reason is given there).
 
 The programming path (fsrc -> link -> fz -> program switch -> vss) is drawn wide end to end
 (PROG_WIDTH) with via arrays where it changes layer.
@@ -37,12 +40,16 @@ FAULT_BIT = 3
 # limit, so this width is a choice, not a checked rating.
 PROG_WIDTH = 2.0
 SPINE_GAP = 0.5          # Metal3 edge to edge between spine columns (kit M3.b 0.21, 0.24 beside wide)
-COLUMN_GAP = 1.0         # between the two spine bands (Metal2 tracks of the columns end there)
 PAIR_GAP = 0.4           # n-well to n-well between column pairs
 STRAP_GAP = 0.5          # Metal4 edge to edge between straps
 BLOCK_GAP = 0.05         # n-well edge of one block to the next one's outline (n-well to p+ tie 0.45 um)
 FILL_EXTRA = (-8.0, -6.0, -4.0, -3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 4.0, 6.0)   # column widths tried about the widest block's own, um
 ORDER = ("bias", "ctl", "por")   # bottom up, then the bits
+# Bounding-box allocation of the fuse read path.  The brief caps the whole trim subsystem at
+# 0.15 mm2; the op-amp (0.011), trim DAC (0.022) and bandgap (0.037 mm2) take 0.070, leaving
+# 0.080 for the fuse and the top-level routing between the blocks.  The fuse is given at most
+# 0.05 mm2 (issue 7 area row), so the top-level routing keeps at least 0.03 mm2.
+AREA_ALLOC_UM2 = 50000.0
 
 
 def groups(p: dict | None = None) -> tuple[list[str], dict]:
