@@ -38,7 +38,7 @@ ROW_GAP = 0.3
 GATE_OVER_L = 2.0       # gate length from which gate tracks may run over the active
 GATE_PAD_ROOM = 0.75    # shelf start to active bottom when no gate track runs below (gate pad)
 UNIT_GAP = 0.4         # active to active between units of a row (kit Activ space 0.21; Metal1 strips clear)
-RING_MARGIN = 1.0       # ring centre line to the rows beside it
+RING_MARGIN = 1.2       # ring centre line to the rows beside it (a PMOS PCell's oxide 0.27 clear of the tie)
 RING_MARGIN_Y = 1.0     # ring centre line to the shelves below and above it (Metal2 tracks first)
 GROUP_GAP = 1.3         # substrate ring to n-well ring centre lines
 NWELL_ENC = 0.4
@@ -288,29 +288,50 @@ def res_width(d: Device, seg_max: float = RES_SEG_MAX) -> float:
     return d.params["l"] + 1.3 if k == 1 else (k - 1) * RES_SEG_PITCH + d.params["w"] + 0.4
 
 
-def _track_ys(rt: Router, nets: list, y: float) -> tuple[dict, float]:
-    """Centres of tracks stacked upward from y (first track's lower edge); returns (ys, top edge)."""
+def _track_ys(rt: Router, nets: list, y: float, spans: dict | None = None) -> tuple[dict, float]:
+    """Centres of tracks stacked upward from y (first track's lower edge); returns (ys, top edge).
+    With spans (net -> x extent), nets whose extents lie apart share a level."""
     ys = {}
-    for n in nets:
-        w = rt.width(n)
-        ys[n] = snap(y + w / 2)
-        y = ys[n] + w / 2 + TRACK_GAP
+    for level in _levels(rt, nets, spans):
+        w = max(rt.width(n) for n in level)
+        for n in level:
+            ys[n] = snap(y + w / 2)
+        y = snap(y + w / 2) + w / 2 + TRACK_GAP
     return ys, y - TRACK_GAP
 
 
-def _over_active(rt: Router, nets: list, y0: float, wmax: float, tops: list) -> dict:
+def _levels(rt: Router, nets: list, spans: dict | None) -> list[list]:
+    """Nets grouped into track levels, first fit in the given order: two nets share a level only
+    when their x extents (padded by half their widths) stand at least a Metal2 space apart."""
+    if not spans:
+        return [[n] for n in nets]
+    gap = rt.mn_s + 0.01
+    levels: list[list] = []
+    for n in nets:
+        a1, a2 = spans[n]
+        for lv in levels:
+            if all(a2 + gap <= spans[m][0] or spans[m][1] + gap <= a1 for m in lv):
+                lv.append(n)
+                break
+        else:
+            levels.append([n])
+    return levels
+
+
+def _over_active(rt: Router, nets: list, y0: float, wmax: float, tops: list, spans: dict | None = None) -> dict:
     """Source/drain tracks laid over the shelf's tallest active (Metal2 above the PCell's Metal1
     strips, a Via1 straight onto the strip of a unit of the net): they cost no height.  A track
     never centres on a row's active top, where a stub up to it would be empty."""
     ys, y = {}, y0 + OVER_ACTIVE_MARGIN
-    for n in nets:
-        w = rt.width(n)
+    for level in _levels(rt, nets, spans):
+        w = max(rt.width(n) for n in level)
         c = snap(y + w / 2)
         while any(abs(c - (y0 + t)) < 0.05 for t in tops):
             c = snap(c + 0.05)
         if c + w / 2 > y0 + wmax - OVER_ACTIVE_MARGIN:
             break
-        ys[n] = c
+        for n in level:
+            ys[n] = c
         y = c + w / 2 + TRACK_GAP
     return ys
 
@@ -330,21 +351,22 @@ def _place_shelf(rt: Router, shelf: list, y: float, xc: float) -> tuple[list, fl
         up += [n for n in row.nets_up() if n not in up]
     mos = [r for r in shelf if isinstance(r, Row)]
     wmax = max(r.w for r in mos)
+    spans = _spans(rt, shelf, down + up)
     # Gate tracks too go over the active when every gate is long enough for a Metal1 stub to run
     # up the channel between the source/drain strips; what does not fit goes below / above.
     # (per gate net: every row it gates has such a gate).
     short = {n for r in mos if r.l < GATE_OVER_L for n in r.nets_down()}
     gates_over = [n for n in down if n not in short]
     over = gates_over + [n for n in up if n not in gates_over]
-    rel = _over_active(rt, over, 0.0, wmax, [r.w for r in mos])
+    rel = _over_active(rt, over, 0.0, wmax, [r.w for r in mos], spans)
     below = [n for n in down if not (n in gates_over and n in rel)]
-    ys_down, top = _track_ys(rt, below, y)
+    ys_down, top = _track_ys(rt, below, y, spans)
     y0 = snap(top + GATE_CLEAR) if below else snap(y + GATE_PAD_ROOM)
     over_ys = {n: snap(y0 + v) for n, v in rel.items()}
     ys_down.update({n: v for n, v in over_ys.items() if n in gates_over})
     ys_up = {n: v for n, v in over_ys.items() if n in up}
     rest = [n for n in up if n not in ys_up]
-    above, top = _track_ys(rt, rest, y0 + wmax + CH_MARGIN - rt.wire / 2)
+    above, top = _track_ys(rt, rest, y0 + wmax + CH_MARGIN - rt.wire / 2, spans)
     ys_up.update(above)
     if not rest:
         top = y0 + wmax + CH_MARGIN
@@ -353,6 +375,25 @@ def _place_shelf(rt: Router, shelf: list, y: float, xc: float) -> tuple[list, fl
         row.y0 = y0
         out.append((row, {n: ys_down[n] for n in row.nets_down()}, {n: ys_up[n] for n in row.nets_up()}))
     return out, top
+
+
+def _spans(rt: Router, shelf: list, nets: list) -> dict | None:
+    """x extent of each net's track in the shelf, once the draw has told the router where the
+    spines are (rt.spine_ctx = (spine x by net, ring side x, rail nets)); None while planning,
+    which then stacks every net on its own level (never lower than the draw)."""
+    ctx = getattr(rt, "spine_ctx", None)
+    if not ctx:
+        return None
+    spine_x, x_side, rails = ctx
+    out = {}
+    for n in nets:
+        xs = [spine_x[n]] + ([x_side] if n in rails else [])
+        for r in shelf:
+            if n in r.nets_down() or n in r.nets_up():
+                xs += [r.x0, r.x0 + row_width(r)]
+        pad = rt.width(n) / 2
+        out[n] = (min(xs) - pad, max(xs) + pad)
+    return out
 
 
 def _stack(rt: Router, shelves: list, y: float, xc: float) -> tuple[float, list, list]:
@@ -425,6 +466,7 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
     xc = snap(RING_MARGIN + blk.width / 2)
     if any(shelf_width(sh) > blk.width + 1e-6 for sh in blk.nshelves + blk.pshelves):
         raise EstrimError(f"block {blk.name}: a shelf is wider than the block (planning error)")
+    rt.spine_ctx = (spine_x, snap(2 * RING_MARGIN + blk.width), rails)
     ny_top, nstack, nbars = _stack(rt, blk.nshelves, y0 + RING_MARGIN_Y, xc)
     n_mos_top = ny_top
     res_info = []

@@ -25,7 +25,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ... import BUILD, EstrimError
-from ...layout.block import NWELL_ENC, RING_MARGIN, ROW_MAX_W, block_height, draw_block, plan_block, via_fill
+from ...layout.block import NWELL_ENC, RING_MARGIN, ROW_MAX_W, block_height, draw_block, plan_block, row_width, via_fill
 from ...layout.kit import Canvas, PIN_DT, PIN_TEXT_DT, snap
 from ...layout.rings import ring_width
 from ...layout.spice import flatten, parse
@@ -101,15 +101,46 @@ def _widths(blk) -> dict:
     return wide
 
 
+def _spines(blocks: list) -> tuple[dict, list, object, float]:
+    """(spine x by net, the nets blocks share (rails last), net -> wire width, shared band end)."""
+    owners: dict = {}
+    for b in blocks:
+        for n in b.nets:
+            owners.setdefault(n, []).append(b.name)
+    shared = [n for n, bs in owners.items() if len(bs) > 1]
+    rails = [n for n in ("fsrc", "vss", "vdd") if n in shared]
+    shared = [n for n in shared if n not in rails] + rails
+    widths = {b.name: _widths(b) for b in blocks}
+    wmax = {}
+    for w in widths.values():
+        for n, v in w.items():
+            wmax[n] = max(wmax.get(n, 0.0), v)
+    wire = 0.3
+
+    def wof(n):
+        return max(wire, wmax.get(n, wire))
+
+    # Spines run over the blocks (Metal3 above the Metal2 tracks): the shared ones side by side
+    # from the left, each block's own nets as near the middle of the rows that use them as a free
+    # place allows (short tracks, and tracks that end apart share a level in the draw).
+    spine_x = {}
+    x = snap(RING_MARGIN + SPINE_GAP)
+    for n in shared:
+        x = snap(x + wof(n) / 2)
+        spine_x[n] = x
+        x = snap(x + wof(n) / 2 + SPINE_GAP)
+    band_end = snap(x - SPINE_GAP)
+    for b in blocks:
+        _local_spines(b, [n for n in b.nets if n not in shared], spine_x, {n: spine_x[n] for n in shared}, wof)
+    return spine_x, shared, wof, band_end
+
+
 def _heights(p: dict | None, columns: int) -> list[float]:
     """Block heights from a throwaway one-column draw (the draw fills the rows, so plan afresh)."""
     cv = Canvas(TOP)
     pl = plan(cv, p, columns)
     out, y = [], 0.0
-    spine_x = {}
-    for b in pl["blocks"]:
-        for n in b.nets:
-            spine_x.setdefault(n, 400.0 + 1.0 * len(spine_x))
+    spine_x = _spines(pl["blocks"])[0]
     for b in pl["blocks"]:
         info = draw_block(cv, b, y, spine_x, _widths(b))
         out.append(info["top"] - y)
@@ -137,6 +168,33 @@ def _split(h: list[float], n: int) -> list[list[int]]:
     return [sorted(c) for c in cols if c]
 
 
+def _local_spines(b, nets: list, spine_x: dict, taken: dict, wof) -> None:
+    """Place b's own nets' spines (into spine_x) at the free x nearest the middle of the rows and
+    resistors using each; taken: spines already placed in the column (net -> x)."""
+    xc = RING_MARGIN + b.width / 2          # the plan's row x0 are relative to the block centre
+    items = [r for sh in b.nshelves + b.pshelves for r in sh]
+    used = dict(taken)
+    lo, hi = RING_MARGIN, RING_MARGIN + b.width
+    for n in nets:
+        mids = [xc + r.x0 + row_width(r) / 2 for r in items if n in r.nets_down() or n in r.nets_up()]
+        want = sum(mids) / len(mids) if mids else lo
+        w = wof(n)
+        best = None
+        for k in range(int((hi - lo) / 0.05) + 1):
+            for x in (want + k * 0.05, want - k * 0.05):
+                x = snap(x)
+                if not lo + w / 2 <= x <= hi - w / 2:
+                    continue
+                if all(abs(x - ox) >= (w + wof(m)) / 2 + SPINE_GAP for m, ox in used.items()):
+                    best = x
+                    break
+            if best is not None:
+                break
+        if best is None:
+            raise EstrimError(f"block {b.name}: no room for the spine of {n}")
+        spine_x[n] = used[n] = best
+
+
 def build_layout(out: Path | str | None = None, fault: str | None = None, p: dict | None = None,
                  columns: int = 2) -> dict:
     if fault not in FAULTS:
@@ -147,43 +205,9 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
     pl = plan(cv, p, columns)
     blocks = pl["blocks"]
     pins = pl["pins"]
-    owners: dict = {}
-    for b in blocks:
-        for n in b.nets:
-            owners.setdefault(n, []).append(b.name)
-    shared = [n for n, bs in owners.items() if len(bs) > 1]
-    rails = [n for n in ("fsrc", "vss", "vdd") if n in shared]
-    shared = [n for n in shared if n not in rails] + rails
+    spine_x, shared, wof, band_end = _spines(blocks)
     widths = {b.name: _widths(b) for b in blocks}
-    wmax = {}
-    for w in widths.values():
-        for n, v in w.items():
-            wmax[n] = max(wmax.get(n, 0.0), v)
-    wire = 0.3
-
-    def wof(n):
-        return max(wire, wmax.get(n, wire))
-
-    # Spines run over the blocks (Metal3 above the Metal2 tracks): each block's own nets from
-    # x_local, shared ones after the widest local band.
     rw = ring_width()
-    x_local = snap(RING_MARGIN + SPINE_GAP)
-    spine_x, local_end = {}, x_local
-    for b in blocks:
-        x = x_local
-        for n in b.nets:
-            if n in shared:
-                continue
-            x = snap(x + wof(n) / 2)
-            spine_x[n] = x
-            x = snap(x + wof(n) / 2 + SPINE_GAP)
-        local_end = max(local_end, x)
-    x = local_end
-    for n in shared:
-        x = snap(x + wof(n) / 2)
-        spine_x[n] = x
-        x = snap(x + wof(n) / 2 + SPINE_GAP)
-    band_end = snap(x - SPINE_GAP)
     col_right = max(band_end, max(2 * RING_MARGIN + b.width for b in blocks) + rw / 2 + NWELL_ENC)
     # Columns come in pairs: the right one of a pair is the same drawing mirrored beside the left,
     # its spine band facing the left one's (their Metal2 tracks must not meet); pairs repeat to the
