@@ -301,13 +301,14 @@ def _track_ys(rt: Router, nets: list, y: float, spans: dict | None = None) -> tu
 
 
 def _levels(rt: Router, nets: list, spans: dict | None) -> list[list]:
-    """Nets grouped into track levels, first fit in the given order: two nets share a level only
-    when their x extents (padded by half their widths) stand at least a Metal2 space apart."""
+    """Nets grouped into track levels, first fit by left end (as few levels as the extents'
+    deepest overlap): two nets share a level only when their x extents (padded by half their
+    widths) stand at least a Metal2 space apart.  Levels keep the order of their first net."""
     if not spans:
         return [[n] for n in nets]
     gap = rt.mn_s + 0.01
     levels: list[list] = []
-    for n in nets:
+    for n in sorted(nets, key=lambda m: spans[m][0]):
         a1, a2 = spans[n]
         for lv in levels:
             if all(a2 + gap <= spans[m][0] or spans[m][1] + gap <= a1 for m in lv):
@@ -315,7 +316,7 @@ def _levels(rt: Router, nets: list, spans: dict | None) -> list[list]:
                 break
         else:
             levels.append([n])
-    return levels
+    return sorted(levels, key=lambda lv: min(nets.index(m) for m in lv))
 
 
 def _over_active(rt: Router, nets: list, y0: float, wmax: float, tops: list, spans: dict | None = None) -> dict:
