@@ -10,7 +10,7 @@ import pytest
 
 from estrim import BUILD, EstrimError
 from estrim.blocks.bandgap.cdl import cdl_text, write_cdl
-from estrim.blocks.bandgap.layout import build_layout, plan
+from estrim.blocks.bandgap.layout import AREA_ALLOC_UM2, build_layout, plan
 from estrim.blocks.bandgap.netlist import HBT_CONN, RES_CONN, params
 from estrim.layout.mos import DUMMY
 from estrim.signoff.drc import run_drc
@@ -37,7 +37,8 @@ def test_layout_generates(built):
         assert flat.count(q) == spec["nx"]
     assert all(d == DUMMY for d in grid[0] + grid[-1] + [row[0] for row in grid] + [row[-1] for row in grid])
     c = len(grid) // 2
-    assert grid[c][c] == "q1"
+    odd = [q for q, spec in p["hbts"].items() if spec["nx"] % 2]
+    assert grid[c][c] == (odd[0] if odd else DUMMY)
     cents = list(info["hbt"]["centroids"].values())
     assert all(abs(a - b) < 1e-6 for pt in cents for a, b in zip(pt, cents[0]))
     # Every resistor segment drawn, dummy strips at both ends.
@@ -45,6 +46,14 @@ def test_layout_generates(built):
     for name, r in p["resistors"].items():
         assert sum(1 for s in order if s.startswith(name + ":")) == r["nseg"]
     assert order[0].startswith(DUMMY) and order[-1].startswith(DUMMY)
+
+
+def test_area_within_allocation(built, tmp_path):
+    info, _ = built
+    assert info["width_um"] * info["height_um"] <= AREA_ALLOC_UM2
+    # The check can fail: a 1:24 HBT ratio in a 15 x 15 array with a longer r3 does not fit.
+    big = build_layout(params({"q2": {"nx": 168}, "r3": {"nseg": 30}}), out=tmp_path / "huge.gds")
+    assert big["width_um"] * big["height_um"] > AREA_ALLOC_UM2
 
 
 def test_drc_clean(built):
@@ -92,12 +101,15 @@ def test_hbt_unit_missing_fails_lvs(tmp_path):
 
 def test_layout_follows_sizes(tmp_path):
     # A larger ratio and a longer r3 chain: array, bank, CDL and layout change together and still match.
-    p = params({"q2": {"nx": 24}, "r3": {"nseg": 10}})
+    # The array is then taller than the bank's strips, so the bank is stacked on top of it.
+    p = params({"q2": {"nx": 120}, "r3": {"nseg": 10}})
     info = build_layout(p, out=tmp_path / "big.gds")
-    assert len(info["hbt"]["grid"]) == 7             # 25 units: a 5x5 core in a dummy border
+    assert len(info["hbt"]["grid"]) == 15            # 128 units: a 13x13 core in a dummy border
+    hbt_ring = info["rings"][-2]["rect"]
+    assert info["resistors"]["ring"][1] > hbt_ring[3]
     assert sum(1 for s in info["resistors"]["order"] if s.startswith("r3:")) == 10
     text = cdl_text(p)
-    assert "npn13G2 we=0.07u le=0.9u Nx=1 m=24" in text and "Rr3_9 r3_9 vss vss rppd" in text
+    assert "npn13G2 we=0.07u le=0.9u Nx=1 m=120" in text and "Rr3_9 r3_9 vss vss rppd" in text
     cdl = tmp_path / "big.cdl"
     cdl.write_text(text)
     assert run_lvs("bandgap_big", info["gds"], cdl)["match"]

@@ -39,6 +39,11 @@ SPINE_PITCH = 0.8
 ROW_MAX = 12           # units of one size above which a mirror becomes a 2-D array
 STRIP_GAP = 0.6        # between rppd PCell outlines (SalBlock/pSD edges)
 BAND_GAP = 1.0         # strip head to the first jumper level
+# Area allocation of the bandgap's bounding box: the subsystem must fit 0.15 mm2 (brief); the fuse
+# block takes 0.048, the trim DAC 0.022, the op-amp 0.011 mm2 and top-level routing about 0.015,
+# which leaves ~0.054 mm2.  The bandgap is held to 0.045 mm2 to keep a margin for the top level.
+AREA_ALLOC_UM2 = 45000.0
+BANK_GAP = 1.0         # HBT ring to resistor ring, both vss p+ rings
 
 
 def _check(p: dict) -> None:
@@ -88,11 +93,46 @@ def _array_rows(counts: dict[str, int]) -> list[list[str]]:
             best = (cost, (r, c))
     rows, cols = best[1]
     grid = _exact_centroid(counts, rows, cols)
+    if grid is None and rows == 3:
+        grid = _triple_centroid(counts, cols)
     if grid is not None:
         return grid
     odd = sum(1 for n in counts.values() if n % 2)
     cols += (cols % 2) != (odd % 2)
     return centroid_array(counts, rows, cols)
+
+
+def _triple_centroid(counts: dict[str, int], cols: int):
+    """Three rows, exact common centroid for any number of odd unit counts: odd device i takes the
+    triple (a_i, +1), (a_i, -1), (-2 a_i, 0) with distinct a_i symmetric about 0 (its x sum is zero);
+    the used cells are then point-symmetric, so the rest pairs up as (x, y) / (-x, -y) and is dealt
+    out pair by pair, nearest the centre first, to the device with the most units still to place.
+    None if the columns are too few or the parities do not fit."""
+    odd = sorted((d for d, n in counts.items() if n % 2), key=lambda d: (-counts[d], d))
+    k, half = len(odd), (cols - 1) // 2
+    total = sum(counts.values())
+    if cols % 2 == 0 or total > 3 * cols or (total % 2) != (k % 2):
+        return None
+    avals = ([0] if k % 2 else []) + [s * v for v in range(1, k // 2 + 1) for s in (1, -1)]
+    if avals and 2 * max(abs(a) for a in avals) > half:
+        return None
+    cell: dict = {}
+    for d, a in zip(odd, avals):
+        cell[(a, 1)] = cell[(a, -1)] = cell[(-2 * a, 0)] = d
+    need = {d: n - (3 if d in odd else 0) for d, n in counts.items()}
+    pairs = sorted({tuple(sorted([(x, y), (-x, -y)])) for x in range(-half, half + 1) for y in (-1, 0, 1)
+                    if (x, y) != (0, 0)}, key=lambda pr: (abs(pr[0][0]), abs(pr[0][1]), pr))
+    for pa, pb in pairs:
+        if pa in cell or pb in cell:
+            continue
+        d = max(sorted(need), key=lambda d: need[d])
+        if need[d] < 2:
+            break
+        cell[pa] = cell[pb] = d
+        need[d] -= 2
+    if any(need.values()):
+        return None
+    return [[cell.get((x, y), DUMMY) for x in range(-half, half + 1)] for y in (-1, 0, 1)]
 
 
 def _exact_centroid(counts: dict[str, int], rows: int, cols: int, tries: int = 12):
@@ -236,10 +276,7 @@ def build_layout(params: dict | None = None, out: Path | str | None = None, faul
     for row in all_rows:
         measure(cv, row)
     width = lambda r: (len(r.pattern) - 1) * r.pitch + r.aw  # noqa: E731
-    g = hbtlay.geometry(cv)
-    n_h = len(pl["hbt_grid"][0])
-    hbt_w = (n_h - 1) * snap(g["bbox"].width() + hbtlay.CELL_GAP) + g["bbox"].width()
-    wide = max([width(r) for r in all_rows] + [hbt_w])
+    wide = max(width(r) for r in all_rows)
     xc = snap(RING_MARGIN + wide / 2)
 
     groups = []   # (kind, net, rect, bars, stacked rows)
@@ -258,16 +295,33 @@ def build_layout(params: dict | None = None, out: Path | str | None = None, faul
                                    snap(top + RING_MARGIN)), bars, stack))
         y = groups[-1][2][3]
 
-    # HBT array above the last well.
-    hy0 = snap(y + GROUP_GAP)
-    arr = hbtlay.draw_array(cv, rt, pl["hbt_grid"], HBT_CONN, "vss", snap(xc - hbt_w / 2), hy0 + RING_MARGIN,
-                            TRACK_PITCH)
-    ab = arr["bbox"]
-    hring = (snap(ab[0] - RING_MARGIN), hy0, snap(ab[2] + RING_MARGIN), snap(ab[3] + RING_MARGIN))
-
+    # Upper tier above the last well: the HBT array (left) and the resistor bank (right, next to
+    # the spines).  The array's channel tracks run right across the bank's strips, so the bank is
+    # shifted vertically until they all pass between its head bands.
     nets = _nets([])
-    bank_w = _bank_cells(cv, p, pl["strips"])[4]
-    right = max([gr[2][2] for gr in groups] + [hring[2], RING_MARGIN + bank_w])
+    ty0 = snap(y + GROUP_GAP)
+    frame = _bank_frame(cv, p, pl["strips"], nets)
+    # A dry run of the array on a scratch canvas gives its channel heights above its origin.
+    scratch = Canvas(TOP + "_scratch")
+    ch0 = [yy for ch in hbtlay.draw_array(scratch, Router(scratch, track_pitch=TRACK_PITCH), pl["hbt_grid"],
+                                          HBT_CONN, "vss", 0.0, 0.0, TRACK_PITCH)["channels"]
+           for yy, _xs in ch.values()]
+    beside = max(ch0) - min(ch0) <= frame["safe_lo"] - frame["safe_hi"]
+    if beside:
+        # Lowest placement of both with every channel between the bank's head bands.
+        y_top = snap(max(ty0 + frame["height"], ty0 + RING_MARGIN + max(ch0) + frame["safe_hi"]))
+        hy = snap(max(ty0 + RING_MARGIN, y_top - frame["safe_hi"] - max(ch0)))
+    else:
+        # An array taller than the bank's strips: the bank goes on top of it instead.
+        hy = snap(ty0 + RING_MARGIN)
+    arr = hbtlay.draw_array(cv, rt, pl["hbt_grid"], HBT_CONN, "vss", RING_MARGIN, hy, TRACK_PITCH)
+    ab = arr["bbox"]
+    hring = (0.0, snap(ab[1] - RING_MARGIN), snap(ab[2] + RING_MARGIN), snap(ab[3] + RING_MARGIN))
+    if beside:
+        bank_x0 = snap(hring[2] + BANK_GAP)
+    else:
+        bank_x0, y_top = 0.0, snap(hring[3] + BANK_GAP + frame["height"])
+    right = max([gr[2][2] for gr in groups] + [hring[2], bank_x0 + frame["width"]])
     spine_x0 = snap(right + rw / 2 + 1.5)
     spine_x = {n: snap(spine_x0 + i * SPINE_PITCH) for i, n in enumerate(nets)}
 
@@ -281,9 +335,11 @@ def build_layout(params: dict | None = None, out: Path | str | None = None, faul
         for n, (yy, xs) in ch.items():
             rt.track(n, yy, xs + [spine_x[n]])
 
-    # Resistor bank below the column, then the cap right of the spines.
-    bank = _resistors(cv, rt, p, pl["strips"], RING_MARGIN, -GROUP_GAP, spine_x)
-    cap = _cap(cv, rt, p, max(spine_x[nets[-1]], bank["ring"][2]) + 3.0, bank["ring"][1], spine_x)
+    bank = _resistors(cv, rt, p, pl["strips"], bank_x0, y_top, spine_x)
+    # The cap over the HBT array: Metal5/TopMetal1 plates above the array's Metal1-3 wiring (the
+    # kit has no rule against devices under MIM; the vss bottom plate shields them from ng).
+    tier_top = max(hring[3], bank["ring"][3])
+    cap = _cap(cv, rt, p, hring[0] + 0.6, tier_top, spine_x)
 
     rings = []
     for kind, net, rect, bars, _stack in groups:
@@ -355,30 +411,9 @@ def _bank_cells(cv, p, strips):
     return cells, pads, pitch, lmax, width
 
 
-def _resistors(cv, rt, p, strips, x0, y_top, spine_x):
-    """The rppd bank whose ring's top centre line is at y_top.  Segment i of a chain runs up for
-    even i, down for odd i; joints at the end where a segment finishes."""
-    res = p["resistors"]
-    cells, pads, pitch, lmax, width = _bank_cells(cv, p, strips)
-
-    # Heads: (strip index, 'bot'|'top') -> net (a joint gets a private name, never a spine).
-    heads = {}
-    pos = {}
-    for k, (n, i) in enumerate(strips):
-        if n != DUMMY:
-            pos[(n, i)] = k
-    for name, r in res.items():
-        a, b = RES_CONN[name]
-        ns = int(r["nseg"])
-        for i in range(ns):
-            k = pos[(name, i)]
-            start, end = ("bot", "top") if i % 2 == 0 else ("top", "bot")
-            heads[(k, start)] = a if i == 0 else f"{name}_j{i}"
-            heads[(k, end)] = b if i == ns - 1 else f"{name}_j{i + 1}"
-    for k, (n, _i) in enumerate(strips):
-        if n == DUMMY:
-            heads[(k, "bot")] = heads[(k, "top")] = "vss"
-    ext = [n for n in spine_x]
+def _bank_bands(heads: dict, ext) -> dict:
+    """Per head side, the jumper/track level of each net: joints (two heads of one chain) packed by
+    interval colouring, then one level per outer net."""
     bands = {}
     for side in ("bot", "top"):
         joints: dict = {}
@@ -394,16 +429,57 @@ def _resistors(cv, rt, p, strips, x0, y_top, spine_x):
         for j, n in enumerate(sorted(outer)):
             levels[n] = nj + j
         bands[side] = (levels, joints, outer)
+    return bands
 
-    n_bot = len(bands["bot"][0])
-    n_top = len(bands["top"][0])
-    h = rt.wire / 2
-    # Vertical budget, top down: ring, top band, strips (bottoms aligned), bottom band, ring.
-    y_top_band0 = snap(y_top - RING_MARGIN - (n_top - 1) * TRACK_PITCH)     # outermost top level
+
+def _bank_heads(p, strips) -> dict:
+    """(strip index, 'bot'|'top') -> net (a joint gets a private name, never a spine).  Segment i of
+    a chain runs up for even i, down for odd i."""
+    res = p["resistors"]
+    heads = {}
+    pos = {(n, i): k for k, (n, i) in enumerate(strips) if n != DUMMY}
+    for name, r in res.items():
+        a, b = RES_CONN[name]
+        ns = int(r["nseg"])
+        for i in range(ns):
+            k = pos[(name, i)]
+            start, end = ("bot", "top") if i % 2 == 0 else ("top", "bot")
+            heads[(k, start)] = a if i == 0 else f"{name}_j{i}"
+            heads[(k, end)] = b if i == ns - 1 else f"{name}_j{i + 1}"
+    for k, (n, _i) in enumerate(strips):
+        if n == DUMMY:
+            heads[(k, "bot")] = heads[(k, "top")] = "vss"
+    return heads
+
+
+def _bank_frame(cv, p, strips, nets, y_top: float = 0.0) -> dict:
+    """The bank's vertical budget for a ring whose top centre line is at y_top, top down: ring, top
+    band, strips (bottoms aligned), bottom band, ring.  safe_lo / safe_hi: how far below y_top a
+    foreign Metal2 track may lie at most / at least (between the two head bands)."""
+    res = p["resistors"]
+    cells, pads, pitch, lmax, width = _bank_cells(cv, p, strips)
+    bands = _bank_bands(_bank_heads(p, strips), set(nets))
+    n_bot, n_top = len(bands["bot"][0]), len(bands["top"][0])
+    h = Router(cv).wire / 2
+    y_top_band0 = snap(y_top - RING_MARGIN - (n_top - 1) * TRACK_PITCH)
     strip_top = snap(y_top_band0 - BAND_GAP - h)
     y_bot0 = snap(strip_top - lmax)        # PCell origin y (bbox bottom is below it)
     ybot_first = snap(y_bot0 + min(pads[n][0].bottom for n in res) - BAND_GAP - h)
     ring_bottom = snap(ybot_first - (n_bot - 1) * TRACK_PITCH - RING_MARGIN)
+    top_first = snap(strip_top + BAND_GAP + h)
+    return {"cells": cells, "pads": pads, "pitch": pitch, "width": width, "bands": bands,
+            "strip_top": strip_top, "y_bot0": y_bot0, "ybot_first": ybot_first, "ring_bottom": ring_bottom,
+            "height": snap(y_top - ring_bottom),
+            "safe_lo": snap(y_top - ybot_first - TRACK_PITCH), "safe_hi": snap(y_top - top_first + TRACK_PITCH)}
+
+
+def _resistors(cv, rt, p, strips, x0, y_top, spine_x):
+    """The rppd bank whose ring's top centre line is at y_top; joints at the end where a segment
+    finishes, on Metal2 jumpers; outer nets on tracks to their spines."""
+    f = _bank_frame(cv, p, strips, list(spine_x), y_top)
+    cells, pads, pitch, bands = f["cells"], f["pads"], f["pitch"], f["bands"]
+    h = rt.wire / 2
+    strip_top, y_bot0, ybot_first = f["strip_top"], f["y_bot0"], f["ybot_first"]
     xs0 = snap(x0 + RING_MARGIN + 0.5)
     xk = {}
     head_y = {}
@@ -435,30 +511,31 @@ def _resistors(cv, rt, p, strips, x0, y_top, spine_x):
                 cv.box("Metal2", xk[min(ks)] - h, yy - h, xk[max(ks)] + h, yy + h)
             else:
                 rt.track(net, yy, [xk[k] for k in ks] + [spine_x[net]])
-    ring = (snap(x0), ring_bottom, snap(x0 + width), snap(y_top))
+    ring = (snap(x0), f["ring_bottom"], snap(x0 + f["width"]), snap(y_top))
     return {"ring": ring, "pitch": pitch}
 
 
-def _cap(cv, rt, p, x0, y_low, spine_x):
-    """cmim with its minus plate (Metal5) and plus plate (TopMetal1) brought down to two tracks
-    below the resistor ring's bottom."""
+def _cap(cv, rt, p, x0, y_top, spine_x):
+    """cmim whose Metal5 (bottom plate) top-left corner is at (x0, y_top - 0.5), its minus plate
+    (Metal5) and plus plate (TopMetal1) brought up to two tracks above y_top."""
     cc = p["cc"]
     a, b = "ng", "vss"   # plus (top plate), minus (bottom plate), as in the template
     ccell = cv.pcell("cmim", {"w": f"{snap(cc['w']):g}u", "l": f"{snap(cc['l']):g}u"})
     m5 = max(cv.shapes_of(ccell, "Metal5"), key=lambda bx: bx.area())
-    y_b = snap(y_low - 2.0)
-    y_a = snap(y_b - 2.0)
+    tm = max(cv.shapes_of(ccell, "TopMetal1"), key=lambda bx: bx.area())
+    y_b = snap(y_top + 2.0)
+    y_a = snap(y_b + 2.0)
     cx = snap(x0 - m5.left)
-    cy = snap(y_low + 1.0 - m5.bottom)
+    cy = snap(y_top - 0.5 - m5.top)
     cv.place(ccell, cx, cy)
     vs5 = cv.pcell("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5"})
     vst = cv.pcell("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1"})
     xb = snap(cx + m5.left + 1.5)
     xa = snap(cx + m5.left + 5.5)
-    cv.box("Metal5", xb - 0.5, y_b - 0.5, xb + 0.5, cy + m5.bottom + 0.5)
+    cv.box("Metal5", xb - 0.5, cy + m5.top - 0.5, xb + 0.5, y_b + 0.5)
     cv.place(vs5, xb, y_b)
     rt.track(b, y_b, [xb, spine_x[b]])
-    cv.box("TopMetal1", xa - 0.82, y_a - 0.82, xa + 0.82, cy + m5.bottom + 1.0)
+    cv.box("TopMetal1", xa - 0.82, cy + tm.top - 1.0, xa + 0.82, y_a + 0.82)
     cv.place(vst, xa, y_a)
     rt.track(a, y_a, [xa, spine_x[a]])
     return {"origin": [cx, cy], "w": cc["w"], "l": cc["l"]}
