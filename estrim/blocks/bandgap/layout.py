@@ -1,13 +1,16 @@
 """The bandgap floorplan, generated from params.json and the CONN / HBT_CONN / RES_CONN tables.
 
-Left column, bottom to top: the NMOS group in a p+ substrate ring; one n-well ring per PMOS bulk net
-(the OTA pair sits in its own well tied to its tail, the rest in the vdd well); the HBT array
-(npn13G2 units, point-symmetric, q1 in the centre, a border of dummies) in a p+ ring.  In each
-group, devices of one unit size share rows: a matched pair as two cross-coupled ABBA rows, a large
-mirror as a point-symmetric array of rows, the rest as one mirrored row; dummies at every row end.
-Each net has one Metal3 spine right of the rings.  Below the column: the resistor bank (rppd
-segments side by side, every chain symmetric about the bank's centre, dummy strips at both ends,
-series joints on Metal2 jumpers) in a p+ ring, and the compensation cap right of the spines.
+Bottom to top: the NMOS group in a p+ substrate ring; one n-well ring per PMOS bulk net (the OTA
+pair sits in its own well tied to its tail, the rest in the vdd well); then a tier with the HBT
+array (npn13G2 units, point-symmetric, a border of dummies, in a p+ ring) on the left and the
+resistor bank (rppd segments side by side, every chain symmetric about the bank's centre, dummy
+strips at both ends, series joints on Metal2 jumpers, in a p+ ring) on the right.  The array's
+channel tracks cross the bank between its two head bands, the bank being shifted vertically to
+allow it; an array taller than the bank's strips gets the bank stacked on top of it instead.  The
+compensation cap (Metal5/TopMetal1) sits over the HBT array, its leads brought up above the tier.
+In each MOS group, devices of one unit size share rows: a matched pair as two cross-coupled ABBA
+rows, a large mirror as an exact-centroid array of rows, the rest as one mirrored row; dummies at
+every row end.  Each net has one Metal3 spine right of everything.
 """
 from __future__ import annotations
 
