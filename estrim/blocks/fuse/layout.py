@@ -209,9 +209,9 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
     widths = {b.name: _widths(b) for b in blocks}
     rw = ring_width()
     col_right = max(band_end, max(2 * RING_MARGIN + b.width for b in blocks) + rw / 2 + NWELL_ENC)
-    # Columns come in pairs: the right one of a pair is the same drawing mirrored beside the left,
-    # its spine band facing the left one's (their Metal2 tracks must not meet); pairs repeat to the
-    # right.  Metal4 straps above all columns join each shared net's spines.
+    # Columns come in pairs: the right one of a pair is the same drawing mirrored beside the left
+    # (their rings face each other); pairs repeat to the right.  Metal4 straps over all columns
+    # join each shared net's spines.
     axis2 = snap(2 * col_right + PAIR_GAP)
     pair_w = snap(axis2 + 2 * (ring_width() / 2 + NWELL_ENC) + PAIR_GAP)
 
