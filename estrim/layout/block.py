@@ -158,6 +158,7 @@ def plan_block(cv: Canvas, name: str, devices: list[Device], rails=("vss", "vdd"
         if best is None or h < best[0] - 1e-9:
             best = (h, key)
     _arrange(cv, blk, res, width, best[1])
+    block_height(blk)          # places the rows (x) as the draw will
     return blk
 
 
@@ -195,19 +196,24 @@ def _arrange(cv: Canvas, blk: Block, res: list, width: float, key) -> None:
                                    for ln in blk.res_lines]))
 
 
-def block_height(blk: Block, widths: dict | None = None) -> float:
-    """Planned height of the drawn block, ring centre line to ring centre line (no drawing);
-    widths: per-net track widths as the draw will get them."""
+def block_height(blk: Block, widths: dict | None = None, spine_x: dict | None = None,
+                 rails=("vss", "vdd")) -> float:
+    """Planned height of the drawn block, ring centre line to ring centre line (no drawing; the
+    rows get their x as the draw will place them); widths: per-net track widths as the draw will
+    get them; spine_x: the spines' x, when known, lets tracks share levels as in the draw."""
     rt = Router(None, track_pitch=0.6)     # only its wire widths are read: nothing is drawn
     rt.widths = dict(widths or {})
-    top, _o, _b = _stack(rt, blk.nshelves, RING_MARGIN_Y, 0.0)
+    if spine_x:
+        rt.spine_ctx = (spine_x, snap(2 * RING_MARGIN + blk.width), rails)
+    xc = snap(RING_MARGIN + blk.width / 2)
+    top, _o, _b = _stack(rt, blk.nshelves, RING_MARGIN_Y, xc)
     y = top + RES_BAND_GAP
     for line in blk.res_lines:
         nets = list(dict.fromkeys(n for d in line for n in d.nets[:2]))
         _ys, t = _track_ys(rt, nets, y)
         y = t + 1.2 + max(_res_height(d, blk.res_seg_max) for d in line) + 1.0
     ntop = (y - 1.0 if blk.res_lines else top) + RING_MARGIN_Y
-    ptop, _o, _b = _stack(rt, blk.pshelves, ntop + GROUP_GAP + RING_MARGIN_Y, 0.0)
+    ptop, _o, _b = _stack(rt, blk.pshelves, ntop + GROUP_GAP + RING_MARGIN_Y, xc)
     return ptop + RING_MARGIN_Y
 
 

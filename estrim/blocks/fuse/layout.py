@@ -82,7 +82,8 @@ def plan(cv: Canvas | None = None, p: dict | None = None, columns: int = 2) -> d
     for extra in FILL_EXTRA:
         bl = [plan_block(cv, name, g[name], width=w0 + extra, row_max=min(ROW_MAX_W, w0 + extra))
               for name in names]
-        h = [block_height(b, _widths(b)) + 2 * (ring_width() / 2 + NWELL_ENC) for b in bl]
+        spine_x = _spines(bl)[0]
+        h = [block_height(b, _widths(b), spine_x) + 2 * (ring_width() / 2 + NWELL_ENC) for b in bl]
         tall = max(sum(h[i] + BLOCK_GAP for i in col) for col in _split(h, columns)) if columns > 1 else sum(h)
         cost = (max(b.width for b in bl) + 2 * RING_MARGIN) * tall
         if best is None or cost < best[0] - 1e-6:
@@ -171,12 +172,11 @@ def _split(h: list[float], n: int) -> list[list[int]]:
 def _local_spines(b, nets: list, spine_x: dict, taken: dict, wof) -> None:
     """Place b's own nets' spines (into spine_x) at the free x nearest the middle of the rows and
     resistors using each; taken: spines already placed in the column (net -> x)."""
-    xc = RING_MARGIN + b.width / 2          # the plan's row x0 are relative to the block centre
     items = [r for sh in b.nshelves + b.pshelves for r in sh]
     used = dict(taken)
     lo, hi = RING_MARGIN, RING_MARGIN + b.width
     for n in nets:
-        mids = [xc + r.x0 + row_width(r) / 2 for r in items if n in r.nets_down() or n in r.nets_up()]
+        mids = [r.x0 + row_width(r) / 2 for r in items if n in r.nets_down() or n in r.nets_up()]
         want = sum(mids) / len(mids) if mids else lo
         w = wof(n)
         best = None
