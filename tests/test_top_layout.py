@@ -83,6 +83,29 @@ def test_planted_space_fails_drc(tmp_path):
 def test_bad_input_one_clear_error():
     with pytest.raises(EstrimError, match="unknown layout fault"):
         layout.build_layout(fault="nonsense", out="/tmp/never.gds")
+    with pytest.raises(EstrimError, match="unknown floorplan"):
+        layout.build_layout(plan="diagonal", out="/tmp/never.gds")
     bad = ".subckt estrim_top vdd vss\nR1 vdd vss 1k\n.ends\n"
     with pytest.raises(EstrimError, match="places only the four blocks"):
         layout.connections(bad)
+
+
+def _area_limit_um2():
+    import tomllib
+    from estrim import ROOT
+    rows = tomllib.loads((ROOT / "specs" / "top.toml").read_text())["row"]
+    return next(r["limit"] for r in rows if r["key"] == "area") * 1e6
+
+
+def test_area_within_the_brief_row(built):
+    info, _ = built
+    print(f"top: {info['width_um']:.1f} x {info['height_um']:.1f} um = {info['area_um2']:.0f} um2 ({info['floorplan']})")
+    assert info["floorplan"] == "under"
+    assert info["area_um2"] <= _area_limit_um2()
+
+
+def test_area_check_catches_the_stacked_floorplan(tmp_path):
+    # the op-amp on top of the right-hand stack: the same blocks and routing, a taller box
+    info = layout.build_layout(out=tmp_path / "estrim_top.gds", plan="stack")
+    assert info["floorplan"] == "stack"
+    assert info["area_um2"] > _area_limit_um2()

@@ -24,6 +24,24 @@ WIDE_SPACE = rules()["Mn_f"]
 VIA3 = ("Via3", (49, 0))
 
 
+def metal_space(w1: float, w2: float) -> float:
+    """Least Metal3/Metal4 space between two long parallel lines of these widths."""
+    r, w = rules(), max(w1, w2)
+    return r["Mn_f"] if w > r["Mn_f_w"] else (r["Mn_e"] if w > r["Mn_e_w"] else r["Mn_b"])
+
+
+def metal3(cv: Canvas, cell: db.Cell, trans: db.DTrans) -> db.DBox:
+    """Bounding box of a placed cell's Metal3 (drawn and pin), in top coordinates."""
+    b = db.DBox()
+    for dt in (0, PIN_DT):
+        r = db.Region(cell.begin_shapes_rec(cv.ly.layer(LAYERS["Metal3"][0], dt)))
+        if not r.is_empty():
+            b += r.bbox().to_dtype(cv.ly.dbu).transformed(trans)
+    if b.empty():
+        raise EstrimError(f"{cell.name} has no Metal3: no pin for the channel to reach")
+    return b
+
+
 def load_block(cv: Canvas, gds, name: str) -> db.Cell:
     """Copy the top cell of gds (and its whole tree) into cv's layout as a cell called name.
     Read into a layout of its own first: PCell sub-cells of different blocks share names."""
@@ -95,11 +113,13 @@ class Channel:
 
     @staticmethod
     def layout_pitch(widths: list[float]) -> list[float]:
-        """Column centre offsets for columns of these widths, WIDE_SPACE apart edge to edge."""
+        """Column centre offsets for columns of these widths, each pair at the kit's Metal3 space for
+        its widths: Mn_b, Mn_e once either is wider than Mn_e_w (long parallel runs assumed),
+        Mn_f once either is wider than Mn_f_w."""
         xs, x = [], 0.0
         for i, w in enumerate(widths):
             if i:
-                x += widths[i - 1] / 2 + WIDE_SPACE + w / 2
+                x += widths[i - 1] / 2 + metal_space(widths[i - 1], w) + w / 2
             xs.append(snap(x))
         return xs
 
