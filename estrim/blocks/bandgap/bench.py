@@ -13,8 +13,20 @@ from ...spice.run import Job
 from . import netlist
 
 HERE = Path(__file__).resolve().parent / "benches"
-# ≥ 15 points over -40..125 °C, 27 °C included for the line regulation and the nominal figures
-DRIFT_TEMPS = sorted(set(float(round(t, 1)) for t in np.linspace(-40, 125, 16)) | {27.0})
+# The drift bench's `dc temp` sweeps: 27 °C down to -40 °C and up to 125 °C in 1 °C steps (166 points)
+DRIFT_T0, DRIFT_TMIN, DRIFT_TMAX = 27, -40, 125
+DRIFT_TEMPS = [float(t) for t in range(DRIFT_TMIN, DRIFT_TMAX + 1)]
+
+
+def drift_grid(values: list, n_supplies: int) -> np.ndarray:
+    """The drift bench's report order (per supply: down sweep from 27 °C, up sweep from 27 °C) as an
+    array [temperature index, supply index] over DRIFT_TEMPS."""
+    n_down, n_up = DRIFT_T0 - DRIFT_TMIN + 1, DRIFT_TMAX - DRIFT_T0 + 1
+    a = np.asarray(values, dtype=float)
+    if a.size != n_supplies * (n_down + n_up):
+        raise EstrimError(f"drift bench reported {a.size} points, expected {n_supplies * (n_down + n_up)}")
+    a = a.reshape(n_supplies, n_down + n_up)
+    return np.concatenate([a[:, :n_down][:, ::-1], a[:, n_down + 1:]], axis=1).T
 VLOAD = 0.8  # V: the op-amp's m8 diode at 10 µA (VGS at gm/ID 8, L 2 µm) stands here in the standalone benches
 NODES = ("vdd", "vref", "ibias", "x1.a", "x1.b", "x1.c2", "x1.pg", "x1.tail", "x1.x", "x1.ng", "x1.sp", "x1.sj")
 
@@ -58,12 +70,20 @@ class Sections:
 
 def deck(bench: str, sec: Sections, temp: float, vdd: float, p: dict | None = None, mismatch: bool = False,
          hbt_conn: dict | None = None, **extra) -> str:
-    if bench not in ("drift", "psrr", "startup", "mc"):
+    if bench not in ("drift", "psrr", "startup", "mc", "loop"):
         raise EstrimError(f"unknown bandgap bench '{bench}'")
     label = f"{sec.name} {temp:g}C {vdd:g}V"
+    text = netlist.include_text(p, hbt_conn=hbt_conn)
+    if bench == "loop":
+        text = netlist.include_text(p, hbt_conn=hbt_conn, broken_loop=True)
     return render(HERE / f"{bench}.cir.j2", bench=bench, label=label, temp=temp, vdd=vdd,
-                  libs=sec.lib_lines(mismatch), bandgap=netlist.include_text(p, hbt_conn=hbt_conn),
+                  libs=sec.lib_lines(mismatch), bandgap=text,
                   vload=VLOAD, nodes=NODES, **extra)
+
+
+def nodeset(temp: float, inst: str = "x1", vref_node: str = "vref") -> str:
+    """The .nodeset lines for one estrim_bandgap instance (also used by the op-amp-on-real-bias decks)."""
+    return render(HERE / "_nodeset.j2", temp=temp, inst=inst, vref_node=vref_node)
 
 
 def job(bench: str, sec: Sections, temp: float, vdd: float, p: dict | None = None, tag: str = "", **extra) -> Job:

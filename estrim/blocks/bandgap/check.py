@@ -10,7 +10,7 @@ import numpy as np
 
 from ... import pdk
 from ...spice import montecarlo as mc
-from ...spice.run import run_many
+from ...spice.run import Job, run as run_job, run_many
 from .. import spec
 from . import bench, netlist
 
@@ -72,28 +72,44 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
     cross = len(corners) > len(pdk.SHORT_CORNERS) if cross is None else cross
     secs = drift_sections(corners, cross)
     kw = dict(p=p, tag=tag, hbt_conn=hbt_conn)
-    drift_jobs = [bench.job("drift", s, 27.0, 3.3, temps=bench.DRIFT_TEMPS, **kw) for s in secs]
-    psrr_jobs = [bench.job("psrr", bench.Sections(c.mos), c.temp, c.vdd, **kw) for c in corners]
+    # one deck per section and supply (its nodesets follow vdd), each a `dc temp` sweep
+    drift_jobs = [bench.job("drift", s, 27.0, v, **kw) for s in secs for v in SUPPLIES]
     su_jobs = [bench.job("startup", bench.Sections(c.mos), c.temp, c.vdd, t_slow=T_SLOW, t_fast=T_FAST,
                          t_stop=T_STOP, **kw) for c in corners]
     for j in su_jobs:
         j.timeout = 300.0
-    typ = pdk.parse_corner("tt_27C_3v3")
-    mc_jobs = [bench.job("mc", bench.Sections("tt"), typ.temp, typ.vdd, mismatch=True, seed=MC_SEED,
-                         n_runs=mc_runs, **kw)] if mc_runs else []
     t0 = time.time()
-    run_many(drift_jobs + psrr_jobs + su_jobs + mc_jobs, label="bandgap", quiet=quiet)
+    run_many(drift_jobs + su_jobs, label="bandgap", quiet=quiet)
+
+    # The small-signal and Monte Carlo decks start their operating point from the drift sweep's
+    # solution at their own section, temperature and supply: from generic nodesets the op went to
+    # NaN at some 125 C corners (72 HBTs), whatever gmin or stepping options were tried.
+    def start(sec, temp, vdd):
+        name = sec.name
+        j = drift_jobs[[x.name for x in secs].index(name) * len(SUPPLIES) + SUPPLIES.index(vdd)]
+        ti = bench.DRIFT_TEMPS.index(float(temp))
+        return {n: float(bench.drift_grid(j.results["node_" + n.replace(".", "_") if n != "vref" else "vref"], 1)[ti, 0])
+                for n in bench.NODES if n not in ("vdd", "ibias")}
+
+    psrr_jobs = [bench.job("psrr", bench.Sections(c.mos), c.temp, c.vdd, ns=start(bench.Sections(c.mos), c.temp, c.vdd),
+                           **kw) for c in corners]
+    loop_jobs = [bench.job("loop", bench.Sections(c.mos), c.temp, c.vdd, ns=start(bench.Sections(c.mos), c.temp, c.vdd),
+                           **kw) for c in corners]
+    typ = pdk.parse_corner("tt_27C_3v3")
+    mc_jobs = [bench.job("mc", bench.Sections("tt"), typ.temp, typ.vdd, mismatch=True, seed=MC_SEED, n_runs=mc_runs,
+                         ns=start(bench.Sections("tt"), typ.temp, typ.vdd), **kw)] if mc_runs else []
+    run_many(psrr_jobs + loop_jobs + mc_jobs, label="bandgap", quiet=quiet)
     wall = time.time() - t0
 
     m = defaultdict(dict)
     detail = {"drift": {}, "hbt": {}, "mos_soa": {}}
-    nt, ns = len(bench.DRIFT_TEMPS), len(SUPPLIES)
-    i27 = bench.DRIFT_TEMPS.index(27.0)
-    for s, j in zip(secs, drift_jobs):
-        r = j.results
-        vref = np.array(r["vref"]).reshape(nt, ns)
-        iout = -np.array(r["iout"]).reshape(nt, ns)   # current into the stand-in diode
-        idd = -np.array(r["idd"]).reshape(nt, ns)
+    ns = len(SUPPLIES)
+    for si, s in enumerate(secs):
+        js = drift_jobs[si * ns:(si + 1) * ns]
+        vref = np.hstack([bench.drift_grid(j.results["vref"], 1) for j in js])
+        # i(vbl): the current the generator drives into the stand-in diode (into vbl's + terminal)
+        iout = np.hstack([bench.drift_grid(j.results["iout"], 1) for j in js])
+        idd = -np.hstack([bench.drift_grid(j.results["idd"], 1) for j in js])
         for k, v in enumerate(SUPPLIES):
             name = f"{s.name} {v:g}V"
             col = vref[:, k]
@@ -108,19 +124,26 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
             detail["drift"][name] = {"vref_min": float(col.min()), "vref_max": float(col.max()),
                                      "t_min": bench.DRIFT_TEMPS[int(col.argmin())],
                                      "t_max": bench.DRIFT_TEMPS[int(col.argmax())]}
-        for ti, t in enumerate(bench.DRIFT_TEMPS):
-            m["line_reg"][f"{s.name} {t:g}C"] = float(abs(vref[ti, 2] - vref[ti, 0]) / 0.9 * 1e3)
-        rt = ratings(r, hbt_conn)
-        m["vce"][s.name] = max(h["vce"] for h in rt["hbt"].values())
-        m["vbc_fwd"][s.name] = max(h["vbc_fwd"] for h in rt["hbt"].values())
-        m["soa"][s.name] = rt["mos"][0]
-        detail["hbt"][s.name] = rt["hbt"]
-        detail["mos_soa"][s.name] = rt["mos"][1]
+        m["line_reg"][s.name] = float(np.abs(vref[:, 2] - vref[:, 0]).max() / 0.9 * 1e3)  # worst temperature
+        rts = [ratings(j.results, hbt_conn) for j in js]
+        hb = {q: {k: max(rt["hbt"][q][k] for rt in rts) for k in rts[0]["hbt"][q]} for q in rts[0]["hbt"]}
+        worst_mos = max((rt["mos"] for rt in rts), key=lambda x: x[0])
+        m["vce"][s.name] = max(h["vce"] for h in hb.values())
+        m["vbc_fwd"][s.name] = max(h["vbc_fwd"] for h in hb.values())
+        m["soa"][s.name] = worst_mos[0]
+        detail["hbt"][s.name] = hb
+        detail["mos_soa"][s.name] = worst_mos[1]
     for c, j in zip(corners, psrr_jobs):
         m["psrr"][c.name] = j.results["psrr"][0]
+    for c, j in zip(corners, loop_jobs):
+        m["loop_pm"][c.name] = j.results["pm"][0]
     for c, j in zip(corners, su_jobs):
         path = j.run_dir / "startup.txt"
-        d = np.loadtxt(path)
+        d = np.atleast_2d(np.loadtxt(path))
+        if d[-1, 0] < 0.999 * T_STOP:  # the transient aborted: not measured, so the row fails
+            for case in ("slow", "fast", "zero-state"):
+                m["startup"][f"{c.name} {case}"] = float("nan")
+            continue
         for col, case, t_from in ((0, "slow", T_SLOW), (1, "fast", T_FAST), (2, "zero-state", 0.0)):
             final = float(d[-1, 2 * col + 1])
             # a start into a wrong state (diodes off: vref ~ 0.25 V) settles too, but not near 1 V
@@ -130,9 +153,14 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
     if mc_jobs:
         r = mc_jobs[0].results
         v = np.array(r["vref"])
+        # a run whose OTA inputs differ by more than any offset could make them is not at the
+        # regulated point (a false Newton point, 5 sigma of the OTA offset): no figure from that run
+        bad = int(np.sum(np.abs(np.array(r["dab"])) > 5e-3))
+        if bad:
+            v = v * np.nan
         st = mc.stats(v * 1e3)
-        sti = mc.stats(-np.array(r["iout"]) * 1e6)
-        mc_stats = {"vref_mV": st, "ibias_uA": sti}
+        sti = mc.stats(np.array(r["iout"]) * 1e6 * (np.nan if bad else 1.0))
+        mc_stats = {"vref_mV": st, "ibias_uA": sti, "runs_off_the_regulated_point": bad}
         m["mc_vref"][f"{typ.name} MC{mc_runs}"] = 3 * st["sigma"] / st["mean"] * 100
         m["mc_ibias"][f"{typ.name} MC{mc_runs}"] = 3 * sti["sigma"] / sti["mean"] * 100
     extras = {"wall_s": wall, "mc_seed": MC_SEED, "mc_runs": mc_runs, "mc": mc_stats, "detail": detail,
@@ -172,6 +200,28 @@ def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cro
     return ok, rows, extras
 
 
+def _with_solution(j):
+    """The offset Monte Carlo resets the circuit before each run; from junction guesses every op
+    then went through gmin stepping (1.8 s a run with the generator's 72 HBTs).  One op of the
+    nominal deck first, and every node of it as a nodeset: 4 s for 50 runs, offsets within 50 uV."""
+    head = j.deck.split("\n.control", 1)[0]
+    pre = Job(j.name + " (nominal op for nodesets)", head + "\n.control\nop\nprint all\necho \"@@ done 1\"\n.endc\n.end\n",
+              j.run_dir.parent / (j.run_dir.name + "_op"))
+    run_job(pre)
+    vals = []
+    for line in (pre.run_dir / "ngspice.log").read_text().splitlines():
+        k, eq, v = line.partition(" = ")
+        k = k.strip()
+        if not eq or "#branch" in k or "(" in k or k.startswith("@"):
+            continue
+        try:
+            vals.append((k, float(v)))
+        except ValueError:
+            continue
+    ns = "\n".join(".nodeset " + " ".join(f"v({k})={v:.6g}" for k, v in vals[i:i + 8]) for i in range(0, len(vals), 8))
+    return j.deck.replace("\n.control", "\n" + ns + "\n.control", 1)
+
+
 @contextlib.contextmanager
 def _real_bias(p=None):
     """Have the op-amp's benches take their bias from estrim_bandgap instead of the ideal source.
@@ -186,16 +236,29 @@ def _real_bias(p=None):
     def job(b, corner, pp=None, tag="", **extra):
         j = orig(b, corner, pp, tag=f"bandgap_bias/{tag}" if tag else "bandgap_bias", **extra)
         lines = []
+        # the start-up bench's op-amp takes ib_r; its header's ib then feeds nothing, and a
+        # generator on a floating output only makes the operating point harder to find
+        ramped = any(l.startswith("ibr vdd_r ib_r ") for l in j.deck.splitlines())
         for line in j.deck.splitlines():
             if line.startswith("ib vdd ibias "):
-                line = "xbg vdd vss vref_bg ibias estrim_bandgap"
+                line = "* (ideal bias source dropped: nothing uses it)" if ramped else \
+                    "xbg vdd vss vref_bg ibias estrim_bandgap"
             elif line.startswith("ibr vdd_r ib_r "):
                 line = "xbgr vdd_r vss vref_bgr ib_r estrim_bandgap"
             lines.append(line)
         text = "\n".join(lines) + "\n"
-        if "xbg vdd" not in text:
+        if "xbg vdd" not in text and "xbgr vdd_r" not in text:
             raise RuntimeError(f"op-amp bench {b}: no ideal bias source to replace")
-        j.deck = text.replace("\n.control", "\n" + bg + "\n.control", 1)
+        # the generator on the steady supply gets its nodesets (the op-amp's offset Monte Carlo ran
+        # for minutes without them); the ramped one starts from zero supply, an easy operating point
+        ns = bench.nodeset(corner.temp, "xbg", "vref_bg") + f"\n.nodeset v(ibias)={bench.VLOAD}" \
+            if "xbg vdd" in text else ""
+        # 10 GOhm per node, as in the bandgap's own benches (a netlist option: it must survive the
+        # offset Monte Carlo's `reset`, after which the generator converged to a false point, vref
+        # 0.7 V): without it the swing sweep's first point failed at ss/125 C/2.7 V
+        j.deck = text.replace("\n.control", "\n" + bg + "\n" + ns + "\n.options rshunt=1e10\n.control", 1)
+        if b == "offset_mc":
+            j.deck = _with_solution(j)
         return j
 
     obench.job = job
@@ -209,3 +272,15 @@ def opamp_on_bias(corners, p=None, mc_runs=50, quiet=False):
     from ..opamp import check as ocheck
     with _real_bias(p):
         return ocheck.run(corners, mc_runs, tag="real_bias", out_name="spec_bandgap_bias.json", quiet=quiet)
+
+
+def cli(args, corners) -> bool:
+    """`estrim spec bandgap`: --short holds the kit-paired sections at the three short corners;
+    the full run crosses every MOS x HBT x RES section at 2.7/3.3/3.6 V and runs every corner."""
+    from ... import EstrimError
+    if args.postlayout:
+        raise EstrimError("no post-layout run for the bandgap yet: its extraction bench is not written")
+    mc_runs = args.mc if args.mc is not None else (50 if args.short else 200)
+    if corners is None:
+        corners = pdk.short_grid() if args.short else pdk.full_grid()
+    return run(corners, mc_runs, cross=not args.short)[0]

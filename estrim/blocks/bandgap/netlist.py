@@ -73,10 +73,18 @@ def mismatch_params(p: dict | None = None) -> str:
     return "\n".join(f".param {n}{s}=0" for n in instances(p) for s in ("vt", "u0"))
 
 
-def include_text(p: dict | None = None, hbt_conn: dict | None = None, wrappers: bool = True) -> str:
-    """What a bench includes: wrappers (unless the op-amp's text already brings them), subckt, parameters."""
+def include_text(p: dict | None = None, hbt_conn: dict | None = None, wrappers: bool = True,
+                 broken_loop: bool = False) -> str:
+    """What a bench includes: wrappers (unless the op-amp's text already brings them), subckt, parameters.
+    broken_loop (loop-gain bench only): mnn's gate on ngl, driven from ng through an AC source."""
     parts = [mos_wrappers()] if wrappers else []
-    return "\n".join(parts + [subckt(p, hbt_conn=hbt_conn), mismatch_params(p)])
+    if broken_loop:
+        conn = dict(CONN, mnn=("pg", "ngl", "vss", "vss"))
+        sub = subckt(p, conn=conn, hbt_conn=hbt_conn).replace(
+            ".ends estrim_bandgap", "vinj ngl ng dc 0 ac 1\n.ends estrim_bandgap")
+    else:
+        sub = subckt(p, hbt_conn=hbt_conn)
+    return "\n".join(parts + [sub, mismatch_params(p)])
 
 
 KIT_DEVICES = {"mosmm_n", "mosmm_p", "rppd", "cap_cmim", "npn13G2"}

@@ -4,8 +4,11 @@ Topology (why: every HBT is diode-connected, so VCE = VBE < 1 V whatever the sup
 and the branch current is PTAT + CTAT, nearly constant, so one PMOS mirror gives both
 the reference voltage and the op-amp's bias current):
 
-  branch a: PMOS unit -> node a -> q1 (Nx=1, diode) and r2a to vss
-  branch b: PMOS unit -> node b -> r1 -> q2 (Nx=N, diode), and r2b to vss
+  branch a: PMOS unit -> node a -> q1 (U units, diode) and r2a to vss
+  branch b: PMOS unit -> node b -> r1 -> q2 (N*U units, diode), and r2b to vss
+  (every HBT is built of equal npn13G2 Nx=1 units, params "nx" = number of units: the layout's
+  common-centroid array, and the kit's mismatch is 10 % of IS per device whatever its Nx, so only
+  more devices average it: U = 4 makes the pair's VBE mismatch 2.6 mV * sqrt(1/4 + 1/32) = 1.4 mV)
   a PMOS-input OTA forces v(a) = v(b):  I = VBE/R2 + VT ln(N)/R1
   output leg: PMOS unit -> vref -> r3 to vss:  VREF = R3 (VBE/R2 + VT ln N / R1)
   bias leg:   k PMOS units -> ibias pin (the op-amp's diode m8)
@@ -37,60 +40,76 @@ T0 = 300.15
 TEMPS = [float(t) for t in np.linspace(-40, 125, 12)]
 
 CHOICE = {
-    "n_ratio": 8,           # q2 = 8 emitters of q1: a 3x3 centroid array with q1 in the middle
+    "n_ratio": 8,           # q2 = 8 times q1's emitters (issue 4: 1:8)
+    "density_ratio": 3,     # q1 branch current / q2 branch: ΔVBE = VT ln 24 = 82 mV, every mismatch 0.66x into VREF
+    "hbt_units": 8,         # q1 = 8 units, q2 = 64: with one Nx=1 q1 (and Nx=8 q2) VREF 3 sigma was 9.3 % (MC)
     "i_branch": 5e-6,       # A per branch at 27 °C: small, and half the op-amp's 10 µA bias
     "ibias_out": 10e-6,     # the op-amp's bias current (specs/opamp.toml ibias_nominal_uA)
     "vref": 1.0,            # V at 27 °C: leaves ≥ 1.7 V across the output PMOS at 2.7 V
     "gmid_mirror": 7.0,     # PMOS mirror in strong inversion: matching and low VDS sensitivity
-    "l_mirror": 5.0,        # long: gm/gds high so branch currents do not follow VDD
+    "l_mirror": 10.0,       # long: gm/gds high, and at 5 um the mirror VT mismatch was 1/3 of the MOS share of VREF spread
     "l_pair": 5.0,          # OTA pair and load: area for offset (multiplied ~R3/R1 into VREF)
     "gmid_pair": 12.0,
     "gmid_load": 7.0,
     "pair_area_um2": 200.0, # per pair device: sigma(VGS) pair ~ 6.8 mV um / sqrt(200) = 0.5 mV
-    "cc": 2e-12,            # dominant pole at the OTA output (ng)
+    "l_load": 10.0,         # OTA load mn1/mn2/mnn: at L 5 um (19 um2) its VT mismatch was the OTA's largest
+    "pd_ratio": 3,          # mpd/mnn carry 3 branch currents: pg's pole (gm_mpd over every mirror gate) 2.5x higher
+    "cc": 8e-12,            # OTA output: the dominant pole; 2 pF left 26-45 deg of loop phase margin (pg pole ~2 MHz)
     "rppd_w": 1.0,          # µm: wide enough for 0.7 % pair matching (kit notes, 1x10 µm)
     "r_seg_max": 100.0,     # µm per rppd segment: a layout-friendly serpentine unit
     "su_pullup": {"w": 0.3, "l": 10.0},   # two in series: about the weakest PMOS the model allows
     "su_sense": {"w": 2.0, "l": 1.0},     # sinks the pull-up with vref at ~1 V at every corner
-    "su_injector": {"w": 2.0, "l": 1.0},
+    "su_injector": {"w": 0.3, "l": 10.0},  # weak: a W=2/L=1 injector pulled pg so far that vref overshot to 2 V and relaxed (oscillated)
 }
+
+
+# per-unit diode currents at 27 °C (PTAT-scaled with temperature) at which one Nx=1 unit's VBE(T)
+# is measured; the analysis interpolates in ln(I) at the currents the design gives each unit
+I_UNIT = [2e-8, 5e-8, 1e-7, 2e-7, 5e-7, 1e-6, 2e-6, 5e-6]
 
 
 def _kit_deck(hbt: str) -> str:
     c = pdk.Corner({"typ": "tt", "wcs": "ss", "bcs": "ff"}[hbt], 27.0, 3.3)
-    n = CHOICE["n_ratio"]
-    lines = ["* bandgap sizing: npn13G2 VBE(T) at a PTAT current, rppd sheet and heads", c.lib_lines(),
-             "iq1 0 c1 dc 2u", "xq1 c1 c1 0 0 npn13G2 Nx=1",
-             "iq2 0 c2 dc 2u", f"xq2 c2 c2 0 0 npn13G2 Nx={n}",
-             "vr1 r1 0 dc 1", "xr1 r1 0 0 rppd w=1u l=10u",
-             "vr2 r2 0 dc 1", "xr2 r2 0 0 rppd w=1u l=100u",
-             ".control"]
+    lines = ["* bandgap sizing: npn13G2 unit VBE(T) at PTAT currents, rppd sheet and heads", c.lib_lines()]
+    for k in range(len(I_UNIT)):
+        lines += [f"iq{k} 0 c{k} dc 1u", f"xq{k} c{k} c{k} 0 0 npn13G2 Nx=1"]
+    lines += ["vr1 r1 0 dc 1", "xr1 r1 0 0 rppd w=1u l=10u",
+              "vr2 r2 0 dc 1", "xr2 r2 0 0 rppd w=1u l=100u",
+              ".control"]
     for t in TEMPS:
-        # 2 µA at 27 °C scaled with absolute temperature: the current the bandgap gives its diodes
-        i = 2e-6 * (t + 273.15) / T0
-        lines += [f"option temp={t}", f"alter iq1 dc = {i:.6e}", f"alter iq2 dc = {i:.6e}", "op",
-                  'echo "@@ vbe1 $&v(c1)"', 'echo "@@ vbe2 $&v(c2)"',
-                  'let g1 = -1/i(vr1)', 'let g2 = -1/i(vr2)', 'echo "@@ r10 $&g1"', 'echo "@@ r100 $&g2"']
+        lines += [f"option temp={t}"]
+        for k, i0 in enumerate(I_UNIT):
+            lines += [f"alter iq{k} dc = {i0 * (t + 273.15) / T0:.6e}"]
+        lines += ["op"] + [f'echo "@@ vbe{k} $&v(c{k})"' for k in range(len(I_UNIT))]
+        lines += ['let g1 = -1/i(vr1)', 'let g2 = -1/i(vr2)', 'echo "@@ r10 $&g1"', 'echo "@@ r100 $&g2"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def kit_facts() -> dict:
-    """VBE(T) of q1 and q2 at each HBT corner (the pdk pairing picks hbt with the MOS corner),
-    the rppd sheet and heads at typical, and the rppd sheet spread of the corners."""
+    """One npn13G2 unit's VBE(T) at each per-unit current of I_UNIT and each HBT corner, the rppd
+    sheet and heads at typical, and the rppd sheet of each RES corner."""
     jobs = [Job(f"bandgap sizing hbt_{h}", _kit_deck(h), BUILD / "bandgap" / "size" / h) for h in pdk.HBT_CORNERS]
     run_many(jobs, label="bandgap", quiet=True)
     i27 = int(np.argmin(np.abs(np.array(TEMPS) - 27)))
-    out = {"temps": TEMPS, "iq_ref": 2e-6, "hbt": {}, "sheet": {}}
+    out = {"temps": TEMPS, "i_unit": I_UNIT, "hbt": {}, "sheet": {}}
     for h, j in zip(pdk.HBT_CORNERS, jobs):
         r = j.results
-        out["hbt"][h] = {"vbe1": r["vbe1"], "vbe2": r["vbe2"]}
+        out["hbt"][h] = [r[f"vbe{k}"] for k in range(len(I_UNIT))]
         r10, r100 = r["r10"][i27], r["r100"][i27]
         out["sheet"][h] = (r100 - r10) / 90.0
         if h == "typ":
             out["rppd_sheet"], out["rppd_heads"] = out["sheet"][h], r10 - 10 * out["sheet"][h]
-    out["vbe1"], out["vbe2"] = out["hbt"]["typ"]["vbe1"], out["hbt"]["typ"]["vbe2"]
     return out
+
+
+def vbe_at(f: dict, hbt: str, i_unit: float) -> np.ndarray:
+    """VBE(T) of one unit at i_unit (at 27 °C, PTAT-scaled), interpolated in ln(I) between measured currents."""
+    x = np.log(np.array(f["i_unit"]))
+    if not x[0] <= math.log(i_unit) <= x[-1]:
+        raise EstrimError(f"bandgap sizing: {i_unit:.3g} A per HBT unit is outside the measured {f['i_unit'][0]:.0e}..{f['i_unit'][-1]:.0e} A")
+    v = np.array(f["hbt"][hbt])       # [current, temperature]
+    return np.array([np.interp(math.log(i_unit), x, v[:, t]) for t in range(v.shape[1])])
 
 
 def box_ppm(v: np.ndarray, temps) -> float:
@@ -114,36 +133,43 @@ def size(verbose: bool = True, facts: dict | None = None) -> dict:
     tk = temps + 273.15
     vt = K_Q * tk
     n = c["n_ratio"]
-    vbe_ref = np.array(f["vbe1"])
-    dvbe_sim = vbe_ref - np.array(f["vbe2"])
-    if np.max(np.abs(dvbe_sim - vt * math.log(n))) > 10e-3:
+    pr_, u = c["density_ratio"], c["hbt_units"]
+    i27 = int(np.argmin(np.abs(temps - 27)))
+
+    # q1 (u units) carries density_ratio times the PTAT current iq of q2 (N u units): ΔVBE ~ VT ln(N p),
+    # taken from the measured unit VBEs at the very currents, so that the kit's departures from the
+    # ideal diode law at low current density are in it (+2 to +4 mV at 27..125 °C at N p = 16)
+    def diodes(hbt, iq, scale=1.0):
+        v1 = vbe_at(f, hbt, pr_ * iq / u * scale)
+        return v1, v1 - vbe_at(f, hbt, iq / (n * u) * scale)
+
+    v_chk, d_chk = diodes("typ", 1.5e-6)
+    if np.max(np.abs(d_chk - vt * math.log(n * pr_))) > 10e-3:
         raise EstrimError("npn13G2 ΔVBE departs from VT ln N by > 10 mV: the kit is not what this analysis assumes")
 
-    # The PTAT share iq of the branch current sets VBE; fixed point: iq = I_branch * VT lnN / (VBE/k + VT lnN)
-    iq = f["iq_ref"]
-    for _ in range(4):
-        vbe = vbe_ref + vt * math.log(iq / f["iq_ref"])  # same PTAT shape, shifted by the log of the current
-
-        # the measured ΔVBE, not VT ln N: npn13G2's emitter scaling is not exactly Nx (a few mV at 125 °C)
-        def drift(k):
-            return box_ppm(vbe / k + dvbe_sim, temps)
+    # The PTAT share iq of the branch current sets VBE; fixed point: iq = I_branch * ΔVBE / (VBE/k + ΔVBE)
+    iq = 1.5e-6
+    for _ in range(6):
+        vbe, dvbe_sim = diodes("typ", iq)
 
         # Every current scales with 1/R, so a RES corner moves VBE by VT ln(R_typ/R): a PTAT term that
         # tilts VREF by ~8 ppm/C; the HBT corners move VBE(T) itself.  k is chosen for the worst of
         # the HBT x RES combinations (minimax), not for typical.
         def worst(k):
             w = 0.0
-            for h, d in f["hbt"].items():
-                dv = np.array(d["vbe1"]) - np.array(d["vbe2"])
+            for h in f["hbt"]:
                 for rs in f["sheet"].values():
-                    v = np.array(d["vbe1"]) + vt * math.log(iq / f["iq_ref"] * f["rppd_sheet"] / rs)
+                    v, dv = diodes(h, iq, f["rppd_sheet"] / rs)
                     w = max(w, box_ppm(v / k + dv, temps))
             return w
         k = minimize_scalar(worst, bounds=(2, 30), method="bounded").x
-        i27 = int(np.argmin(np.abs(temps - 27)))
         ptat27, ctat27 = dvbe_sim[i27], vbe[i27] / k
         iq = c["i_branch"] * ptat27 / (ptat27 + ctat27)
+    # R2/R1 is continuous (equal segments within each resistor, lengths differing between them):
+    # the minimax drift moves 10 ppm/C per 0.8 % of R2/R1, so whole unit segments (steps of several
+    # per cent at a layout-sized count) were tried and gave 37.6 instead of 32.6 ppm/C predicted.
     r1 = dvbe_sim[i27] / iq
+    vbe, dvbe_sim = diodes("typ", iq)
     r2 = k * r1
     r3 = c["vref"] / c["i_branch"]
     shape = vbe / k + dvbe_sim
@@ -151,7 +177,7 @@ def size(verbose: bool = True, facts: dict | None = None) -> dict:
 
     sh, hd, w = f["rppd_sheet"], f["rppd_heads"], c["rppd_w"]
     res = {}
-    for name, val in (("r1", r1), ("r2a", r2), ("r2b", r2), ("r3", r3)):
+    for name, val in (("r1", r1), ("r2a", r2 / pr_), ("r2b", r2), ("r3", r3)):
         nseg, l = _seg(val, sh, hd * 1.0 / w, w)
         res[name] = {"w": w, "l": l, "nseg": nseg, "value": val}
 
@@ -171,21 +197,23 @@ def size(verbose: bool = True, facts: dict | None = None) -> dict:
     w_pair_tot = max(i_pair / dpair["idw"], c["pair_area_um2"] / c["l_pair"])
     m_pair = max(2, math.ceil(w_pair_tot / 10 - 1e-9))
     w_pair = round(round(w_pair_tot / m_pair / GRID) * GRID, 4)
-    wl, ml, dl = unit(n27, c["l_pair"], c["gmid_load"], i_pair)
+    wl, ml, dl = unit(n27, c["l_load"], c["gmid_load"], i_pair)
 
     devs = {}
     def put(name, typ, w_, l_, m_):
         devs[name] = {"type": typ, "w": w_, "l": l_, "ng": 1, "m": m_}
-    for name in ("mpa", "mpb", "mpo", "mpd", "mpt"):
+    put("mpd", "p", wp, c["l_mirror"], mp * c["pd_ratio"])
+    for name in ("mpb", "mpo", "mpt"):
         put(name, "p", wp, c["l_mirror"], mp)
+    put("mpa", "p", wp, c["l_mirror"], mp * pr_)
     put("mpbias", "p", wp, c["l_mirror"], mp * k_bias)
     put("mp1", "p", w_pair, c["l_pair"], m_pair)
     put("mp2", "p", w_pair, c["l_pair"], m_pair)
-    put("mn1", "n", wl, c["l_pair"], ml)
-    put("mn2", "n", wl, c["l_pair"], ml)
+    put("mn1", "n", wl, c["l_load"], ml)
+    put("mn2", "n", wl, c["l_load"], ml)
     # mnn carries the mpd leg (one branch current): two load units, so at equal VGS the OTA
     # output sits where its load diode does and the OTA has no systematic offset
-    put("mnn", "n", wl, c["l_pair"], 2 * ml)
+    put("mnn", "n", wl, c["l_load"], 2 * ml * c["pd_ratio"])
     # Start-up senses vref: in the zero-current state and in Banba's second state (q1/q2 off, the
     # branch current only in r2, vref ~ 0.25 V) vref is below an NMOS threshold, so mnk is off, the
     # weak always-on stack mpsu1/mpsu2 lifts sj and mnsu pulls pg down; with vref at ~1 V mnk holds
@@ -195,7 +223,8 @@ def size(verbose: bool = True, facts: dict | None = None) -> dict:
     put("mpsu2", "p", su["w"], su["l"], 1)
     put("mnk", "n", c["su_sense"]["w"], c["su_sense"]["l"], 1)
     put("mnsu", "n", c["su_injector"]["w"], c["su_injector"]["l"], 1)
-    hbts = {"q1": {"nx": 1}, "q2": {"nx": n}}
+    u = c["hbt_units"]
+    hbts = {"q1": {"nx": u}, "q2": {"nx": n * u}}   # nx: number of Nx=1 units
 
     side = round(round(math.sqrt(c["cc"] / 1.5e-15) / GRID) * GRID, 4)
     # Loop gain: OTA gain x (gm_n/gm_pd) x gm_p x (Z_b - Z_a); Z from the diode re = VT/iq
@@ -208,19 +237,23 @@ def size(verbose: bool = True, facts: dict | None = None) -> dict:
     # VREF sensitivity to the OTA offset: dI = Vos/(R1+re) ... into R3
     g_off = r3 / (r1 + re) * (1 + 0)  # first order
     sig_pair = 6.8e-3 / math.sqrt(w_pair * m_pair * c["l_pair"])
-    sig_load = 10.0e-3 / math.sqrt(wl * ml * c["l_pair"]) * c["gmid_load"] / c["gmid_pair"]
+    sig_load = 10.0e-3 / math.sqrt(wl * ml * c["l_load"]) * c["gmid_load"] / c["gmid_pair"]
     sig_vos = math.hypot(sig_pair, sig_load)
-    i_total = c["i_branch"] * 6 + c["ibias_out"]
+    # kit: IS 10 % per device, flat in Nx -> sigma(VBE) = VT * 0.1 per unit, averaged over the units
+    sig_hbt = vt[i27] * 0.1 * math.sqrt(1 / u + 1 / (n * u))
+    sig_vref_hbt = r3 / r1 * sig_hbt
+    i_total = c["i_branch"] * (5 + pr_ - 1 + c["pd_ratio"]) + c["ibias_out"]
 
     out = {
         "generated_by": "estrim.blocks.bandgap.size (hand analysis); do not edit by hand",
         "ibias_out": k_bias * c["i_branch"], "devices": devs, "hbts": hbts, "resistors": res,
         "cc": {"w": side, "l": side, "value": c["cc"]},
         "choices": c,
-        "kit_facts": {"rppd_sheet": sh, "rppd_heads": hd, "vbe1_27C": float(np.interp(27, temps, vbe_ref))},
+        "kit_facts": {"rppd_sheet": sh, "rppd_heads": hd, "vbe1_27C": float(vbe[i27])},
         "predicted": {"k_r2_r1": k, "r1": r1, "r2": r2, "r3": r3, "iq_27C_uA": iq * 1e6,
                       "drift_ppm": pred_drift, "drift_worst_ppm": worst(k), "vref": c["vref"],
                       "loop_gain_db": 20 * math.log10(loop), "vref_sigma_mv": g_off * sig_vos * 1e3,
+                      "vref_sigma_hbt_mv": sig_vref_hbt * 1e3,
                       "current_ua": i_total * 1e6},
     }
     if verbose:
@@ -229,6 +262,7 @@ def size(verbose: bool = True, facts: dict | None = None) -> dict:
               f"iq = {iq*1e6:.2f} uA of {c['i_branch']*1e6:.1f} uA")
         print(f"predicted drift {pred_drift:.1f} ppm/C typical, {pr['drift_worst_ppm']:.1f} worst HBT x RES corner, "
               f"loop gain {pr['loop_gain_db']:.0f} dB, sigma(VREF) from OTA offset {pr['vref_sigma_mv']:.2f} mV, "
+              f"from the HBTs {pr['vref_sigma_hbt_mv']:.2f} mV, "
               f"current {pr['current_ua']:.0f} uA incl. {out['ibias_out']*1e6:.0f} uA bias")
         for kk, d in devs.items():
             print(f"  {kk}: {d['type']}mos w={d['w']}u l={d['l']}u m={d['m']}")

@@ -1,30 +1,25 @@
 {% include '_header.j2' %}
-* One session: every temperature, and at each the supply swept from 3.3 V down to 2.7 V and up to 3.6 V.
-* A DC sweep carries its solution from point to point: a plain op from scratch at 2.7 V and -40 C
-* does not converge with this loop, the continuation from 3.3 V does.
+* One session, one `dc temp` sweep per supply and direction: from 27 C down to -40 C and from 27 C up
+* to 125 C in 1 C steps, each point starting from its neighbour's solution.  Each analysis starts
+* afresh from junction guesses and the nodesets below, and 27 C is where that converges at every
+* section; `op`/`dc vdd` runs at -40 C or 92 C from scratch were seen to fail or land Newton in a
+* false point (q2 VBE 35 mV low, vref 1.19 V).  One deck per supply: the nodesets follow vdd.
+* Reported: the down sweep (27 .. -40 C), then the up sweep (27 .. 125 C).
 x1 vdd vss vref ibias estrim_bandgap
-* A convergence aid near the intended state; whether the circuit reaches it from zero is the start-up bench's job.
-.nodeset v(x1.a)=0.65 v(x1.b)=0.65 v(vref)=1.0 v(x1.ng)=0.85 v(x1.sj)=0
+{% include '_nodeset.j2' %}
 .control
-* 10 GOhm from every node to ground (0.1 nA at vref, 2e-5 of the leg current): without it Newton
-* finds a singular matrix in the rppd internal nodes on the first point of a sweep at -40 C.
-option rshunt=1e10
 {% set quants = [('vref', 'v(vref)'), ('iout', 'i(vbl)'), ('idd', 'i(vdd)')] %}
 {% for n in nodes %}{% set _ = quants.append(('node_' ~ n|replace('.', '_'), 'v(' ~ n ~ ')')) %}{% endfor %}
-{% for t in temps %}
-option temp={{ t }}
-dc vdd 3.3 2.7 -0.1
-{% for idx in (6, 0) %}
+{% for sweep in ('27 -40 -1', '27 125 1') %}
+dc temp {{ sweep }}
+let i = 0
+while i < length(v(vref))
 {% for k, e in quants %}
-let q = {{ e }}[{{ idx }}]
-echo "@@ {{ k }} $&q"
+  let q = {{ e }}[i]
+  echo "@@ {{ k }} $&q"
 {% endfor %}
-{% endfor %}
-dc vdd 3.3 3.6 0.1
-{% for k, e in quants %}
-let q = {{ e }}[3]
-echo "@@ {{ k }} $&q"
-{% endfor %}
+  let i = i + 1
+end
 destroy all
 {% endfor %}
 .endc

@@ -2,9 +2,8 @@
 {% include '_header.j2' %}
 * Supply ripple to vref and to the bias current at 1 kHz.
 x1 vdd vss vref ibias estrim_bandgap
+{% include '_nodeset.j2' %}
 .control
-* 10 GOhm from every node to ground: a convergence aid, 2e-5 of the leg currents
-option rshunt=1e10
 ac lin 1 1k 1k
 let psrr = -20*log10(mag(v(vref)))
 let ib_ripple = mag(i(vbl))

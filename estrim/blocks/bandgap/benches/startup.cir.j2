@@ -12,10 +12,8 @@ xz vz vss vref_z ib_z estrim_bandgap
 vbls ib_s 0 dc {{ vload }}
 vblf ib_f 0 dc {{ vload }}
 vblz ib_z 0 dc {{ vload }}
-.ic v(xz.pg)={{ vdd }} v(xz.ng)=0 v(xz.a)=0 v(xz.b)=0 v(xz.c2)=0 v(xz.x)=0 v(xz.tail)={{ vdd }} v(vref_z)=0 v(xz.sj)=0
+.ic v(xz.pg)={{ vdd }} v(xz.ng)=0 v(xz.a)=0 v(xz.b)=0 v(xz.c2)=0 v(xz.x)=0 v(xz.tail)={{ vdd }} v(vref_z)=0 v(xz.sj)=0 v(xz.sp)={{ vdd }}
 .control
-* 10 GOhm from every node to ground: a convergence aid, 2e-5 of the leg currents
-option rshunt=1e10
 tran {{ t_stop / 4000 }} {{ t_stop }} uic
 wrdata startup.txt v(vref_s) v(vref_f) v(vref_z)
 echo "@@ done 1"
