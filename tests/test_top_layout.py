@@ -100,12 +100,17 @@ def _area_limit_um2():
 def test_area_within_the_brief_row(built):
     info, _ = built
     print(f"top: {info['width_um']:.1f} x {info['height_um']:.1f} um = {info['area_um2']:.0f} um2 ({info['floorplan']})")
-    assert info["floorplan"] == "under"
     assert info["area_um2"] <= _area_limit_um2()
 
 
-def test_area_check_catches_the_stacked_floorplan(tmp_path):
-    # the op-amp on top of the right-hand stack: the same blocks and routing, a taller box
-    info = layout.build_layout(out=tmp_path / "estrim_top.gds", plan="stack")
-    assert info["floorplan"] == "stack"
+def test_area_check_catches_a_loose_floorplan(tmp_path):
+    info = layout.build_layout(out=tmp_path / "estrim_top.gds", fault="spread")
     assert info["area_um2"] > _area_limit_um2()
+
+
+def test_floorplan_choice():
+    # heights of the committed blocks: the op-amp goes under the fuse when that column is lower
+    h = {"bandgap": 261.6, "trimdac": 173.7, "opamp": 98.9}
+    assert layout.floorplan(416.9, h) == "under"
+    assert layout.floorplan(600.0, h) == "stack"
+    assert layout.floorplan(480.0, h) == "stack"     # 538 stacked against 581 under

@@ -16,7 +16,8 @@ columns on the bottom edge.  Column widths follow the widest block pin of the ne
 
 Planted faults: "short_f0_f1" bridges two adjacent fuse-output columns on Metal3; "open_ibias"
 leaves out the trim DAC's ibias stub (both for LVS); "m4_space" adds a Metal4 scrap closer than
-the kit's Metal4 space (M4.b) to a stub (for DRC).
+the kit's Metal4 space (M4.b) to a stub (for DRC); "spread" sets the blocks SPREAD apart (for the
+area row).
 """
 from __future__ import annotations
 
@@ -32,7 +33,7 @@ from ...layout.kit import PIN_DT, PIN_TEXT_DT, Canvas, rules, snap
 from . import netlist as top_netlist
 
 TOP = "estrim_top"
-FAULTS = (None, "short_f0_f1", "open_ibias", "m4_space")
+FAULTS = (None, "short_f0_f1", "open_ibias", "m4_space", "spread")
 # schematic cell of each instance -> block package (whose layout.TOP is the layout cell)
 BLOCK_OF = {"estrim_bandgap": "bandgap", "estrim_fuse8": "fuse", "estrim_trimdac": "trimdac",
             "estrim_opamp_trim": "opamp"}
@@ -40,6 +41,7 @@ STACK = ("bandgap", "trimdac", "opamp")      # right column, bottom up
 # Between block outlines: a block's n-well may reach its outline (op-amp top, trim DAC top and left),
 # so the kit's n-well space (NW.b, 1.8 um, two wells of different nets) plus grid margin.
 BLOCK_GAP = 2.0
+SPREAD = 60.0       # the "spread" fault's block gap: a floorplan far too loose for the area row
 MIN_W = 0.3          # narrowest column/stub: Via3 plus end-cap enclosure (Router.wire)
 
 
@@ -104,11 +106,10 @@ def _blocks(work: Path) -> dict:
     return out
 
 
-def floorplan(fuse_h: float, h: dict) -> str:
+def floorplan(fuse_h: float, h: dict, g: float = BLOCK_GAP) -> str:
     """"stack": bandgap, trim DAC and op-amp all right of the channel; "under": the op-amp below the
     fuse.  Whichever gives the lower bounding box (the widths are the same: the bandgap sets the right
     column's, the fuse the left's, and the op-amp is narrower than both)."""
-    g = BLOCK_GAP
     stack = max(fuse_h, h["bandgap"] + h["trimdac"] + h["opamp"] + 2 * g)
     under = max(fuse_h + g + h["opamp"], h["bandgap"] + h["trimdac"] + g)
     return "stack" if stack <= under else "under"
@@ -146,12 +147,13 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, plan: 
     trans = {"fuse": db.DTrans(-fb.left, -fb.bottom)}
     fuse_box = fb.transformed(trans["fuse"])
     box = {b: cells[b].dbbox() for b in STACK}
-    plan = plan or floorplan(fuse_box.height(), {b: box[b].height() for b in STACK})
+    g = SPREAD if fault == "spread" else BLOCK_GAP
+    plan = plan or floorplan(fuse_box.height(), {b: box[b].height() for b in STACK}, g)
     stack = list(STACK) if plan == "stack" else [b for b in STACK if b != "opamp"]
     left_box = db.DBox(fuse_box)
     if "opamp" not in stack:
         ob = box["opamp"]
-        trans["opamp"] = db.DTrans(db.DVector(snap(fuse_box.right - ob.right), snap(-BLOCK_GAP - ob.top)))
+        trans["opamp"] = db.DTrans(db.DVector(snap(fuse_box.right - ob.right), snap(-g - ob.top)))
         left_box += ob.transformed(trans["opamp"])
     # The channel starts a wide-metal space past the left column's Metal3, not past its outline:
     # the channel holds only Metal3 columns and Via3, so it may lie over the blocks' own lower layers.
@@ -165,16 +167,16 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, plan: 
     hs = [box[b].height() for b in stack]
     fo = [snap(bx.center().y) for n, ts in nets.items() for b, bp in ts if b == "fuse" and n.startswith("f")
           for bx in [max(bpins["fuse"][bp], key=lambda q: q.height()).transformed(trans["fuse"])]]
-    stack_h = sum(hs) + BLOCK_GAP * (len(hs) - 1)
+    stack_h = sum(hs) + g * (len(hs) - 1)
     y = (sum(fo) / len(fo) if fo else fuse_box.center().y) - stack_h / 2
     # inside the left column's height when it fits: the bounding box is then that height
     y = snap(max(left_box.bottom, min(y, left_box.top - stack_h)))
     for b in stack:
         bb = box[b]
         m3 = metal3(cv, cells[b], db.DTrans())
-        d = max(ch_right + WIDE_SPACE + m3.right, left_box.right + BLOCK_GAP + bb.right)
+        d = max(ch_right + WIDE_SPACE + m3.right, left_box.right + g + bb.right)
         trans[b] = db.DTrans(db.DTrans.M90, db.DVector(snap(d + 0.0025), snap(y - bb.bottom)))
-        y = snap(y + bb.height() + BLOCK_GAP)
+        y = snap(y + bb.height() + g)
     for b, t in trans.items():
         cv.top.insert(db.DCellInstArray(cells[b].cell_index(), t))
 
