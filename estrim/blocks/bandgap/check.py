@@ -8,7 +8,7 @@ from collections import defaultdict
 
 import numpy as np
 
-from ... import pdk
+from ... import EstrimError, pdk
 from ...spice import montecarlo as mc
 from ...spice.run import Job, run as run_job, run_many
 from .. import spec
@@ -67,7 +67,14 @@ def _settle(path, col, final, band, t_from):
     return max(0.0, float(t[out[-1] + 1] - t_from))
 
 
-def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_conn=None):
+# Planted fault for the rating check: q2's collectors moved from their diode node to vdd, so
+# every q2 unit sees VCE = VDD (up to 3.6 V, over the 1.6 V rating) while the core still runs.
+FAULTS = {"vce_collector_on_vdd": dict(netlist.HBT_CONN, q2=("vdd",) + netlist.HBT_CONN["q2"][1:])}
+
+
+def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_conn=None, ratings_only=False):
+    """ratings_only: the drift sweeps alone (they carry the VCE/VBC/MOS rating rows); the table then
+    lists the other rows as not measured."""
     p = p or netlist.params()
     cross = len(corners) > len(pdk.SHORT_CORNERS) if cross is None else cross
     secs = drift_sections(corners, cross)
@@ -75,7 +82,7 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
     # one deck per section and supply (its nodesets follow vdd), each a `dc temp` sweep
     drift_jobs = [bench.job("drift", s, 27.0, v, **kw) for s in secs for v in SUPPLIES]
     su_jobs = [bench.job("startup", bench.Sections(c.mos), c.temp, c.vdd, t_slow=T_SLOW, t_fast=T_FAST,
-                         t_stop=T_STOP, **kw) for c in corners]
+                         t_stop=T_STOP, **kw) for c in corners] if not ratings_only else []
     for j in su_jobs:
         j.timeout = 300.0
     t0 = time.time()
@@ -92,12 +99,12 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
                 for n in bench.NODES if n not in ("vdd", "ibias")}
 
     psrr_jobs = [bench.job("psrr", bench.Sections(c.mos), c.temp, c.vdd, ns=start(bench.Sections(c.mos), c.temp, c.vdd),
-                           **kw) for c in corners]
+                           **kw) for c in corners] if not ratings_only else []
     loop_jobs = [bench.job("loop", bench.Sections(c.mos), c.temp, c.vdd, ns=start(bench.Sections(c.mos), c.temp, c.vdd),
-                           **kw) for c in corners]
+                           **kw) for c in corners] if not ratings_only else []
     typ = pdk.parse_corner("tt_27C_3v3")
     mc_jobs = [bench.job("mc", bench.Sections("tt"), typ.temp, typ.vdd, mismatch=True, seed=MC_SEED, n_runs=mc_runs,
-                         ns=start(bench.Sections("tt"), typ.temp, typ.vdd), **kw)] if mc_runs else []
+                         ns=start(bench.Sections("tt"), typ.temp, typ.vdd), **kw)] if mc_runs and not ratings_only else []
     run_many(psrr_jobs + loop_jobs + mc_jobs, label="bandgap", quiet=quiet)
     wall = time.time() - t0
 
@@ -179,10 +186,15 @@ def print_ratings(extras):
         print(f"  {q}: VCE {v['vce']:.3f} V, VBC (forward) {v['vbc_fwd']:.3f} V, VCB (reverse) {v['vcb_rev']:.3f} V")
 
 
-def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cross=None, hbt_conn=None,
-        opamp=True):
-    """The bandgap table; with opamp=True also the op-amp's table on this generator's bias (in extras)."""
-    measured, extras = measure(corners, p, mc_runs, tag=tag, quiet=quiet, cross=cross, hbt_conn=hbt_conn)
+def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cross=None, fault=None,
+        opamp=True, ratings_only=False):
+    """The bandgap table; with opamp=True also the op-amp's table on this generator's bias (in extras).
+    fault: a key of FAULTS, planted in the simulated netlist."""
+    if fault is not None and fault not in FAULTS:
+        raise EstrimError(f"unknown bandgap fault '{fault}': one of {', '.join(FAULTS)}")
+    hbt_conn = FAULTS[fault] if fault else None
+    measured, extras = measure(corners, p, mc_runs, tag=tag, quiet=quiet, cross=cross, hbt_conn=hbt_conn,
+                               ratings_only=ratings_only)
     if opamp:
         ok_o, rows_o, ex_o = opamp_on_bias(corners, p, quiet=quiet)
         extras["opamp_on_bias"] = {"ok": ok_o, "rows": rows_o, "wall_s": ex_o["wall_s"]}
@@ -192,7 +204,7 @@ def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cro
                                 f"{len(extras['drift_sections'])} MOS x HBT x RES sections x 3 supplies, "
                                 f"MC {mc_runs} runs (seed {MC_SEED})")
     print_ratings(extras)
-    if mc_runs:
+    if extras["mc"]:
         s = extras["mc"]["vref_mV"]
         print(f"vref MC: mean {s['mean']:.2f} mV, sigma {s['sigma']:.2f} mV; ibias sigma "
               f"{extras['mc']['ibias_uA']['sigma']:.3f} uA")
@@ -277,7 +289,6 @@ def opamp_on_bias(corners, p=None, mc_runs=50, quiet=False):
 def cli(args, corners) -> bool:
     """`estrim spec bandgap`: --short holds the kit-paired sections at the three short corners;
     the full run crosses every MOS x HBT x RES section at 2.7/3.3/3.6 V and runs every corner."""
-    from ... import EstrimError
     if args.postlayout:
         raise EstrimError("no post-layout run for the bandgap yet: its extraction bench is not written")
     mc_runs = args.mc if args.mc is not None else (50 if args.short else 200)
