@@ -76,9 +76,9 @@ def connections(text: str | None = None) -> tuple[list[str], dict]:
 
 
 def routed_nets(pins, inst) -> dict[str, list[tuple[str, str]]]:
-    """net -> [(block, block pin)] for every net that needs a wire.  A net of one block pin that is no
-    top pin (the reserved fuse outputs, vref) still gets a short labelled column: it is a net of
-    estrim_top, and LVS compares net for net, so the layout's top level has to hold it too."""
+    """net -> [(block, block pin)] for every net of estrim_top.  A net of one block pin that is no
+    top pin (the reserved fuse outputs, vref) is still listed: LVS compares net for net, so the
+    layout's top level has to hold it too (build_layout labels it in place)."""
     terms: dict[str, list] = {}
     for block, conn in inst.values():
         for bp, net in conn.items():
