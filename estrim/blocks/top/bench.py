@@ -12,13 +12,18 @@ from ..fuse import netlist as fuse_netlist
 from . import netlist
 
 HERE = Path(__file__).resolve().parent / "benches"
-# Supply ramp, then POR + read (< 5 us by the fuse spec) + the bandgap's and the buffer's settling;
+# Supply ramp, then POR + read (< 5 us by the fuse spec) + the bandgap's start-up (up to ~25 us at
+# ss/125 C by its own spec) and the buffer's settling;
 # the offset and the steady current are averages over the last T_AVG.
 T_RAMP = 5e-6
-T_STOP = 30e-6
+T_STOP = 50e-6
 T_AVG = 2e-6
-T_STEP = 20e-9
+T_STEP = 100e-9
 C_LOAD = "5p"
+# When a transient stops short (time step too small at a switching edge: seen in the bandgap's HBTs
+# during the ramp at ff/-40 C), the same part is powered up again on a slightly different supply
+# ramp; integrator options did not move the stall, the ramp does.  The attempt used is reported.
+RETRIES = [T_RAMP, 4e-6, 6e-6, 3e-6]
 
 
 @dataclass
@@ -47,7 +52,7 @@ def job(corner: Corner, runs: list[Run], name: str, tag: str = "", dut: str | No
     intact, _ = bands()
     deck = render(HERE / "power_up.cir.j2", bench=name, corner=corner, dut=dut or netlist.text(bench_links=True),
                   runs=runs, links_intact=intact, t_ramp=T_RAMP, t_stop=T_STOP, t_avg=T_AVG, t_step=T_STEP,
-                  c_load=C_LOAD, mismatch=mismatch, wave=wave)
+                  c_load=C_LOAD, mismatch=mismatch, wave=wave, retries=RETRIES)
     run_dir = BUILD / "top" / "runs" / (f"{tag}/" if tag else "") / corner.name / name
     return Job(f"top {corner.name} {name}", deck, run_dir, timeout=3600.0)
 
@@ -59,6 +64,6 @@ def results(j: Job, n_runs: int, vdd: float) -> list[dict]:
     out = []
     for k in range(n_runs):
         g = lambda key: r.get(f"r{k}_{key}", [float("nan")])[0]
-        out.append({"off": g("off"), "idd": -g("idd"), "ipk": -g("ipk"), "tdone": g("tdone"),
+        out.append({"attempt": g("attempt"), "tend": g("tend"), "vref": g("vref"), "vrefpp": g("vrefpp"), "off": g("off"), "idd": -g("idd"), "ipk": -g("ipk"), "tdone": g("tdone"),
                     "bits": [(1 if g(f"b{i}") > vdd / 2 else 0) if g(f"b{i}") == g(f"b{i}") else -1 for i in range(8)]})
     return out

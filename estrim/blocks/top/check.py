@@ -54,6 +54,13 @@ def _collect(pairs, n, vdd):
     return out
 
 
+def _unsettled(r: dict) -> bool:
+    """The power-up did not reach its operating point inside the averaging window: the bandgap's
+    output is more than 5 % from 1 V or still moving by more than 10 mV, or the run reported nothing."""
+    v, pp = r["vref"], r["vrefpp"]
+    return not (v == v and pp == pp and abs(v - 1.0) <= 0.05 and pp <= 0.01 and r["off"] == r["off"])
+
+
 def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swapped: bool = False,
             opamp_pex: dict | None = None):
     if mc_runs < 2:
@@ -79,10 +86,12 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
 
     codes = {}
     untrimmed_tc = {}
+    unsettled = {}
     for m, tc in tcs.items():
         (v,), _ = dac_check._sweep(sweeps[m], 1)
         transfer = {c: float(v[i] - v[trim.FULL]) for i, (c, _) in enumerate(dac_bench.CODES)}
         res = _collect(p1[m], mc_runs, tc.vdd)
+        unsettled[tc.name] = sum(_unsettled(r) for r in res)
         offs = np.array([r["off"] for r in res]) * 1e3
         if not np.all(np.isfinite(offs)):
             raise EstrimError(f"top: untrimmed power-up at {tc.name} gave no offset for "
@@ -107,6 +116,7 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     for c in corners:
         pairs, n = p2[c.name]
         res = _collect(pairs, n, c.vdd)
+        unsettled[c.name] = unsettled.get(c.name, 0) + sum(_unsettled(r) for r in res)
         same = c.name == tcs[c.mos].name
         step = 1 if same else 2
         unt = untrimmed_tc[c.mos] if same else np.array([res[2 * i]["off"] for i in range(mc_runs)]) * 1e3
@@ -126,6 +136,9 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
                          "bits": r["bits"]}
         m["total_current"][name] = r["idd"] * 1e6
         m["readback"][name] = m["readback"].get(name, 0) + int(r["bits"] != NOMINAL_BITS)
+        unsettled[name] = unsettled.get(name, 0) + int(_unsettled(r))
+    for name, k in unsettled.items():
+        m["unsettled"][name] = k
     allcodes = np.array([t["code"] for v in codes.values() for t in v])
     extras = {
         "wall_s": round(time.time() - t0, 1), "mc_seed": MC_SEED, "mc_runs": mc_runs,
