@@ -4,9 +4,9 @@ PY     := $(VENV)/bin/python
 ESTRIM := $(VENV)/bin/estrim
 export PDK := ihp-sg13g2
 
-.PHONY: all setup sim corners mc spec spec-trimdac spec-fuse size pelgrom layout drc lvs layoutcheck pex postlayout faults views datasheet test clean
+.PHONY: all setup sim corners mc spec spec-trimdac spec-fuse spec-bandgap spec-top postlayout-top size pelgrom layout drc lvs layoutcheck pex postlayout faults views datasheet test clean
 
-all: setup spec spec-trimdac layout drc lvs layoutcheck postlayout views datasheet
+all: setup spec spec-trimdac spec-bandgap spec-fuse spec-top layout drc lvs layoutcheck postlayout postlayout-top views datasheet
 
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
@@ -36,6 +36,16 @@ spec: setup
 
 spec-trimdac: setup
 	$(ESTRIM) spec trimdac
+
+spec-bandgap: setup
+	$(ESTRIM) spec bandgap
+
+# The subsystem: power-up -> fuse read -> trim -> offset, 200 samples, typical and the two extreme corners
+spec-top: setup
+	$(ESTRIM) spec top
+
+postlayout-top: setup
+	$(ESTRIM) spec top --short --postlayout
 
 spec-fuse: setup
 	$(ESTRIM) spec fuse
