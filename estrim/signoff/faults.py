@@ -197,6 +197,22 @@ def _bandgap_faults():
     ]
 
 
+def _bandgap_vce_fault():
+    from .. import pdk
+    from ..blocks.bandgap import check
+
+    def vce_ok(fault):
+        # The drift sweeps at the short corners carry the rating rows; only the VCE row is judged.
+        _, rows, _ = check.run(pdk.short_grid(), 0, tag=f"faults/vce_{fault or 'clean'}", quiet=True,
+                               out_name=f"spec_fault_{fault or 'clean'}.json", fault=fault, opamp=False,
+                               ratings_only=True)
+        row = next(r for r in rows if r["key"] == "vce")
+        return row["ok"], f"VCE {row['value']:.2f} V"
+
+    return [("bandgap q2 collectors on vdd (netlist)", "HBT VCE rating (bandgap)",
+             lambda: vce_ok(None), lambda: vce_ok("vce_collector_on_vdd"))]
+
+
 NOT_YET = [
 ]
 
@@ -205,7 +221,7 @@ def campaign() -> bool:
     t0 = time.time()
     rows = []
     baseline_cache = {}
-    for fault, chk, clean_fn, planted_fn in _opamp_faults() + _trimdac_faults() + _fuse_faults() + _bandgap_faults():
+    for fault, chk, clean_fn, planted_fn in _opamp_faults() + _trimdac_faults() + _fuse_faults() + _bandgap_faults() + _bandgap_vce_fault():
         if clean_fn is not None and chk not in baseline_cache:
             baseline_cache[chk] = clean_fn()
         clean_ok, clean_val = baseline_cache.get(chk, (True, "see above"))

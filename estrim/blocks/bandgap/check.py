@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import contextlib
 import time
+from concurrent.futures import ThreadPoolExecutor
 from collections import defaultdict
 
 import numpy as np
@@ -193,10 +194,15 @@ def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cro
     if fault is not None and fault not in FAULTS:
         raise EstrimError(f"unknown bandgap fault '{fault}': one of {', '.join(FAULTS)}")
     hbt_conn = FAULTS[fault] if fault else None
-    measured, extras = measure(corners, p, mc_runs, tag=tag, quiet=quiet, cross=cross, hbt_conn=hbt_conn,
-                               ratings_only=ratings_only)
-    if opamp:
-        ok_o, rows_o, ex_o = opamp_on_bias(corners, p, quiet=quiet)
+    # The op-amp's table on this bias runs beside the bandgap's own benches: its offset Monte Carlo
+    # at 125 C (one deck, ~65 s) is the long pole.  Only the op-amp prints to stdout meanwhile.
+    with ThreadPoolExecutor(max_workers=1) as ex:
+        fut = ex.submit(opamp_on_bias, corners, p, quiet=quiet) if opamp else None
+        measured, extras = measure(corners, p, mc_runs, tag=tag, quiet=quiet, cross=cross, hbt_conn=hbt_conn,
+                                   ratings_only=ratings_only)
+        res_o = fut.result() if fut else None
+    if res_o:
+        ok_o, rows_o, ex_o = res_o
         extras["opamp_on_bias"] = {"ok": ok_o, "rows": rows_o, "wall_s": ex_o["wall_s"]}
         measured["opamp_table"] = {"opamp short table on real bias": 1.0 if ok_o else 0.0}
     ok, rows = spec.check("bandgap", measured, extras, out_name=out_name,
@@ -224,7 +230,7 @@ def _with_solution(j):
     for line in (pre.run_dir / "ngspice.log").read_text().splitlines():
         k, eq, v = line.partition(" = ")
         k = k.strip()
-        if not eq or "#branch" in k or "(" in k or k.startswith("@"):
+        if not eq or "#" in k or "(" in k or k.startswith("@"):  # device-internal nodes: not nodeset-able
             continue
         try:
             vals.append((k, float(v)))
