@@ -4,19 +4,23 @@ Topology (why: every HBT is diode-connected, so VCE = VBE < 1 V whatever the sup
 and the branch current is PTAT + CTAT, nearly constant, so one PMOS mirror gives both
 the reference voltage and the op-amp's bias current):
 
-  branch a: PMOS unit -> node a -> q1 (U units, diode) and r2a to vss
-  branch b: PMOS unit -> node b -> r1 -> q2 (N*U units, diode), and r2b to vss
+  branch a: p PMOS units -> node a -> q1 (U units, diode) and r2a = R2/p to vss
+  branch b: PMOS unit -> node b -> r1 -> q2 (N*U units, diode), and r2b = R2 to vss
   (every HBT is built of equal npn13G2 Nx=1 units, params "nx" = number of units: the layout's
   common-centroid array, and the kit's mismatch is 10 % of IS per device whatever its Nx, so only
-  more devices average it: U = 4 makes the pair's VBE mismatch 2.6 mV * sqrt(1/4 + 1/32) = 1.4 mV)
-  a PMOS-input OTA forces v(a) = v(b):  I = VBE/R2 + VT ln(N)/R1
-  output leg: PMOS unit -> vref -> r3 to vss:  VREF = R3 (VBE/R2 + VT ln N / R1)
+  more devices average it; q1 runs p times q2's current, so ΔVBE = VT ln(N p) with emitters 1:N)
+  a PMOS-input OTA forces v(a) = v(b):  I_b = VBE/R2 + ΔVBE/R1
+  output leg: PMOS unit -> vref -> r3 to vss:  VREF = R3 (VBE/R2 + ΔVBE/R1)
   bias leg:   k PMOS units -> ibias pin (the op-amp's diode m8)
+  the OTA drives mnn, whose current the diode mpd (pd_ratio units) mirrors into every leg
 
-The kit facts the analysis needs (VBE(T) of npn13G2 at a PTAT current, rppd sheet and
-head resistance) are measured by one small ngspice session here, as the op-amp's gm/ID
-tables are; the ratio R2/R1 is the one that minimises the box-method drift of
-VBE/k + VT ln N over -40..125 °C.  Writes params.json; never edit it by hand.
+The kit facts the analysis needs (VBE(T) of one npn13G2 unit at PTAT currents, rppd sheet and
+head resistance) are measured by one small ngspice session per HBT corner, as the op-amp's gm/ID
+tables are; R2/R1 = k is the one that minimises the worst box-method drift of VBE/k + ΔVBE over
+-40..125 °C across the HBT x RES corners.  Untrimmed, those corners shift VBE by a PTAT amount
+(IS: -5..+8 mV at 27 °C; the sheet: VT ln(R ratio)), which tilts VREF by up to ~35 ppm/C: no k
+brings every crossed corner under 30 ppm/C (predicted minimax 32.5).  Writes params.json; never
+edit it by hand.
 """
 from __future__ import annotations
 
