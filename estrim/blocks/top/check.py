@@ -35,6 +35,22 @@ def trim_corner(c: pdk.Corner) -> pdk.Corner:
     return pdk.Corner(c.mos, 27.0, 3.3)
 
 
+def _transfer_job(tc: pdk.Corner, tag: str):
+    """The DAC's nominal transfer at the trim condition, the trim algorithm's input: the trim DAC's own
+    sweep bench with its bias from estrim_bandgap, as in the part (with the bench's ideal 10 uA the
+    steps were 8 % small at ff, where the generator gives 11 uA, and every trim overshot by that)."""
+    from ..bandgap import bench as bg_bench
+    from ..bandgap import netlist as bg_netlist
+    j = dac_bench.sweep_job(tc, [{}], tag=f"top/{tag}" if tag else "top")
+    if "\nib vdd ibias dc {ibias}\n" not in j.deck:
+        raise EstrimError("trim DAC sweep bench: no ideal bias source to replace (template changed?)")
+    bg = "\n".join([bg_netlist.include_text(wrappers=False),
+                    bg_bench.nodeset(tc.temp, inst="xbg", vref_node="vref_bg")])
+    j.deck = j.deck.replace("\nib vdd ibias dc {ibias}\n", "\nxbg vdd vss vref_bg ibias estrim_bandgap\n" + bg + "\n", 1)
+    j.name += " (bandgap bias)"
+    return j
+
+
 def _chunks(items: list, n_chunks: int) -> list[list]:
     n_chunks = max(1, min(n_chunks, len(items)))
     return [items[i::n_chunks] for i in range(n_chunks)]
@@ -78,7 +94,7 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     # and a nominal power-up at every corner for the steady and peak current
     p1 = {m: _jobs(tc, [bench.Run(f"sample {i} untrimmed", s, intact_links) for i, s in enumerate(samples)],
                    "untrimmed_at_trim", tag, per, dut) for m, tc in tcs.items()}
-    sweeps = {m: dac_bench.sweep_job(tc, [{}], tag=f"top/{tag}" if tag else "top") for m, tc in tcs.items()}
+    sweeps = {m: _transfer_job(tc, tag) for m, tc in tcs.items()}
     nominal = {c.name: bench.job(c, [bench.Run("nominal", 0, bench.links_for(NOMINAL_BITS))], "nominal", tag, dut,
                                    mismatch=False, wave=True) for c in corners}
     run_many([j for v in p1.values() for j, _ in v] + list(sweeps.values()) + list(nominal.values()),
