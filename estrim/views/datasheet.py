@@ -64,6 +64,34 @@ def _plots(op: dict) -> list[tuple[str, str]]:
     return out
 
 
+def _bandgap_plot() -> list[tuple[str, str]]:
+    """VREF against temperature at every drift section at 3.3 V, from the drift benches' own output
+    (two `dc temp` sweeps from 27 C: down to -40, up to 125, 1 C steps)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    logs = sorted((BUILD / "bandgap" / "runs").glob("*_27C_3.3V/drift/ngspice.log"))
+    temps = np.concatenate([np.arange(27, -41, -1), np.arange(27, 126, 1)])
+    fig, ax = plt.subplots(figsize=(6.5, 4))
+    n = 0
+    for log in logs:
+        v = [float(l.split()[2]) for l in log.read_text().splitlines() if l.startswith("@@ vref ")]
+        if len(v) != len(temps):
+            continue
+        order = np.argsort(temps, kind="stable")
+        ax.plot(temps[order], np.array(v)[order] * 1e3, lw=1, label=log.parts[-3].replace("_27C_3.3V", ""))
+        n += 1
+    if not n:
+        plt.close(fig)
+        return []
+    ax.set_xlabel("temperature (C)"); ax.set_ylabel("VREF (mV)"); ax.grid(True)
+    if n <= 9:
+        ax.legend(fontsize=7)
+    ax.set_title(f"Bandgap VREF against temperature, 3.3 V, {n} sections", fontsize=10)
+    fig.savefig(DOCS / "bandgap_vref_temp.png", dpi=90); plt.close(fig)
+    return [("bandgap_vref_temp.png", f"VREF against temperature, {n} sections at 3.3 V")]
+
+
 def _top_plots(top: dict) -> list[tuple[str, str]]:
     """Offset before/after trim per corner, and the power-up read timing, from the top-level bench."""
     import matplotlib
@@ -130,7 +158,8 @@ def generate() -> Path:
                   generated=datetime.date.today().isoformat(), post=post, ibias_ua=p["ibias"] * 1e6,
                   cc_pf=p["passives"]["cc"]["value"] * 1e12, rz_k=p["passives"]["rz"]["value"] / 1e3,
                   va=json.loads(va_json.read_text()) if va_json.is_file() else None, others=others,
-                  revisions=revisions, top_plots=_top_plots(others["top"]) if "top" in others else [])
+                  revisions=revisions, top_plots=_top_plots(others["top"]) if "top" in others else [],
+                  bandgap_plots=_bandgap_plot())
     DOCS.mkdir(exist_ok=True)
     out = DOCS / "datasheet.md"
     out.write_text(text)
