@@ -63,7 +63,7 @@ CHOICE = {
     "r_seg_max": 100.0,     # µm per rppd segment: a layout-friendly serpentine unit
     "su_pullup": {"w": 0.3, "l": 10.0},   # two in series: about the weakest PMOS the model allows
     "su_sense": {"w": 2.0, "l": 1.0},     # sinks the pull-up with vref at ~1 V at every corner
-    "su_injector": {"w": 0.3, "l": 10.0},  # weak: a W=2/L=1 injector pulled pg so far that vref overshot to 2 V and relaxed (oscillated)
+    "su_injector": {"w": 0.3, "l": 4.0},  # W=2/L=1 pulled pg so far that vref overshot to 2 V and relaxed; at L=10 a 1 us ramp sat 50 us with vref at 0.42 V (diodes barely on, the OTA slewing Cc on 5 mV)
 }
 
 
