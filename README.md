@@ -52,7 +52,12 @@ same shape: `size.py` → `params.json`, the netlist template, `benches/`, `chec
 | `estrim spec opamp [--short] [--corners a,b] [--mc N]` | the checker |
 | `make layout drc lvs layoutcheck` / `estrim layout|drc|lvs|layoutcheck opamp` | GDS under `build/opamp/`, kit DRC (no density), kit LVS (deep), centroid/ring check |
 | `make pex postlayout` / `estrim spec opamp --postlayout` | Magic R+C extraction, the table on the extracted netlist |
+| `estrim spec trimdac\|bandgap\|fuse [--short]` | each block's table (`build/<block>/spec.json`) |
+| `make spec-top` / `estrim spec top [--short] [--postlayout]` | the subsystem: power-up → fuse read → trim → offset per Monte Carlo sample (kit mismatch libraries, one seed per sample), total current, area; `--postlayout` puts the op-amp's extracted netlist inside |
+| `estrim layout\|drc\|lvs trimdac\|bandgap\|fuse\|top`, `estrim layoutcheck bandgap` | every block's layout and the assembled `estrim_top` |
 | `make faults` / `estrim faults` | planted faults, each must fail its named check |
 | `make views datasheet` | symbol, LEF, Verilog-A model, `docs/datasheet.md` |
+
+A failing row stops `make` at that step (`make -k` carries on to the datasheet).
 
 Results: `build/opamp/spec.json` (rows with figure, unit, brief_limit, limit, corner, value, margin, pass).
