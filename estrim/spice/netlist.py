@@ -1,7 +1,8 @@
-"""Jinja2 rendering shared by every block: templates next to the block, the mismatch wrappers."""
+"""Jinja2 rendering shared by every block: templates next to the block, the mismatch wrappers, subcircuit pins."""
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -34,3 +35,11 @@ def pelgrom() -> dict:
 
 def mos_wrappers(coeffs: dict | None = None) -> str:
     return render(HERE / "mosmm.spice.j2", p=(coeffs or pelgrom()))
+
+
+def subckt_pins(text: str, name: str) -> list[str]:
+    """The pin list of `.subckt name` in a SPICE/CDL text (any case); name=value parameters are not pins."""
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise EstrimError(f"no subcircuit {name} in the netlist")
+    return [t for t in m.group(1).split() if "=" not in t]

@@ -4,7 +4,8 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from .. import ROOT
+from .. import ROOT, EstrimError
+from ..spice.netlist import subckt_pins
 
 VIEWS = ROOT / "views"
 
@@ -42,11 +43,6 @@ def opamp_symbol(pins: list[str], name: str = "estrim_opamp") -> str:
             lines += ["L 4 0 30 0 60 {}", _pin(p, 0, 60, d), f"T {{{p}}} 4 44 0 0 0.2 0.2 {{}}"]
     lines += ["T {@symname} -40 70 0 0 0.25 0.25 {}", "T {@name} -40 -80 0 0 0.25 0.25 {}"]
     return "\n".join(lines) + "\n"
-
-
-def subckt_pins(text: str, name: str) -> list[str]:
-    m = re.search(rf"^\.subckt {name} (.*)$", text, re.M)
-    return m.group(1).split() if m else []
 
 
 def symbol_pins(sym_text: str) -> list[str]:
@@ -108,7 +104,6 @@ def xschem_pins(sym: Path, work: Path) -> list[str]:
     """The pin order xschem netlists for a symbol: place it in a one-instance schematic and netlist it."""
     import shutil
     import subprocess
-    from .. import EstrimError
     exe = shutil.which("xschem")
     if exe is None:
         raise EstrimError("xschem not found on PATH: install xschem to check symbols")
@@ -119,4 +114,7 @@ def xschem_pins(sym: Path, work: Path) -> list[str]:
     subprocess.run([exe, "-q", "-x", "-n", "-s", "-o", str(work), "-N", "probe.spice", str(sch)],
                    capture_output=True, text=True, timeout=60, cwd=work)
     out = work / "probe.spice"
-    return subckt_pins(out.read_text(), sym.stem) if out.is_file() else []
+    try:
+        return subckt_pins(out.read_text(), sym.stem) if out.is_file() else []
+    except EstrimError:
+        return []

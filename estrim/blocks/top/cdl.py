@@ -15,15 +15,9 @@ from pathlib import Path
 
 from ... import EstrimError
 from ...signoff.cdl import write
+from ...spice.netlist import subckt_pins as _pins
 from ..opamp import netlist as op_netlist
 from .layout import TOP, connections
-
-
-def _pins(text: str, name: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise EstrimError(f"no subcircuit {name}")
-    return m.group(1).split()
 
 
 def _opamp_trim(text: str, cell: str) -> str:

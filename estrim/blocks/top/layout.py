@@ -29,6 +29,7 @@ import klayout.db as db
 
 from ... import BUILD, EstrimError
 from ...layout.assemble import WIDE_SPACE, Channel, block_pins, load_block, metal3, obstacles
+from ...spice.netlist import subckt_pins
 from ...layout.kit import PIN_DT, PIN_TEXT_DT, Canvas, rules, snap
 from . import netlist as top_netlist
 
@@ -45,18 +46,10 @@ SPREAD = 60.0       # the "spread" fault's block gap: a floorplan far too loose 
 MIN_W = 0.3          # narrowest column/stub: Via3 plus end-cap enclosure (Router.wire)
 
 
-def _subckt_pins(text: str, name: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise EstrimError(f"top netlist has no subcircuit {name}")
-    # name=value tokens are subcircuit parameters, not pins
-    return [t for t in m.group(1).split() if "=" not in t]
-
-
 def connections(text: str | None = None) -> tuple[list[str], dict]:
     """(top pins, {instance: (block, {block pin: top net})}) from the top netlist."""
     text = text or top_netlist.text()
-    pins = _subckt_pins(text, TOP)
+    pins = subckt_pins(text, TOP)
     body = text.split(f".subckt {TOP}")[1].split(".ends")[0].splitlines()[1:]
     inst = {}
     for line in body:
@@ -66,7 +59,7 @@ def connections(text: str | None = None) -> tuple[list[str], dict]:
         cell = f[-1]
         if f[0][0].lower() != "x" or cell not in BLOCK_OF:
             raise EstrimError(f"estrim_top holds {line.strip()!r}: the layout places only the four blocks")
-        cpins = _subckt_pins(text, cell)
+        cpins = subckt_pins(text, cell)
         if len(cpins) != len(f) - 2:
             raise EstrimError(f"{f[0]}: {len(f) - 2} nets for the {len(cpins)} pins of {cell}")
         inst[f[0]] = (BLOCK_OF[cell], dict(zip(cpins, f[1:-1])))
