@@ -3,7 +3,7 @@
 * the PMOS OTA mp1/mp2 (load mn1/mn2) drives mnn, whose current the PMOS diode mpd mirrors into
 * every leg: a, b, vref (r3), the OTA tail, and ibias ({{ '%.3g' % (p.ibias_out*1e6) }} uA into the op-amp).
 * Start-up: while vref is below an NMOS threshold (zero current, or the state with q1/q2 off) mnk is
-* off, the weak stack mpsu1/mpsu2 lifts sj and mnsu pulls pg down; at vref ~ 1 V mnk holds sj low.
+* off, the weak stack mpsu1/mpsu2 lifts sj and mnsu pulls pg down into ng (Cc), lifting mnn's gate; at vref ~ 1 V mnk holds sj low.
 * selft: the kit's HBT self-heating switch, off here: a unit dissipates < 1 uW (x rth 11 kK/W = 5 mK),
 * and with it on the operating point went to NaN (the units' thermal nodes) in op-amp and bandgap
 * benches at 27 and 125 C.  selft=1 on the instance turns it back on.

@@ -218,25 +218,29 @@ def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cro
     return ok, rows, extras
 
 
-def _with_solution(j):
-    """The offset Monte Carlo resets the circuit before each run; from junction guesses every op
-    then went through gmin stepping (1.8 s a run with the generator's 72 HBTs).  One op of the
-    nominal deck first, and every node of it as a nodeset: 4 s for 50 runs, offsets within 50 uV."""
-    head = j.deck.split("\n.control", 1)[0]
-    pre = Job(j.name + " (nominal op for nodesets)", head + "\n.control\nop\nprint all\necho \"@@ done 1\"\n.endc\n.end\n",
-              j.run_dir.parent / (j.run_dir.name + "_op"))
+def _op_nodesets(deck: str, run_dir, name: str, skip=()) -> str:
+    """One op of deck (its text up to .control) and every node of it as .nodeset lines."""
+    head = deck.split("\n.control", 1)[0]
+    pre = Job(name + " (op for nodesets)", head + "\n.control\nop\nprint all\necho \"@@ done 1\"\n.endc\n.end\n", run_dir)
     run_job(pre)
     vals = []
     for line in (pre.run_dir / "ngspice.log").read_text().splitlines():
         k, eq, v = line.partition(" = ")
         k = k.strip()
-        if not eq or "#" in k or "(" in k or k.startswith("@"):  # device-internal nodes: not nodeset-able
+        if not eq or "#" in k or "(" in k or k.startswith("@") or k in skip:  # device-internal nodes: not nodeset-able
             continue
         try:
             vals.append((k, float(v)))
         except ValueError:
             continue
-    ns = "\n".join(".nodeset " + " ".join(f"v({k})={v:.6g}" for k, v in vals[i:i + 8]) for i in range(0, len(vals), 8))
+    return "\n".join(".nodeset " + " ".join(f"v({k})={v:.6g}" for k, v in vals[i:i + 8]) for i in range(0, len(vals), 8))
+
+
+def _with_solution(j):
+    """The offset Monte Carlo resets the circuit before each run; from junction guesses every op
+    then went through gmin stepping (1.8 s a run with the generator's 72 HBTs).  One op of the
+    nominal deck first, and every node of it as a nodeset: 4 s for 50 runs, offsets within 50 uV."""
+    ns = _op_nodesets(j.deck, j.run_dir.parent / (j.run_dir.name + "_op"), j.name)
     return j.deck.replace("\n.control", "\n" + ns + "\n.control", 1)
 
 
@@ -271,6 +275,14 @@ def _real_bias(p=None):
         # for minutes without them); the ramped one starts from zero supply, an easy operating point
         ns = bench.nodeset(corner.temp, "xbg", "vref_bg") + f"\n.nodeset v(ibias)={bench.VLOAD}" \
             if "xbg vdd" in text else ""
+        # and the op-amp's own nodes get the solution of the same bench on the ideal source (one op of
+        # the ideal deck): with the generator every op went through failed gmin and source
+        # stepping, and at ff_m40C_3v6 the rejection bench once landed on a false point with the output
+        # at 17 mV (differential gain 35 dB at 1 kHz instead of 86 dB, PSRR- 35 dB), after a change in
+        # the generator's start-up (injector into ng, off once running).
+        if "xbg vdd" in text:
+            ns += "\n" + _op_nodesets(j.deck, j.run_dir.parent / (j.run_dir.name + "_ideal_op"), j.name,
+                                      skip=("ibias",))
         # 10 GOhm per node, as in the bandgap's own benches (a netlist option: it must survive the
         # offset Monte Carlo's `reset`, after which the generator converged to a false point, vref
         # 0.7 V): without it the swing sweep's first point failed at ss/125 C/2.7 V

@@ -32,7 +32,12 @@ CONN = {
     "mpsu1": ("sp", "x", "vdd", "vdd"),
     "mpsu2": ("sj", "x", "sp", "vdd"),
     "mnk": ("sj", "vref", "vss", "vss"),
-    "mnsu": ("pg", "sj", "vss", "vss"),
+    # the injector pulls pg into ng (Cc), not into vss: the current that starts the mirror also lifts
+    # mnn's gate towards its operating point.  Into vss, ng had to climb ~1 V on Cc from the OTA's
+    # small start-up input (a - b ~ 15 mV) while the start-up toggled: the op-amp's start-up on this
+    # bias took 32.7 us at ss_m40C_3v6; into ng 9.9 us (the 10 us ramp itself).  Once running, its
+    # source sits at ng (~1 V) and its gate at vss: VGS -1 V, harder off than with the source on vss.
+    "mnsu": ("pg", "sj", "ng", "vss"),
 }
 # HBT (collector, base, emitter, substrate): diode-connected, so VCE = VBE
 HBT_CONN = {

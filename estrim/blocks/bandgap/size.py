@@ -220,7 +220,8 @@ def size(verbose: bool = True, facts: dict | None = None) -> dict:
     put("mnn", "n", wl, c["l_load"], 2 * ml * c["pd_ratio"])
     # Start-up senses vref: in the zero-current state and in Banba's second state (q1/q2 off, the
     # branch current only in r2, vref ~ 0.25 V) vref is below an NMOS threshold, so mnk is off, the
-    # weak always-on stack mpsu1/mpsu2 lifts sj and mnsu pulls pg down; with vref at ~1 V mnk holds
+    # weak always-on stack mpsu1/mpsu2 lifts sj and mnsu pulls pg down into ng (charging Cc, so mnn
+    # takes over at once instead of the OTA slewing ng up on its small start-up input); with vref at ~1 V mnk holds
     # sj at vss.  The sense is monotone in the core current, so the start-up cannot latch it high.
     su = c["su_pullup"]
     put("mpsu1", "p", su["w"], su["l"], 1)
