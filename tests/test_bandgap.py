@@ -52,3 +52,23 @@ def test_vce_fault_fails_the_rating_row():
     # the fault is where it was planted: q2, not q1
     worst = {q: max(sec[q]["vce"] for sec in extras["detail"]["hbt"].values()) for q in ("q1", "q2")}
     assert worst["q2"] > 3.0 and worst["q1"] < 1.0
+
+
+def _opamp_startup_on_bias(corner: str, tag: str) -> float:
+    """The op-amp's start-up bench (10 us supply ramp) with its bias from the generator: time until its
+    output stays within 10 mV of vdd/2, as the op-amp table's start-up row measures it (limit 20 us)."""
+    from estrim.blocks.opamp import bench as obench, check as ocheck
+    from estrim.spice.run import run as run_job
+    c = pdk.parse_corner(corner)
+    with check._real_bias():
+        j = obench.job("startup", c, tag=tag)
+    run_job(j)
+    return ocheck._last_outside(j.run_dir / "startup.txt", c.vdd / 2, 10e-3, 0, 40e-6) * 1e6
+
+
+def test_startup_injector_into_ng_is_what_makes_the_opamp_start_in_time(monkeypatch):
+    # cold slow corner, the worst before the injector went into ng (32.7 us); planted: the injector's
+    # source back on vss, so ng must climb to mnn's threshold on the OTA's small start-up input alone
+    assert _opamp_startup_on_bias("ss_m40C_3v6", "su_clean") < 20.0
+    monkeypatch.setitem(netlist.CONN, "mnsu", ("pg", "sj", "vss", "vss"))
+    assert _opamp_startup_on_bias("ss_m40C_3v6", "su_fault_injector_vss") > 20.0

@@ -19,7 +19,13 @@ head resistance) are measured by one small ngspice session per HBT corner, as th
 tables are; R2/R1 = k is the one that minimises the worst box-method drift of VBE/k + ΔVBE over
 -40..125 °C across the HBT x RES corners.  Untrimmed, those corners shift VBE by a PTAT amount
 (IS: -5..+8 mV at 27 °C; the sheet: VT ln(R ratio)), which tilts VREF by up to ~35 ppm/C: no k
-brings every crossed corner under 30 ppm/C (predicted minimax 32.5).  Writes params.json; never
+brings every crossed corner under 30 ppm/C (predicted minimax 32.5).  Measured (drift bench, tt 3.3 V,
+res_typ, one VBIC corner factor at a time): the hbt_bcs/wcs tilt is IS alone (VREF slope -7.9 ppm/C at
+typ; -28.7 / +18.8 with IS x1.26 / x0.74, the same to 0.1 ppm/C with the whole section; IBEI (base
+current), RE, RBX, RCX and the junction capacitances move it by < 0.1 ppm/C), and MOS corner and
+supply (tt/ss/ff, 2.7/3.6 V) move it by < 0.5 ppm/C.  The crossed extremes have slopes -38.2
+(hbt_bcs res_wcs) and +28.4 (hbt_wcs res_bcs): half their span is 33.3 ppm/C, so even a curvature-free
+reference fails 30 without a trim (R1 moves the slope by ~14 ppm/C per %).  Writes params.json; never
 edit it by hand.
 """
 from __future__ import annotations
