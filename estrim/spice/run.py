@@ -58,7 +58,7 @@ def run(job: Job) -> Job:
         proc = subprocess.run([exe, "-b", deck_path.name], cwd=job.run_dir, env=pdk.sim_env(),
                               capture_output=True, text=True, timeout=job.timeout)
     except subprocess.TimeoutExpired:
-        raise EstrimError(f"ngspice timed out after {job.timeout:.0f} s on {deck_path}")
+        raise EstrimError(f"ngspice ran over its limit of {job.timeout:.0f} s on {job.name} ({deck_path})")
     job.seconds = time.time() - t0
     (job.run_dir / "ngspice.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     job.results = _parse(proc.stdout)
@@ -68,9 +68,18 @@ def run(job: Job) -> Job:
     return job
 
 
+def default_workers() -> int:
+    """Parallel ngspice processes: the CPUs this process may run on (a taskset or a CI runner's
+    limit counts, not the machine's total)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except (AttributeError, OSError):
+        return max(1, os.cpu_count() or 1)
+
+
 def run_many(jobs: list[Job], label: str = "", workers: int | None = None, quiet: bool = False) -> list[Job]:
     """Run jobs in parallel ngspice processes, printing progress 'label name (n/N)'."""
-    workers = workers or max(1, os.cpu_count() or 1)
+    workers = workers or default_workers()
     n = len(jobs)
     done = 0
     with ThreadPoolExecutor(max_workers=workers) as ex:
