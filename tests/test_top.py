@@ -54,3 +54,18 @@ def test_swapped_sign_fails_trimmed_offset():
                               sign_swapped=True)
     r2 = {x["key"]: x for x in rows2}
     assert not ok2 and not r2["offset_trimmed"]["ok"]
+
+
+def test_power_up_not_settling_is_capped_and_unsettled(monkeypatch):
+    """A power-up that does not reach the end of its window inside the point cap (here a cap far
+    below what a settled one needs) is stopped there, not retried, reported, and counted unsettled:
+    it can never give an offset."""
+    monkeypatch.setattr(bench, "MAX_POINTS", 60)
+    c = pdk.parse_corner("tt_27C_3v3")
+    runs = [bench.Run("capped", check.MC_SEED, bench.links_for(check.INTACT))]
+    j = run(bench.job(c, runs, "capped", "t_cap"))
+    (r,) = bench.results(j, 1, c.vdd)
+    assert r["attempt"] == 0 and r["npts"] == 60 and r["tend"] < bench.T_STOP, r
+    assert check._unsettled(r)
+    (line,) = check._retries(c.name, runs, [r])
+    assert line.startswith(f"{c.name}: capped, attempt 0") and "point cap" in line

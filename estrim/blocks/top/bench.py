@@ -12,17 +12,32 @@ from ..fuse import netlist as fuse_netlist
 from . import netlist
 
 HERE = Path(__file__).resolve().parent / "benches"
-# Supply ramp, then POR + read (< 5 us by the fuse spec) + the bandgap's start-up (up to ~25 us at
-# ss/125 C by its own spec) and the buffer's settling;
-# the offset and the steady current are averages over the last T_AVG.
+# Supply ramp, then POR + read (< 5 us by the fuse spec) + the bandgap's start-up and the op-amp's
+# settling: measured at the three short corners, read_done 5.2-6.4 us and, in the samples probed, the
+# offset within 1 uV of its final value by 9.2 us (ss_125C_2v7); the window ends at twice that.  The
+# offset and the steady current are averages over the last T_AVG, where the unsettled row also checks
+# that VREF and the offset have stopped moving.
 T_RAMP = 5e-6
-T_STOP = 50e-6
+T_STOP = 20e-6
 T_AVG = 2e-6
 T_STEP = 100e-9
+# Largest time step: after the read every node is static and the step grows to this (at the default,
+# T_STEP, the settled tail took half of the points)
+T_MAX = 0.5e-6
 C_LOAD = "5p"
-# When a transient stops short (time step too small at a switching edge: seen in the bandgap's HBTs
-# during the ramp at ff/-40 C), the same part is powered up again on a slightly different supply
-# ramp; integrator options did not move the stall, the ramp does.  The attempt used is reported.
+# Accepted time points allowed per power-up: a settled one takes 350-620 (measured at the three
+# short corners).  A power-up that does not settle is stopped there, not retried, and fails the
+# unsettled row: before 24a640d the bandgap's start-up relaxed at ff_m40C_3v6 (VREF 0.95 -> 0.35 V
+# and back, the start-up node swinging 3 V), 6,900 points and 39,000 Newton iterations in a 50 us
+# window, and a deck of such samples ran for over 18 minutes.
+MAX_POINTS = 1500
+# Wall-clock limit per power-up in a deck (a settled one takes about 10 s of CPU): a deck that still
+# runs longer has stalled in a way the point cap did not catch, and fails with the deck named.
+T_LIMIT_PER_RUN = 120.0
+# When a transient stops short on a collapsed time step (during the ramp, at the bandgap's pg, ibias,
+# vref or HBT q1: 12 of 163 power-ups of a short run at tt and ff), the same part is powered up again
+# on a slightly different supply ramp; integrator options did not move the stall, the ramp does.  The
+# attempt used is reported.
 RETRIES = [T_RAMP, 4e-6, 6e-6, 3e-6]
 
 
@@ -52,18 +67,21 @@ def job(corner: Corner, runs: list[Run], name: str, tag: str = "", dut: str | No
     intact, _ = bands()
     deck = render(HERE / "power_up.cir.j2", bench=name, corner=corner, dut=dut or netlist.text(bench_links=True),
                   runs=runs, links_intact=intact, t_ramp=T_RAMP, t_stop=T_STOP, t_avg=T_AVG, t_step=T_STEP,
-                  c_load=C_LOAD, mismatch=mismatch, wave=wave, retries=RETRIES)
+                  t_max=T_MAX, max_points=MAX_POINTS, c_load=C_LOAD, mismatch=mismatch, wave=wave, retries=RETRIES)
     run_dir = BUILD / "top" / "runs" / (f"{tag}/" if tag else "") / corner.name / name
-    return Job(f"top {corner.name} {name}", deck, run_dir, timeout=3600.0)
+    return Job(f"top {corner.name} {name}", deck, run_dir, timeout=max(600.0, T_LIMIT_PER_RUN * len(runs)))
 
 
 def results(j: Job, n_runs: int, vdd: float) -> list[dict]:
     """Per run: offset (V), steady supply current (A, positive), peak read current (A), read_done
-    time (s), the eight bits read at the end (1 above vdd/2, -1 if not reported)."""
+    time (s), the eight bits read at the end (1 above vdd/2, -1 if not reported), the attempt used
+    (0 = the first), where its transient ended and its accepted time points."""
     r = j.results
     out = []
     for k in range(n_runs):
         g = lambda key: r.get(f"r{k}_{key}", [float("nan")])[0]
-        out.append({"attempt": g("attempt"), "tend": g("tend"), "vref": g("vref"), "vrefpp": g("vrefpp"), "off": g("off"), "idd": -g("idd"), "ipk": -g("ipk"), "tdone": g("tdone"),
+        out.append({"attempt": g("attempt"), "tend": g("tend"), "npts": g("npts"), "vref": g("vref"),
+                    "vrefpp": g("vrefpp"), "vospp": g("vospp"), "off": g("off"), "idd": -g("idd"), "ipk": -g("ipk"),
+                    "tdone": g("tdone"),
                     "bits": [(1 if g(f"b{i}") > vdd / 2 else 0) if g(f"b{i}") == g(f"b{i}") else -1 for i in range(8)]})
     return out

@@ -9,7 +9,6 @@ transient: supply ramp, POR, read, settle."""
 from __future__ import annotations
 
 import math
-import os
 import time
 from collections import defaultdict
 
@@ -17,6 +16,7 @@ import numpy as np
 
 from ... import EstrimError, pdk
 from ...spice import montecarlo as mc
+from ...spice import run as run_mod
 from ...spice.run import run_many
 from .. import spec
 from ..trimdac import bench as dac_bench
@@ -29,6 +29,9 @@ INTACT = [0] * 6
 # The nominal power-up (current, read timing): DAC at full scale, the most current it can draw, and a
 # reserved link blown, so the read shows both states on every kind of bit
 NOMINAL_BITS = [1, 1, 1, 1, 1, 0, 1, 0]
+# An offset still moving by more than this (V, peak to peak over the averaging window) is not read:
+# a tenth of the trimmed limit's 0.5 mV
+VOS_MOVING = 50e-6
 
 
 def trim_corner(c: pdk.Corner) -> pdk.Corner:
@@ -51,15 +54,23 @@ def _transfer_job(tc: pdk.Corner, tag: str):
     return j
 
 
-def _chunks(items: list, n_chunks: int) -> list[list]:
-    n_chunks = max(1, min(n_chunks, len(items)))
-    return [items[i::n_chunks] for i in range(n_chunks)]
+def _chunk_size(n_runs: int, workers: int) -> int:
+    """Power-ups per deck: about four decks per worker over a phase, so the pool stays balanced while
+    each deck still loads the kit's libraries once for several samples."""
+    return max(1, math.ceil(n_runs / (4 * workers)))
 
 
-def _jobs(corner, runs, name, tag, n_chunks, dut):
-    """Runs split over parallel decks; returns [(job, [index of each run in `runs`])]."""
-    idx = _chunks(list(range(len(runs))), n_chunks)
-    return [(bench.job(corner, [runs[i] for i in ix], f"{name}_{k}", tag, dut), ix) for k, ix in enumerate(idx)]
+def _jobs(corner, runs, name, tag, size, dut):
+    """Runs split over decks of at most `size`, consecutive samples together; returns
+    [(job, [index of each run in `runs`])]."""
+    idx = list(range(len(runs)))
+    parts = [idx[i:i + size] for i in range(0, len(idx), size)]
+    return [(bench.job(corner, [runs[i] for i in ix], f"{name}_{k}", tag, dut), ix) for k, ix in enumerate(parts)]
+
+
+def _largest_first(jobs):
+    """The pool takes jobs in order: the decks with the most power-ups first, the short ones fill in."""
+    return sorted(jobs, key=lambda j: -j.deck.count("\ntran "))
 
 
 def _collect(pairs, n, vdd):
@@ -72,9 +83,26 @@ def _collect(pairs, n, vdd):
 
 def _unsettled(r: dict) -> bool:
     """The power-up did not reach its operating point inside the averaging window: the bandgap's
-    output is more than 5 % from 1 V or still moving by more than 10 mV, or the run reported nothing."""
+    output is more than 5 % from 1 V or still moving by more than 10 mV, the offset still moving by
+    more than VOS_MOVING, the transient stopped short of the window's end, or the run reported nothing."""
     v, pp = r["vref"], r["vrefpp"]
-    return not (v == v and pp == pp and abs(v - 1.0) <= 0.05 and pp <= 0.01 and r["off"] == r["off"])
+    vpp = r.get("vospp", 0.0)
+    whole = r.get("tend", bench.T_STOP) >= 0.999 * bench.T_STOP
+    return not (whole and v == v and pp == pp and abs(v - 1.0) <= 0.05 and pp <= 0.01 and r["off"] == r["off"]
+                and vpp == vpp and vpp <= VOS_MOVING)
+
+
+def _retries(corner_name: str, runs, res) -> list[str]:
+    """Power-ups run again after their transient stopped short on a collapsed time step (another
+    supply ramp), or stopped at the point cap: 'corner: label, attempt k of N, points, end'."""
+    out = []
+    for run_, r in zip(runs, res):
+        capped = r["npts"] == r["npts"] and r["npts"] >= bench.MAX_POINTS
+        if (r["attempt"] == r["attempt"] and r["attempt"] > 0) or capped:
+            out.append(f"{corner_name}: {run_.label}, attempt {int(r['attempt'])} of {len(bench.RETRIES)}, "
+                       f"{int(r['npts'])} points, ended at {r['tend'] * 1e6:.2f} us"
+                       + (" (point cap: not settling)" if capped else ""))
+    return out
 
 
 def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swapped: bool = False,
@@ -85,58 +113,59 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     dut = bench.netlist.text(bench_links=True, opamp_pex=opamp_pex)
     samples = [MC_SEED + i for i in range(mc_runs)]
     intact_links = bench.links_for(INTACT)
-    cpu = os.cpu_count() or 1
+    workers = run_mod.default_workers()
     tcs = {c.mos: trim_corner(c) for c in corners}
-    n_jobs = len(tcs) + len(corners)
-    per = max(1, math.ceil(2 * cpu / n_jobs))
+    untrimmed_runs = [bench.Run(f"sample {i} untrimmed", s, intact_links) for i, s in enumerate(samples)]
+    # Every corner whose untrimmed offset is needed: each process's trim condition (the trim algorithm's
+    # input) and every corner named that is not one
+    unt_corners = {tc.name: tc for tc in tcs.values()}
+    unt_corners.update({c.name: c for c in corners})
+    n1 = mc_runs * len(unt_corners) + len(corners)
+    size1 = _chunk_size(n1, workers)
 
-    # Phase 1: untrimmed power-up at each process's trim condition; the DAC's nominal transfer there;
-    # and a nominal power-up at every corner for the steady and peak current
-    p1 = {m: _jobs(tc, [bench.Run(f"sample {i} untrimmed", s, intact_links) for i, s in enumerate(samples)],
-                   "untrimmed_at_trim", tag, per, dut) for m, tc in tcs.items()}
+    # Phase 1, nothing in it depends on a trim code: the untrimmed power-ups; the DAC's nominal transfer
+    # at each trim condition; a nominal power-up at every corner for the steady and peak current
+    p1 = {name: _jobs(c, untrimmed_runs, "untrimmed", tag, size1, dut) for name, c in unt_corners.items()}
     sweeps = {m: _transfer_job(tc, tag) for m, tc in tcs.items()}
     nominal = {c.name: bench.job(c, [bench.Run("nominal", 0, bench.links_for(NOMINAL_BITS))], "nominal", tag, dut,
                                    mismatch=False, wave=True) for c in corners}
-    run_many([j for v in p1.values() for j, _ in v] + list(sweeps.values()) + list(nominal.values()),
+    run_many(_largest_first([j for v in p1.values() for j, _ in v] + list(nominal.values())) + list(sweeps.values()),
              label="top", quiet=quiet)
 
+    unsettled = defaultdict(int)
+    retried = []
+    untrimmed = {}
+    for name, c in unt_corners.items():
+        res = _collect(p1[name], mc_runs, c.vdd)
+        unsettled[name] += sum(_unsettled(r) for r in res)
+        retried += _retries(name, untrimmed_runs, res)
+        untrimmed[name] = np.array([r["off"] for r in res]) * 1e3
     codes = {}
-    untrimmed_tc = {}
-    unsettled = {}
     for m, tc in tcs.items():
         (v,), _ = dac_check._sweep(sweeps[m], 1)
         transfer = {c: float(v[i] - v[trim.FULL]) for i, (c, _) in enumerate(dac_bench.CODES)}
-        res = _collect(p1[m], mc_runs, tc.vdd)
-        unsettled[tc.name] = sum(_unsettled(r) for r in res)
-        offs = np.array([r["off"] for r in res]) * 1e3
+        offs = untrimmed[tc.name]
         if not np.all(np.isfinite(offs)):
-            raise EstrimError(f"top: untrimmed power-up at {tc.name} gave no offset for "
-                              f"{int(np.sum(~np.isfinite(offs)))} samples (see build/top/runs)")
-        untrimmed_tc[m] = offs
+            bad = [i for i, o in enumerate(offs) if not np.isfinite(o)]
+            raise EstrimError(f"top: untrimmed power-up at {tc.name} gave no offset for samples {bad} "
+                              f"(no attempt reached the end of the window; see build/top/runs)")
         codes[m] = [trim.trim(float(o), transfer, sign_swapped=sign_swapped) for o in offs]
 
-    # Phase 2: at every corner, the untrimmed power-up (unless it is the trim condition) and the trimmed one
-    p2 = {}
-    for c in corners:
-        runs = []
-        for i, s in enumerate(samples):
-            if c.name != tcs[c.mos].name:
-                runs.append(bench.Run(f"sample {i} untrimmed", s, intact_links))
-            runs.append(bench.Run(f"sample {i} trimmed code {codes[c.mos][i]['code']:+d}", s,
-                                  bench.links_for(codes[c.mos][i]["bits"])))
-        p2[c.name] = (_jobs(c, runs, "power_up", tag, per, dut), len(runs))
-    run_many([j for v, _ in p2.values() for j in (x for x, _ in v)], label="top", quiet=quiet)
+    # Phase 2: the trimmed power-up of every sample at every corner
+    trimmed_runs = {c.name: [bench.Run(f"sample {i} trimmed code {codes[c.mos][i]['code']:+d}", s,
+                                       bench.links_for(codes[c.mos][i]["bits"])) for i, s in enumerate(samples)]
+                    for c in corners}
+    size2 = _chunk_size(mc_runs * len(corners), workers)
+    p2 = {c.name: _jobs(c, trimmed_runs[c.name], "trimmed", tag, size2, dut) for c in corners}
+    run_many(_largest_first([j for v in p2.values() for j, _ in v]), label="top", quiet=quiet)
 
     m = defaultdict(dict)
     before, after, readback, tdone = {}, {}, {}, {}
     for c in corners:
-        pairs, n = p2[c.name]
-        res = _collect(pairs, n, c.vdd)
-        unsettled[c.name] = unsettled.get(c.name, 0) + sum(_unsettled(r) for r in res)
-        same = c.name == tcs[c.mos].name
-        step = 1 if same else 2
-        unt = untrimmed_tc[c.mos] if same else np.array([res[2 * i]["off"] for i in range(mc_runs)]) * 1e3
-        trimmed = [res[step * i + step - 1] for i in range(mc_runs)]
+        trimmed = _collect(p2[c.name], mc_runs, c.vdd)
+        unsettled[c.name] += sum(_unsettled(r) for r in trimmed)
+        retried += _retries(c.name, trimmed_runs[c.name], trimmed)
+        unt = untrimmed[c.name]
         before[c.name] = unt
         after[c.name] = np.array([r["off"] for r in trimmed]) * 1e3
         bad = sum(1 for r, t in zip(trimmed, codes[c.mos]) if r["bits"][:6] != t["bits"])
@@ -152,7 +181,8 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
                          "bits": r["bits"]}
         m["total_current"][name] = r["idd"] * 1e6
         m["readback"][name] = m["readback"].get(name, 0) + int(r["bits"] != NOMINAL_BITS)
-        unsettled[name] = unsettled.get(name, 0) + int(_unsettled(r))
+        unsettled[name] += int(_unsettled(r))
+        retried += _retries(name, [bench.Run("nominal", 0)], [r])
     for name, k in unsettled.items():
         m["unsettled"][name] = k
     allcodes = np.array([t["code"] for v in codes.values() for t in v])
@@ -166,7 +196,14 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
         "current": current, "read_done_us_max": {k: v * 1e6 for k, v in tdone.items()},
         "codes": {"min": int(allcodes.min()), "max": int(allcodes.max()),
                   "at_full_scale": int(np.sum(np.abs(allcodes) == trim.FULL))},
-        "bench": {"t_ramp_us": bench.T_RAMP * 1e6, "t_stop_us": bench.T_STOP * 1e6, "c_load": bench.C_LOAD},
+        "bench": {"t_ramp_us": bench.T_RAMP * 1e6, "t_stop_us": bench.T_STOP * 1e6, "t_max_us": bench.T_MAX * 1e6,
+                  "max_points": bench.MAX_POINTS, "c_load": bench.C_LOAD, "workers": workers,
+                  "runs_per_deck": {"untrimmed": size1, "trimmed": size2}},
+        "retries": retried,
+        # the trim algorithm's inputs and outputs per sample: the untrimmed offset at the trim condition
+        # and the code it chose (the residual at a corner = drift from the trim condition + DAC error)
+        "trim": {m: {"condition": tc.name, "untrimmed_mV": [round(float(x), 4) for x in untrimmed[tc.name]],
+                     "codes": [t["code"] for t in codes[m]]} for m, tc in tcs.items()},
     }
     return dict(m), extras
 
@@ -189,6 +226,9 @@ def run(corners, mc_runs, tag="", out_name="spec.json", quiet=False, sign_swappe
     for k, v in extras["current"].items():
         print(f"  {k:14s} steady {v['steady_uA']:6.1f} uA, peak during read {v['peak_uA']:6.1f} uA, "
               f"read_done at {v['tdone_us']:.2f} us")
+    print(f"power-ups run again after a collapsed time step, or stopped at the point cap: {len(extras['retries'])}")
+    for line in extras["retries"]:
+        print(f"  {line}")
     print(f"wall time {extras['wall_s']:.0f} s")
     return ok, rows, extras
 

@@ -33,8 +33,9 @@ alterparam rl{{ i }} = {{ run.links[i] }}
 * the kit's _mismatch libraries draw at reset: the same seed, the same part
 {% for opt in retries %}
 {% if not loop.first %}
-* the transient stopped short (time step too small): the same part again, supply ramp {{ opt }} s
-if tend < {{ t_stop * 0.999 }}
+* the transient stopped short on a collapsed time step: the same part again, supply ramp {{ opt }} s
+* (one that ran into the point cap is not retried: it was not settling, whatever the ramp)
+if tend < {{ t_stop * 0.999 }} & npts < {{ max_points }}
 destroy all
 alterparam tramp = {{ opt }}
 {% endif %}
@@ -42,8 +43,14 @@ alterparam tramp = {{ opt }}
 setseed {{ run.seed }}
 {% endif %}
 reset
-tran {{ t_step }} {{ t_stop }}
+* a cap on accepted time points: a power-up that does not settle (a start-up relaxing, a node
+* ringing) would otherwise crawl through thousands of tiny steps; capped, it stops short and is
+* counted unsettled
+stop after {{ max_points }}
+tran {{ t_step }} {{ t_stop }} 0 {{ t_max }}
+delete all
 let tend = time[length(time) - 1]
+let npts = length(time)
 let attempt = {{ loop.index0 }}
 {% if not loop.first %}
 alterparam tramp = {{ t_ramp }}
@@ -52,12 +59,14 @@ end
 {% endfor %}
 echo "@@ r{{ r }}_attempt $&attempt"
 echo "@@ r{{ r }}_tend $&tend"
+echo "@@ r{{ r }}_npts $&npts"
 let vos = v(out) - v(inp)
 meas tran off avg vos from={{ t_stop - t_avg }} to={{ t_stop }}
 meas tran idd avg i(vdd) from={{ t_stop - t_avg }} to={{ t_stop }}
 meas tran ipk min i(vdd) from={{ t_ramp }} to={{ t_stop - t_avg }}
 meas tran vrefa avg v(x1.vref) from={{ t_stop - t_avg }} to={{ t_stop }}
 meas tran vrefpp pp v(x1.vref) from={{ t_stop - t_avg }} to={{ t_stop }}
+meas tran vospp pp vos from={{ t_stop - t_avg }} to={{ t_stop }}
 meas tran tdone when v(read_done)={{ corner.vdd / 2 }} rise=1
 {% for i in range(8) %}
 let b{{ i }} = v(x1.f{{ i }})[length(v(x1.f{{ i }})) - 1]
@@ -69,6 +78,7 @@ echo "@@ r{{ r }}_ipk $&ipk"
 echo "@@ r{{ r }}_tdone $&tdone"
 echo "@@ r{{ r }}_vref $&vrefa"
 echo "@@ r{{ r }}_vrefpp $&vrefpp"
+echo "@@ r{{ r }}_vospp $&vospp"
 {% if wave %}
 * kept for the datasheet's read-timing plot
 wrdata wave{{ r }}.txt v(vdd) v(read_done) {% for i in range(8) %}v(x1.f{{ i }}) {% endfor %}v(x1.vref) v(x1.ibias) vos i(vdd)
