@@ -99,6 +99,7 @@ test: setup
 	$(call stage,unit and block tests,$(PY) -m pytest -v --durations=0 tests)
 	$(call stage,op-amp short specification,$(ESTRIM) spec opamp --short)
 	$(call stage,op-amp short post-layout specification,$(ESTRIM) spec opamp --short --postlayout --mc 20)
+	$(call stage,subsystem short bench,$(ESTRIM) spec top --short)
 	$(call stage,planted-fault campaign,$(ESTRIM) faults)
 
 clean:

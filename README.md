@@ -11,9 +11,9 @@ path, the subsystem's power-up → fuse read → trim → offset bench (200 samp
 every block's layout with full DRC and LVS, the layout checks, extraction and the post-layout tables, the
 views (symbols, LEFs, Verilog-A) and the datasheet.
 `make test` is the CI form: unit and block tests (short specifications, DRC/LVS of every layout, planted
-faults of each block, the subsystem bench at typical), the op-amp's short and post-layout tables and the fault
-campaign; it prints each stage's time. The subsystem's short bench (20 samples at typical and the two extreme
-corners) is `estrim spec top --short`, part of `make`.
+faults of each block, the subsystem bench at typical), the op-amp's short and post-layout tables, the
+subsystem's short bench (`estrim spec top --short`: 20 samples at typical and the two extreme corners, untrimmed
+and trimmed, and the total current) and the fault campaign; it prints each stage's time.
 Both commands create a virtual environment in `.venv` and install the package with its imports
 (numpy, scipy, jinja2, klayout, matplotlib for the datasheet plots, pytest) from PyPI; they need `python3`, ngspice 45 and the IHP SG13G2
 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic (extraction, LEF), xschem (symbol check) and OpenVAF
