@@ -80,9 +80,9 @@ def link_values(pattern: int, p: dict) -> list[float]:
 
 
 # Devices whose voltages are set by the sense currents (bias, legs, comparator input stage): they
-# must hold the kit rating at every supply.  The rest switch (logic, latches, the comparator's
-# second stage, delay legs, POR, the bias switches, the rails, the output drivers): they run on
-# the vddl rail or are stacked with cascodes (fuse.spice.j2), and are held to the same rating.
+# must hold the kit rating at every supply.  The rest switch rail to rail (logic, latches, the
+# comparator's second stage, delay legs, POR, the bias switches): one device of each gate carries
+# the supply.
 SENSE_DEVICES = {"mb", "mf", "mr", "mfc", "mrc", "mt", "m1", "m2", "m3", "m4", "prog"}
 BENCH_PORTS = {"vdd": "vdd", "vss": "vss", "fsrc": "fsrc", "read_done": "done",
                **{f"prog{i}": "pg" for i in range(8)}, **{f"fuse{i}": f"f{i}" for i in range(8)}}

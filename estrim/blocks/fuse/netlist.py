@@ -8,7 +8,7 @@ from ...spice.netlist import render
 from .size import load_params
 
 HERE = Path(__file__).resolve().parent
-FAULTS = (None, "ref_open", "rail_short")
+FAULTS = (None, "ref_open")
 
 
 def params() -> dict:
@@ -32,8 +32,7 @@ def subckt(p: dict | None = None, links: list[float] | None = None, fault: str |
 
 
 KIT_DEVICES = {"rppd", "rsil", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos",
-               "fuse_cmp", "fuse_bit", "fuse_bias", "fuse_por", "fuse_ctrl",
-               "fuse_rail", "fuse_lvl"}
+               "fuse_cmp", "fuse_bit", "fuse_bias", "fuse_por", "fuse_ctrl"}
 
 
 def ideal_elements(text: str) -> list[str]:

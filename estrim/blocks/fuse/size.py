@@ -152,7 +152,7 @@ def size(verbose: bool = True) -> dict:
     p = {"link": dict(c["link"], **intact), "blown": {"min_ohm": c["blown_min_ohm"], "max_ohm": "open"},
          "ref": ref, "margins": margins, "sense": sense, "prog": prog, "bias_r": c["bias_r"],
          "link_ohm_by_corner": {r: {f"{t:g}": v for t, v in d.items()} for r, d in link.items()},
-         "devices": DEVICES, "por": POR, "rail": RAIL}
+         "devices": DEVICES, "por": POR}
     PARAMS.write_text(json.dumps(p, indent=1) + "\n")
     if verbose:
         print(f"intact link rsil w={c['link']['w']} l={c['link']['l']}: {intact['min_ohm']:.1f} .. {intact['max_ohm']:.1f} Ohm "
@@ -207,19 +207,7 @@ DEVICES = {
     "dly_cap2": {"w": 5.0, "l": 5.0, "m": 1},
     "por_inv_n": {"w": 2.0, "l": 2.0, "m": 1},
     "por_inv_p": {"w": 0.3, "l": 10.0, "m": 1},
-    # supply domains (fuse.spice.j2, fuse_rail / fuse_shift): the rail's PMOS diode wide enough that
-    # vddl droops little under switching charge, narrow enough that its drop at the branch's
-    # ~0.4 uA stays over 0.4 V at ff 125 C (vddl <= 3.1 V at 3.6 V); ten 0.3/10 NMOS in series
-    # set the branch current; the decoupling gate ~400 um2.  The level shifters and output drivers
-    # (fuse_shift, fuse_lvl) reuse the logic sizes (inv_n, inv_p; the cross-coupled PMOS keep-sized,
-    # weak against the NMOS pulls) so they share the bit's rows.
-    "rail_pd": {"w": 4.0, "l": 1.0, "m": 1},
-    "rail_lim": {"w": 0.3, "l": 10.0, "m": 1},
-    "rail_nd": {"w": 1.0, "l": 2.0, "m": 1},
-    # delay sinks: NMOS mirror of biasn, fed 1/16 of the leg current (dly_lim from biasp)
-    "dly_n": {"w": 0.5, "l": 4.0, "m": 1},
 }
-RAIL = {"n_lim": 5}
 
 # POR: an rppd divider (21 x 50 um of w 0.5 um in three resistors, ~540 kOhm, ~7 uA at 3.6 V
 # while armed) tapped at 8/21 of vdd into an NMOS (2/2) against a long PMOS (0.3/10, gate at vss).

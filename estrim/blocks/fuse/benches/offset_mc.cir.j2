@@ -6,11 +6,11 @@
 {{ libs }}
 {{ fuse }}
 vdd vdd 0 dc {{ fc.vdd }}
+ven en 0 dc {{ fc.vdd }}
 vfs fs 0 dc 0
-* the bias on: en tied to the logic rail vddl (which the bias block's own rail generator makes)
-xbias vddl biasp biasn vdd vddl vssh 0 fuse_bias
-* lat low, latb high (vddl), done low: the latch is transparent and q follows the comparator
-xc fs 0 q biasp 0 vddl 0 vdd vddl vssh 0 {{ bitname }}
+xbias en biasp vdd 0 fuse_bias
+* lat low, latb high: the latch is transparent and q follows the comparator
+xc fs 0 q biasp 0 vdd vdd 0 {{ bitname }}
 .control
 {% if mc %}
 setseed {{ seed }}

@@ -25,10 +25,7 @@ option {{ numerics }}
 * the transient was seen to stall at the POR trip on the divider's top node (sf, -40 C, slow ramp)
 option rshunt=1e12
 tran {{ tstep }} {{ t_end }} 0 {{ tmax }}
-* por, lat swing to vddl (the logic rail), so their edges are taken at half of vddl
-let dpor = v(x.por) - 0.5 * v(x.vddl)
-let dlat = v(x.lat) - 0.5 * v(x.vddl)
-meas tran tpor when dpor=0 rise=1
+meas tran tpor when v(x.por)={{ fc.vdd / 2 }} rise=1
 meas tran tdone when v(done)={{ fc.vdd / 2 }} rise=1
 echo "@@ tpor $&tpor"
 echo "@@ tdone $&tdone"
@@ -36,11 +33,11 @@ meas tran q integ i(vm) from=tpor to=tdone
 echo "@@ q $&q"
 meas tran iend avg i(vm) from={{ t_end - 1e-6 }} to={{ t_end }}
 echo "@@ iend $&iend"
-meas tran vpor find v(vdd) when dpor=0 rise=1
+meas tran vpor find v(vdd) when v(x.por)={{ fc.vdd / 2 }} rise=1
 echo "@@ vpor $&vpor"
 * every MOS terminal at the decision (lat rising, all sense currents on) and at the end (static):
 * the checker forms |VDS| |VGS| |VGD| of every device from them
-meas tran tlat when dlat=0 rise=1
+meas tran tlat when v(x.lat)={{ fc.vdd / 2 }} rise=1
 {% for n in nodes %}
 meas tran na{{ loop.index0 }} find v({{ n }}) at=tlat
 meas tran ne{{ loop.index0 }} find v({{ n }}) at={{ t_end - 10e-9 }}
@@ -52,7 +49,7 @@ meas tran b{{ i }} find v(f{{ i }}) at={{ t_end - 10e-9 }}
 echo "@@ b{{ i }} $&b{{ i }}"
 * sense differential at the decision (lat rising), signed so that positive is the right side
 let dvn{{ i }} = {{ '' if (pattern // 2 ** i) % 2 else '-' }}(v(x.xb{{ i }}.fz) - v(x.xb{{ i }}.ref))
-meas tran dv{{ i }} find dvn{{ i }} when dlat=0 rise=1
+meas tran dv{{ i }} find dvn{{ i }} when v(x.lat)={{ fc.vdd / 2 }} rise=1
 echo "@@ dv{{ i }} $&dv{{ i }}"
 {% endfor %}
 .endc
