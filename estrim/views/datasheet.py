@@ -126,6 +126,21 @@ def _top_plots(top: dict) -> list[tuple[str, str]]:
     return out
 
 
+def _run_line(blk: dict) -> str:
+    """How big the run behind a block's table was, so a short run is never read as the full one."""
+    parts = []
+    n = blk.get("n_corners") or len(blk.get("per_corner") or blk.get("corners") or [])
+    if n:
+        parts.append(f"{n} corners" if not blk.get("per_corner") else f"{n} corner and ramp cases")
+    if blk.get("drift_sections"):
+        parts.append(f"{len(blk['drift_sections'])} drift sections")
+    if blk.get("mc_runs"):
+        parts.append(f"Monte Carlo {blk['mc_runs']} runs (seed {blk.get('mc_seed')})")
+    if blk.get("wall_s"):
+        parts.append(f"wall time {blk['wall_s']:.0f} s")
+    return "Run: " + ", ".join(parts) + "." if parts else ""
+
+
 def generate() -> Path:
     path = BUILD / "opamp" / "spec.json"
     if not path.is_file():
@@ -138,6 +153,7 @@ def generate() -> Path:
         f = BUILD / blk / "spec.json"
         if f.is_file():
             others[blk] = json.loads(f.read_text())
+            others[blk]["run_line"] = _run_line(others[blk])
     post_path = BUILD / "opamp" / "spec_postlayout.json"
     post = json.loads(post_path.read_text()) if post_path.is_file() else None
     if post:
