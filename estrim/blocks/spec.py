@@ -61,9 +61,13 @@ def check(block: str, measured: dict[str, dict[str, float]], extra: dict | None 
             continue
         if r["key"] not in measured:
             continue
-        rows.append(judge(r, measured[r["key"]]))
+        row = judge(r, measured[r["key"]])
+        if r.get("info"):
+            # informational: reported against the limit, never part of the table's verdict
+            row["info"] = True
+        rows.append(row)
     missing = [r["key"] for r in spec["rows"] if not r.get("pending") and r["key"] not in measured]
-    ok = all(r["ok"] for r in rows if not r.get("pending"))
+    ok = all(r["ok"] for r in rows if not r.get("pending") and not r.get("info"))
     print_table(rows, title or f"{block} specification")
     if missing:
         print(f"not measured in this run: {', '.join(missing)}")
@@ -88,4 +92,6 @@ def print_table(rows: list[dict], title: str):
         v = "n/a" if r["value"] is None else f"{r['value']:.4g}"
         m = "n/a" if r["margin"] is None else f"{r['margin']:+.3g}"
         res = "PASS" if r["ok"] else "FAIL"
+        if r.get("info"):
+            res = f"info ({res.lower()})"
         print(f"{r['figure'][:44]:44s} {r['brief_limit']:>8s} {r['limit']:>8g} {r['unit']:8s} {str(r['corner'])[:22]:22s} {v:>10s} {m:>9s} {res}")

@@ -113,8 +113,11 @@ def _rings(ly, top):
     return rings
 
 
-def check_layout(gds, expected_m: dict | None = None, out: Path | str | None = None) -> dict:
-    """Check the GDS; expected_m maps device -> unit count (default: the op-amp's params.json)."""
+def check_layout(gds, expected_m: dict | None = None, out: Path | str | None = None,
+                 unmatched: set | frozenset = frozenset()) -> dict:
+    """Check the GDS; expected_m maps device -> unit count (default: the op-amp's params.json).
+    unmatched: devices that only share a row (switches carrying no matched current): left out of the
+    row's centroid (default for the bandgap: its TC selector and inverters); every other check holds."""
     gds = Path(gds)
     if not gds.is_file():
         raise EstrimError(f"no layout to check: {gds}")
@@ -131,6 +134,9 @@ def check_layout(gds, expected_m: dict | None = None, out: Path | str | None = N
         from ..blocks.bandgap.netlist import params as bg_params
         bp = bg_params()
         expected_m = {k: int(v["m"]) for k, v in bp["devices"].items()} | {k: int(v["nx"]) for k, v in bp["hbts"].items()}
+    if not unmatched and top.name == "estrim_bandgap":
+        from ..blocks.bandgap.layout import SWITCHES
+        unmatched = SWITCHES
     units = _units(ly, top)
     if not units:
         raise EstrimError(f"{gds}: no MOS units found")
@@ -146,10 +152,11 @@ def check_layout(gds, expected_m: dict | None = None, out: Path | str | None = N
         grow = [r for r in rows if any(u["dev"] in g for u in r)]
         pitch = min((r[1]["cx"] - r[0]["cx"]) for r in grow if len(r) > 1) if grow else 0.0
         tol = GRID if odd <= 1 else pitch / 2 + GRID
-        gx = sum(u["cx"] for u in gu) / len(gu)
-        gy = sum(u["cy"] for u in gu) / len(gu)
-        # Distance of each device's centroid from the centroid of the whole group.
-        spread = max(math.hypot(c[0] - gx, c[1] - gy) for c in cent.values())
+        mu = [u for u in gu if u["dev"] not in unmatched] or gu
+        gx = sum(u["cx"] for u in mu) / len(mu)
+        gy = sum(u["cy"] for u in mu) / len(mu)
+        # Distance of each (matched) device's centroid from the centroid of the matched units.
+        spread = max(math.hypot(c[0] - gx, c[1] - gy) for d, c in cent.items() if d not in unmatched or len(mu) == len(gu))
         cells = {u["cell"] for u in gu}
         orients = {u["orient"] for u in gu}
         ends_ok = all(r[0]["dev"] == DUMMY and r[-1]["dev"] == DUMMY for r in grow)

@@ -28,7 +28,8 @@ def drift_grid(values: list, n_supplies: int) -> np.ndarray:
     a = a.reshape(n_supplies, n_down + n_up)
     return np.concatenate([a[:, :n_down][:, ::-1], a[:, n_down + 1:]], axis=1).T
 VLOAD = 0.8  # V: the op-amp's m8 diode at 10 µA (VGS at gm/ID 8, L 2 µm) stands here in the standalone benches
-NODES = ("vdd", "vref", "ibias", "x1.a", "x1.b", "x1.c2", "x1.pg", "x1.tail", "x1.x", "x1.ng", "x1.sp", "x1.sj")
+NODES = ("vdd", "vref", "ibias", "x1.a", "x1.b", "x1.g", "x1.h0", "x1.h1", "x1.t1", "x1.t2", "x1.t3",
+         "x1.tc0b", "x1.tc1b", "x1.ti0m", "x1.ti1m", "x1.tis", "x1.c2", "x1.pg", "x1.tail", "x1.x", "x1.ng", "x1.sp", "x1.sj")
 
 
 @dataclass(frozen=True)
@@ -69,7 +70,8 @@ class Sections:
 
 
 def deck(bench: str, sec: Sections, temp: float, vdd: float, p: dict | None = None, mismatch: bool = False,
-         hbt_conn: dict | None = None, **extra) -> str:
+         hbt_conn: dict | None = None, code: int = 0, **extra) -> str:
+    """code: the TC trim code the instance's tc0/tc1 pins are tied to (to its supply / vss)."""
     if bench not in ("drift", "psrr", "startup", "mc", "loop"):
         raise EstrimError(f"unknown bandgap bench '{bench}'")
     label = f"{sec.name} {temp:g}C {vdd:g}V"
@@ -78,7 +80,7 @@ def deck(bench: str, sec: Sections, temp: float, vdd: float, p: dict | None = No
         text = netlist.include_text(p, hbt_conn=hbt_conn, broken_loop=True)
     return render(HERE / f"{bench}.cir.j2", bench=bench, label=label, temp=temp, vdd=vdd,
                   libs=sec.lib_lines(mismatch), bandgap=text,
-                  vload=VLOAD, nodes=NODES, **extra)
+                  vload=VLOAD, nodes=NODES, tc=lambda sup: netlist.tc_nodes(code, sup), **extra)
 
 
 def nodeset(temp: float, inst: str = "x1", vref_node: str = "vref") -> str:
@@ -86,8 +88,9 @@ def nodeset(temp: float, inst: str = "x1", vref_node: str = "vref") -> str:
     return render(HERE / "_nodeset.j2", temp=temp, inst=inst, vref_node=vref_node)
 
 
-def job(bench: str, sec: Sections, temp: float, vdd: float, p: dict | None = None, tag: str = "", **extra) -> Job:
+def job(bench: str, sec: Sections, temp: float, vdd: float, p: dict | None = None, tag: str = "", code: int = 0,
+        **extra) -> Job:
     sub = f"{tag}/" if tag else ""
-    name = f"{sec.name}_{temp:g}C_{vdd:g}V"
-    return Job(name=f"bandgap {name} {bench}", deck=deck(bench, sec, temp, vdd, p, **extra),
+    name = f"{sec.name}_{temp:g}C_{vdd:g}V_tc{code}"
+    return Job(name=f"bandgap {name} {bench}", deck=deck(bench, sec, temp, vdd, p, code=code, **extra),
                run_dir=BUILD / "bandgap" / "runs" / f"{sub}{name}" / bench)

@@ -29,32 +29,70 @@ def drift_sections(corners, cross: bool) -> list[bench.Sections]:
     return [bench.Sections(m) for m in mos]
 
 
-def _node(nodes: dict, name: str, i: int) -> float:
+def _node(nodes: dict, name: str, i: int, code: int = 0) -> float:
     if name == "vss":
         return 0.0
+    if name in ("tc0", "tc1"):   # tied to vdd / vss by the bench for the code
+        return nodes["node_vdd"][i] if (code >> ("tc0", "tc1").index(name)) & 1 else 0.0
     key = name if name in ("vdd", "vref", "ibias") else f"x1_{name}"
     return nodes[f"node_{key}"][i]
 
 
-def ratings(res: dict, hbt_conn=None) -> dict:
+def ratings(res: dict, hbt_conn=None, code: int = 0) -> dict:
     """Worst VCE/VBC per HBT and worst |VDS|,|VGS|,|VGD| of the MOS over every point of a drift session."""
     hbt_conn = hbt_conn or netlist.HBT_CONN
     n = len(res["vref"])
     out = {"hbt": {}, "mos": (0.0, "")}
+    nd = lambda x, i: _node(res, x, i, code)  # noqa: E731
     for q, (c, b, e, _s) in hbt_conn.items():
-        vce = max(_node(res, c, i) - _node(res, e, i) for i in range(n))
-        vbc = max(_node(res, b, i) - _node(res, c, i) for i in range(n))
-        vcb = max(_node(res, c, i) - _node(res, b, i) for i in range(n))
+        vce = max(nd(c, i) - nd(e, i) for i in range(n))
+        vbc = max(nd(b, i) - nd(c, i) for i in range(n))
+        vcb = max(nd(c, i) - nd(b, i) for i in range(n))
         out["hbt"][q] = {"vce": vce, "vbc_fwd": vbc, "vcb_rev": vcb}
     worst, who = 0.0, ""
     for dev, (d, g, s, _b) in netlist.CONN.items():
         for i in range(n):
-            vd, vg, vs = (_node(res, x, i) for x in (d, g, s))
+            vd, vg, vs = (nd(x, i) for x in (d, g, s))
             for label, val in (("VDS", vd - vs), ("VGS", vg - vs), ("VGD", vg - vd)):
                 if abs(val) > worst:
                     worst, who = abs(val), f"{dev} {label}"
     out["mos"] = (worst, who)
     return out
+
+
+# --- TC trim (fuse6/fuse7 at the top level) -------------------------------------------------------
+# Production trim: each part's VREF at -40 C and 125 C at 3.3 V with the fuses intact (code 0) gives
+# its chord slope (what the box method sees, curvature aside); the slope each other code would give is
+# predicted with the slope change per R1 tap, a design constant characterised on the typical section
+# (all four codes, same two temperatures); the code whose predicted slope is nearest zero is blown.
+TRIM_VDD = 3.3
+TRIM_TEMPS = (-40.0, 125.0)
+TYPICAL = bench.Sections("tt", "typ", "typ")
+
+
+def chord_slope(col) -> float:
+    """ppm/C between TRIM_TEMPS of a VREF column over bench.DRIFT_TEMPS (at 27 C as the reference)."""
+    t = bench.DRIFT_TEMPS
+    v0, v1, v27 = col[t.index(TRIM_TEMPS[0])], col[t.index(TRIM_TEMPS[1])], col[t.index(27.0)]
+    return float((v1 - v0) / v27 / (TRIM_TEMPS[1] - TRIM_TEMPS[0]) * 1e6)
+
+
+def tap_step(slopes_by_code: dict) -> float:
+    """ppm/C of chord slope per R1 tap index: least-squares line through the typical section's codes."""
+    x = np.array([netlist.TAP_OF_CODE[c] for c in slopes_by_code], float)
+    y = np.array(list(slopes_by_code.values()))
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def choose_code(s0: float, step: float) -> tuple[int, dict]:
+    """The code whose predicted chord slope (from code 0's measured slope s0) is nearest zero."""
+    t0 = netlist.TAP_OF_CODE[0]
+    pred = {c: s0 + step * (netlist.TAP_OF_CODE[c] - t0) for c in range(netlist.TC_CODES)}
+    return min(pred, key=lambda c: abs(pred[c])), pred
+
+
+# Planted faults of the trim: the code forced to 0 (trim not applied) at every section
+TRIM_FAULTS = ("code_stuck_0",)
 
 
 def _settle(path, col, final, band, t_from):
@@ -73,21 +111,53 @@ def _settle(path, col, final, band, t_from):
 FAULTS = {"vce_collector_on_vdd": dict(netlist.HBT_CONN, q2=("vdd",) + netlist.HBT_CONN["q2"][1:])}
 
 
-def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_conn=None, ratings_only=False):
-    """ratings_only: the drift sweeps alone (they carry the VCE/VBC/MOS rating rows); the table then
-    lists the other rows as not measured."""
+def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_conn=None, ratings_only=False,
+            sections=None, trim_fault=None):
+    """ratings_only: the drift sweeps alone (they carry the drift and VCE/VBC/MOS rating rows); the
+    table then lists the other rows as not measured.  sections: the drift sections instead of the
+    corners' (planted-fault tests).  trim_fault: one of TRIM_FAULTS."""
     p = p or netlist.params()
     cross = len(corners) > len(pdk.SHORT_CORNERS) if cross is None else cross
-    secs = drift_sections(corners, cross)
+    secs = list(sections) if sections else drift_sections(corners, cross)
     kw = dict(p=p, tag=tag, hbt_conn=hbt_conn)
-    # one deck per section and supply (its nodesets follow vdd), each a `dc temp` sweep
-    drift_jobs = [bench.job("drift", s, 27.0, v, **kw) for s in secs for v in SUPPLIES]
+    ns = len(SUPPLIES)
+    t0 = time.time()
+    # 1. untrimmed (fuses intact, code 0): one deck per section and supply (its nodesets follow vdd),
+    # each a `dc temp` sweep; and the typical section's other codes at the trim supply (the tap step)
+    raw_jobs = [bench.job("drift", s, 27.0, v, **kw) for s in secs for v in SUPPLIES]
+    typ_i = next((i for i, s in enumerate(secs) if s.name == TYPICAL.name), None)
+    char_jobs = {c: bench.job("drift", TYPICAL, 27.0, TRIM_VDD, code=c, **kw)
+                 for c in range(netlist.TC_CODES) if c or typ_i is None}
+    run_many(raw_jobs + list(char_jobs.values()), label="bandgap", quiet=quiet)
+    vi = SUPPLIES.index(TRIM_VDD)
+    if typ_i is not None:
+        char_jobs[0] = raw_jobs[typ_i * ns + vi]
+    char = {c: chord_slope(bench.drift_grid(char_jobs[c].results["vref"], 1)[:, 0]) for c in sorted(char_jobs)}
+    step = tap_step(char)
+    codes, trim = {}, {}
+    for si, s in enumerate(secs):
+        s0 = chord_slope(bench.drift_grid(raw_jobs[si * ns + vi].results["vref"], 1)[:, 0])
+        code, pred = choose_code(s0, step)
+        if trim_fault == "code_stuck_0":
+            code = 0
+        elif trim_fault is not None:
+            raise EstrimError(f"unknown trim fault {trim_fault!r}: one of {', '.join(TRIM_FAULTS)}")
+        codes[s.name] = code
+        trim[s.name] = {"slope0_ppm": s0, "code": code, "tap": netlist.TAP_OF_CODE[code], "predicted": pred}
+    # 2. trimmed: the same decks at each section's code (code 0 reuses step 1), and the other benches
+    # at their kit-paired section's code
+    drift_jobs = [raw_jobs[si * ns + k] if codes[s.name] == 0 else
+                  bench.job("drift", s, 27.0, v, code=codes[s.name], **kw)
+                  for si, s in enumerate(secs) for k, v in enumerate(SUPPLIES)]
+    new_drift = [j for j in drift_jobs if j not in raw_jobs]
+
+    def code_of(c):
+        return codes.get(bench.Sections(c.mos).name, 0)
     su_jobs = [bench.job("startup", bench.Sections(c.mos), c.temp, c.vdd, t_slow=T_SLOW, t_fast=T_FAST,
-                         t_stop=T_STOP, **kw) for c in corners] if not ratings_only else []
+                         t_stop=T_STOP, code=code_of(c), **kw) for c in corners] if not ratings_only else []
     for j in su_jobs:
         j.timeout = 300.0
-    t0 = time.time()
-    run_many(drift_jobs + su_jobs, label="bandgap", quiet=quiet)
+    run_many(new_drift + su_jobs, label="bandgap", quiet=quiet)
 
     # The small-signal and Monte Carlo decks start their operating point from the drift sweep's
     # solution at their own section, temperature and supply: from generic nodesets the op went to
@@ -99,20 +169,23 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
         return {n: float(bench.drift_grid(j.results["node_" + n.replace(".", "_") if n != "vref" else "vref"], 1)[ti, 0])
                 for n in bench.NODES if n not in ("vdd", "ibias")}
 
-    psrr_jobs = [bench.job("psrr", bench.Sections(c.mos), c.temp, c.vdd, ns=start(bench.Sections(c.mos), c.temp, c.vdd),
-                           **kw) for c in corners] if not ratings_only else []
-    loop_jobs = [bench.job("loop", bench.Sections(c.mos), c.temp, c.vdd, ns=start(bench.Sections(c.mos), c.temp, c.vdd),
-                           **kw) for c in corners] if not ratings_only else []
+    def sj(b, c, **x):
+        sec = bench.Sections(c.mos)
+        return bench.job(b, sec, c.temp, c.vdd, ns=start(sec, c.temp, c.vdd), code=code_of(c), **x, **kw)
+    psrr_jobs = [sj("psrr", c) for c in corners] if not ratings_only else []
+    loop_jobs = [sj("loop", c) for c in corners] if not ratings_only else []
     typ = pdk.parse_corner("tt_27C_3v3")
-    mc_jobs = [bench.job("mc", bench.Sections("tt"), typ.temp, typ.vdd, mismatch=True, seed=MC_SEED, n_runs=mc_runs,
-                         ns=start(bench.Sections("tt"), typ.temp, typ.vdd), **kw)] if mc_runs and not ratings_only else []
+    mc_jobs = [sj("mc", typ, mismatch=True, seed=MC_SEED, n_runs=mc_runs)] if mc_runs and not ratings_only else []
     run_many(psrr_jobs + loop_jobs + mc_jobs, label="bandgap", quiet=quiet)
     wall = time.time() - t0
 
     m = defaultdict(dict)
-    detail = {"drift": {}, "hbt": {}, "mos_soa": {}}
-    ns = len(SUPPLIES)
+    detail = {"drift": {}, "hbt": {}, "mos_soa": {}, "trim": trim, "tap_step_ppm": step, "typical_slopes": char}
     for si, s in enumerate(secs):
+        raw = np.hstack([bench.drift_grid(j.results["vref"], 1) for j in raw_jobs[si * ns:(si + 1) * ns]])
+        for k, v in enumerate(SUPPLIES):
+            col = raw[:, k]
+            m["drift_untrimmed"][f"{s.name} {v:g}V"] = float((col.max() - col.min()) / col.mean() / 165.0 * 1e6)
         js = drift_jobs[si * ns:(si + 1) * ns]
         vref = np.hstack([bench.drift_grid(j.results["vref"], 1) for j in js])
         # i(vbl): the current the generator drives into the stand-in diode (into vbl's + terminal)
@@ -131,9 +204,12 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
             m["vref_abs"][name] = float(np.abs(col - 1.0).max() / 1.0 * 100)
             detail["drift"][name] = {"vref_min": float(col.min()), "vref_max": float(col.max()),
                                      "t_min": bench.DRIFT_TEMPS[int(col.argmin())],
-                                     "t_max": bench.DRIFT_TEMPS[int(col.argmax())]}
+                                     "t_max": bench.DRIFT_TEMPS[int(col.argmax())], "code": codes[s.name],
+                                     "untrimmed_ppm": m["drift_untrimmed"][name]}
         m["line_reg"][s.name] = float(np.abs(vref[:, 2] - vref[:, 0]).max() / 0.9 * 1e3)  # worst temperature
-        rts = [ratings(j.results, hbt_conn) for j in js]
+        # ratings over the trimmed and the untrimmed sweeps
+        rts = [ratings(j.results, hbt_conn, codes[s.name]) for j in js] + \
+              [ratings(j.results, hbt_conn, 0) for j in raw_jobs[si * ns:(si + 1) * ns]]
         hb = {q: {k: max(rt["hbt"][q][k] for rt in rts) for k in rts[0]["hbt"][q]} for q in rts[0]["hbt"]}
         worst_mos = max((rt["mos"] for rt in rts), key=lambda x: x[0])
         m["vce"][s.name] = max(h["vce"] for h in hb.values())
@@ -188,7 +264,7 @@ def print_ratings(extras):
 
 
 def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cross=None, fault=None,
-        opamp=True, ratings_only=False):
+        opamp=True, ratings_only=False, sections=None, trim_fault=None):
     """The bandgap table; with opamp=True also the op-amp's table on this generator's bias (in extras).
     fault: a key of FAULTS, planted in the simulated netlist."""
     if fault is not None and fault not in FAULTS:
@@ -199,7 +275,7 @@ def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cro
     with ThreadPoolExecutor(max_workers=1) as ex:
         fut = ex.submit(opamp_on_bias, corners, p, quiet=quiet) if opamp else None
         measured, extras = measure(corners, p, mc_runs, tag=tag, quiet=quiet, cross=cross, hbt_conn=hbt_conn,
-                                   ratings_only=ratings_only)
+                                   ratings_only=ratings_only, sections=sections, trim_fault=trim_fault)
         res_o = fut.result() if fut else None
     if res_o:
         ok_o, rows_o, ex_o = res_o
@@ -210,6 +286,13 @@ def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cro
                                 f"{len(extras['drift_sections'])} MOS x HBT x RES sections x 3 supplies, "
                                 f"MC {mc_runs} runs (seed {MC_SEED})")
     print_ratings(extras)
+    d = extras["detail"]
+    print(f"TC trim: slope step {d['tap_step_ppm']:+.2f} ppm/C per R1 tap (typical, chord "
+          f"{TRIM_TEMPS[0]:g}..{TRIM_TEMPS[1]:g} C at {TRIM_VDD:g} V; by code "
+          + ", ".join(f"{c}: {v:+.1f}" for c, v in d["typical_slopes"].items()) + ")")
+    for sec, t in d["trim"].items():
+        print(f"  {sec}: code-0 slope {t['slope0_ppm']:+.1f} ppm/C -> code {t['code']} (tap {t['tap']}, "
+              f"predicted {t['predicted'][t['code']]:+.1f})")
     if extras["mc"]:
         s = extras["mc"]["vref_mV"]
         print(f"vref MC: mean {s['mean']:.2f} mV, sigma {s['sigma']:.2f} mV; ibias sigma "
@@ -264,9 +347,9 @@ def _real_bias(p=None):
         for line in j.deck.splitlines():
             if line.startswith("ib vdd ibias "):
                 line = "* (ideal bias source dropped: nothing uses it)" if ramped else \
-                    "xbg vdd vss vref_bg ibias estrim_bandgap"
+                    "xbg vdd vss vref_bg ibias vss vss estrim_bandgap"
             elif line.startswith("ibr vdd_r ib_r "):
-                line = "xbgr vdd_r vss vref_bgr ib_r estrim_bandgap"
+                line = "xbgr vdd_r vss vref_bgr ib_r vss vss estrim_bandgap"
             lines.append(line)
         text = "\n".join(lines) + "\n"
         if "xbg vdd" not in text and "xbgr vdd_r" not in text:

@@ -38,14 +38,20 @@ TRACK_PITCH = 0.6
 CH_MARGIN = 0.6
 RING_MARGIN = 1.4
 GROUP_GAP = 5.0        # ring centre lines of neighbouring groups: two n-wells of different nets
-SPINE_PITCH = 0.8
+SPINE_PITCH = 0.55     # Metal3 0.2 + 0.21 space + Via2 pad; DRC-clean (was 0.8 before the TC trim's nets)
 ROW_MAX = 12           # units of one size above which a mirror becomes a 2-D array
+# The TC selector and its inverters (no matching, no DC current in the pass devices): one row
+# whatever their count (as a 2-D array their many nets needed a routing channel per row)
+SWITCHES = {n for n in CONN if n.startswith("mt")}
 STRIP_GAP = 0.6        # between rppd PCell outlines (SalBlock/pSD edges)
 BAND_GAP = 1.0         # strip head to the first jumper level
 # Area allocation of the bandgap's bounding box: the subsystem must fit 0.15 mm2 (brief); the fuse
 # block takes 0.048, the trim DAC 0.022, the op-amp 0.011 mm2 and top-level routing about 0.015,
-# which leaves ~0.054 mm2.  The bandgap is held to 0.045 mm2 to keep a margin for the top level.
-AREA_ALLOC_UM2 = 45000.0
+# which leaves ~0.054 mm2.  The bandgap is held to 0.047 mm2 to keep a margin for the top level (0.045
+# before the TC trim: the selector/inverter row's routing channels added ~11 um of height, which the
+# top level absorbs beside the taller fuse block; the bandgap's width, which the top's does follow, grew
+# 4 um with the new nets' spines at a 0.55 um pitch).  The top's own area row is the limit.
+AREA_ALLOC_UM2 = 47000.0
 BANK_GAP = 1.0         # HBT ring to resistor ring, both vss p+ rings
 
 
@@ -194,7 +200,7 @@ def _group_rows(devs: dict, names: list[str], kind: str, dummy: str) -> list[Row
             pats = [row0, row1]
         elif pair:
             pats = [abba(pair[0], pair[1], counts[pair[0]])]
-        elif sum(counts.values()) > ROW_MAX:
+        elif sum(counts.values()) > ROW_MAX and not all(n in SWITCHES or counts[n] == 1 for n in members):
             pats = _array_rows(counts)
         else:
             pats = [symmetric_row(counts)]

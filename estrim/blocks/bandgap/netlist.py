@@ -1,7 +1,8 @@
 """The bandgap's netlist from params.json: subcircuit estrim_bandgap, its mismatch parameters.
 
-Pins: vdd vss vref ibias.  ibias sources the op-amp's bias current from vdd into the
-op-amp's ibias pin (its diode-connected NMOS m8 to vss).
+Pins: vdd vss vref ibias tc0 tc1.  ibias sources the op-amp's bias current from vdd into the
+op-amp's ibias pin (its diode-connected NMOS m8 to vss).  tc0/tc1 (logic 0/vdd, from the fuse bits
+fuse6/fuse7 at the top level) pick the R1 tap the OTA senses: code = tc0 + 2 tc1 (TC trim).
 """
 from __future__ import annotations
 
@@ -12,7 +13,18 @@ from ...spice.netlist import render, mos_wrappers
 from .size import load_params
 
 HERE = Path(__file__).resolve().parent
-PINS = ("vdd", "vss", "vref", "ibias")
+PINS = ("vdd", "vss", "vref", "ibias", "tc0", "tc1")
+TC_CODES = 4
+# the R1 tap (0 = b, 1 = t1, 2 = t2, 3 = t3; R1eff falls with the index) each code senses: code 0,
+# all fuses intact, is the tap nearest a zero slope at typical
+TAP_OF_CODE = (2, 3, 0, 1)
+
+
+def tc_nodes(code: int, one: str = "vdd", zero: str = "vss") -> str:
+    """The tc0 tc1 pin nets of an instance tied for a code (benches): bit i on `one` if set."""
+    if not 0 <= code < TC_CODES:
+        raise ValueError(f"TC code {code} outside 0..{TC_CODES - 1}")
+    return " ".join(one if (code >> i) & 1 else zero for i in range(2))
 
 # MOS (drain, gate, source, bulk); the template and the safe-operating check read this one table.
 CONN = {
@@ -24,7 +36,7 @@ CONN = {
     "mpbias": ("ibias", "pg", "vdd", "vdd"),
     # PMOS pair in its own well tied to the tail: no body effect, so it fits at 2.7 V over VBE
     "mp1": ("x", "a", "tail", "tail"),
-    "mp2": ("ng", "b", "tail", "tail"),
+    "mp2": ("ng", "g", "tail", "tail"),     # g: the R1 tap the TC code selects
     "mn1": ("x", "x", "vss", "vss"),
     "mn2": ("ng", "x", "vss", "vss"),
     "mnn": ("pg", "ng", "vss", "vss"),
@@ -38,6 +50,24 @@ CONN = {
     # bias took 32.7 us at ss_m40C_3v6; into ng 9.9 us (the 10 us ramp itself).  Once running, its
     # source sits at ng (~1 V) and its gate at vss: VGS -1 V, harder off than with the source on vss.
     "mnsu": ("pg", "sj", "ng", "vss"),
+    # TC selector tree (no DC current): tc0 picks t2 or t3 into h0 and b or t1 into h1, tc1 picks
+    # h0 or h1 into g; code 0 (fuses intact) senses t2 (TAP_OF_CODE)
+    "mts0": ("t2", "tc0b", "h0", "vss"),
+    "mts1": ("t3", "tc0", "h0", "vss"),
+    "mts2": ("b", "tc0b", "h1", "vss"),
+    "mts3": ("t1", "tc0", "h1", "vss"),
+    "mts4": ("h0", "tc1b", "g", "vss"),
+    "mts5": ("h1", "tc1", "g", "vss"),
+    # complements: a weak PMOS load on pg; the pull-down's source lifted by the shared diode mtd
+    # (so its gate at vdd sees vdd - ~0.6 V) and its drain shielded by a cascode with its gate on vdd
+    # (so the off pull-down sees vdd less one threshold): no device carries the whole supply (size.py)
+    "mti0p": ("tc0b", "pg", "vdd", "vdd"),
+    "mti0c": ("tc0b", "vdd", "ti0m", "vss"),
+    "mti0n": ("ti0m", "tc0", "tis", "vss"),
+    "mti1p": ("tc1b", "pg", "vdd", "vdd"),
+    "mti1c": ("tc1b", "vdd", "ti1m", "vss"),
+    "mti1n": ("ti1m", "tc1", "tis", "vss"),
+    "mtd": ("tis", "tis", "vss", "vss"),
 }
 # HBT (collector, base, emitter, substrate): diode-connected, so VCE = VBE
 HBT_CONN = {
@@ -46,7 +76,10 @@ HBT_CONN = {
 }
 # rppd (a, b): each is a chain of equal segments; bulk to vss
 RES_CONN = {
-    "r1": ("b", "c2"),
+    "rt1": ("b", "t1"),
+    "rt2": ("t1", "t2"),
+    "rt3": ("t2", "t3"),
+    "r1": ("t3", "c2"),
     "r2a": ("a", "vss"),
     "r2b": ("b", "vss"),
     "r3": ("vref", "vss"),

@@ -69,7 +69,16 @@ CHOICE = {
     "r_seg_max": 100.0,     # µm per rppd segment: a layout-friendly serpentine unit
     "su_pullup": {"w": 0.3, "l": 10.0},   # two in series: about the weakest PMOS the model allows
     "su_sense": {"w": 2.0, "l": 1.0},     # sinks the pull-up with vref at ~1 V at every corner
-    "su_injector": {"w": 0.3, "l": 4.0},  # W=2/L=1 pulled pg so far that vref overshot to 2 V and relaxed; at L=10 a 1 us ramp sat 50 us with vref at 0.42 V (diodes barely on, the OTA slewing Cc on 5 mV)
+    "su_injector": {"w": 0.3, "l": 4.0},
+    # TC trim (fuse6/fuse7, code = tc0 + 2 tc1): the effective R1 of each code, relative to the untrimmed
+    # R1.  Measured (drift bench, R1 scaled alone): 1 % of R1 moves the VREF slope by ~14 ppm/C, and the
+    # slope spans -38.2 (hbt_bcs res_wcs) .. +28.4 (hbt_wcs res_bcs) ppm/C over the HBT x RES corners:
+    # 66.6 ppm/C.  Four codes 1.45 % apart (20 ppm/C a step) cover 61 ppm/C, leaving every corner within
+    # half a step (~10 ppm/C) plus the curvature (~8 ppm/C box at typ) of a zero slope; measured with R1
+    # scaled to these four values and the best code per HBT x RES pair: worst drift 11.5 ppm/C (ff 3.6 V).
+    "tc_r1_factors": [1.0195, 1.005, 0.9905, 0.976],
+    "tc_switch": {"w": 2.0, "l": 1.0},    # selector pass NMOS and inverter NMOS: the start-up sense mnk's size (one layout row)
+    "tc_pullup": {"w": 0.3, "l": 10.0},   # inverter load on pg: ~0.17 uA; the start-up pull-ups' size (one layout row)  # W=2/L=1 pulled pg so far that vref overshot to 2 V and relaxed; at L=10 a 1 us ramp sat 50 us with vref at 0.42 V (diodes barely on, the OTA slewing Cc on 5 mV)
 }
 
 
@@ -186,8 +195,30 @@ def size(verbose: bool = True, facts: dict | None = None) -> dict:
     pred_drift = box_ppm(shape, temps)
 
     sh, hd, w = f["rppd_sheet"], f["rppd_heads"], c["rppd_w"]
+    # TC trim: R1 is a chain b -> rt1 -> t1 -> rt2 -> t2 -> rt3 -> t3 -> r1 -> c2 and the OTA's mp2
+    # senses the tap of the code (b, t1, t2, t3) through a 4:1 selector that carries no DC current.
+    # With Ru of the chain above the tap and Rl below it, the OTA forces v(tap) = v(a): the q2 current is
+    # dVBE/Rl and r2b (at b) carries VBE/R2 + (dVBE/Rl) Ru/R2, so the branch current is
+    # VBE/R2 + dVBE/R1eff with R1eff = Rl / (1 + Ru/R2) = (R1tot - Ru) / (1 + Ru/R2).  Each code's Ru
+    # solves R1eff = factor x R1; code 0 (tap b) is the largest factor.
+    fac = c["tc_r1_factors"]
+    r1tot = fac[0] * r1
+    ru = [0.0]
+    for x in fac[1:]:
+        lo, hi = 0.0, r1tot
+        for _ in range(60):
+            mid = (lo + hi) / 2
+            if (r1tot - mid) / (1 + mid / r2) > x * r1:
+                lo = mid
+            else:
+                hi = mid
+        ru.append((lo + hi) / 2)
     res = {}
-    for name, val in (("r1", r1), ("r2a", r2 / pr_), ("r2b", r2), ("r3", r3)):
+    for j in (1, 2, 3):
+        val = ru[j] - ru[j - 1]
+        l = round(round((val - hd / w) / sh * w / GRID) * GRID, 4)
+        res[f"rt{j}"] = {"w": w, "l": l, "nseg": 1, "value": val}
+    for name, val in (("r1", r1tot - ru[3]), ("r2a", r2 / pr_), ("r2b", r2), ("r3", r3)):
         nseg, l = _seg(val, sh, hd * 1.0 / w, w)
         res[name] = {"w": w, "l": l, "nseg": nseg, "value": val}
 
@@ -234,6 +265,19 @@ def size(verbose: bool = True, facts: dict | None = None) -> dict:
     put("mpsu2", "p", su["w"], su["l"], 1)
     put("mnk", "n", c["su_sense"]["w"], c["su_sense"]["l"], 1)
     put("mnsu", "n", c["su_injector"]["w"], c["su_injector"]["l"], 1)
+    # TC selector: a two-level tree of NMOS pass devices (tc0 picks within {t2, t3} and {b, t1}, tc1
+    # between the two); their sources sit at the taps (0.5..0.75 V), so a gate at vdd (3.6 V) sees
+    # |VGS|, |VGD| <= 3.1 V.  The complements tc0b/tc1b come from inverters built so that no device
+    # carries the whole supply: load a weak PMOS on pg (|VGS| ~1 V, ~0.17 uA); pull-down an NMOS whose
+    # source sits on the diode mtd (~0.4..0.75 V at that current: VGS <= vdd - 0.4) under a cascode
+    # whose gate is on vdd (the off pull-down's drain stops one threshold below vdd, the cascode's VDS is
+    # that threshold).  Low level = the diode's voltage: a pass gate there with its source at a tap
+    # (within ~0.2 V of it, the pass device's threshold with body effect ~0.7 V) is off.
+    sw, pu = c["tc_switch"], c["tc_pullup"]
+    for name in ("mts0", "mts1", "mts2", "mts3", "mts4", "mts5", "mti0c", "mti0n", "mti1c", "mti1n", "mtd"):
+        put(name, "n", sw["w"], sw["l"], 1)
+    for name in ("mti0p", "mti1p"):
+        put(name, "p", pu["w"], pu["l"], 1)
     u = c["hbt_units"]
     hbts = {"q1": {"nx": u}, "q2": {"nx": n * u}}   # nx: number of Nx=1 units
 
@@ -261,7 +305,7 @@ def size(verbose: bool = True, facts: dict | None = None) -> dict:
         "cc": {"w": side, "l": side, "value": c["cc"]},
         "choices": c,
         "kit_facts": {"rppd_sheet": sh, "rppd_heads": hd, "vbe1_27C": float(vbe[i27])},
-        "predicted": {"k_r2_r1": k, "r1": r1, "r2": r2, "r3": r3, "iq_27C_uA": iq * 1e6,
+        "predicted": {"k_r2_r1": k, "r1": r1, "tc_ru": ru, "tc_r1_factors": fac, "r2": r2, "r3": r3, "iq_27C_uA": iq * 1e6,
                       "drift_ppm": pred_drift, "drift_worst_ppm": worst(k), "vref": c["vref"],
                       "loop_gain_db": 20 * math.log10(loop), "vref_sigma_mv": g_off * sig_vos * 1e3,
                       "vref_sigma_hbt_mv": sig_vref_hbt * 1e3,

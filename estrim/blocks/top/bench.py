@@ -56,7 +56,9 @@ def bands() -> tuple[float, float]:
 
 
 def links_for(bits: list[int]) -> list[float]:
-    """Link resistances for trim bits t0..t5 (1 = blown); reserved links 6, 7 stay intact."""
+    """Link resistances for trim bits t0..t5 (1 = blown); links 6, 7 (the bandgap's TC code, tc0/tc1)
+    stay intact: code 0, which is the code the bandgap's trim picks at typical (tt/typ/typ,
+    estrim spec bandgap) -- the bench does not yet trim the TC per corner."""
     intact, blown = bands()
     b = list(bits) + [0] * (8 - len(bits))
     return [blown if x else intact for x in b]

@@ -49,7 +49,7 @@ def _transfer_job(tc: pdk.Corner, tag: str):
         raise EstrimError("trim DAC sweep bench: no ideal bias source to replace (template changed?)")
     bg = "\n".join([bg_netlist.include_text(wrappers=False),
                     bg_bench.nodeset(tc.temp, inst="xbg", vref_node="vref_bg")])
-    j.deck = j.deck.replace("\nib vdd ibias dc {ibias}\n", "\nxbg vdd vss vref_bg ibias estrim_bandgap\n" + bg + "\n", 1)
+    j.deck = j.deck.replace("\nib vdd ibias dc {ibias}\n", "\nxbg vdd vss vref_bg ibias vss vss estrim_bandgap\n" + bg + "\n", 1)
     j.name += " (bandgap bias)"
     return j
 

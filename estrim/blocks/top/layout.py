@@ -9,7 +9,7 @@ The channel starts a wide-metal space past the left blocks' Metal3, not past the
 holds only Metal3 and Via3), and its columns sit at the kit's Metal3 space for their widths.
 Each block pin is reached by a Metal4 stub (layout/assemble.py).  What connects to what is read
 from the top netlist (estrim_top in netlist.py), never restated here.  A net on one block pin only
-(the fuse's programming and read pins, the op-amp's inputs and output, the reserved fuse outputs,
+(the fuse's programming and read pins, the op-amp's inputs and output,
 vref) takes no column: it is labelled in place on a top-level copy of that Metal3 pin, a top pin
 there too.  vdd and vss, which join all four blocks, have their top pins at the foot of their
 columns on the bottom edge.  Column widths follow the widest block pin of the net.
@@ -70,7 +70,7 @@ def connections(text: str | None = None) -> tuple[list[str], dict]:
 
 def routed_nets(pins, inst) -> dict[str, list[tuple[str, str]]]:
     """net -> [(block, block pin)] for every net of estrim_top.  A net of one block pin that is no
-    top pin (the reserved fuse outputs, vref) is still listed: LVS compares net for net, so the
+    top pin (vref) is still listed: LVS compares net for net, so the
     layout's top level has to hold it too (build_layout labels it in place)."""
     terms: dict[str, list] = {}
     for block, conn in inst.values():

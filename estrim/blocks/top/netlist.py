@@ -14,7 +14,8 @@ from ..trimdac import netlist as dac_netlist
 
 HERE = Path(__file__).resolve().parent
 PINS = ("vdd", "vss", "inp", "inn", "out", "fsrc") + tuple(f"prog{i}" for i in range(8)) + ("read_done",)
-TRIM_BITS = 6        # fuse0..fuse5 steer the DAC; fuse6, fuse7 reserved
+TRIM_BITS = 6        # fuse0..fuse5 steer the DAC; fuse6, fuse7 the bandgap's TC code (tc0, tc1)
+TC_BITS = (6, 7)
 OWN_CELLS = {"estrim_bandgap", "estrim_fuse8", "estrim_trimdac", "estrim_opamp_trim"}
 
 

@@ -5,7 +5,7 @@
 * section; `op`/`dc vdd` runs at -40 C or 92 C from scratch were seen to fail or land Newton in a
 * false point (q2 VBE 35 mV low, vref 1.19 V).  One deck per supply: the nodesets follow vdd.
 * Reported: the down sweep (27 .. -40 C), then the up sweep (27 .. 125 C).
-x1 vdd vss vref ibias estrim_bandgap
+x1 vdd vss vref ibias {{ tc('vdd') }} estrim_bandgap
 {% include '_nodeset.j2' %}
 .control
 {% set quants = [('vref', 'v(vref)'), ('iout', 'i(vbl)'), ('idd', 'i(vdd)')] %}

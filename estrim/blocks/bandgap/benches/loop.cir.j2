@@ -1,7 +1,7 @@
 {% include '_header.j2' %}
 * Loop gain of the core: the loop is broken at mnn's gate (ngl) by a voltage source from the OTA
 * output ng; mnn's gate draws no current, so T = -v(ng)/v(ngl) is the whole loop's return ratio.
-x1 vdd vss vref ibias estrim_bandgap
+x1 vdd vss vref ibias {{ tc('vdd') }} estrim_bandgap
 {% include '_nodeset.j2' %}
 .nodeset v(x1.ngl)={{ '%.5f' % ns['x1.ng'] if ns is defined and ns else 0.85 }}
 .control

@@ -1,6 +1,6 @@
 {% include '_header.j2' %}
 * Fixed-seed Monte Carlo with the kit's _mismatch sections (MOS, HBT, RES): one session, reset every run.
-x1 vdd vss vref ibias estrim_bandgap
+x1 vdd vss vref ibias {{ tc('vdd') }} estrim_bandgap
 {% include '_nodeset.j2' %}
 .control
 setseed {{ seed }}
@@ -10,7 +10,7 @@ while run < {{ n_runs }}
   op
   echo "@@ vref $&v(vref)"
   echo "@@ iout $&i(vbl)"
-  let dab = v(x1.a) - v(x1.b)
+  let dab = v(x1.a) - v(x1.g)
   echo "@@ dab $&dab"
   destroy all
   let run = run + 1

@@ -1,7 +1,7 @@
 {% set ac_vdd = 1 %}
 {% include '_header.j2' %}
 * Supply ripple to vref and to the bias current at 1 kHz.
-x1 vdd vss vref ibias estrim_bandgap
+x1 vdd vss vref ibias {{ tc('vdd') }} estrim_bandgap
 {% include '_nodeset.j2' %}
 .control
 ac lin 1 1k 1k

@@ -6,9 +6,9 @@
 vdd_s vs 0 pwl(0 0 {{ t_slow }} {vdd})
 vdd_f vf 0 pwl(0 0 {{ t_fast }} {vdd})
 vdd_z vz 0 dc {vdd}
-xs vs vss vref_s ib_s estrim_bandgap
-xf vf vss vref_f ib_f estrim_bandgap
-xz vz vss vref_z ib_z estrim_bandgap
+xs vs vss vref_s ib_s {{ tc('vs') }} estrim_bandgap
+xf vf vss vref_f ib_f {{ tc('vf') }} estrim_bandgap
+xz vz vss vref_z ib_z {{ tc('vz') }} estrim_bandgap
 vbls ib_s 0 dc {{ vload }}
 vblf ib_f 0 dc {{ vload }}
 vblz ib_z 0 dc {{ vload }}
