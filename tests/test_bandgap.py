@@ -1,5 +1,6 @@
-"""Bandgap: sizing reproducible, only kit devices, the short specification, and the VCE rating
-check shown to fail on a planted fault (q2's collectors on vdd)."""
+"""Bandgap: sizing reproducible, only kit devices, the short specification, the VCE rating
+check shown to fail on a planted fault (q2's collectors on vdd), and the TC trim: its code choice and
+the trimmed-drift row shown to fail when the trim is not applied (code stuck at 0)."""
 import json
 
 import pytest
@@ -33,7 +34,10 @@ def test_short_spec_passes():
     saved = json.loads((BUILD / "bandgap" / "spec.json").read_text())
     assert saved["ok"]
     keys = {r["key"] for r in rows}
-    assert {"drift", "vce", "soa", "startup", "mc_vref", "loop_pm", "opamp_table"} <= keys
+    assert {"drift", "drift_untrimmed", "vce", "soa", "startup", "mc_vref", "loop_pm", "opamp_table"} <= keys
+    # the untrimmed row is informational: reported, never part of the verdict
+    assert {r["key"]: r for r in rows}["drift_untrimmed"].get("info")
+    assert set(extras["detail"]["trim"]) == set(extras["drift_sections"])
     assert extras["opamp_on_bias"]["ok"]
     # every HBT below its rating at every drift point (the row's worst is over all of them)
     for sec in extras["detail"]["hbt"].values():
@@ -72,3 +76,43 @@ def test_startup_injector_into_ng_is_what_makes_the_opamp_start_in_time(monkeypa
     assert _opamp_startup_on_bias("ss_m40C_3v6", "su_clean") < 20.0
     monkeypatch.setitem(netlist.CONN, "mnsu", ("pg", "sj", "vss", "vss"))
     assert _opamp_startup_on_bias("ss_m40C_3v6", "su_fault_injector_vss") > 20.0
+
+
+def test_tc_code_choice_and_pins():
+    assert netlist.PINS[-2:] == ("tc0", "tc1")
+    assert netlist.tc_nodes(0) == "vss vss" and netlist.tc_nodes(3, "vz") == "vz vz" and netlist.tc_nodes(2) == "vss vdd"
+    # taps per code: a permutation of the four R1 taps, code 0 (fuses intact) on t2
+    assert sorted(netlist.TAP_OF_CODE) == [0, 1, 2, 3] and netlist.TAP_OF_CODE[0] == 2
+    # step +20 ppm/C per tap: a part at -30 ppm/C with code 0 wants +1.5 taps -> tap 3 or 4; tap 3 = code 1
+    code, pred = check.choose_code(-30.0, 20.0)
+    assert code == 1 and abs(pred[1] - (-10.0)) < 1e-9
+    assert check.choose_code(+25.0, 20.0)[0] == 3     # tap 1: +5
+    assert check.choose_code(+45.0, 20.0)[0] == 2     # tap 0: +5
+    assert check.choose_code(+3.0, 20.0)[0] == 0
+    slopes = {0: 9.5, 1: 30.0, 2: -31.0, 3: -11.0}
+    assert abs(check.tap_step(slopes) - 20.35) < 0.1
+    with pytest.raises(ValueError):
+        netlist.tc_nodes(4)
+
+
+# the crossed section whose code-0 slope is the largest (hbt_wcs with res_bcs: +45 ppm/C untrimmed)
+BAD_SECTION = ("tt", "wcs", "bcs")
+
+
+def test_trimmed_drift_fails_when_the_trim_is_not_applied():
+    from estrim.blocks.bandgap import bench
+    kw = dict(opamp=False, ratings_only=True, quiet=True, sections=[bench.Sections(*BAD_SECTION)])
+    ok, rows, extras = check.run(pdk.short_grid(), 0, tag="trim_clean", out_name="spec_trim_clean.json", **kw)
+    row = {r["key"]: r for r in rows}
+    assert ok and row["drift"]["ok"] and row["drift"]["value"] < 30, row["drift"]
+    assert row["drift_untrimmed"]["value"] > 30          # the section needs the trim
+    (t,) = extras["detail"]["trim"].values()
+    assert t["code"] != 0
+    ok2, rows2, extras2 = check.run(pdk.short_grid(), 0, tag="trim_stuck0", out_name="spec_trim_stuck0.json",
+                                    trim_fault="code_stuck_0", **kw)
+    row2 = {r["key"]: r for r in rows2}
+    assert not ok2 and not row2["drift"]["ok"] and row2["drift"]["value"] > 30
+    (t2,) = extras2["detail"]["trim"].values()
+    assert t2["code"] == 0
+    with pytest.raises(EstrimError):
+        check.run(pdk.short_grid(), 0, trim_fault="no_such", **kw)

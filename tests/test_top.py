@@ -69,3 +69,14 @@ def test_power_up_not_settling_is_capped_and_unsettled(monkeypatch):
     assert check._unsettled(r)
     (line,) = check._retries(c.name, runs, [r])
     assert line.startswith(f"{c.name}: capped, attempt 0") and "point cap" in line
+
+
+def test_fuse6_fuse7_drive_the_bandgap_tc_code():
+    from estrim.blocks.top import layout
+    _, inst = layout.connections()
+    bg = next(conn for block, conn in inst.values() if block == "bandgap")
+    fu = next(conn for block, conn in inst.values() if block == "fuse")
+    assert (bg["tc0"], bg["tc1"]) == (fu["fuse6"], fu["fuse7"])
+    # the bench keeps links 6, 7 intact: TC code 0, the code the bandgap's trim picks at typical
+    intact, _ = bench.bands()
+    assert bench.links_for([0] * 6)[6:] == [intact, intact]

@@ -91,6 +91,29 @@ def choose_code(s0: float, step: float) -> tuple[int, dict]:
     return min(pred, key=lambda c: abs(pred[c])), pred
 
 
+MC_DRIFT_RUNS = 20   # parts in the trimmed-drift Monte Carlo (typical, 3.3 V, seeds MC_SEED + k)
+
+
+def mc_drift(jobs: dict, step: float, trim_fault=None) -> dict:
+    """Per Monte Carlo part (decks of the four codes, same seeds): its code-0 chord slope, the code the
+    trim picks, its untrimmed (code 0) and trimmed box drift at 3.3 V."""
+    n = None
+    sweeps = {}
+    for c, j in jobs.items():
+        v = np.array(j.results["vref"], float)
+        n = n or MC_DRIFT_RUNS
+        per = v.size // n
+        sweeps[c] = [bench.drift_grid(v[k * per:(k + 1) * per], 1)[:, 0] for k in range(n)]
+    box = lambda col: float((col.max() - col.min()) / col.mean() / 165.0 * 1e6)  # noqa: E731
+    parts = []
+    for k in range(n):
+        s0 = chord_slope(sweeps[0][k])
+        code = 0 if trim_fault == "code_stuck_0" else choose_code(s0, step)[0]
+        parts.append({"slope0_ppm": s0, "code": code, "untrimmed_ppm": box(sweeps[0][k]),
+                      "trimmed_ppm": box(sweeps[code][k])})
+    return {"runs": n, "seed": MC_SEED, "parts": parts}
+
+
 # Planted faults of the trim: the code forced to 0 (trim not applied) at every section
 TRIM_FAULTS = ("code_stuck_0",)
 
@@ -176,7 +199,12 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
     loop_jobs = [sj("loop", c) for c in corners] if not ratings_only else []
     typ = pdk.parse_corner("tt_27C_3v3")
     mc_jobs = [sj("mc", typ, mismatch=True, seed=MC_SEED, n_runs=mc_runs)] if mc_runs and not ratings_only else []
-    run_many(psrr_jobs + loop_jobs + mc_jobs, label="bandgap", quiet=quiet)
+    mcd_jobs = {c: bench.job("mc_drift", TYPICAL, 27.0, TRIM_VDD, code=c, mismatch=True, seed=MC_SEED,
+                             n_runs=MC_DRIFT_RUNS, **kw) for c in range(netlist.TC_CODES)} \
+        if mc_runs and not ratings_only else {}
+    for j in mcd_jobs.values():
+        j.timeout = 1200.0
+    run_many(psrr_jobs + loop_jobs + mc_jobs + list(mcd_jobs.values()), label="bandgap", quiet=quiet)
     wall = time.time() - t0
 
     m = defaultdict(dict)
@@ -247,6 +275,10 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
         mc_stats = {"vref_mV": st, "ibias_uA": sti, "runs_off_the_regulated_point": bad}
         m["mc_vref"][f"{typ.name} MC{mc_runs}"] = 3 * st["sigma"] / st["mean"] * 100
         m["mc_ibias"][f"{typ.name} MC{mc_runs}"] = 3 * sti["sigma"] / sti["mean"] * 100
+    if mcd_jobs:
+        md = mc_drift(mcd_jobs, step, trim_fault)
+        mc_stats["trimmed_drift"] = md
+        m["mc_drift"][f"{TYPICAL.name} 3.3V MC{md['runs']}"] = max(pp["trimmed_ppm"] for pp in md["parts"])
     extras = {"wall_s": wall, "mc_seed": MC_SEED, "mc_runs": mc_runs, "mc": mc_stats, "detail": detail,
               "drift_sections": [s.name for s in secs], "n_corners": len(corners)}
     return dict(m), extras
@@ -293,7 +325,14 @@ def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cro
     for sec, t in d["trim"].items():
         print(f"  {sec}: code-0 slope {t['slope0_ppm']:+.1f} ppm/C -> code {t['code']} (tap {t['tap']}, "
               f"predicted {t['predicted'][t['code']]:+.1f})")
-    if extras["mc"]:
+    if extras["mc"].get("trimmed_drift"):
+        md = extras["mc"]["trimmed_drift"]
+        tr = np.array([pp["trimmed_ppm"] for pp in md["parts"]])
+        un = np.array([pp["untrimmed_ppm"] for pp in md["parts"]])
+        print(f"trimmed drift MC ({md['runs']} parts, typical, 3.3 V): untrimmed mean {un.mean():.1f} max "
+              f"{un.max():.1f}, trimmed mean {tr.mean():.1f} max {tr.max():.1f} ppm/C; codes "
+              + str(np.bincount([pp["code"] for pp in md["parts"]], minlength=netlist.TC_CODES).tolist()))
+    if extras["mc"].get("vref_mV"):
         s = extras["mc"]["vref_mV"]
         print(f"vref MC: mean {s['mean']:.2f} mV, sigma {s['sigma']:.2f} mV; ibias sigma "
               f"{extras['mc']['ibias_uA']['sigma']:.3f} uA")
