@@ -34,7 +34,7 @@ def test_short_spec_passes():
     saved = json.loads((BUILD / "bandgap" / "spec.json").read_text())
     assert saved["ok"]
     keys = {r["key"] for r in rows}
-    assert {"drift", "drift_untrimmed", "vce", "soa", "startup", "mc_vref", "loop_pm", "opamp_table"} <= keys
+    assert {"drift", "drift_untrimmed", "mc_drift", "vce", "soa", "startup", "mc_vref", "loop_pm", "opamp_table"} <= keys
     # the untrimmed row is informational: reported, never part of the verdict
     assert {r["key"]: r for r in rows}["drift_untrimmed"].get("info")
     assert set(extras["detail"]["trim"]) == set(extras["drift_sections"])

@@ -209,8 +209,19 @@ def _bandgap_vce_fault():
         row = next(r for r in rows if r["key"] == "vce")
         return row["ok"], f"VCE {row['value']:.2f} V"
 
+    def trim_ok(fault):
+        # The crossed section that needs the trim most (code-0 slope ~ +45 ppm/C): trimmed drift row only.
+        from ..blocks.bandgap import bench
+        _, rows, _ = check.run(pdk.short_grid(), 0, tag=f"faults/trim_{fault or 'clean'}", quiet=True,
+                               out_name=f"spec_fault_trim_{fault or 'clean'}.json", opamp=False,
+                               ratings_only=True, sections=[bench.Sections("tt", "wcs", "bcs")], trim_fault=fault)
+        row = next(r for r in rows if r["key"] == "drift")
+        return row["ok"], f"{row['value']:.1f} ppm/C"
+
     return [("bandgap q2 collectors on vdd (netlist)", "HBT VCE rating (bandgap)",
-             lambda: vce_ok(None), lambda: vce_ok("vce_collector_on_vdd"))]
+             lambda: vce_ok(None), lambda: vce_ok("vce_collector_on_vdd")),
+            ("bandgap TC code stuck at 0 (trim not applied)", "trimmed drift (bandgap)",
+             lambda: trim_ok(None), lambda: trim_ok("code_stuck_0"))]
 
 
 NOT_YET = [
