@@ -28,7 +28,7 @@ MC_SEED = 20261218
 INTACT = [0] * 6
 # The nominal power-up (current, read timing): DAC at full scale, the most current it can draw, and a
 # reserved link blown, so the read shows both states on every kind of bit
-NOMINAL_BITS = [1, 1, 1, 1, 1, 0, 1, 0]
+NOMINAL_BITS = [1, 1, 1, 1, 1, 0, 1, 0]   # bit 6 blown: bandgap TC code 1 here (a valid code); the samples keep code 0, the typical one
 # An offset still moving by more than this (V, peak to peak over the averaging window) is not read:
 # a tenth of the trimmed limit's 0.5 mV
 VOS_MOVING = 50e-6
