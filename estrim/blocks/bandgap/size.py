@@ -25,8 +25,11 @@ typ; -28.7 / +18.8 with IS x1.26 / x0.74, the same to 0.1 ppm/C with the whole s
 current), RE, RBX, RCX and the junction capacitances move it by < 0.1 ppm/C), and MOS corner and
 supply (tt/ss/ff, 2.7/3.6 V) move it by < 0.5 ppm/C.  The crossed extremes have slopes -38.2
 (hbt_bcs res_wcs) and +28.4 (hbt_wcs res_bcs): half their span is 33.3 ppm/C, so even a curvature-free
-reference fails 30 without a trim (R1 moves the slope by ~14 ppm/C per %).  Writes params.json; never
-edit it by hand.
+reference fails 30 without a trim (R1 moves the slope by ~14 ppm/C per %).  Hence the TC trim
+(fuse6/fuse7 -> tc0/tc1): R1 tapped at four points whose effective R1 is x1.0195/1.005/0.9905/0.976 of the
+untrimmed value (tc_r1_factors, 1.45 % = ~20 ppm/C a step), the tap the OTA senses picked by a 4:1 NMOS
+selector (no DC current in it) decoded inside the block; the check picks each part's code from its
+-40/125 C slope.  Writes params.json; never edit it by hand.
 """
 from __future__ import annotations
 
