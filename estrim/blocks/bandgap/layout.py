@@ -34,7 +34,7 @@ FAULTS = (None, "hbt_off_centroid", "hbt_unit_missing")
 PAIRS = (("mp1", "mp2"),)
 
 N_DUMMIES = 1
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.52     # kit Metal2 width 0.3 (via inside) + space 0.21; DRC-clean (0.6 before the TC trim row)
 CH_MARGIN = 0.6
 RING_MARGIN = 1.4
 GROUP_GAP = 5.0        # ring centre lines of neighbouring groups: two n-wells of different nets
