@@ -48,9 +48,9 @@ BAND_GAP = 1.0         # strip head to the first jumper level
 # Area allocation of the bandgap's bounding box: the subsystem must fit 0.15 mm2 (brief); the fuse
 # block takes 0.048, the trim DAC 0.022, the op-amp 0.011 mm2 and top-level routing about 0.015,
 # which leaves ~0.054 mm2.  The bandgap is held to 0.047 mm2 to keep a margin for the top level (0.045
-# before the TC trim: the selector/inverter row's routing channels added ~11 um of height, which the
-# top level absorbs beside the taller fuse block; the bandgap's width, which the top's does follow, grew
-# 4 um with the new nets' spines at a 0.55 um pitch).  The top's own area row is the limit.
+# before the TC trim: its selector/inverter row and nets made the block 45269 um2, 167.7 x 270.0 um, with
+# the track pitch 0.6 -> 0.52 and the spine pitch 0.8 -> 0.55 winning back most of it).  The top's own
+# area row is the limit.
 AREA_ALLOC_UM2 = 47000.0
 BANK_GAP = 1.0         # HBT ring to resistor ring, both vss p+ rings
 
