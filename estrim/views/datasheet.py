@@ -70,7 +70,12 @@ def _bandgap_plot() -> list[tuple[str, str]]:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    logs = sorted((BUILD / "bandgap" / "runs").glob("*_27C_3.3V/drift/ngspice.log"))
+    # each section's deck at its trimmed TC code (the spec run's choice; code 0 when no run says)
+    import json
+    spec = BUILD / "bandgap" / "spec.json"
+    trim = json.loads(spec.read_text()).get("detail", {}).get("trim", {}) if spec.is_file() else {}
+    logs = sorted(log for log in (BUILD / "bandgap" / "runs").glob("*_27C_3.3V_tc*/drift/ngspice.log")
+                  if log.parts[-3].endswith(f"_tc{trim.get(log.parts[-3].split('_27C_')[0], {}).get('code', 0)}"))
     temps = np.concatenate([np.arange(27, -41, -1), np.arange(27, 126, 1)])
     fig, ax = plt.subplots(figsize=(6.5, 4))
     n = 0
@@ -79,7 +84,7 @@ def _bandgap_plot() -> list[tuple[str, str]]:
         if len(v) != len(temps):
             continue
         order = np.argsort(temps, kind="stable")
-        ax.plot(temps[order], np.array(v)[order] * 1e3, lw=1, label=log.parts[-3].replace("_27C_3.3V", ""))
+        ax.plot(temps[order], np.array(v)[order] * 1e3, lw=1, label=log.parts[-3].replace("_27C_3.3V", ""))  # section and TC code
         n += 1
     if not n:
         plt.close(fig)
@@ -87,7 +92,7 @@ def _bandgap_plot() -> list[tuple[str, str]]:
     ax.set_xlabel("temperature (C)"); ax.set_ylabel("VREF (mV)"); ax.grid(True)
     if n <= 9:
         ax.legend(fontsize=7)
-    ax.set_title(f"Bandgap VREF against temperature, 3.3 V, {n} sections", fontsize=10)
+    ax.set_title(f"Bandgap VREF against temperature, 3.3 V, {n} sections, TC trimmed", fontsize=10)
     fig.savefig(DOCS / "bandgap_vref_temp.png", dpi=90); plt.close(fig)
     return [("bandgap_vref_temp.png", f"VREF against temperature, {n} sections at 3.3 V")]
 
