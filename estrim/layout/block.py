@@ -23,7 +23,7 @@ import klayout.db as db
 
 from .. import EstrimError
 from .kit import Canvas, rules, snap
-from .mos import DUMMY, Row, abba, draw_row, measure, pcell_for
+from .mos import DUMMY, Row, abba, draw_row, measure, pcell_for, row_width as mos_row_width
 from .rings import draw_ring, ring_width
 from .route import Router
 from .spice import Device
@@ -262,9 +262,7 @@ def _res_item(cv: Canvas, d: Device) -> ResItem | None:
 
 
 def row_width(row) -> float:
-    if isinstance(row, ResItem):
-        return row.width
-    return (len(row.pattern) - 1) * row.pitch + row.aw
+    return row.width if isinstance(row, ResItem) else mos_row_width(row)
 
 
 def shelf_width(shelf: list) -> float:

@@ -166,3 +166,41 @@ def stack_rows(cv: Canvas, rt: Router, rows: list[Row], y: float, xc: float, tra
             bars.append(snap(y))
             y += 1.6
     return y - track_pitch - 0.6, out, bars
+
+
+def open_block(top: str, out, default, track_pitch: float, i_total: float, rails) -> tuple:
+    """The canvas, its router with the rails sized for i_total (A), and the GDS path (out or default,
+    its folder made): the start every row-placed block's generator shares."""
+    from pathlib import Path
+    from .route import width_for_current
+    path = Path(out) if out else Path(default)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    cv = Canvas(top)
+    rt = Router(cv, track_pitch=track_pitch)
+    rt.widths = {n: width_for_current(i_total, rt.wire) for n in rails}
+    return cv, rt, path
+
+
+def measure_rows(cv: Canvas, rows: list[Row]) -> float:
+    """Measure every row (their pitch and active width); returns the widest row's width."""
+    for r in rows:
+        measure(cv, r)
+    return max(row_width(r) for r in rows)
+
+
+def row_width(r: Row) -> float:
+    return (len(r.pattern) - 1) * r.pitch + r.aw
+
+
+def spine_order(pins, *terminal_lists) -> list[str]:
+    """Spine column order: pins first as the subcircuit lists them, then internal nets in the order
+    the devices name them; vdd last, at the outside of the spine column, where the wide rail meets no
+    other spine."""
+    out = list(pins)
+    for terms in terminal_lists:
+        for t in terms:
+            for n in t:
+                if n not in out:
+                    out.append(n)
+    out.remove("vdd")
+    return out + ["vdd"]

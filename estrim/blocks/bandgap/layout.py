@@ -23,9 +23,10 @@ from ... import BUILD, EstrimError
 from ...layout import hbt as hbtlay
 from ...layout.array import centroid_array
 from ...layout.kit import Canvas, snap
-from ...layout.mos import DUMMY, Row, abba, draw_row, measure, row_extent, stack_rows, symmetric_row
+from ...layout.mos import (DUMMY, Row, abba, draw_row, measure_rows, open_block, row_extent, row_width,
+                           spine_order, stack_rows, symmetric_row)
 from ...layout.rings import draw_ring, ring_width
-from ...layout.route import Router, width_for_current
+from ...layout.route import Router
 from .netlist import CONN, HBT_CONN, PINS, RES_CONN, params as load
 
 TOP = "estrim_bandgap"
@@ -256,36 +257,19 @@ def strip_order(p: dict) -> list[tuple[str, int]]:
     return [(DUMMY, out[0][0])] + out + [(DUMMY, out[-1][0])]
 
 
-def _nets(extra: list[str]) -> list[str]:
-    out = list(PINS)
-    for terms in list(CONN.values()) + list(HBT_CONN.values()) + list(RES_CONN.values()) + [extra]:
-        for n in terms:
-            if n not in out:
-                out.append(n)
-    out.remove("vdd")
-    return out + ["vdd"]
-
-
 def build_layout(params: dict | None = None, out: Path | str | None = None, fault: str | None = None) -> dict:
     """Generate the bandgap GDS; returns a summary (path, bounding box, area, rings, rows, arrays)."""
     p = params or load()
     pl = plan(p, fault)
-    out = Path(out) if out else BUILD / "bandgap" / f"{TOP}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-
-    cv = Canvas(TOP)
-    rt = Router(cv, track_pitch=TRACK_PITCH)
     # Supplies carry every mirror leg: the sum of the PMOS units' share of the branch current
     # (tens of uA): the kit minimum width wins, sized from the numbers all the same.
     i_total = p["choices"]["i_branch"] * sum(int(d["m"]) for d in p["devices"].values() if d["type"] == "p") / 3
-    rt.widths = {n: width_for_current(i_total, rt.wire) for n in ("vdd", "vss")}
+    cv, rt, out = open_block(TOP, out, BUILD / "bandgap" / f"{TOP}.gds", TRACK_PITCH, i_total, ("vdd", "vss"))
     rw = ring_width()
 
     all_rows = pl["nmos"] + pl["pmos"]
-    for row in all_rows:
-        measure(cv, row)
-    width = lambda r: (len(r.pattern) - 1) * r.pitch + r.aw  # noqa: E731
-    wide = max(width(r) for r in all_rows)
+    wide = measure_rows(cv, all_rows)
+    width = row_width
     xc = snap(RING_MARGIN + wide / 2)
 
     groups = []   # (kind, net, rect, bars, stacked rows)
@@ -307,7 +291,7 @@ def build_layout(params: dict | None = None, out: Path | str | None = None, faul
     # Upper tier above the last well: the HBT array (left) and the resistor bank (right, next to
     # the spines).  The array's channel tracks run right across the bank's strips, so the bank is
     # shifted vertically until they all pass between its head bands.
-    nets = _nets([])
+    nets = spine_order(PINS, CONN.values(), HBT_CONN.values(), RES_CONN.values())
     ty0 = snap(y + GROUP_GAP)
     frame = _bank_frame(cv, p, pl["strips"], nets)
     # A dry run of the array on a scratch canvas gives its channel heights above its origin.

@@ -11,10 +11,10 @@ from __future__ import annotations
 from pathlib import Path
 
 from ... import BUILD, EstrimError
-from ...layout.kit import Canvas, snap
-from ...layout.mos import DUMMY, Row, abba, draw_row, measure, row_extent, stack_rows, symmetric_row
+from ...layout.kit import snap
+from ...layout.mos import (DUMMY, Row, abba, draw_row, measure_rows, open_block, row_extent, stack_rows,
+                           symmetric_row)
 from ...layout.rings import draw_ring, ring_width
-from ...layout.route import Router, width_for_current
 from .netlist import CONN, params as load
 
 TOP = "estrim_opamp"
@@ -91,19 +91,11 @@ def build_layout(params: dict | None = None, out: Path | str | None = None, faul
     """Generate the op-amp GDS; returns a summary (path, bounding box, area, rings, rows)."""
     p = params or load()
     pl = plan(p, fault)
-    out = Path(out) if out else BUILD / "opamp" / f"{TOP}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-
-    cv = Canvas(TOP)
-    rt = Router(cv, track_pitch=TRACK_PITCH)
     # Supply and output carry the second-stage current (k_sink x ibias) plus the first stage.
     i_total = p["ibias"] * (1 + int(p["devices"]["m5"]["m"]) + int(p["devices"]["m7"]["m"]))
-    rt.widths = {n: width_for_current(i_total, rt.wire) for n in ("vdd", "vss", "out")}
-
+    cv, rt, out = open_block(TOP, out, BUILD / "opamp" / f"{TOP}.gds", TRACK_PITCH, i_total, ("vdd", "vss", "out"))
     # Rows first (measured), to know the widest row for centring and ring size.
-    for row in pl["nmos"] + pl["pmos"]:
-        measure(cv, row)
-    widest = max((len(r.pattern) - 1) * r.pitch + r.aw for r in pl["nmos"] + pl["pmos"])
+    widest = measure_rows(cv, pl["nmos"] + pl["pmos"])
     xc = snap(RING_MARGIN + widest / 2)
     rw = ring_width()
 

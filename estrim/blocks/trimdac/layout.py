@@ -17,10 +17,10 @@ import klayout.db as db
 
 from ... import BUILD, EstrimError
 from ...layout.array import array_shape, centroid_array
-from ...layout.kit import Canvas, rules, snap
-from ...layout.mos import DUMMY, Row, draw_row, measure, row_extent, stack_rows
+from ...layout.kit import rules, snap
+from ...layout.mos import (DUMMY, Row, draw_row, measure_rows, open_block, row_extent, row_width,
+                           spine_order, stack_rows)
 from ...layout.rings import draw_ring, ring_width
-from ...layout.route import Router, width_for_current
 from .netlist import PINS, params as load, subckt
 
 TOP = "estrim_trimdac"
@@ -127,36 +127,17 @@ def plan(p: dict | None = None, fault: str | None = None) -> dict:
             "counts": counts, "conn": conn, "res": res, "groups": {"units": tuple(units)}}
 
 
-def _nets(conn: dict, res: dict) -> list[str]:
-    """Spine order: pins first as the subcircuit lists them, then internal nets in template order."""
-    out = [n for n in PINS]
-    for terms in list(conn.values()) + list(res.values()):
-        for n in terms:
-            if n not in out:
-                out.append(n)
-    # vdd last, at the outside of the spine column, where the wide rail meets no other spine.
-    out.remove("vdd")
-    return out + ["vdd"]
-
-
 def build_layout(params: dict | None = None, out: Path | str | None = None, fault: str | None = None) -> dict:
     """Generate the trim DAC GDS; returns a summary (path, bounding box, area, rings, rows, fault)."""
     p = params or load()
     pl = plan(p, fault)
-    out = Path(out) if out else BUILD / "trimdac" / f"{TOP}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-
-    cv = Canvas(TOP)
-    rt = Router(cv, track_pitch=TRACK_PITCH)
     # The rails carry I_ref plus the full-scale current: microamps, so the kit minimum wins; sized
     # from the numbers all the same, so a redesign with more current widens them.
     i_total = p["i_ref"] + p["i_unit"] * sum(n for d, n in pl["counts"].items() if d != "dd")
-    rt.widths = {n: width_for_current(i_total, rt.wire) for n in ("vdd", "vss")}
-
+    cv, rt, out = open_block(TOP, out, BUILD / "trimdac" / f"{TOP}.gds", TRACK_PITCH, i_total, ("vdd", "vss"))
     rows_all = pl["nmos"] + pl["pmos"]
-    for row in rows_all:
-        measure(cv, row)
-    width = lambda r: (len(r.pattern) - 1) * r.pitch + r.aw  # noqa: E731
+    measure_rows(cv, rows_all)
+    width = row_width
     rw = ring_width()
     nw_ = max(width(r) for r in pl["nmos"])
     pw_ = max(width(r) for r in pl["pmos"])
@@ -175,7 +156,7 @@ def build_layout(params: dict | None = None, out: Path | str | None = None, faul
     pring_top = snap(rd_y + RING_MARGIN + 0.6)
     pring = (snap(xc - pw_ / 2 - RING_MARGIN), py0, snap(xc + pw_ / 2 + RING_MARGIN), pring_top)
 
-    nets = _nets(pl["conn"], pl["res"])
+    nets = spine_order(PINS, pl["conn"].values(), pl["res"].values())
     spine_x0 = snap(max(nring[2], pring[2]) + rw / 2 + 1.5)
     spine_x = {n: snap(spine_x0 + i * SPINE_PITCH) for i, n in enumerate(nets)}
     # The wide rails need their own clearance from the neighbouring spine.
