@@ -61,11 +61,10 @@ def test_vce_fault_fails_the_rating_row():
 def _opamp_startup_on_bias(corner: str, tag: str) -> float:
     """The op-amp's start-up bench (10 us supply ramp) with its bias from the generator: time until its
     output stays within 10 mV of vdd/2, as the op-amp table's start-up row measures it (limit 20 us)."""
-    from estrim.blocks.opamp import bench as obench, check as ocheck
+    from estrim.blocks.opamp import check as ocheck
     from estrim.spice.run import run as run_job
     c = pdk.parse_corner(corner)
-    with check._real_bias():
-        j = obench.job("startup", c, tag=tag)
+    j = check.bias_job()("startup", c, tag=tag)
     run_job(j)
     return ocheck._last_outside(j.run_dir / "startup.txt", c.vdd / 2, 10e-3, 0, 40e-6) * 1e6
 

@@ -63,22 +63,24 @@ def soa(nodes: dict) -> tuple[float, str]:
 
 
 def measure(corners, p=None, mc_runs=50, mc_corners=None, tag="", quiet=False, kit_crosscheck=False,
-            opamp_text=None):
+            opamp_text=None, job=None):
     """Run everything; return ({row key: {corner: value}}, extras).
 
     opamp_text replaces the schematic op-amp (the extracted netlist); its offset Monte Carlo then
-    draws from the kit's mismatch libraries, since the wrappers are not in an extracted netlist."""
+    draws from the kit's mismatch libraries, since the wrappers are not in an extracted netlist.
+    job: the bench-job factory, bench.job's signature (another block's bias in the benches)."""
     p = p or netlist.params()
+    job = job or bench.job
     mc_corners = mc_corners if mc_corners is not None else [c for c in corners if c.name in pdk.SHORT_CORNERS] or corners[:1]
-    jobs = [bench.job(b, c, p, tag=tag, opamp_text=opamp_text) for c in corners for b in bench.BENCHES]
+    jobs = [job(b, c, p, tag=tag, opamp_text=opamp_text) for c in corners for b in bench.BENCHES]
     kit = opamp_text is not None
     samples = [] if kit else mc.wrapper_samples(netlist.instances(p), mc_runs, MC_SEED)
-    mc_jobs = [bench.job("offset_mc", c, p, tag=tag, kit_mc=kit, mismatch=kit, seed=MC_SEED, n_runs=mc_runs,
+    mc_jobs = [job("offset_mc", c, p, tag=tag, kit_mc=kit, mismatch=kit, seed=MC_SEED, n_runs=mc_runs,
                          samples=samples, opamp_text=opamp_text) for c in mc_corners] if mc_runs else []
     kit_jobs = []
     if kit_crosscheck:
         c = pdk.parse_corner("tt_27C_3v3")
-        kit_jobs = [bench.job("offset_mc", c, p, tag=tag + "kit", kit_mc=True, mismatch=True, seed=MC_SEED,
+        kit_jobs = [job("offset_mc", c, p, tag=tag + "kit", kit_mc=True, mismatch=True, seed=MC_SEED,
                               n_runs=mc_runs, samples=[])]
     t0 = time.time()
     run_many(jobs + mc_jobs + kit_jobs, label="opamp", quiet=quiet)
@@ -130,8 +132,8 @@ def measure(corners, p=None, mc_runs=50, mc_corners=None, tag="", quiet=False, k
     return dict(m), extras
 
 
-def run(corners, mc_runs, p=None, tag="", kit_crosscheck=False, out_name="spec.json", quiet=False):
-    measured, extras = measure(corners, p, mc_runs, tag=tag, kit_crosscheck=kit_crosscheck, quiet=quiet)
+def run(corners, mc_runs, p=None, tag="", kit_crosscheck=False, out_name="spec.json", quiet=False, job=None):
+    measured, extras = measure(corners, p, mc_runs, tag=tag, kit_crosscheck=kit_crosscheck, quiet=quiet, job=job)
     ok, rows = spec.check("opamp", measured, extras, out_name=out_name,
                           title=f"opamp specification: {len(corners)} corners, offset MC {mc_runs} runs (seed {MC_SEED})")
     if "kit_mc_crosscheck" in extras:

@@ -5,4 +5,5 @@
 .param vdd={{ corner.vdd }} vcm={{ corner.vdd / 2 }} ibias={{ ibias }}
 vdd vdd 0 dc {vdd} ac {{ ac_vdd|default(0) }}
 vss vss 0 dc 0 ac {{ ac_vss|default(0) }}
-ib vdd ibias dc {ibias}
+{{ bias|default('ib vdd ibias dc {ibias}') }}
+{{ bias_cards|default('') }}

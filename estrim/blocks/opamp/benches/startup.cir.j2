@@ -3,7 +3,7 @@
 vdd2 vdd_r 0 pwl(0 0 10u {vdd})
 vcm cm 0 pwl(0 0 10u {vcm})
 x1 cm out out vdd_r vss ib_r estrim_opamp
-ibr vdd_r ib_r pwl(0 0 10u {ibias})
+{{ bias_ramped|default('ibr vdd_r ib_r pwl(0 0 10u {ibias})') }}
 cl out 0 1p
 .control
 tran 10n 40u

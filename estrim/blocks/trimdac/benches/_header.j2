@@ -8,7 +8,8 @@
 {% endfor %}
 vdd vdd 0 dc {vdd}
 vss vss 0 dc 0
-ib vdd ibias dc {ibias}
+{{ bias|default('ib vdd ibias dc {ibias}') }}
+{{ bias_cards|default('') }}
 vcm cm 0 dc {vcm}
 * the fuse lines: ideal logic levels (the fuse read path drives them in the top level)
 {% for k in range(6) %}
