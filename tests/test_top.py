@@ -77,6 +77,10 @@ def test_fuse6_fuse7_drive_the_bandgap_tc_code():
     bg = next(conn for block, conn in inst.values() if block == "bandgap")
     fu = next(conn for block, conn in inst.values() if block == "fuse")
     assert (bg["tc0"], bg["tc1"]) == (fu["fuse6"], fu["fuse7"])
-    # the bench keeps links 6, 7 intact: TC code 0, the code the bandgap's trim picks at typical
-    intact, _ = bench.bands()
+    # links 6, 7 carry the TC code the bandgap's trim picks: tc0 = bit 0 of the code
+    intact, blown = bench.bands()
     assert bench.links_for([0] * 6)[6:] == [intact, intact]
+    assert bench.links_for([0] * 6, 1)[6:] == [blown, intact]
+    assert bench.links_for([0] * 6, 2)[6:] == [intact, blown]
+    with pytest.raises(ValueError):
+        bench.links_for([0] * 6, 4)

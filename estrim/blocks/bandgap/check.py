@@ -2,7 +2,6 @@
 and ratings, held against specs/bandgap.toml; and the op-amp's short table on this generator's bias."""
 from __future__ import annotations
 
-import contextlib
 import time
 from concurrent.futures import ThreadPoolExecutor
 from collections import defaultdict
@@ -91,6 +90,38 @@ def choose_code(s0: float, step: float) -> tuple[int, dict]:
     return min(pred, key=lambda c: abs(pred[c])), pred
 
 
+def pick_codes(code0_jobs: dict, char_jobs: dict, trim_fault=None) -> tuple[dict, dict, float, dict]:
+    """The production TC trim from finished drift sweeps at TRIM_VDD: code0_jobs {section name: its
+    code-0 sweep}, char_jobs {code: the typical section's sweep at that code}.  Returns ({section: code},
+    {section: slope, code, tap, predicted}, the tap step, {code: the typical section's slope})."""
+    char = {c: chord_slope(bench.drift_grid(char_jobs[c].results["vref"], 1)[:, 0]) for c in sorted(char_jobs)}
+    step = tap_step(char)
+    codes, trim = {}, {}
+    for name, j in code0_jobs.items():
+        s0 = chord_slope(bench.drift_grid(j.results["vref"], 1)[:, 0])
+        code, pred = choose_code(s0, step)
+        if trim_fault == "code_stuck_0":
+            code = 0
+        elif trim_fault is not None:
+            raise EstrimError(f"unknown trim fault {trim_fault!r}: one of {', '.join(TRIM_FAULTS)}")
+        codes[name] = code
+        trim[name] = {"slope0_ppm": s0, "code": code, "tap": netlist.TAP_OF_CODE[code], "predicted": pred}
+    return codes, trim, step, char
+
+
+def tc_codes(mos_corners, tag: str = "", quiet: bool = False) -> dict:
+    """{MOS corner: TC code} the production trim picks for the kit-paired section of each MOS corner
+    (nominal part, no mismatch): the code the subsystem's links 6 and 7 are set to there."""
+    secs = {m: bench.Sections(m) for m in mos_corners}
+    code0 = {s.name: bench.job("drift", s, 27.0, TRIM_VDD, tag=tag) for s in secs.values()}
+    char = {c: bench.job("drift", TYPICAL, 27.0, TRIM_VDD, code=c, tag=tag)
+            for c in range(netlist.TC_CODES) if c or TYPICAL.name not in code0}
+    run_many(list(code0.values()) + list(char.values()), label="bandgap TC trim", quiet=quiet)
+    char.setdefault(0, code0.get(TYPICAL.name))
+    codes = pick_codes(code0, char)[0]
+    return {m: codes[s.name] for m, s in secs.items()}
+
+
 MC_DRIFT_RUNS = 20   # parts in the trimmed-drift Monte Carlo (typical, 3.3 V, seeds MC_SEED + k)
 
 
@@ -155,18 +186,8 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
     vi = SUPPLIES.index(TRIM_VDD)
     if typ_i is not None:
         char_jobs[0] = raw_jobs[typ_i * ns + vi]
-    char = {c: chord_slope(bench.drift_grid(char_jobs[c].results["vref"], 1)[:, 0]) for c in sorted(char_jobs)}
-    step = tap_step(char)
-    codes, trim = {}, {}
-    for si, s in enumerate(secs):
-        s0 = chord_slope(bench.drift_grid(raw_jobs[si * ns + vi].results["vref"], 1)[:, 0])
-        code, pred = choose_code(s0, step)
-        if trim_fault == "code_stuck_0":
-            code = 0
-        elif trim_fault is not None:
-            raise EstrimError(f"unknown trim fault {trim_fault!r}: one of {', '.join(TRIM_FAULTS)}")
-        codes[s.name] = code
-        trim[s.name] = {"slope0_ppm": s0, "code": code, "tap": netlist.TAP_OF_CODE[code], "predicted": pred}
+    codes, trim, step, char = pick_codes({s.name: raw_jobs[si * ns + vi] for si, s in enumerate(secs)}, char_jobs,
+                                   trim_fault)
     # 2. trimmed: the same decks at each section's code (code 0 reuses step 1), and the other benches
     # at their kit-paired section's code
     drift_jobs = [raw_jobs[si * ns + k] if codes[s.name] == 0 else
@@ -358,72 +379,54 @@ def _op_nodesets(deck: str, run_dir, name: str, skip=()) -> str:
     return "\n".join(".nodeset " + " ".join(f"v({k})={v:.6g}" for k, v in vals[i:i + 8]) for i in range(0, len(vals), 8))
 
 
-def _with_solution(j):
-    """The offset Monte Carlo resets the circuit before each run; from junction guesses every op
-    then went through gmin stepping (1.8 s a run with the generator's 72 HBTs).  One op of the
-    nominal deck first, and every node of it as a nodeset: 4 s for 50 runs, offsets within 50 uV."""
-    ns = _op_nodesets(j.deck, j.run_dir.parent / (j.run_dir.name + "_op"), j.name)
-    return j.deck.replace("\n.control", "\n" + ns + "\n.control", 1)
-
-
-@contextlib.contextmanager
-def _real_bias(p=None):
-    """Have the op-amp's benches take their bias from estrim_bandgap instead of the ideal source.
-
-    The op-amp's bench.job is wrapped for the duration: each deck's ideal bias source becomes the
-    generator, whose output drives the op-amp's ibias pin (the start-up bench's ramped source becomes
-    a generator on the ramped supply).  The op-amp's files are not changed."""
+def bias_job(p=None):
+    """A job factory with the op-amp bench.job's signature whose decks take the op-amp's bias from
+    estrim_bandgap instead of the ideal source: the generator's output drives the op-amp's ibias pin
+    (the start-up bench's ramped source becomes a generator on the ramped supply)."""
     from ..opamp import bench as obench
-    orig = obench.job
     bg = netlist.include_text(p, wrappers=False)
+    # 10 GOhm per node, as in the bandgap's own benches (a netlist option: it must survive the
+    # offset Monte Carlo's `reset`, after which the generator converged to a false point, vref
+    # 0.7 V): without it the swing sweep's first point failed at ss/125 C/2.7 V
+    cards = bg + "\n.options rshunt=1e10"
 
     def job(b, corner, pp=None, tag="", **extra):
-        j = orig(b, corner, pp, tag=f"bandgap_bias/{tag}" if tag else "bandgap_bias", **extra)
-        lines = []
-        # the start-up bench's op-amp takes ib_r; its header's ib then feeds nothing, and a
-        # generator on a floating output only makes the operating point harder to find
-        ramped = any(l.startswith("ibr vdd_r ib_r ") for l in j.deck.splitlines())
-        for line in j.deck.splitlines():
-            if line.startswith("ib vdd ibias "):
-                line = "* (ideal bias source dropped: nothing uses it)" if ramped else \
-                    "xbg vdd vss vref_bg ibias vss vss estrim_bandgap"
-            elif line.startswith("ibr vdd_r ib_r "):
-                line = "xbgr vdd_r vss vref_bgr ib_r vss vss estrim_bandgap"
-            lines.append(line)
-        text = "\n".join(lines) + "\n"
-        if "xbg vdd" not in text and "xbgr vdd_r" not in text:
-            raise RuntimeError(f"op-amp bench {b}: no ideal bias source to replace")
-        # the generator on the steady supply gets its nodesets (the op-amp's offset Monte Carlo ran
-        # for minutes without them); the ramped one starts from zero supply, an easy operating point
-        ns = bench.nodeset(corner.temp, "xbg", "vref_bg") + f"\n.nodeset v(ibias)={bench.VLOAD}" \
-            if "xbg vdd" in text else ""
-        # and the op-amp's own nodes get the solution of the same bench on the ideal source (one op of
-        # the ideal deck): with the generator every op went through failed gmin and source
+        tag = f"bandgap_bias/{tag}" if tag else "bandgap_bias"
+        if b == "startup":
+            # the start-up bench's op-amp takes ib_r; its header's ib then feeds nothing, and a
+            # generator on a floating output only makes the operating point harder to find.  The
+            # ramped generator starts from zero supply, an easy operating point: no nodesets.
+            return obench.job(b, corner, pp, tag=tag, bias="* (ideal bias source dropped: nothing uses it)",
+                              bias_ramped="xbgr vdd_r vss vref_bgr ib_r vss vss estrim_bandgap", bias_cards=cards,
+                              **extra)
+        ideal = obench.job(b, corner, pp, tag=tag, **extra)
+        # the generator gets its nodesets (the op-amp's offset Monte Carlo ran for minutes without
+        # them), and the op-amp's own nodes the solution of the same bench on the ideal source (one
+        # op of the ideal deck): with the generator every op went through failed gmin and source
         # stepping, and at ff_m40C_3v6 the rejection bench once landed on a false point with the output
         # at 17 mV (differential gain 35 dB at 1 kHz instead of 86 dB, PSRR- 35 dB), after a change in
         # the generator's start-up (injector into ng, off once running).
-        if "xbg vdd" in text:
-            ns += "\n" + _op_nodesets(j.deck, j.run_dir.parent / (j.run_dir.name + "_ideal_op"), j.name,
-                                      skip=("ibias",))
-        # 10 GOhm per node, as in the bandgap's own benches (a netlist option: it must survive the
-        # offset Monte Carlo's `reset`, after which the generator converged to a false point, vref
-        # 0.7 V): without it the swing sweep's first point failed at ss/125 C/2.7 V
-        j.deck = text.replace("\n.control", "\n" + bg + "\n" + ns + "\n.options rshunt=1e10\n.control", 1)
+        ns = "\n".join([bench.nodeset(corner.temp, "xbg", "vref_bg"), f".nodeset v(ibias)={bench.VLOAD}",
+                        _op_nodesets(ideal.deck, ideal.run_dir.parent / (ideal.run_dir.name + "_ideal_op"),
+                                     ideal.name, skip=("ibias",))])
+        real = dict(bias="xbg vdd vss vref_bg ibias vss vss estrim_bandgap", **extra)
+        j = obench.job(b, corner, pp, tag=tag, bias_cards=cards + "\n" + ns, **real)
         if b == "offset_mc":
-            j.deck = _with_solution(j)
+            # The offset Monte Carlo resets the circuit before each run; from junction guesses every
+            # op then went through gmin stepping (1.8 s a run with the generator's 72 HBTs).  One op
+            # of the nominal deck first, and every node of it as a nodeset: 4 s for 50 runs, offsets
+            # within 50 uV.
+            sol = _op_nodesets(j.deck, j.run_dir.parent / (j.run_dir.name + "_op"), j.name)
+            j = obench.job(b, corner, pp, tag=tag, bias_cards=cards + "\n" + ns + "\n" + sol, **real)
         return j
 
-    obench.job = job
-    try:
-        yield
-    finally:
-        obench.job = orig
+    return job
 
 
 def opamp_on_bias(corners, p=None, mc_runs=50, quiet=False):
     from ..opamp import check as ocheck
-    with _real_bias(p):
-        return ocheck.run(corners, mc_runs, tag="real_bias", out_name="spec_bandgap_bias.json", quiet=quiet)
+    return ocheck.run(corners, mc_runs, tag="real_bias", out_name="spec_bandgap_bias.json", quiet=quiet,
+                      job=bias_job(p))
 
 
 def cli(args, corners) -> bool:

@@ -55,12 +55,13 @@ def bands() -> tuple[float, float]:
     return float(p["link"]["max_ohm"]), float(p["blown"]["min_ohm"])
 
 
-def links_for(bits: list[int]) -> list[float]:
-    """Link resistances for trim bits t0..t5 (1 = blown); links 6, 7 (the bandgap's TC code, tc0/tc1)
-    stay intact: code 0, which is the code the bandgap's trim picks at typical (tt/typ/typ,
-    estrim spec bandgap) -- the bench does not yet trim the TC per corner."""
+def links_for(bits: list[int], tc_code: int = 0) -> list[float]:
+    """Link resistances for trim bits t0..t5 (1 = blown) and the bandgap's TC code on links 6, 7
+    (tc0 = bit 0 of the code); code 0 leaves both intact."""
+    if not 0 <= tc_code < 4:
+        raise ValueError(f"TC code {tc_code} outside 0..3")
     intact, blown = bands()
-    b = list(bits) + [0] * (8 - len(bits))
+    b = list(bits) + [0] * (6 - len(bits)) + [tc_code & 1, tc_code >> 1 & 1]
     return [blown if x else intact for x in b]
 
 

@@ -19,6 +19,7 @@ from ...spice import montecarlo as mc
 from ...spice import run as run_mod
 from ...spice.run import run_many
 from .. import spec
+from ..bandgap import check as bg_check
 from ..trimdac import bench as dac_bench
 from ..trimdac import check as dac_check
 from ..trimdac import trim
@@ -28,7 +29,7 @@ MC_SEED = 20261218
 INTACT = [0] * 6
 # The nominal power-up (current, read timing): DAC at full scale, the most current it can draw, and a
 # reserved link blown, so the read shows both states on every kind of bit
-NOMINAL_BITS = [1, 1, 1, 1, 1, 0, 1, 0]   # bit 6 blown: bandgap TC code 1 here (a valid code); the samples keep code 0, the typical one
+NOMINAL_BITS = [1, 1, 1, 1, 1, 0, 1, 0]   # bit 6 blown: bandgap TC code 1 (a valid code)
 # An offset still moving by more than this (V, peak to peak over the averaging window) is not read:
 # a tenth of the trimmed limit's 0.5 mV
 VOS_MOVING = 50e-6
@@ -44,12 +45,10 @@ def _transfer_job(tc: pdk.Corner, tag: str):
     steps were 8 % small at ff, where the generator gives 11 uA, and every trim overshot by that)."""
     from ..bandgap import bench as bg_bench
     from ..bandgap import netlist as bg_netlist
-    j = dac_bench.sweep_job(tc, [{}], tag=f"top/{tag}" if tag else "top")
-    if "\nib vdd ibias dc {ibias}\n" not in j.deck:
-        raise EstrimError("trim DAC sweep bench: no ideal bias source to replace (template changed?)")
     bg = "\n".join([bg_netlist.include_text(wrappers=False),
                     bg_bench.nodeset(tc.temp, inst="xbg", vref_node="vref_bg")])
-    j.deck = j.deck.replace("\nib vdd ibias dc {ibias}\n", "\nxbg vdd vss vref_bg ibias vss vss estrim_bandgap\n" + bg + "\n", 1)
+    j = dac_bench.sweep_job(tc, [{}], tag=f"top/{tag}" if tag else "top",
+                            bias="xbg vdd vss vref_bg ibias vss vss estrim_bandgap", bias_cards=bg)
     j.name += " (bandgap bias)"
     return j
 
@@ -115,6 +114,9 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     intact_links = bench.links_for(INTACT)
     workers = run_mod.default_workers()
     tcs = {c.mos: trim_corner(c) for c in corners}
+    # The bandgap's TC code per process: the production TC trim applied to the nominal part of each
+    # MOS corner (its kit-paired HBT and RES sections); the samples' mismatch is not TC-trimmed one by one
+    tc_code = bg_check.tc_codes(list(tcs), tag=f"top/{tag}" if tag else "top", quiet=quiet)
     untrimmed_runs = [bench.Run(f"sample {i} untrimmed", s, intact_links) for i, s in enumerate(samples)]
     # Every corner whose untrimmed offset is needed: each process's trim condition (the trim algorithm's
     # input) and every corner named that is not one
@@ -152,9 +154,9 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
         codes[m] = [trim.trim(float(o), transfer, sign_swapped=sign_swapped) for o in offs]
 
     # Phase 2: the trimmed power-up of every sample at every corner
-    trimmed_runs = {c.name: [bench.Run(f"sample {i} trimmed code {codes[c.mos][i]['code']:+d}", s,
-                                       bench.links_for(codes[c.mos][i]["bits"])) for i, s in enumerate(samples)]
-                    for c in corners}
+    trimmed_runs = {c.name: [bench.Run(f"sample {i} trimmed code {codes[c.mos][i]['code']:+d} TC {tc_code[c.mos]}", s,
+                                       bench.links_for(codes[c.mos][i]["bits"], tc_code[c.mos]))
+                             for i, s in enumerate(samples)] for c in corners}
     size2 = _chunk_size(mc_runs * len(corners), workers)
     p2 = {c.name: _jobs(c, trimmed_runs[c.name], "trimmed", tag, size2, dut) for c in corners}
     run_many(_largest_first([j for v in p2.values() for j, _ in v]), label="top", quiet=quiet)
@@ -168,7 +170,8 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
         unt = untrimmed[c.name]
         before[c.name] = unt
         after[c.name] = np.array([r["off"] for r in trimmed]) * 1e3
-        bad = sum(1 for r, t in zip(trimmed, codes[c.mos]) if r["bits"][:6] != t["bits"])
+        want_tc = [tc_code[c.mos] & 1, tc_code[c.mos] >> 1 & 1]
+        bad = sum(1 for r, t in zip(trimmed, codes[c.mos]) if r["bits"] != t["bits"] + want_tc)
         readback[c.name] = bad
         tdone[c.name] = max(r["tdone"] for r in trimmed)
         m["offset_untrimmed"][f"{c.name} MC{mc_runs}"] = mc.stats(unt)["abs_mean_plus_3sigma"]
@@ -189,6 +192,7 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     extras = {
         "wall_s": round(time.time() - t0, 1), "mc_seed": MC_SEED, "mc_runs": mc_runs,
         "trim_conditions": {m: tc.name for m, tc in tcs.items()},
+        "tc_codes": tc_code,
         "offset_before_mV": {k: mc.stats(v) for k, v in before.items()},
         "offset_after_mV": {k: mc.stats(v) for k, v in after.items()},
         "histogram_mV": {k: {"before": [round(float(x), 4) for x in before[k]],
