@@ -46,13 +46,33 @@ def _parse(stdout: str) -> dict:
     return out
 
 
+# Opt-in (ESTRIM_REUSE_RUNS=1): a job whose run folder already holds the identical deck and the log
+# of a run that reported is not run again; its figures are read from that log.  For finishing a long
+# sign-off after a change that adds decks without altering the others; CI and `make` leave it off.
+REUSE_ENV = "ESTRIM_REUSE_RUNS"
+
+
+def _reused(job: Job, text: str) -> bool:
+    deck_path, log = job.run_dir / "deck.cir", job.run_dir / "ngspice.log"
+    if os.environ.get(REUSE_ENV) != "1" or not (deck_path.is_file() and log.is_file()):
+        return False
+    if deck_path.read_text() != text:
+        return False
+    job.results = _parse(log.read_text().split("\n--- stderr ---\n", 1)[0])
+    job.seconds = 0.0
+    return bool(job.results)
+
+
 def run(job: Job) -> Job:
     exe = pdk.ngspice_exe()
-    pdk.prepare_run_dir(job.run_dir)
-    deck_path = job.run_dir / "deck.cir"
     # ngspice's OpenMP device threads fight each other when decks run side by side: one thread each
     title, _, rest = job.deck.partition("\n")
-    deck_path.write_text(f"{title}\n.options num_threads=1\n{rest}")
+    text = f"{title}\n.options num_threads=1\n{rest}"
+    if _reused(job, text):
+        return job
+    pdk.prepare_run_dir(job.run_dir)
+    deck_path = job.run_dir / "deck.cir"
+    deck_path.write_text(text)
     t0 = time.time()
     try:
         proc = subprocess.run([exe, "-b", deck_path.name], cwd=job.run_dir, env=pdk.sim_env(),

@@ -105,7 +105,9 @@ def _retries(corner_name: str, runs, res) -> list[str]:
 
 
 def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swapped: bool = False,
-            opamp_pex: dict | None = None):
+            opamp_pex: dict | None = None, current_corners=None):
+    """current_corners: where the nominal power-up (steady and peak current, read timing) runs; the
+    offset corners if None."""
     if mc_runs < 2:
         raise EstrimError(f"top Monte Carlo needs at least 2 samples, got {mc_runs}")
     t0 = time.time()
@@ -130,7 +132,7 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     p1 = {name: _jobs(c, untrimmed_runs, "untrimmed", tag, size1, dut) for name, c in unt_corners.items()}
     sweeps = {m: _transfer_job(tc, tag) for m, tc in tcs.items()}
     nominal = {c.name: bench.job(c, [bench.Run("nominal", 0, bench.links_for(NOMINAL_BITS))], "nominal", tag, dut,
-                                   mismatch=False, wave=True) for c in corners}
+                                   mismatch=False, wave=True) for c in (current_corners or corners)}
     run_many(_largest_first([j for v in p1.values() for j, _ in v] + list(nominal.values())) + list(sweeps.values()),
              label="top", quiet=quiet)
 
@@ -213,14 +215,15 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
 
 
 def run(corners, mc_runs, tag="", out_name="spec.json", quiet=False, sign_swapped=False, opamp_pex=None,
-        area_um2: float | None = None):
+        area_um2: float | None = None, current_corners=None):
     """area_um2: the top layout's bounding box (the area row), when the layout was built."""
-    measured, extras = measure(corners, mc_runs, tag, quiet, sign_swapped, opamp_pex)
+    measured, extras = measure(corners, mc_runs, tag, quiet, sign_swapped, opamp_pex, current_corners)
     if area_um2 is not None:
         measured["area"] = {"layout": area_um2 * 1e-6}
     what = "op-amp extracted (Magic R+C)" if opamp_pex else "schematic"
     ok, rows = spec.check("top", measured, extras, out_name=out_name,
                           title=f"top specification: {len(corners)} corners, MC {mc_runs} samples (seed {MC_SEED}), "
+                                f"current at {len(current_corners or corners)} corners, "
                                 f"power-up -> read -> trim -> offset, transistor level, {what}")
     print("offset |mean|+3 sigma before -> after trim, mV:")
     for k in extras["offset_after_mV"]:
@@ -241,6 +244,8 @@ def cli(args, corners) -> bool:
     """`estrim spec top`: --short is typical and the two extreme corners with 20 samples; the full run
     the same three corners with 200 samples (the offset rows) and the nominal current at every corner."""
     from . import layout as top_layout
+    # the full run (no corners named): offsets at the short corners, the current at every corner
+    current_corners = None if (corners or args.short) else pdk.full_grid()
     corners = corners or pdk.short_grid()
     mc_runs = args.mc if args.mc is not None else (20 if args.short else 200)
     area = top_layout.build_layout()["area_um2"]
@@ -249,4 +254,4 @@ def cli(args, corners) -> bool:
         info = postlayout.extract(layout.build_layout()["gds"])
         return run(corners, mc_runs, tag="postlayout", out_name="spec_postlayout.json", opamp_pex=info,
                    area_um2=area)[0]
-    return run(corners, mc_runs, area_um2=area)[0]
+    return run(corners, mc_runs, area_um2=area, current_corners=current_corners)[0]
