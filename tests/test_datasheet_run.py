@@ -15,3 +15,22 @@ def test_fuse_cases_are_corner_and_ramp():
 
 def test_nothing_known_prints_nothing():
     assert _run_line({}) == ""
+
+
+
+
+def test_rows_without_an_info_flag_render():
+    # spec.check writes "info" only on informational rows; the template's row line must still render
+    # for the others (it stopped with "no attribute 'info'" on every block before)
+    import jinja2
+    from estrim.views import datasheet
+    base = {"figure": "f", "brief_limit": "none", "limit": 1, "unit": "V", "corner": "tt", "value": 1.0}
+    blk = {"rows": [dict(base, key="a", ok=True), dict(base, key="b", ok=False, info=True)]}
+    datasheet._normalise([blk])
+    assert [r["info"] for r in blk["rows"]] == [False, True] and blk["rows"][0]["post"] is None
+    line = next(l for l in (datasheet.HERE / "datasheet.md.j2").read_text().splitlines() if "'info: ' if r.info" in l)
+    tpl = jinja2.Environment(undefined=jinja2.StrictUndefined).from_string("{% for r in rows %}" + line + "\n{% endfor %}")
+    text = tpl.render(rows=blk["rows"], fmt=str)
+    assert "| PASS |" in text and "| info: FAIL |" in text
+    with __import__("pytest").raises(jinja2.UndefinedError):
+        tpl.render(rows=[dict(base, key="c", ok=True)], fmt=str)      # un-normalised: the old failure

@@ -146,6 +146,17 @@ def _run_line(blk: dict) -> str:
     return "Run: " + ", ".join(parts) + "." if parts else ""
 
 
+def _normalise(blocks) -> None:
+    """Every row with every field the template reads: spec.check writes "pending" and "info" only
+    where they hold, and a row not measured has no value."""
+    for blk in blocks:
+        for r in blk.get("rows", []):
+            r.setdefault("pending", False)
+            r.setdefault("info", False)
+            for k in ("min", "typ", "max", "value", "corner", "post", "post_ok"):
+                r.setdefault(k, None)
+
+
 def generate() -> Path:
     path = BUILD / "opamp" / "spec.json"
     if not path.is_file():
@@ -167,11 +178,7 @@ def generate() -> Path:
             pr = by_key.get(r["key"], {})
             r["post"] = pr.get("value")
             r["post_ok"] = pr.get("pass")
-    for blk in [op, *others.values()]:
-        for r in blk.get("rows", []):
-            r.setdefault("pending", False)
-            for k in ("min", "typ", "max", "value", "corner", "post", "post_ok"):
-                r.setdefault(k, None)
+    _normalise([op, *others.values()])
     revisions = "; ".join(f"{r['figure']}: {r['limit']} {r['unit']} ({r['reason']})" for r in op["rows"]
                           if not r.get("pending") and isinstance(r.get("limit"), (int, float))
                           and r["brief_limit"] != "none" and str(r["limit"]) not in r["brief_limit"])
