@@ -9,6 +9,12 @@ def test_short_and_full_runs_read_differently():
     assert short != full and "45 corners" in full
 
 
+def test_reused_decks_are_stated():
+    line = _run_line({"n_corners": 3, "n_current_corners": 45, "wall_s": 121, "decks": 100, "decks_reused": 55})
+    assert "supply current at 45 corners" in line and "55 of 100 decks reused" in line
+    assert "reused" not in _run_line({"n_corners": 3, "wall_s": 9, "decks": 100, "decks_reused": 0})
+
+
 def test_fuse_cases_are_corner_and_ramp():
     assert _run_line({"per_corner": {"tt_fast": {}, "tt_slow": {}}}) == "Run: 2 corner and ramp cases."
 

@@ -21,6 +21,6 @@ def test_identical_deck_is_reused_only_when_asked(tmp_path, monkeypatch):
     assert run_mod.run(Job("probe", DECK, d)).seconds > 0          # off by default: run again
     monkeypatch.setenv(run_mod.REUSE_ENV, "1")
     again = run_mod.run(Job("probe", DECK, d))
-    assert again.seconds == 0.0 and again.results == first.results  # reused
+    assert again.reused and again.seconds == 0.0 and again.results == first.results  # reused
     changed = run_mod.run(Job("probe", DECK.replace("dc 1", "dc 2"), d))
     assert changed.seconds > 0 and changed.results["va"] == [2.0]   # another deck: run

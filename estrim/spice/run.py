@@ -28,6 +28,7 @@ class Job:
     timeout: float = 600.0
     results: dict = field(default_factory=dict)
     seconds: float = 0.0
+    reused: bool = False   # figures read from an earlier run of the identical deck (REUSE_ENV)
 
 
 def _parse(stdout: str) -> dict:
@@ -60,7 +61,8 @@ def _reused(job: Job, text: str) -> bool:
         return False
     job.results = _parse(log.read_text().split("\n--- stderr ---\n", 1)[0])
     job.seconds = 0.0
-    return bool(job.results)
+    job.reused = bool(job.results)
+    return job.reused
 
 
 def run(job: Job) -> Job:

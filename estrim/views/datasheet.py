@@ -141,8 +141,13 @@ def _run_line(blk: dict) -> str:
         parts.append(f"{len(blk['drift_sections'])} drift sections")
     if blk.get("mc_runs"):
         parts.append(f"Monte Carlo {blk['mc_runs']} runs (seed {blk.get('mc_seed')})")
+    if blk.get("n_current_corners"):
+        parts.append(f"supply current at {blk['n_current_corners']} corners")
     if blk.get("wall_s"):
         parts.append(f"wall time {blk['wall_s']:.0f} s")
+    if blk.get("decks_reused"):
+        parts.append(f"{blk['decks_reused']} of {blk['decks']} decks reused from an earlier run of the identical deck "
+                     f"(their time not counted)")
     return "Run: " + ", ".join(parts) + "." if parts else ""
 
 

@@ -191,8 +191,11 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     for name, k in unsettled.items():
         m["unsettled"][name] = k
     allcodes = np.array([t["code"] for v in codes.values() for t in v])
+    every_job = [j for v in list(p1.values()) + list(p2.values()) for j, _ in v] + list(nominal.values())
+
     extras = {
-        "wall_s": round(time.time() - t0, 1), "mc_seed": MC_SEED, "mc_runs": mc_runs,
+        "wall_s": round(time.time() - t0, 1), "mc_seed": MC_SEED, "mc_runs": mc_runs, "n_corners": len(corners),
+        "n_current_corners": len(nominal), "decks": len(every_job), "decks_reused": sum(j.reused for j in every_job),
         "trim_conditions": {m: tc.name for m, tc in tcs.items()},
         "tc_codes": tc_code,
         "offset_before_mV": {k: mc.stats(v) for k, v in before.items()},
