@@ -8,7 +8,7 @@ Kit: IHP SG13G2 (`ihp-sg13g2`), ngspice batch, corner libraries cornerMOShv/HBT/
 Pins: `inp` `inn` (inputs), `out`, `vdd`, `vss`, `ibias` (10 µA into a diode-connected NMOS).
 Supply 2.7 to 3.6 V, -40 to 125 °C. Compensation Cc = 1.72 pF (cap_cmim) with Rz = 6.32 kΩ (rppd).
 
-Run: 45 PVT corners, offset Monte Carlo 200 runs (seed 20261216), wall time 93 s.
+Run: 45 PVT corners, offset Monte Carlo 200 runs (seed 20261216), wall time 49 s.
 Offset σ at typical: mismatch wrappers 1.292 mV, kit mismatch library 1.248 mV.
 
 Post-layout: Magic R+C extraction, 45 corners, kit-mismatch Monte Carlo 200 runs; the column gives the worst post-layout value.
@@ -29,11 +29,11 @@ Post-layout: Magic R+C extraction, 45 corners, kit-mismatch Monte Carlo 200 runs
 | Settling to 0.1 %, 1 V step, unity buffer | none | 500 ns | 81.83 | 104.2 | 127.6 | ss_125C_2v7 | PASS | 116.2 | PASS |
 | Start-up: output at its operating point after a 10 us supply ramp | none | 20 us | 9.913 | 9.923 | 9.933 | tt_m40C_3v6 | PASS | 9.933 | PASS |
 | Worst \|VDS\|,\|VGS\|,\|VGD\| at the operating point | none | 3.3 V | 1.35 | 1.65 | 1.8 | tt_125C_3v6 | PASS | 1.8 | PASS |
-| Offset, 3 sigma trimmed | ≤ 0.5 mV | 0.5 mV | | | | | pending: trim DAC and top-level bench (issues 6, 7) | | |
-| Bandgap drift, -40 to 125 C | ≤ 30 ppm/C | 30 ppm/C | | | | | pending: bandgap block (issue 4) | | |
-| Fuse read: correct at every corner, within 5 us of POR, <= 50 uA per bit | ≤ 5 us | 5 us | | | | | pending: fuse block (issue 5) | | |
-| Total current | ≤ 450 uA | 450 uA | | | | | pending: top level (issue 7) | | |
-| Area, whole subsystem | ≤ 0.15 mm2 | 0.15 mm2 | | | | | pending: top-level layout (issue 7) | | |
+| Offset, 3 sigma trimmed | ≤ 0.5 mV | 0.5 mV | | | | | held on the subsystem: specs/top.toml row offset_trimmed (power-up, fuse read, trim, transistor level) | | |
+| Bandgap drift, -40 to 125 C | ≤ 30 ppm/C | 30 ppm/C | | | | | held on the bandgap: specs/bandgap.toml row drift | | |
+| Fuse read: correct at every corner, within 5 us of POR, <= 50 uA per bit | ≤ 5 us | 5 us | | | | | held on the fuse read path: specs/fuse.toml | | |
+| Total current | ≤ 450 uA | 450 uA | | | | | held on the subsystem: specs/top.toml row total_current | | |
+| Area, whole subsystem | ≤ 0.15 mm2 | 0.15 mm2 | | | | | held on the subsystem: specs/top.toml row area (estrim_top layout) | | |
 
 Revisions of the brief's limits and their reasons: Op-amp supply current (share of the 450 uA total): 250 uA (allocation, not a revision: 450 uA is the subsystem total; the op-amp gets 250, bandgap/bias 100, trim DAC 50, fuse read 0 static, 50 reserve)
 
@@ -74,7 +74,53 @@ Revisions of the brief's limits and their reasons: Op-amp supply current (share 
 | swing_lo | 0.00273 | 0.00273 | 0.05 | PASS |
 | swing_hi | 3.262 | 3.262 | 0.05 | PASS |
 
+## bandgap
+
+Run: 45 corners, 45 drift sections, Monte Carlo 200 runs (seed 20261217), wall time 1292 s.
+
+| Figure | Brief | Limit in force | Worst corner | Value | Result |
+|---|---|---|---|---|---|
+| VREF drift, box method, -40..125 C, 166 temperatures (1 C steps) | ≤ 30 | 30 ppm/C | sf-hbt_typ-res_typ 2.7V | 13.69 | PASS |
+| VREF drift untrimmed (fuses intact, code 0), box method | ≤ 30 | 30 ppm/C | sf-hbt_wcs-res_bcs 3.6V | 47.33 | info: FAIL |
+| VREF drift trimmed, fixed-seed Monte Carlo (kit mismatch), typical, 3.3 V: worst part | ≤ 30 | 30 ppm/C | tt-hbt_typ-res_typ 3.3V MC20 | 20 | PASS |
+| Line regulation, 2.7 to 3.6 V | none | 2 mV/V | sf-hbt_bcs-res_bcs | 0.5222 | PASS |
+| Generator supply current (without the delivered bias) | ≤ 450 | 100 uA | ff-hbt_typ-res_bcs 3.6V | 51.92 | PASS |
+| Start-up: VREF within 1 % after a 200 us / 1 us ramp, or from the zero-current state | none | 50 us | ss_125C_2v7 fast | 3.295 | PASS |
+| VREF PSRR at 1 kHz | none | 50 dB | ss_125C_3v6 | 63.91 | PASS |
+| VREF spread, 3 sigma, kit mismatch Monte Carlo | none | 3 % | tt_27C_3v3 MC200 | 2.32 | PASS |
+| Bias current spread, 3 sigma, kit mismatch Monte Carlo | none | 5 % | tt_27C_3v3 MC200 | 2.295 | PASS |
+| Bias current into the op-amp, lowest | none | 8 uA | ff-hbt_typ-res_wcs 3.6V | 8.932 | PASS |
+| Bias current into the op-amp, highest | none | 12 uA | ss-hbt_wcs-res_bcs 3.3V | 11.23 | PASS |
+| Bias current tempco, box method | none | 500 ppm/C | sf-hbt_typ-res_typ 2.7V | 188.2 | PASS |
+| VREF deviation from 1.0 V over temperature and supply | none | 5 % | ss-hbt_bcs-res_typ 3.3V | 0.686 | PASS |
+| Worst HBT VCE (npn13G2 rating 1.6 V) | none | 1.6 V | ss-hbt_wcs-res_bcs | 0.753 | PASS |
+| Worst HBT forward VBC | none | 0.3 V | tt-hbt_typ-res_typ | 0 | PASS |
+| Worst MOS |VDS|,|VGS|,|VGD| over temperature and supply | none | 3.3 V | ss-hbt_wcs-res_bcs | 3.226 | PASS |
+| Op-amp table (same corners) passes on this generator's bias (1 = pass) | none | 1 - | opamp short table on real bias | 1 | PASS |
+| Core loop phase margin (loop broken at mnn's gate) | none | 45 deg | ff_m40C_2v7 | 60.33 | PASS |
+
+![VREF against temperature, 45 sections at 3.3 V](bandgap_vref_temp.png)
+
+*VREF against temperature, 45 sections at 3.3 V*
+
+
+## fuse
+
+Run: 6 corner and ramp cases, wall time 121 s.
+
+| Figure | Brief | Limit in force | Worst corner | Value | Result |
+|---|---|---|---|---|---|
+| Read pattern: wrong bits over all patterns | correct at every corner | 0 bits | tt_27C_3v3_restyp_fast | 0 | PASS |
+| Read time, POR release to read_done | ≤ 5 | 5 us | ss_125C_2v7_reswcs_slow | 3.115 | PASS |
+| Average supply current during the read, per bit | ≤ 50 | 50 uA | ff_m40C_3v6_resbcs_fast | 47.41 | PASS |
+| Supply current after the read (whole 8-bit path) | ~0 | 1 uA | ss_125C_2v7_reswcs_fast | 0.05946 | PASS |
+| Worst sense differential at lat minus |mean|+3 sigma offset (kit mismatch MC) | none | 0 mV | ss_125C_2v7_reswcs_slow | 1.695 | PASS |
+| Sense devices (bias, legs, cascodes, comparator input stage): worst |VDS|,|VGS|,|VGD| | none | 3.3 V | ff_m40C_3v6_resbcs_slow | 2.401 | PASS |
+| Switching devices (logic, latches, comparator 2nd stage, delays, POR): worst |VDS|,|VGS|,|VGD| | none | 3.3 V | ff_m40C_3v6_resbcs_fast | 3.796 | FAIL |
+
 ## trimdac
+
+Run: Monte Carlo 200 runs (seed 20261217), wall time 78 s.
 
 | Figure | Brief | Limit in force | Worst corner | Value | Result |
 |---|---|---|---|---|---|
@@ -90,6 +136,85 @@ Revisions of the brief's limits and their reasons: Op-amp supply current (share 
 | Offset 3 sigma, DAC at code 0 (|mean| + 3 sigma) | ≤ 6 | 6 mV | ss_125C_2v7 MC200 | 3.781 | PASS |
 | Offset 3 sigma trimmed (|mean| + 3 sigma) | ≤ 0.5 | 0.5 mV | ss_125C_2v7 MC200 | 0.3839 | PASS |
 | Trimmed offset drift -40..125 C at 3.3 V (|mean| + 3 sigma) | none | 4.5 uV/C | tt_3v3 -40..125C MC200 | 2.085 | PASS |
+
+## top
+
+Run: 3 corners, Monte Carlo 200 runs (seed 20261218), supply current at 45 corners, wall time 3 s, 94 of 94 decks reused from an earlier run of the identical deck (their time not counted).
+
+| Figure | Brief | Limit in force | Worst corner | Value | Result |
+|---|---|---|---|---|---|
+| Offset, 3 sigma untrimmed (|mean| + 3 sigma), all links intact | ≤ 6 | 6 mV | ss_125C_2v7 MC200 | 4.07 | PASS |
+| Offset, 3 sigma trimmed (|mean| + 3 sigma), after power-up, read and trim | ≤ 0.5 | 0.5 mV | ff_m40C_3v6 MC200 | 0.451 | PASS |
+| Samples whose fuse read did not return the programmed trim code and bandgap TC code | none | 0 - | tt_27C_3v3 | 0 | PASS |
+| Power-ups not at their operating point when the offset is read (VREF off 1 V by > 5 % or moving > 10 mV, offset moving > 50 uV, or the transient stopped short) | none | 0 - | tt_27C_3v3 | 0 | PASS |
+| Total supply current, steady state after the read, trim DAC at full scale | ≤ 450 | 450 uA | ff_m40C_3v6 | 217.6 | PASS |
+| Area, whole subsystem (bounding box of estrim_top's layout) | ≤ 0.15 | 0.15 mm2 | layout | 0.1488 | PASS |
+
+Pins of `estrim_top`: `vdd`, `vss`; `inp`, `inn`, `out` (the op-amp); `fsrc` (program pad, tie to `vss` in use); `prog0`..`prog7` (program switches, tie low in use); `read_done` (high once the fuses are read and latched). 
+
+- tt_27C_3v3: offset |mean| + 3σ 3.938 mV untrimmed → 0.262 mV trimmed (200 samples)
+- ss_125C_2v7: offset |mean| + 3σ 4.070 mV untrimmed → 0.377 mV trimmed (200 samples)
+- ff_m40C_3v6: offset |mean| + 3σ 3.929 mV untrimmed → 0.451 mV trimmed (200 samples)
+- Bandgap TC code (links 6, 7) the TC trim picks per process: tt 0, ss 3, ff 0
+
+Supply current of the nominal power-up (trim DAC at full scale), read_done from the start of the supply ramp:
+
+| Corner | Steady after the read (µA) | Peak during the read (µA) | read_done (µs) |
+|---|---|---|---|
+| tt_m40C_2v7 | 192.8 | 414.6 | 6.10 |
+| tt_m40C_3v3 | 195.0 | 546.0 | 5.59 |
+| tt_m40C_3v6 | 196.1 | 665.3 | 5.42 |
+| tt_27C_2v7 | 191.6 | 371.9 | 6.10 |
+| tt_27C_3v3 | 193.5 | 495.3 | 5.64 |
+| tt_27C_3v6 | 194.4 | 807.3 | 5.52 |
+| tt_125C_2v7 | 188.3 | 340.7 | 6.05 |
+| tt_125C_3v3 | 189.8 | 454.9 | 5.72 |
+| tt_125C_3v6 | 190.5 | 529.0 | 5.59 |
+| ss_m40C_2v7 | 175.6 | 939.7 | 6.42 |
+| ss_m40C_3v3 | 177.7 | 687.7 | 5.86 |
+| ss_m40C_3v6 | 178.7 | 612.9 | 5.66 |
+| ss_27C_2v7 | 174.8 | 438.0 | 6.46 |
+| ss_27C_3v3 | 176.6 | 440.2 | 5.90 |
+| ss_27C_3v6 | 177.4 | 475.6 | 5.74 |
+| ss_125C_2v7 | 172.1 | 304.5 | 6.40 |
+| ss_125C_3v3 | 173.5 | 411.4 | 5.96 |
+| ss_125C_3v6 | 174.2 | 470.3 | 5.79 |
+| ff_m40C_2v7 | 214.1 | 469.3 | 5.77 |
+| ff_m40C_3v3 | 216.5 | 575.4 | 5.34 |
+| ff_m40C_3v6 | 217.6 | 1003.2 | 5.21 |
+| ff_27C_2v7 | 212.6 | 402.4 | 5.77 |
+| ff_27C_3v3 | 214.6 | 579.2 | 5.40 |
+| ff_27C_3v6 | 215.6 | 627.5 | 5.28 |
+| ff_125C_2v7 | 208.6 | 385.7 | 5.79 |
+| ff_125C_3v3 | 210.2 | 681.0 | 5.49 |
+| ff_125C_3v6 | 211.0 | 602.5 | 5.35 |
+| sf_m40C_2v7 | 192.6 | 414.5 | 6.21 |
+| sf_m40C_3v3 | 194.8 | 796.8 | 5.70 |
+| sf_m40C_3v6 | 195.8 | 672.8 | 5.50 |
+| sf_27C_2v7 | 191.4 | 384.9 | 6.19 |
+| sf_27C_3v3 | 193.3 | 648.5 | 5.75 |
+| sf_27C_3v6 | 194.2 | 567.2 | 5.57 |
+| sf_125C_2v7 | 188.1 | 343.7 | 6.18 |
+| sf_125C_3v3 | 189.6 | 457.9 | 5.78 |
+| sf_125C_3v6 | 190.4 | 535.6 | 5.61 |
+| fs_m40C_2v7 | 193.1 | 363.5 | 5.18 |
+| fs_m40C_3v3 | 195.3 | 686.4 | 5.52 |
+| fs_m40C_3v6 | 196.3 | 722.2 | 5.36 |
+| fs_27C_2v7 | 191.9 | 352.2 | 5.99 |
+| fs_27C_3v3 | 193.7 | 515.9 | 5.57 |
+| fs_27C_3v6 | 194.7 | 551.7 | 5.43 |
+| fs_125C_2v7 | 188.5 | 340.2 | 6.01 |
+| fs_125C_3v3 | 190.0 | 595.9 | 5.69 |
+| fs_125C_3v6 | 190.7 | 650.8 | 5.56 |
+
+![Offset before and after trim, 200 samples per corner (power-up, fuse read, trim, transistor level)](top_offset_hist.png)
+
+*Offset before and after trim, 200 samples per corner (power-up, fuse read, trim, transistor level)*
+
+![Supply ramp, POR, fuse read and latched bits at tt_27C_3v3](top_read_timing.png)
+
+*Supply ramp, POR, fuse read and latched bits at tt_27C_3v3*
+
 
 ## Application notes
 
