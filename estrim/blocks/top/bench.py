@@ -24,6 +24,11 @@ T_STEP = 100e-9
 # Largest time step: after the read every node is static and the step grows to this (at the default,
 # T_STEP, the settled tail took half of the points)
 T_MAX = 0.5e-6
+# With the op-amp's extracted netlist (Magic R+C) the 0.5 us step left the offset ringing at about
+# 50 kHz (0.3 mV pp over 40-60 us at tt, every power-up unsettled); at 0.1 us, or 50 ns, the same
+# part settles by 14 us to the same value (1.7091 mV), flat to 0.3 uV: an integration artefact of
+# the long step on the extracted RC network, not the circuit.  728 points a power-up at 0.1 us.
+T_MAX_EXTRACTED = 0.1e-6
 C_LOAD = "5p"
 # Accepted time points allowed per power-up: a settled one takes 350-620 (measured at the three
 # short corners).  A power-up that does not settle is stopped there, not retried, and fails the
@@ -66,11 +71,11 @@ def links_for(bits: list[int], tc_code: int = 0) -> list[float]:
 
 
 def job(corner: Corner, runs: list[Run], name: str, tag: str = "", dut: str | None = None,
-        mismatch: bool = True, wave: bool = False) -> Job:
+        mismatch: bool = True, wave: bool = False, t_max: float = T_MAX) -> Job:
     intact, _ = bands()
     deck = render(HERE / "power_up.cir.j2", bench=name, corner=corner, dut=dut or netlist.text(bench_links=True),
                   runs=runs, links_intact=intact, t_ramp=T_RAMP, t_stop=T_STOP, t_avg=T_AVG, t_step=T_STEP,
-                  t_max=T_MAX, max_points=MAX_POINTS, c_load=C_LOAD, mismatch=mismatch, wave=wave, retries=RETRIES)
+                  t_max=t_max, max_points=MAX_POINTS, c_load=C_LOAD, mismatch=mismatch, wave=wave, retries=RETRIES)
     run_dir = BUILD / "top" / "runs" / (f"{tag}/" if tag else "") / corner.name / name
     return Job(f"top {corner.name} {name}", deck, run_dir, timeout=max(600.0, T_LIMIT_PER_RUN * len(runs)))
 

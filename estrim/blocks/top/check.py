@@ -59,12 +59,13 @@ def _chunk_size(n_runs: int, workers: int) -> int:
     return max(1, math.ceil(n_runs / (4 * workers)))
 
 
-def _jobs(corner, runs, name, tag, size, dut):
+def _jobs(corner, runs, name, tag, size, dut, t_max=bench.T_MAX):
     """Runs split over decks of at most `size`, consecutive samples together; returns
     [(job, [index of each run in `runs`])]."""
     idx = list(range(len(runs)))
     parts = [idx[i:i + size] for i in range(0, len(idx), size)]
-    return [(bench.job(corner, [runs[i] for i in ix], f"{name}_{k}", tag, dut), ix) for k, ix in enumerate(parts)]
+    return [(bench.job(corner, [runs[i] for i in ix], f"{name}_{k}", tag, dut, t_max=t_max), ix)
+            for k, ix in enumerate(parts)]
 
 
 def _largest_first(jobs):
@@ -129,10 +130,11 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
 
     # Phase 1, nothing in it depends on a trim code: the untrimmed power-ups; the DAC's nominal transfer
     # at each trim condition; a nominal power-up at every corner for the steady and peak current
-    p1 = {name: _jobs(c, untrimmed_runs, "untrimmed", tag, size1, dut) for name, c in unt_corners.items()}
+    t_max = bench.T_MAX_EXTRACTED if opamp_pex else bench.T_MAX
+    p1 = {name: _jobs(c, untrimmed_runs, "untrimmed", tag, size1, dut, t_max) for name, c in unt_corners.items()}
     sweeps = {m: _transfer_job(tc, tag) for m, tc in tcs.items()}
     nominal = {c.name: bench.job(c, [bench.Run("nominal", 0, bench.links_for(NOMINAL_BITS))], "nominal", tag, dut,
-                                   mismatch=False, wave=True) for c in (current_corners or corners)}
+                                   mismatch=False, wave=True, t_max=t_max) for c in (current_corners or corners)}
     run_many(_largest_first([j for v in p1.values() for j, _ in v] + list(nominal.values())) + list(sweeps.values()),
              label="top", quiet=quiet)
 
@@ -160,7 +162,7 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
                                        bench.links_for(codes[c.mos][i]["bits"], tc_code[c.mos]))
                              for i, s in enumerate(samples)] for c in corners}
     size2 = _chunk_size(mc_runs * len(corners), workers)
-    p2 = {c.name: _jobs(c, trimmed_runs[c.name], "trimmed", tag, size2, dut) for c in corners}
+    p2 = {c.name: _jobs(c, trimmed_runs[c.name], "trimmed", tag, size2, dut, t_max) for c in corners}
     run_many(_largest_first([j for v in p2.values() for j, _ in v]), label="top", quiet=quiet)
 
     m = defaultdict(dict)
@@ -205,7 +207,7 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
         "current": current, "read_done_us_max": {k: v * 1e6 for k, v in tdone.items()},
         "codes": {"min": int(allcodes.min()), "max": int(allcodes.max()),
                   "at_full_scale": int(np.sum(np.abs(allcodes) == trim.FULL))},
-        "bench": {"t_ramp_us": bench.T_RAMP * 1e6, "t_stop_us": bench.T_STOP * 1e6, "t_max_us": bench.T_MAX * 1e6,
+        "bench": {"t_ramp_us": bench.T_RAMP * 1e6, "t_stop_us": bench.T_STOP * 1e6, "t_max_us": t_max * 1e6,
                   "max_points": bench.MAX_POINTS, "c_load": bench.C_LOAD, "workers": workers,
                   "runs_per_deck": {"untrimmed": size1, "trimmed": size2}},
         "retries": retried,
