@@ -60,13 +60,18 @@ def bands() -> tuple[float, float]:
     return float(p["link"]["max_ohm"]), float(p["blown"]["min_ohm"])
 
 
-def links_for(bits: list[int], tc_code: int = 0) -> list[float]:
-    """Link resistances for trim bits t0..t5 (1 = blown) and the bandgap's TC code on links 6, 7
-    (tc0 = bit 0 of the code); code 0 leaves both intact."""
+def tc_bits(tc_code: int) -> list[int]:
+    """Fuse bits 6, 7 (tc0, tc1) for the bandgap's TC code: tc0 = bit 0 of the code."""
     if not 0 <= tc_code < 4:
         raise ValueError(f"TC code {tc_code} outside 0..3")
+    return [tc_code & 1, tc_code >> 1 & 1]
+
+
+def links_for(bits: list[int], tc_code: int = 0) -> list[float]:
+    """Link resistances for trim bits t0..t5 (1 = blown) and the bandgap's TC code on links 6, 7;
+    code 0 leaves both intact."""
     intact, blown = bands()
-    b = list(bits) + [0] * (6 - len(bits)) + [tc_code & 1, tc_code >> 1 & 1]
+    b = list(bits) + [0] * (6 - len(bits)) + tc_bits(tc_code)
     return [blown if x else intact for x in b]
 
 

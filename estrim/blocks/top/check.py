@@ -174,7 +174,7 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
         unt = untrimmed[c.name]
         before[c.name] = unt
         after[c.name] = np.array([r["off"] for r in trimmed]) * 1e3
-        want_tc = [tc_code[c.mos] & 1, tc_code[c.mos] >> 1 & 1]
+        want_tc = bench.tc_bits(tc_code[c.mos])
         bad = sum(1 for r, t in zip(trimmed, codes[c.mos]) if r["bits"] != t["bits"] + want_tc)
         readback[c.name] = bad
         tdone[c.name] = max(r["tdone"] for r in trimmed)
