@@ -84,3 +84,16 @@ def test_fuse6_fuse7_drive_the_bandgap_tc_code():
     assert bench.links_for([0] * 6, 2)[6:] == [intact, blown]
     with pytest.raises(ValueError):
         bench.links_for([0] * 6, 4)
+
+
+def test_postlayout_trim_transfer_is_the_extracted_opamps(monkeypatch):
+    """The trim algorithm's transfer comes from the netlist the part is simulated with: with the
+    extracted op-amp in the bench, the DAC sweep at the trim condition holds that op-amp, not the
+    schematic one (whose 3-5 % smaller step left every extracted part's trim short)."""
+    marker = "* extracted op-amp (test marker)\n.subckt estrim_opamp_trim inp inn out vdd vss ibias n1 n2\n.ends"
+    monkeypatch.setattr(netlist, "opamp_extracted", lambda info: marker)
+    tc = check.trim_corner(pdk.parse_corner("ff_m40C_3v6"))
+    sch = check._transfer_job(tc, "t_xfer").deck
+    pex = check._transfer_job(tc, "t_xfer", {"ports": []}).deck
+    assert marker not in sch and sch.count(".subckt estrim_opamp_trim") == 1
+    assert marker in pex and pex.count(".subckt estrim_opamp_trim") == 1

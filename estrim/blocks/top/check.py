@@ -39,15 +39,19 @@ def trim_corner(c: pdk.Corner) -> pdk.Corner:
     return pdk.Corner(c.mos, 27.0, 3.3)
 
 
-def _transfer_job(tc: pdk.Corner, tag: str):
+def _transfer_job(tc: pdk.Corner, tag: str, opamp_pex: dict | None = None):
     """The DAC's nominal transfer at the trim condition, the trim algorithm's input: the trim DAC's own
     sweep bench with its bias from estrim_bandgap, as in the part (with the bench's ideal 10 uA the
-    steps were 8 % small at ff, where the generator gives 11 uA, and every trim overshot by that)."""
+    steps were 8 % small at ff, where the generator gives 11 uA, and every trim overshot by that).
+    With opamp_pex the op-amp in the sweep is the extracted one, the design as laid out: the schematic's
+    transfer, applied to extracted parts, left a step error of 0.0122 mV a code at tt_27C_3v3 (5 %,
+    the trim condition itself; 20 samples) that added to the temperature error at ff_m40C_3v6."""
     from ..bandgap import bench as bg_bench
     from ..bandgap import netlist as bg_netlist
     bg = "\n".join([bg_netlist.include_text(wrappers=False),
                     bg_bench.nodeset(tc.temp, inst="xbg", vref_node="vref_bg")])
-    j = dac_bench.sweep_job(tc, [{}], tag=f"top/{tag}" if tag else "top",
+    op_text = bench.netlist.opamp_extracted(opamp_pex) if opamp_pex else None
+    j = dac_bench.sweep_job(tc, [{}], tag=f"top/{tag}" if tag else "top", opamp_text=op_text,
                             bias="xbg vdd vss vref_bg ibias vss vss estrim_bandgap", bias_cards=bg)
     j.name += " (bandgap bias)"
     return j
@@ -132,7 +136,7 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     # at each trim condition; a nominal power-up at every corner for the steady and peak current
     t_max = bench.T_MAX_EXTRACTED if opamp_pex else bench.T_MAX
     p1 = {name: _jobs(c, untrimmed_runs, "untrimmed", tag, size1, dut, t_max) for name, c in unt_corners.items()}
-    sweeps = {m: _transfer_job(tc, tag) for m, tc in tcs.items()}
+    sweeps = {m: _transfer_job(tc, tag, opamp_pex) for m, tc in tcs.items()}
     nominal = {c.name: bench.job(c, [bench.Run("nominal", 0, bench.links_for(NOMINAL_BITS))], "nominal", tag, dut,
                                    mismatch=False, wave=True, t_max=t_max) for c in (current_corners or corners)}
     run_many(_largest_first([j for v in p1.values() for j, _ in v] + list(nominal.values())) + list(sweeps.values()),

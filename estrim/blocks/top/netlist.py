@@ -35,7 +35,7 @@ def _fuse_for_bench() -> str:
     return text
 
 
-def _opamp_extracted(pex_info: dict) -> str:
+def opamp_extracted(pex_info: dict) -> str:
     """The op-amp's extracted netlist (Magic R+C) as estrim_opamp_trim, the trim pins n1/n2 included."""
     from ..opamp import postlayout
     missing = {"n1", "n2"} - set(pex_info["ports"])
@@ -54,7 +54,7 @@ def text(bench_links: bool = False, op: dict | None = None, opamp_pex: dict | No
     then its extracted netlist."""
     op = op or op_netlist.params()
     fuse = _fuse_for_bench() if bench_links else fuse_netlist.subckt()
-    opamp = _opamp_extracted(opamp_pex) if opamp_pex else \
+    opamp = opamp_extracted(opamp_pex) if opamp_pex else \
         "\n".join([op_netlist.subckt(op, trim_pins=True), op_netlist.mismatch_params(op)])
     parts = [mos_wrappers(), opamp,
              dac_netlist.subckt(), dac_netlist.mismatch_params(),

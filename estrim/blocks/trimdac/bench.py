@@ -18,10 +18,13 @@ def _run_dir(tag, corner, bench):
     return BUILD / "trimdac" / "runs" / (f"{tag}/" if tag else "") / corner.name / bench
 
 
-def sweep_job(corner: Corner, samples: list[dict], p=None, op=None, tag="", swap_sign=False, **bias) -> Job:
-    """bias: `bias` (the line that replaces the ideal bias source) and `bias_cards` (what it needs)."""
+def sweep_job(corner: Corner, samples: list[dict], p=None, op=None, tag="", swap_sign=False, opamp_text=None,
+              **bias) -> Job:
+    """bias: `bias` (the line that replaces the ideal bias source) and `bias_cards` (what it needs);
+    opamp_text: the extracted op-amp in place of the schematic one (netlist.include_text)."""
     op_p = op or netlist.opamp_netlist.params()
-    deck = render(HERE / "sweep.cir.j2", bench="sweep", corner=corner, dut=netlist.include_text(p, op_p, swap_sign),
+    deck = render(HERE / "sweep.cir.j2", bench="sweep", corner=corner,
+                  dut=netlist.include_text(p, op_p, swap_sign, opamp_text),
                   ibias=op_p["ibias"], samples=samples, codes=CODES, **bias)
     return Job(f"trimdac {corner.name} sweep", deck, _run_dir(tag, corner, "sweep"))
 

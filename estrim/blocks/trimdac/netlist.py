@@ -38,11 +38,16 @@ def mismatch_params(p: dict | None = None, values: dict | None = None) -> str:
     return "\n".join(f".param {n}{s}={values.get(n + s, 0)}" for n in instances(p) for s in ("vt", "u0"))
 
 
-def include_text(p: dict | None = None, op: dict | None = None, swap_sign: bool = False) -> str:
-    """Wrappers, the op-amp with trim pins, the DAC, and every mismatch parameter of both."""
-    op = op or opamp_netlist.params()
-    return "\n".join([mos_wrappers(), opamp_netlist.subckt(op, trim_pins=True), opamp_netlist.mismatch_params(op),
-                      subckt(p, swap_sign), mismatch_params(p)])
+def include_text(p: dict | None = None, op: dict | None = None, swap_sign: bool = False,
+                 opamp_text: str | None = None) -> str:
+    """Wrappers, the op-amp with trim pins, the DAC, and every mismatch parameter of both.
+
+    opamp_text: another estrim_opamp_trim with its parameters (the extracted op-amp,
+    estrim.blocks.top.netlist.opamp_extracted) in place of the schematic one."""
+    if opamp_text is None:
+        op = op or opamp_netlist.params()
+        opamp_text = "\n".join([opamp_netlist.subckt(op, trim_pins=True), opamp_netlist.mismatch_params(op)])
+    return "\n".join([mos_wrappers(), opamp_text, subckt(p, swap_sign), mismatch_params(p)])
 
 
 def fixed_code_opamp(bits: list[int], p: dict | None = None, op: dict | None = None) -> str:
