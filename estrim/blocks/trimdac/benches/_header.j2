@@ -1,5 +1,9 @@
 * estrim trimdac bench: {{ bench }} at {{ corner.name }}
 .temp {{ corner.temp }}
+* Offsets are read off v(out) near vdd/2, where the default reltol (1e-3) lets an op stop 1.6 mV from
+* its solution: at tt_125C_3v3 and ss_125C_3v3 the code sweep then showed DNL 1.1 and 1.5 LSB (code 9
+* at 1.89 and 2.39 mV); at 1e-4 the same sweeps give 0.02 and 0.05 LSB (1e-5 did not converge in 10 min)
+.options reltol=1e-4
 {{ corner.lib_lines() }}
 {{ dut }}
 .param vdd={{ corner.vdd }} vcm={{ corner.vdd / 2 }} ibias={{ ibias }}
