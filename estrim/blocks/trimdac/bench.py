@@ -12,6 +12,9 @@ from . import netlist, trim
 
 HERE = Path(__file__).resolve().parent / "benches"
 CODES = [(k, trim.code_to_bits(k)) for k in range(-trim.FULL, trim.FULL + 1)]
+# Codes at which the sweep reports every DAC node of its nominal part (the SOA row): idle and both
+# full scales, every switch in each of its states
+SOA_CODES = (-trim.FULL, 0, trim.FULL)
 
 
 def _run_dir(tag, corner, bench):
@@ -25,7 +28,8 @@ def sweep_job(corner: Corner, samples: list[dict], p=None, op=None, tag="", swap
     op_p = op or netlist.opamp_netlist.params()
     deck = render(HERE / "sweep.cir.j2", bench="sweep", corner=corner,
                   dut=netlist.include_text(p, op_p, swap_sign, opamp_text),
-                  ibias=op_p["ibias"], samples=samples, codes=CODES, **bias)
+                  ibias=op_p["ibias"], samples=samples, codes=CODES, soa_codes=SOA_CODES,
+                  soa_probes=netlist.probes(p), **bias)
     return Job(f"trimdac {corner.name} sweep", deck, _run_dir(tag, corner, "sweep"))
 
 

@@ -37,6 +37,21 @@ def _sweep(job, n):
         max(job.results[f"s0_i{c}"][0] for c in codes) * 1e6
 
 
+def soa(job, p=None) -> tuple[float, str]:
+    """Worst |VDS|,|VGS|,|VGD| over the DAC's devices at bench.SOA_CODES of a nominal sweep, and which."""
+    worst, who = 0.0, ""
+    for code in bench.SOA_CODES:
+        try:
+            v = {n: job.results[f"soa_c{code}_{n}"][0] for n, _ in netlist.probes(p)}
+        except KeyError as e:
+            raise EstrimError(f"{job.name}: node {e} not reported at code {code:+d} ({job.run_dir})") from None
+        for dev, (d, g, s) in netlist.terminals(p).items():
+            for label, val in (("VDS", v[d] - v[s]), ("VGS", v[g] - v[s]), ("VGD", v[g] - v[d])):
+                if abs(val) > worst:
+                    worst, who = abs(val), f"{dev} {label} {val:+.3f} V at code {code:+d}"
+    return worst, who
+
+
 def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped=False, table=True,
             sweeps=True, drift=True, quiet=False):
     """Returns ({row key: {corner: value}}, extras)."""
@@ -68,11 +83,13 @@ def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped
     run_many(sweep_jobs + mm_sweep + table_jobs + untr, label="trimdac", quiet=quiet)
 
     m = defaultdict(dict)
-    lin, currents = {}, {}
+    lin, currents, soa_dev = {}, {}, {}
     transfer = None
     for j in sweep_jobs:
         cname = j.name.split()[1]
         (v,), currents[cname] = _sweep(j, 1)
+        if sweeps:
+            m["soa"][cname], soa_dev[cname] = soa(j, p)
         lin[cname] = linearity(v)
         if cname == TRIM_CORNER:
             transfer = {c: float(v[i] - v[trim.FULL]) for i, (c, _) in enumerate(bench.CODES)}
@@ -131,6 +148,7 @@ def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped
         "offset_before_mV": {k: mc.stats(v) for k, v in before.items()},
         "offset_after_mV": {k: mc.stats(v) for k, v in after.items()},
         "drift_uV_per_C": mc.stats(slope) if drift else None,
+        "soa_V": dict(m.get("soa", {})), "soa_worst_device": soa_dev,
         "codes": {"min": int(codes.min()), "max": int(codes.max()), "at_full_scale": int(np.sum(np.abs(codes) == trim.FULL)),
                   "first": [dict(t) for t in trims[:5]]},
     }

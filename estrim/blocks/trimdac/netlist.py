@@ -29,6 +29,24 @@ def subckt(p: dict | None = None, swap_sign: bool = False) -> str:
     return render(HERE / "trimdac.spice.j2", p=(p or params()), swap_sign=swap_sign)
 
 
+def terminals(p: dict | None = None) -> dict[str, tuple[str, str, str]]:
+    """(drain, gate, source) of every MOS, read off the rendered subcircuit, the one description."""
+    out = {}
+    for line in subckt(p).splitlines():
+        f = line.split()
+        if len(f) > 5 and f[0].startswith("x") and f[5].startswith("mosmm_"):
+            out[f[0][1:]] = (f[1], f[2], f[3])
+    return out
+
+
+def probes(p: dict | None = None, inst: str = "xd", supply: str = "vddd") -> list[tuple[str, str]]:
+    """(node, ngspice expression) of every MOS terminal node of the DAC instance `inst` in a bench
+    whose DAC supply pin is on `supply` and whose other pins keep their names."""
+    nodes = sorted({n for t in terminals(p).values() for n in t})
+    pins = dict(zip(PINS, PINS), vdd=supply)
+    return [(n, f"v({pins[n]})" if n in pins else f"v({inst}.{n})") for n in nodes]
+
+
 def instances(p: dict | None = None) -> list[str]:
     return list((p or params())["devices"])
 

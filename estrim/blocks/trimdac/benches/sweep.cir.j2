@@ -17,6 +17,12 @@ let off = v(out) - v(cm)
 echo "@@ s{{ si }}_c{{ code }} $&off"
 let idac = -i(vddd)
 echo "@@ s{{ si }}_i{{ code }} $&idac"
+{% if si == 0 and code in soa_codes %}
+{% for node, expr in soa_probes %}
+let sv = {{ expr }}
+echo "@@ soa_c{{ code }}_{{ node }} $&sv"
+{% endfor %}
+{% endif %}
 destroy all
 {% endfor %}
 {% endfor %}

@@ -60,5 +60,8 @@ same shape: `size.py` → `params.json`, the netlist template, `benches/`, `chec
 | `make views datasheet` | symbol, LEF, Verilog-A model, `docs/datasheet.md` |
 
 A failing row stops `make` at that step (`make -k` carries on to the datasheet).
+Two rows fail today, both by construction at 3.6 V: the fuse read path's `soa_logic` and the trim DAC's `soa`.
+Logic and fuse lines that swing rail to rail put the whole supply across one device, above the hv MOS's 3.3 V
+rating (issue 5). So `make` stops at `spec-trimdac`; `make -k` runs the rest.
 
 Results: `build/opamp/spec.json` (rows with figure, unit, brief_limit, limit, corner, value, margin, pass).
