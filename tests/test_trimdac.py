@@ -39,7 +39,7 @@ def test_dac_is_kit_devices_only():
 def test_opamp_rows_match_opamp_spec():
     own = {r["key"]: r["limit"] for r in spec.load("trimdac")["rows"]}
     op = {r["key"]: r["limit"] for r in spec.load("opamp")["rows"]}
-    for k in ("dc_gain", "ugb", "phase_margin", "noise"):
+    for k in ("dc_gain", "ugb", "phase_margin", "noise", "soa"):
         assert own[k] == op[k]
     assert own["offset_untrimmed"] == op["offset_3sigma"] and own["offset_trimmed"] == op["offset_trimmed"]
 
