@@ -8,6 +8,7 @@ import numpy as np
 
 from ... import pdk
 from ...spice import montecarlo as mc
+from ...spice import soa as soa_mod
 from ...spice.run import run_many
 from .. import spec
 from . import bench, netlist
@@ -50,16 +51,9 @@ def soa(nodes: dict) -> tuple[float, str]:
     """Worst |VDS|,|VGS|,|VGD| over the devices at the operating point, and which."""
     v = {k: nodes[k] for k in nodes}
     v["inp"] = v["cm"]
-    worst, who = 0.0, ""
-    for dev, (d, g, s, _b) in netlist.CONN.items():
-        try:
-            vd, vg, vs = (v[x] if x in v else v[f"x1.{x}"] for x in (d, g, s))
-        except KeyError as e:
-            return float("nan"), f"{dev}: node {e} not in the netlist"
-        for label, val in (("VDS", vd - vs), ("VGS", vg - vs), ("VGD", vg - vd)):
-            if abs(val) > worst:
-                worst, who = abs(val), f"{dev} {label}"
-    return worst, who
+    # pins keep their names in the bench, internal nodes are x1.<node>
+    devs = [(dev, tuple(x if x in v else f"x1.{x}" for x in (d, g, s))) for dev, (d, g, s, _b) in netlist.CONN.items()]
+    return soa_mod.worst(devs, v)
 
 
 def measure(corners, p=None, mc_runs=50, mc_corners=None, tag="", quiet=False, kit_crosscheck=False,

@@ -22,14 +22,15 @@ def _run_dir(tag, corner, bench):
 
 
 def sweep_job(corner: Corner, samples: list[dict], p=None, op=None, tag="", swap_sign=False, opamp_text=None,
-              **bias) -> Job:
+              soa=False, **bias) -> Job:
     """bias: `bias` (the line that replaces the ideal bias source) and `bias_cards` (what it needs);
-    opamp_text: the extracted op-amp in place of the schematic one (netlist.include_text)."""
+    opamp_text: the extracted op-amp in place of the schematic one (netlist.include_text);
+    soa: the first sample reports every DAC node at SOA_CODES (the check's SOA row)."""
     op_p = op or netlist.opamp_netlist.params()
     deck = render(HERE / "sweep.cir.j2", bench="sweep", corner=corner,
                   dut=netlist.include_text(p, op_p, swap_sign, opamp_text),
                   ibias=op_p["ibias"], samples=samples, codes=CODES, soa_codes=SOA_CODES,
-                  soa_probes=netlist.probes(p), **bias)
+                  soa_probes=netlist.probes(p) if soa else [], **bias)
     return Job(f"trimdac {corner.name} sweep", deck, _run_dir(tag, corner, "sweep"))
 
 

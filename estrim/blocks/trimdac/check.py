@@ -9,6 +9,7 @@ import numpy as np
 
 from ... import EstrimError, pdk
 from ...spice import montecarlo as mc
+from ...spice import soa as soa_mod
 from ...spice.run import run_many
 from .. import spec
 from ..opamp import check as opamp_check
@@ -40,15 +41,14 @@ def _sweep(job, n):
 def soa(job, p=None) -> tuple[float, str]:
     """Worst |VDS|,|VGS|,|VGD| over the DAC's devices at bench.SOA_CODES of a nominal sweep, and which."""
     worst, who = 0.0, ""
+    devices = list(netlist.terminals(p).items())
     for code in bench.SOA_CODES:
-        try:
-            v = {n: job.results[f"soa_c{code}_{n}"][0] for n, _ in netlist.probes(p)}
-        except KeyError as e:
-            raise EstrimError(f"{job.name}: node {e} not reported at code {code:+d} ({job.run_dir})") from None
-        for dev, (d, g, s) in netlist.terminals(p).items():
-            for label, val in (("VDS", v[d] - v[s]), ("VGS", v[g] - v[s]), ("VGD", v[g] - v[d])):
-                if abs(val) > worst:
-                    worst, who = abs(val), f"{dev} {label} {val:+.3f} V at code {code:+d}"
+        v = {n: job.results[f"soa_c{code}_{n}"][0] for n, _ in netlist.probes(p) if f"soa_c{code}_{n}" in job.results}
+        w, dev = soa_mod.worst(devices, v)
+        if w != w:
+            raise EstrimError(f"{job.name}: {dev} at code {code:+d} ({job.run_dir})")
+        if w > worst:
+            worst, who = w, f"{dev} at code {code:+d}"
     return worst, who
 
 
@@ -68,7 +68,7 @@ def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped
     kw = dict(p=p, op=op, tag=tag)
 
     # Phase 1: everything that does not need the trim codes
-    sweep_jobs = [bench.sweep_job(c, [{}], **kw) for c in ([tc] + [c for c in corners if c.name != TRIM_CORNER])]
+    sweep_jobs = [bench.sweep_job(c, [{}], soa=True, **kw) for c in ([tc] + [c for c in corners if c.name != TRIM_CORNER])]
     if not sweeps:
         sweep_jobs = sweep_jobs[:1]  # the trim corner's nominal transfer is the algorithm's input
     mm_sweep = []
