@@ -4,9 +4,11 @@ PY     := $(VENV)/bin/python
 ESTRIM := $(VENV)/bin/estrim
 export PDK := ihp-sg13g2
 
-.PHONY: all setup sim corners mc spec spec-trimdac spec-fuse spec-bandgap spec-top postlayout-top size pelgrom layout drc lvs layoutcheck pex postlayout faults views datasheet test clean
+.PHONY: all setup open open-check sim corners mc spec spec-trimdac spec-fuse spec-bandgap spec-top postlayout-top size pelgrom layout drc lvs layoutcheck pex postlayout faults views datasheet test clean
 
-all: setup spec spec-trimdac spec-bandgap spec-fuse spec-top layout drc lvs layoutcheck postlayout postlayout-top views datasheet
+# The whole sign-off.  A block's table that fails only on rows listed in specs/open.toml lets the run go
+# on to the datasheet; the last step holds the list against every table and fails while it holds a row.
+all: setup open spec spec-trimdac spec-bandgap spec-fuse spec-top layout drc lvs layoutcheck postlayout postlayout-top views datasheet open-check
 
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
@@ -22,11 +24,19 @@ size: setup
 pelgrom: setup
 	$(ESTRIM) pelgrom
 
+# The list of figures not yet met (specs/open.toml), printed first and last
+open: setup
+	$(ESTRIM) open
+
+open-check: setup
+	$(ESTRIM) open --check --release
+
+# Quick runs that measure part of the table: asked for as partial, never a sign-off (spec_partial.json)
 sim: setup
-	$(ESTRIM) spec opamp --corners tt_27C_3v3 --mc 0
+	$(ESTRIM) spec opamp --corners tt_27C_3v3 --mc 0 --partial
 
 corners: setup
-	$(ESTRIM) spec opamp --mc 0
+	$(ESTRIM) spec opamp --mc 0 --partial
 
 mc: setup
 	$(ESTRIM) spec opamp --short --mc 200
@@ -90,17 +100,30 @@ views: layout
 datasheet: setup
 	$(ESTRIM) datasheet
 
-# Runs a command and prints how long the stage took (CI's budget is 60 minutes on 2 cores).
+# A stage runs its command and prints its time; a failing stage is recorded and the next one runs, so
+# that every block's table, the open list and the stage summary always print.  The last line fails if
+# any stage failed.  CI's budget is 60 minutes on 2 cores.
+STAGES := build/stages.tsv
 define stage
-	@t0=$$(date +%s); $(2); rc=$$?; echo "[stage] $(1): $$(( $$(date +%s) - t0 )) s"; exit $$rc
+	@mkdir -p build; t0=$$(date +%s); $(2); rc=$$?; dt=$$(( $$(date +%s) - t0 )); \
+	echo "[stage] $(1): $$dt s, exit $$rc"; printf '%s\t%s\t%s\n' "$$rc" "$$dt" "$(1)" >> $(STAGES)
 endef
 
 test: setup
-	$(call stage,unit and block tests,$(PY) -m pytest -v --durations=0 tests)
+	@mkdir -p build; rm -f $(STAGES)
+	$(ESTRIM) open
 	$(call stage,op-amp short specification,$(ESTRIM) spec opamp --short)
 	$(call stage,op-amp short post-layout specification,$(ESTRIM) spec opamp --short --postlayout --mc 20)
+	$(call stage,trim DAC short specification,$(ESTRIM) spec trimdac --short)
+	$(call stage,bandgap short specification,$(ESTRIM) spec bandgap --short)
+	$(call stage,fuse read path short specification,$(ESTRIM) spec fuse --short)
 	$(call stage,subsystem short bench,$(ESTRIM) spec top --short)
+	$(call stage,unit and block tests,$(PY) -m pytest -v --durations=0 tests)
 	$(call stage,planted-fault campaign,$(ESTRIM) faults)
+	$(call stage,open list held against every table,$(ESTRIM) open --check)
+	@echo; echo "stage times (exit, seconds, stage):"; awk -F'\t' '{printf "  %4s %6s s  %s\n", $$1, $$2, $$3; t += $$2} END {printf "  total %d s\n", t}' $(STAGES)
+	$(ESTRIM) open
+	@awk -F'\t' '$$1 != 0 {print "FAILED stage: " $$3; bad = 1} END {exit bad}' $(STAGES)
 
 clean:
 	rm -rf build

@@ -23,14 +23,50 @@ def _block(name, allowed):
 
 def cmd_spec(args):
     """Each block's check module owns its CLI entry `cli(args, corners) -> bool`; corners is None unless
-    --corners was given, so the block picks its own short/full grid."""
+    --corners was given, so the block picks its own short/full grid.  A corner subset or --mc 0 is a
+    partial run: labelled so, written to spec_partial.json, and exit 1 unless --partial asks for it."""
     import importlib
+    from .blocks import spec
     _block(args.block, _blocks_with("check", "cli"))
     if args.mc is not None and args.mc < 0:
         raise EstrimError(f"--mc must be zero or positive, got {args.mc}")
+    if args.corners is not None and not args.corners.strip(","):
+        raise EstrimError("--corners is empty: name at least one corner, e.g. tt_27C_3v3, or leave it out")
     corners = _corners(args) if args.corners else None
+    why = [w for w, on in ((f"corners {args.corners}", bool(args.corners)), ("no Monte Carlo (--mc 0)", args.mc == 0),
+                           ("asked with --partial", args.partial and not args.corners and args.mc != 0)) if on]
+    spec.FORM["partial"] = ", ".join(why) or None
+    start = len(spec.VERDICTS)
     mod = importlib.import_module(f"estrim.blocks.{args.block}.check")
-    return 0 if mod.cli(args, corners) else 1
+    mod.cli(args, corners)
+    verdicts = spec.VERDICTS[start:]
+    if spec.FORM["partial"] and not args.partial:
+        print(f"partial run ({spec.FORM['partial']}): not a sign-off; pass --partial to ask for one")
+    spec.print_open(spec.open_rows())
+    return spec.exit_status(verdicts, args.partial)
+
+
+def cmd_open(args):
+    """`estrim open`: print the list of figures not yet met; --check holds it against the sign-off
+    tables in build/; --release fails while it holds a row."""
+    from .blocks import spec
+    rows = spec.open_rows()
+    spec.print_open(rows)
+    rc = 0
+    if args.check:
+        seen = spec.measured_open()
+        for r in rows:
+            print(f"  {r['block']}/{r['key']} as measured: " + ("; ".join(seen.get((r['block'], r['key']), []))
+                                                             or "measured in no sign-off table"))
+        problems = spec.open_check()
+        for p in problems:
+            print(f"  OPEN LIST NOT TRUE: {p}")
+        print(f"open list check: {'PASS' if not problems else 'FAIL'} ({len(problems)} problem(s))")
+        rc = 1 if problems else 0
+    if args.release and rows:
+        print(f"no release: {len(rows)} figure(s) not yet met")
+        rc = 1
+    return rc
 
 
 def _blocks_with(module: str, attr: str | None = None) -> tuple[str, ...]:
@@ -157,7 +193,14 @@ def main(argv=None):
     s.add_argument("--corners", help="comma-separated corner names, e.g. tt_27C_3v3,ss_125C_2v7")
     s.add_argument("--mc", type=int, help="Monte Carlo runs for the offset")
     s.add_argument("--postlayout", action="store_true", help="lay out, extract R+C and run the table on the extracted netlist")
+    s.add_argument("--partial", action="store_true",
+                   help="ask for a partial run (corner subset, --mc 0): rows it does not measure are listed as not "
+                        "measured, it exits 0 if the rows it measured pass, and it is never a sign-off")
     s.set_defaults(fn=cmd_spec)
+    s = sub.add_parser("open", help="the list of figures not yet met (specs/open.toml)")
+    s.add_argument("--check", action="store_true", help="hold the list against the sign-off tables in build/")
+    s.add_argument("--release", action="store_true", help="fail while the list holds a row (no release)")
+    s.set_defaults(fn=cmd_open)
     s = sub.add_parser("size", help="hand analysis: write the block's params.json")
     s.add_argument("block", choices=["opamp", "trimdac", "bandgap", "fuse"])
     s.set_defaults(fn=cmd_size)

@@ -6,6 +6,8 @@ import pytest
 from estrim import EstrimError
 from estrim.blocks.fuse import bench, netlist, size
 
+from conftest import signoff_table
+
 
 def test_params_are_the_sizing_scripts_output():
     committed = json.loads(size.PARAMS.read_text())
@@ -73,14 +75,12 @@ def test_reference_leg_opened_fails_the_read_pattern_and_unplanted_passes():
     assert bad["read_errors"][fc[0].name] > 0
 
 
-def test_short_spec_reads_every_pattern_right_within_time_current_margin_and_sense_soa():
-    # The short grid with the offset Monte Carlo, as `estrim spec fuse --short` runs it.  Every row
-    # is held but one: the switching devices' SOA, which fails at 3.6 V (specs/fuse.toml says why).
+def test_short_table_measures_every_row_and_reads_every_pattern_right():
+    # The stage's table (estrim spec fuse --short): every row measured at every corner, and each
+    # pattern read back as written at every corner (the read_errors row counts them; this names them).
     from estrim.blocks import spec
-    from estrim.blocks.fuse import check
-    ok, rows, extras = check.run(check.short_corners(), tag="test_short", out_name="spec_test.json", quiet=True)
-    by = {r["key"]: r for r in rows}
-    assert sorted(by) == sorted(r["key"] for r in spec.load("fuse")["rows"])
-    for key in [k for k in by if k != "soa_logic"]:
-        assert by[key]["ok"], (key, by[key].get("corner"), by[key].get("value"))
-    assert all(v == f"{int(k, 16):#04x}" for d in extras["per_corner"].values() for k, v in d["reads"].items())
+    t = signoff_table("fuse")
+    by = {r["key"]: r for r in t["rows"]}
+    assert not t["not_measured"] and sorted(by) == sorted(r["key"] for r in spec.load("fuse")["rows"])
+    assert len(t["per_corner"]) == len(bench.short_grid())
+    assert all(v == f"{int(k, 16):#04x}" for d in t["per_corner"].values() for k, v in d["reads"].items())

@@ -1,11 +1,11 @@
 """Trim DAC: the short specification, the trim algorithm, and its planted fault (wrong sign coding)."""
-import json
-
 import pytest
 
-from estrim import BUILD, EstrimError, pdk
+from estrim import EstrimError, pdk
 from estrim.blocks import spec
 from estrim.blocks.trimdac import check, netlist, trim
+
+from conftest import signoff_table
 
 
 def test_code_bits_round_trip_and_coding():
@@ -44,20 +44,16 @@ def test_opamp_rows_match_opamp_spec():
     assert own["offset_untrimmed"] == op["offset_3sigma"] and own["offset_trimmed"] == op["offset_trimmed"]
 
 
-def test_short_spec_passes_but_soa_at_3v6():
-    """Every row passes except the SOA row, which fails at the 3.6 V corner only: the fuse lines swing
-    rail to rail and a line inverter takes the whole supply (a known fault, the fuse logic's supply,
-    issue 5); at 3.3 V and 2.7 V the same devices are within the rating."""
-    ok, rows, extras = check.run(pdk.short_grid(), 50, mc_sweeps=3, quiet=True)
-    by = {r["key"]: r for r in rows}
-    assert all(r["ok"] for k, r in by.items() if k != "soa"), [r for r in rows if not r["ok"]]
-    assert not ok and not by["soa"]["ok"] and not json.loads((BUILD / "trimdac" / "spec.json").read_text())["ok"]
-    worst = extras["soa_worst_device"]
-    for c in pdk.short_grid():
-        assert extras["soa_V"][c.name] == pytest.approx(c.vdd, abs=0.01), (c.name, worst[c.name])
-        assert worst[c.name].split()[0][:2] in ("di", "dh"), worst[c.name]
-    # the trim really did something at the trim corner
-    st = extras["offset_before_mV"][check.TRIM_CORNER]["sigma"] / extras["offset_after_mV"][check.TRIM_CORNER]["sigma"]
+def test_short_table_measures_every_row_and_the_trim_works():
+    """The stage's table (estrim spec trimdac --short): every row measured, the SOA row read at every
+    corner with the device named, and the trim really did something at the trim corner."""
+    t = signoff_table("trimdac")
+    by = {r["key"]: r for r in t["rows"]}
+    assert not t["not_measured"] and sorted(by) == sorted(r["key"] for r in spec.load("trimdac")["rows"])
+    assert set(t["soa_V"]) == set(t["soa_worst_device"]) and len(t["soa_V"]) >= 3
+    assert by["soa"]["value"] == pytest.approx(max(t["soa_V"].values()))
+    assert all(w.split()[0] in netlist.terminals() for w in t["soa_worst_device"].values()), t["soa_worst_device"]
+    st = t["offset_before_mV"][check.TRIM_CORNER]["sigma"] / t["offset_after_mV"][check.TRIM_CORNER]["sigma"]
     assert st > 5
 
 

@@ -10,7 +10,7 @@ from estrim.views import veriloga as va
 @pytest.fixture(scope="module")
 def figures():
     m, ex = check.measure([pdk.parse_corner("tt_27C_3v3")], mc_runs=20, tag="va_ref", quiet=True)
-    spec.check("opamp", m, ex, out_name="va_ref.json")
+    spec.check("opamp", m, ex, out_name="va_ref.json", partial="typical only: the Verilog-A model's reference")
     return va.figures_from_spec(BUILD / "opamp" / "va_ref.json")
 
 

@@ -1,7 +1,16 @@
-"""Specification tables (specs/<block>.toml) and the checker that holds measurements against them.
+"""Specification tables (specs/<block>.toml), the list of figures not yet met (specs/open.toml), and
+the checker that holds measurements against them.
 
-Every block's check ends here: rows of figure, brief limit, limit in force, worst
-corner, worst value, margin, PASS/FAIL, printed as a table and written as JSON.
+Every block's check ends here: rows of figure, brief limit, limit in force, worst corner, worst
+value, margin, PASS/FAIL, printed as a table and written as JSON under build/<block>/.
+
+- A row this run did not measure FAILS with the value "not measured": it never passes by absence.
+- A run that measures only part of the table on purpose (a corner subset, no Monte Carlo, one bench)
+  is a partial run: its title says so, it is written to spec_partial.json (never to the sign-off
+  tables spec.json / spec_postlayout.json) and it is never a sign-off.
+- A failing row listed in specs/open.toml is still measured and printed as FAIL, marked "open"; the
+  list stays true: `estrim open --check` fails on a failing row that is not listed and on a listed
+  row that now passes or that no sign-off table measured.
 """
 from __future__ import annotations
 
@@ -12,6 +21,19 @@ from pathlib import Path
 
 from .. import BUILD, SPECS, EstrimError
 
+OPEN = SPECS / "open.toml"
+OPEN_FIELDS = ("block", "key", "value", "limit", "corner", "why", "closes")
+# The sign-off tables of a block: what `estrim spec <block>` writes (spec.json) and, for a block with
+# an extracted run, `estrim spec <block> --postlayout` (spec_postlayout.json).
+SIGNOFF = ("spec.json", "spec_postlayout.json")
+NOT_MEASURED = "not measured"
+
+# What the current command asked for: set by the CLI before the block's check runs.
+# partial: None for a sign-off run, else why the run is partial (it then never writes a sign-off table).
+FORM: dict = {"partial": None}
+# Every table judged in this process, in order: {block, out, ok, failing, open, unlisted, not_measured, partial}
+VERDICTS: list[dict] = []
+
 
 def load(block: str) -> dict:
     path = SPECS / f"{block}.toml"
@@ -19,6 +41,29 @@ def load(block: str) -> dict:
         raise EstrimError(f"no specification for block '{block}': expected {path}")
     data = tomllib.loads(path.read_text())
     return {"meta": {k: v for k, v in data.items() if k != "row"}, "rows": data["row"]}
+
+
+def open_rows(path: Path | None = None) -> list[dict]:
+    """The figures not yet met: [[open]] entries of specs/open.toml, each with every OPEN_FIELDS field."""
+    path = path or OPEN
+    if not path.is_file():
+        raise EstrimError(f"no list of open figures: expected {path} (an empty file if every figure is met)")
+    try:
+        rows = tomllib.loads(path.read_text()).get("open", [])
+    except tomllib.TOMLDecodeError as e:
+        raise EstrimError(f"{path}: {e}") from None
+    for i, r in enumerate(rows):
+        missing = [f for f in OPEN_FIELDS if f not in r or r[f] in ("", None)]
+        if missing:
+            raise EstrimError(f"{path}: open row {i + 1} ({r.get('block')}/{r.get('key')}) lacks {', '.join(missing)}")
+        keys = {x["key"] for x in load(r["block"])["rows"]}
+        if r["key"] not in keys:
+            raise EstrimError(f"{path}: open row {i + 1}: specs/{r['block']}.toml has no row '{r['key']}'")
+    return rows
+
+
+def _open_keys(block: str) -> set[str]:
+    return {r["key"] for r in open_rows() if r["block"] == block}
 
 
 def _brief_text(row) -> str:
@@ -29,13 +74,18 @@ def _brief_text(row) -> str:
 
 
 def judge(row: dict, values: dict[str, float]) -> dict:
-    """values: {corner: measured}.  Picks the worst corner and decides PASS/FAIL."""
+    """values: {corner: measured}.  Picks the worst corner and decides PASS/FAIL.  No value at all, or
+    a NaN/None at any corner, fails: a figure not measured never passes."""
+    values = values or {}
     finite = {c: v for c, v in values.items() if v is not None and not math.isnan(v)}
     lim = row["limit"]
     out = {"key": row["key"], "figure": row["figure"], "unit": row["unit"], "brief_limit": _brief_text(row),
            "limit": lim, "sense": row["sense"], "reason": row["reason"], "n_corners": len(values)}
-    if len(finite) < len(values) or not values:
-        bad = [c for c in values if c not in finite] or ["(none measured)"]
+    if not values:
+        out.update(corner=NOT_MEASURED, value=None, margin=None, ok=False, not_measured=True)
+        return out
+    if len(finite) < len(values):
+        bad = [c for c in values if c not in finite]
         out.update(corner=bad[0], value=None, margin=None, ok=False)
         return out
     pick = min if row["sense"] == "min" else max
@@ -48,10 +98,20 @@ def judge(row: dict, values: dict[str, float]) -> dict:
     return out
 
 
+def out_name_for(out_name: str, partial: str | None) -> str:
+    """A partial run never writes a sign-off table: spec.json -> spec_partial.json."""
+    if partial and out_name in SIGNOFF:
+        return out_name.replace(".json", "_partial.json")
+    return out_name
+
+
 def check(block: str, measured: dict[str, dict[str, float]], extra: dict | None = None,
-          out_name: str = "spec.json", title: str = "") -> tuple[bool, list[dict]]:
-    """measured: {row key: {corner: value}}.  Rows without measurements are errors unless pending."""
+          out_name: str = "spec.json", title: str = "", partial: str | None = None) -> tuple[bool, list[dict]]:
+    """measured: {row key: {corner: value}}.  Every active row is judged; one without measurements
+    FAILS as not measured.  partial: why this run measures only part of the table (else FORM's)."""
+    partial = partial or FORM.get("partial")
     spec = load(block)
+    listed = _open_keys(block)
     rows = []
     for r in spec["rows"]:
         if r.get("pending"):
@@ -59,39 +119,165 @@ def check(block: str, measured: dict[str, dict[str, float]], extra: dict | None 
                          "limit": r["limit"], "corner": None, "value": None, "margin": None, "ok": None,
                          "pending": True, "reason": r["reason"]})
             continue
-        if r["key"] not in measured:
-            continue
-        row = judge(r, measured[r["key"]])
+        row = judge(r, measured.get(r["key"]))
         if r.get("info"):
             # informational: reported against the limit, never part of the table's verdict
             row["info"] = True
+        elif not row["ok"] and r["key"] in listed and not row.get("not_measured"):
+            # a listed row still has to be measured: only a measured failure is carried by the list
+            row["open"] = True
         rows.append(row)
-    missing = [r["key"] for r in spec["rows"] if not r.get("pending") and r["key"] not in measured]
-    ok = all(r["ok"] for r in rows if not r.get("pending") and not r.get("info"))
-    print_table(rows, title or f"{block} specification")
-    if missing:
-        print(f"not measured in this run: {', '.join(missing)}")
-    out = {"block": block, "ok": ok, "rows": [dict(r, **{"pass": r["ok"]}) for r in rows]}
+    judged = [r for r in rows if not r.get("pending") and not r.get("info")]
+    failing = [r["key"] for r in judged if not r["ok"]]
+    not_measured = [r["key"] for r in judged if r.get("not_measured")]
+    ok = not failing
+    verdict = {"block": block, "out": out_name_for(out_name, partial), "ok": ok, "failing": failing,
+               "open": [r["key"] for r in judged if r.get("open")],
+               "unlisted": [r["key"] for r in judged if not r["ok"] and not r.get("open")],
+               "not_measured": not_measured, "partial": partial,
+               "measured_ok": all(r["ok"] for r in judged if not r.get("not_measured"))}
+    VERDICTS.append(verdict)
+    title = title or f"{block} specification"
+    if partial:
+        title = f"PARTIAL RUN ({partial}), not a sign-off: {title}"
+    print_table(rows, title)
+    print(verdict_line(verdict))
+    out = {"block": block, "ok": ok, "partial": partial, "open": verdict["open"], "unlisted": verdict["unlisted"],
+           "not_measured": not_measured, "rows": [dict(r, **{"pass": r["ok"]}) for r in rows]}
     if extra:
         out.update(extra)
     d = BUILD / block
     d.mkdir(parents=True, exist_ok=True)
-    (d / out_name).write_text(json.dumps(out, indent=1, default=float) + "\n")
+    (d / verdict["out"]).write_text(json.dumps(out, indent=1, default=float) + "\n")
     return ok, rows
+
+
+def verdict_line(v: dict) -> str:
+    if v["ok"]:
+        return f"{v['block']}: PASS, every row measured and within its limit"
+    parts = []
+    failing = [k for k in v["unlisted"] if k not in v["not_measured"]]
+    if failing:
+        parts.append(f"failing: {', '.join(failing)}")
+    if v["not_measured"]:
+        parts.append(f"not measured: {', '.join(v['not_measured'])}")
+    if v["open"]:
+        parts.append(f"failing and listed in specs/open.toml: {', '.join(v['open'])}")
+    return f"{v['block']}: FAIL ({'; '.join(parts)})"
+
+
+def exit_status(verdicts: list[dict], partial_asked: bool) -> int:
+    """The CLI's exit status over the tables one command judged: 0 when each passes, or fails only on
+    rows listed in specs/open.toml (the list carries them; `estrim open` keeps it true), or, for a
+    partial run the caller asked for (--partial), when every row it measured passes; else 1."""
+    if not verdicts:
+        return 1
+    for v in verdicts:
+        if v["partial"]:
+            if not partial_asked or not v["measured_ok"]:
+                return 1
+            continue
+        if v["unlisted"]:
+            return 1
+    return 0
 
 
 def print_table(rows: list[dict], title: str):
     print(f"\n{title}")
-    hdr = f"{'figure':44s} {'brief':>8s} {'limit':>8s} {'unit':8s} {'worst corner':22s} {'value':>10s} {'margin':>9s} result"
+    hdr = f"{'figure':44s} {'brief':>8s} {'limit':>8s} {'unit':8s} {'worst corner':22s} {'value':>12s} {'margin':>9s} result"
     print(hdr)
     print("-" * len(hdr))
     for r in rows:
         if r.get("pending"):
-            print(f"{r['figure'][:44]:44s} {r['brief_limit']:>8s} {r['limit']:>8g} {r['unit']:8s} {'':22s} {'':>10s} {'':>9s} pending")
+            print(f"{r['figure'][:44]:44s} {r['brief_limit']:>8s} {r['limit']:>8g} {r['unit']:8s} {'':22s} {'':>12s} {'':>9s} pending")
             continue
-        v = "n/a" if r["value"] is None else f"{r['value']:.4g}"
+        v = NOT_MEASURED if r.get("not_measured") else "n/a" if r["value"] is None else f"{r['value']:.4g}"
         m = "n/a" if r["margin"] is None else f"{r['margin']:+.3g}"
         res = "PASS" if r["ok"] else "FAIL"
         if r.get("info"):
             res = f"info ({res.lower()})"
-        print(f"{r['figure'][:44]:44s} {r['brief_limit']:>8s} {r['limit']:>8g} {r['unit']:8s} {str(r['corner'])[:22]:22s} {v:>10s} {m:>9s} {res}")
+        elif r.get("open"):
+            res = "FAIL (open)"
+        corner = "" if r.get("not_measured") else str(r["corner"])
+        print(f"{r['figure'][:44]:44s} {r['brief_limit']:>8s} {r['limit']:>8g} {r['unit']:8s} {corner[:22]:22s} {v:>12s} {m:>9s} {res}")
+
+
+# --- the list of figures not yet met, held true --------------------------------------------------
+# The sign-off tables each block must have in build/ for the list to be checked (the short forms in
+# `make test`, the full ones in `make`): its own table, and the op-amp's extracted table.
+REQUIRED = {"opamp": SIGNOFF, "trimdac": ("spec.json",), "bandgap": ("spec.json",), "fuse": ("spec.json",),
+            "top": ("spec.json",)}
+
+
+def print_open(rows: list[dict]):
+    print(f"\nopen figures: {len(rows)}  (specs/open.toml: figures not yet met; no release while it holds a row)")
+    if not rows:
+        return
+    import textwrap
+    print(f"  {'block':8s} {'row':16s} {'value':>8s} {'limit':>8s} {'corner':14s} closes")
+    for r in rows:
+        print(f"  {r['block']:8s} {r['key']:16s} {r['value']:>8g} {r['limit']:>8g} {r['corner']:14s} {r['closes']}")
+        print(textwrap.fill(r["why"], 110, initial_indent="      why: ", subsequent_indent="           "))
+
+
+def signoff_tables(build: Path | None = None, required: dict | None = None) -> tuple[dict, list[str]]:
+    """{(block, table name): its JSON} of every sign-off table in build/, and a problem line for each
+    required one that is missing or partial."""
+    build = build or BUILD
+    required = REQUIRED if required is None else required
+    tables, problems = {}, []
+    blocks = sorted(set(required) | {p.stem for p in SPECS.glob("*.toml") if p.name != OPEN.name})
+    for block in blocks:
+        for name in SIGNOFF:
+            path = build / block / name
+            if not path.is_file():
+                if name in required.get(block, ()):
+                    problems.append(f"{block}: no sign-off table {path.relative_to(build.parent)} "
+                                    f"(run `estrim spec {block}{' --postlayout' if 'postlayout' in name else ''} --short`)")
+                continue
+            t = json.loads(path.read_text())
+            if t.get("partial"):
+                problems.append(f"{block}: {name} is a partial run ({t['partial']}): not a sign-off table")
+            tables[(block, name)] = t
+    return tables, problems
+
+
+def open_check(build: Path | None = None, required: dict | None = None, listed: list[dict] | None = None) -> list[str]:
+    """The list stays true: a problem line for every failing (or unmeasured) row of a sign-off table
+    that specs/open.toml does not list, every listed row that no sign-off table measured (it fails: it
+    never passes by absence), and every listed row that now passes everywhere it was measured."""
+    listed = open_rows() if listed is None else listed
+    tables, problems = signoff_tables(build, required)
+    keys = {(o["block"], o["key"]) for o in listed}
+    for (block, name), t in sorted(tables.items()):
+        for r in t["rows"]:
+            if r.get("pending") or r.get("info") or r["pass"]:
+                continue
+            if r.get("not_measured"):
+                problems.append(f"{block}/{r['key']} ({name}): not measured")
+            elif (block, r["key"]) not in keys:
+                v = "n/a" if r["value"] is None else f"{r['value']:.4g}"
+                problems.append(f"{block}/{r['key']} ({name}): fails ({v} {r['unit']} at {r['corner']}, limit "
+                                f"{r['limit']:g}) and is not on specs/open.toml")
+    for o in listed:
+        hits = [(name, r) for (b, name), t in tables.items() if b == o["block"] for r in t["rows"]
+                if r["key"] == o["key"] and not r.get("not_measured") and not r.get("pending")]
+        if not hits:
+            problems.append(f"{o['block']}/{o['key']} (open): measured in no sign-off table")
+        elif all(r["pass"] for _, r in hits):
+            problems.append(f"{o['block']}/{o['key']} (open): now passes in "
+                            + ", ".join(f"{n} ({r['value']:.4g} {r['unit']} at {r['corner']})" for n, r in hits)
+                            + ": take it off specs/open.toml")
+    return problems
+
+
+def measured_open(build: Path | None = None) -> dict:
+    """{(block, key): 'value unit at corner (table)'} of each listed row as the sign-off tables hold it."""
+    tables, _ = signoff_tables(build, {})
+    out = {}
+    for o in open_rows():
+        for (b, name), t in tables.items():
+            for r in t["rows"] if b == o["block"] else ():
+                if r["key"] == o["key"] and r.get("value") is not None:
+                    out.setdefault((b, o["key"]), []).append(f"{r['value']:.4g} {r['unit']} at {r['corner']} ({name})")
+    return out

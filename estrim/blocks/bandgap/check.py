@@ -59,6 +59,15 @@ def ratings(res: dict, hbt_conn=None, code: int = 0) -> dict:
     return out
 
 
+def rating_figures(rts: list[dict]) -> tuple[dict, tuple[float, str], dict]:
+    """One section's rating rows from the ratings() of its sweeps: (worst per HBT and kind over the
+    sweeps, worst MOS (value, 'device VXX'), {row key: figure} for the vce, vbc_fwd and soa rows)."""
+    hb = {q: {k: max(rt["hbt"][q][k] for rt in rts) for k in rts[0]["hbt"][q]} for q in rts[0]["hbt"]}
+    worst_mos = max((rt["mos"] for rt in rts), key=lambda x: x[0])
+    return hb, worst_mos, {"vce": max(h["vce"] for h in hb.values()),
+                           "vbc_fwd": max(h["vbc_fwd"] for h in hb.values()), "soa": worst_mos[0]}
+
+
 # --- TC trim (fuse6/fuse7 at the top level) -------------------------------------------------------
 # Production trim: each part's VREF at -40 C and 125 C at 3.3 V with the fuses intact (code 0) gives
 # its chord slope (what the box method sees, curvature aside); the slope each other code would give is
@@ -259,11 +268,9 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
         # ratings over the trimmed and the untrimmed sweeps
         rts = [ratings(j.results, hbt_conn, codes[s.name]) for j in js] + \
               [ratings(j.results, hbt_conn, 0) for j in raw_jobs[si * ns:(si + 1) * ns]]
-        hb = {q: {k: max(rt["hbt"][q][k] for rt in rts) for k in rts[0]["hbt"][q]} for q in rts[0]["hbt"]}
-        worst_mos = max((rt["mos"] for rt in rts), key=lambda x: x[0])
-        m["vce"][s.name] = max(h["vce"] for h in hb.values())
-        m["vbc_fwd"][s.name] = max(h["vbc_fwd"] for h in hb.values())
-        m["soa"][s.name] = worst_mos[0]
+        hb, worst_mos, figs = rating_figures(rts)
+        for k, v in figs.items():
+            m[k][s.name] = v
         detail["hbt"][s.name] = hb
         detail["mos_soa"][s.name] = worst_mos[1]
     for c, j in zip(corners, psrr_jobs):
@@ -335,6 +342,7 @@ def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cro
         extras["opamp_on_bias"] = {"ok": ok_o, "rows": rows_o, "wall_s": ex_o["wall_s"]}
         measured["opamp_table"] = {"opamp short table on real bias": 1.0 if ok_o else 0.0}
     ok, rows = spec.check("bandgap", measured, extras, out_name=out_name,
+                          partial="drift sweeps and ratings only" if ratings_only else None,
                           title=f"bandgap specification: {len(corners)} corners, drift on "
                                 f"{len(extras['drift_sections'])} MOS x HBT x RES sections x 3 supplies, "
                                 f"MC {mc_runs} runs (seed {MC_SEED})")

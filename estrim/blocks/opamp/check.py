@@ -127,7 +127,14 @@ def measure(corners, p=None, mc_runs=50, mc_corners=None, tag="", quiet=False, k
 
 
 def run(corners, mc_runs, p=None, tag="", kit_crosscheck=False, out_name="spec.json", quiet=False, job=None):
-    measured, extras = measure(corners, p, mc_runs, tag=tag, kit_crosscheck=kit_crosscheck, quiet=quiet, job=job)
+    measured, extras = measure(corners, p, mc_runs, tag=tag, kit_crosscheck=kit_crosscheck and mc_runs > 0,
+                               quiet=quiet, job=job)
+    # the area row: the bounding box of the layout the same parameters generate (what the post-layout
+    # run extracts), built in a second
+    from .layout import build_layout
+    from ... import BUILD
+    out = None if p is None else BUILD / "opamp" / f"area_{tag or 'params'}" / "estrim_opamp.gds"
+    measured["area"] = {"layout": build_layout(p, out=out)["area_um2"] * 1e-6}
     ok, rows = spec.check("opamp", measured, extras, out_name=out_name,
                           title=f"opamp specification: {len(corners)} corners, offset MC {mc_runs} runs (seed {MC_SEED})")
     if "kit_mc_crosscheck" in extras:

@@ -158,7 +158,8 @@ def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped
 def run(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped=False, out_name="spec.json",
         quiet=False, table=True, sweeps=True, drift=True):
     measured, extras = measure(corners, mc_runs, mc_sweeps, p, op, tag, sign_swapped, table, sweeps, drift, quiet)
-    ok, rows = spec.check("trimdac", measured, extras, out_name=out_name,
+    left = [w for w, on in (("no op-amp table", not table), ("no code sweeps", not sweeps), ("no drift", not drift)) if on]
+    ok, rows = spec.check("trimdac", measured, extras, out_name=out_name, partial=", ".join(left) or None,
                           title=f"trimdac specification: {len(corners)} corners, MC {mc_runs} runs (seed {MC_SEED}), "
                                 f"trimmed at {TRIM_CORNER}")
     print("offset 3 sigma (|mean|+3 sigma) before -> after trim, mV:")

@@ -2,7 +2,7 @@
 
 ```sh
 make          # all set-up, then the whole sign-off and the datasheet (docs/datasheet.md)
-make test     # all set-up, then what CI runs: unit tests, short specification, post-layout, planted faults
+make test     # all set-up, then what CI runs: every block's short table, unit tests, planted faults, the open list
 ```
 
 `make` runs the whole sign-off: the op-amp over the full PVT grid (5 MOS corners × -40/27/125 °C ×
@@ -10,10 +10,28 @@ make test     # all set-up, then what CI runs: unit tests, short specification, 
 path, the subsystem's power-up → fuse read → trim → offset bench (200 samples of the kit's mismatch),
 every block's layout with full DRC and LVS, the layout checks, extraction and the post-layout tables, the
 views (symbols, LEFs, Verilog-A) and the datasheet.
-`make test` is the CI form: unit and block tests (short specifications, DRC/LVS of every layout, planted
-faults of each block, the subsystem bench at typical), the op-amp's short and post-layout tables, the
-subsystem's short bench (`estrim spec top --short`: 20 samples at typical and the two extreme corners, untrimmed
-and trimmed, and the total current) and the fault campaign; it prints each stage's time.
+`make test` is the CI form: every block's short table as a stage of its own, run once (op-amp,
+op-amp post-layout, trim DAC, bandgap, fuse read path, and the subsystem's short bench `estrim spec top
+--short`: 20 samples at typical and the two extreme corners, untrimmed and trimmed, and the total
+current), then the unit and block tests (which read those tables instead of simulating them again:
+DRC/LVS of every layout, planted faults of each block, a case just past and just inside every limit,
+the brief compared with the spec files), the fault campaign, and the open list held against every
+table. A failing stage does not stop the others; the stage times and the open list print last, and
+the command fails if any stage failed.
+
+### Figures not yet met: `specs/open.toml`
+
+One list holds every figure not yet met: block, row, value, limit, corner, why, and the issue that will
+close it. `make test` and `make` print it first and last (`open figures: N`; `estrim open`). A listed row
+is still measured and printed as `FAIL (open)` in its block's table; nothing is skipped. `estrim open
+--check` (the last stage of both) fails when a sign-off table (`build/<block>/spec.json`,
+`spec_postlayout.json`) has a failing row that is not listed, when a listed row was measured in no
+table, and when a listed row now passes (take it off). **No release is cut while the list holds a
+row**: `make` runs every step to the datasheet and then exits non-zero (`estrim open --check --release`).
+A row not measured by a run FAILS as "not measured"; a run that measures only part of a table on
+purpose (`make sim`, `--mc 0`, `--corners ...`) is labelled partial, written to `spec_partial.json`,
+never a sign-off, and exits 1 unless asked for with `--partial`.
+
 Both commands create a virtual environment in `.venv` and install the package with its imports
 (numpy, scipy, jinja2, klayout, matplotlib for the datasheet plots, pytest) from PyPI; they need `python3`, ngspice 45 and the IHP SG13G2
 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic (extraction, LEF), xschem (symbol check) and OpenVAF
@@ -47,10 +65,11 @@ same shape: `size.py` → `params.json`, the netlist template, `benches/`, `chec
 |---|---|
 | `make size` / `estrim size opamp` | gm/ID hand analysis, writes `estrim/blocks/opamp/params.json` |
 | `make pelgrom` / `estrim pelgrom` | fit A_VT, A_β to the kit's `mos_tt_mismatch` Monte Carlo |
-| `make sim` | typical corner, all benches |
-| `make corners` | all 45 PVT corners, no Monte Carlo |
+| `make sim` | typical corner, all benches (partial: no Monte Carlo) |
+| `make corners` | all 45 PVT corners, no Monte Carlo (partial) |
+| `estrim open [--check] [--release]` | the list of figures not yet met; held against the tables in `build/`; fails while it holds a row |
 | `make mc` | short corners with a 200-run offset Monte Carlo |
-| `estrim spec opamp [--short] [--corners a,b] [--mc N]` | the checker |
+| `estrim spec opamp [--short] [--corners a,b] [--mc N] [--partial]` | the checker |
 | `make layout drc lvs layoutcheck` / `estrim layout|drc|lvs|layoutcheck opamp` | GDS under `build/opamp/`, kit DRC (no density), kit LVS (deep), centroid/ring check |
 | `make pex postlayout` / `estrim spec opamp --postlayout` | Magic R+C extraction, the table on the extracted netlist |
 | `estrim spec trimdac\|bandgap\|fuse [--short]` | each block's table (`build/<block>/spec.json`) |
@@ -59,9 +78,8 @@ same shape: `size.py` → `params.json`, the netlist template, `benches/`, `chec
 | `make faults` / `estrim faults` | planted faults, each must fail its named check |
 | `make views datasheet` | symbol, LEF, Verilog-A model, `docs/datasheet.md` |
 
-A failing row stops `make` at that step (`make -k` carries on to the datasheet).
-Two rows fail today, both by construction at 3.6 V: the fuse read path's `soa_logic` and the trim DAC's `soa`.
-Logic and fuse lines that swing rail to rail put the whole supply across one device, above the hv MOS's 3.3 V
-rating (issue 5). So `make` stops at `spec-trimdac`; `make -k` runs the rest.
+`estrim spec <block>` exits 0 when every row passes or when the only failing rows are on the open list,
+1 otherwise; a row that fails and is not listed stops `make` at that step (`make -k` carries on to the
+datasheet).
 
 Results: `build/opamp/spec.json` (rows with figure, unit, brief_limit, limit, corner, value, margin, pass).
