@@ -40,3 +40,19 @@ def test_rows_without_an_info_flag_render():
     assert "| PASS |" in text and "| info: FAIL |" in text
     with __import__("pytest").raises(jinja2.UndefinedError):
         tpl.render(rows=[dict(base, key="c", ok=True)], fmt=str)      # un-normalised: the old failure
+
+
+def test_open_figures_are_stated_in_the_datasheet():
+    """The datasheet names every figure not yet met (specs/open.toml), and says none only when empty."""
+    import jinja2
+    from estrim.blocks import spec
+    from estrim.views import datasheet
+    text = (datasheet.HERE / "datasheet.md.j2").read_text()
+    sec = text[text.index("## Figures not yet met"):text.index("## estrim_opamp")]
+    tpl = jinja2.Environment(undefined=jinja2.StrictUndefined).from_string(sec)
+    rows = spec.open_rows()
+    out = tpl.render(open_rows=rows)
+    assert f"({len(rows)}, `specs/open.toml`)" in out and "Not a release" in out
+    for o in rows:
+        assert f"| {o['block']} | {o['key']} | {o['value']} |" in out
+    assert "None: every figure" in tpl.render(open_rows=[])

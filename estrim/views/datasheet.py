@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import BUILD, ROOT, EstrimError, pdk
+from ..blocks import spec
 from ..blocks.opamp import netlist
 from ..spice.netlist import render
 
@@ -192,7 +193,7 @@ def generate() -> Path:
                   cc_pf=p["passives"]["cc"]["value"] * 1e12, rz_k=p["passives"]["rz"]["value"] / 1e3,
                   va=json.loads(va_json.read_text()) if va_json.is_file() else None, others=others,
                   revisions=revisions, top_plots=_top_plots(others["top"]) if "top" in others else [],
-                  bandgap_plots=_bandgap_plot())
+                  bandgap_plots=_bandgap_plot(), open_rows=spec.open_rows())
     DOCS.mkdir(exist_ok=True)
     out = DOCS / "datasheet.md"
     out.write_text(text)
