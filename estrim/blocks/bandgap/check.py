@@ -2,6 +2,7 @@
 and ratings, held against specs/bandgap.toml; and the op-amp's short table on this generator's bias."""
 from __future__ import annotations
 
+import math
 import time
 from concurrent.futures import ThreadPoolExecutor
 from collections import defaultdict
@@ -10,6 +11,7 @@ import numpy as np
 
 from ... import EstrimError, pdk
 from ...spice import montecarlo as mc
+from ...spice import soa as soa_mod
 from ...spice.run import Job, run as run_job, run_many
 from .. import spec
 from . import bench, netlist
@@ -37,35 +39,46 @@ def _node(nodes: dict, name: str, i: int, code: int = 0) -> float:
     return nodes[f"node_{key}"][i]
 
 
+def _worst(values) -> float:
+    """The largest of values, NaN if any is NaN: a point not measured is never dropped (max() would
+    keep or lose it depending on where it falls)."""
+    v = list(values)
+    return math.nan if any(x != x for x in v) else max(v)
+
+
 def ratings(res: dict, hbt_conn=None, code: int = 0) -> dict:
-    """Worst VCE/VBC per HBT and worst |VDS|,|VGS|,|VGD| of the MOS over every point of a drift session."""
+    """Worst VCE/VBC per HBT and worst |VDS|,|VGS|,|VGD| of the MOS over every point of a drift session;
+    NaN (and the device named) where a node was not measured at some point."""
     hbt_conn = hbt_conn or netlist.HBT_CONN
     n = len(res["vref"])
     out = {"hbt": {}, "mos": (0.0, "")}
     nd = lambda x, i: _node(res, x, i, code)  # noqa: E731
     for q, (c, b, e, _s) in hbt_conn.items():
-        vce = max(nd(c, i) - nd(e, i) for i in range(n))
-        vbc = max(nd(b, i) - nd(c, i) for i in range(n))
-        vcb = max(nd(c, i) - nd(b, i) for i in range(n))
+        vce = _worst(nd(c, i) - nd(e, i) for i in range(n))
+        vbc = _worst(nd(b, i) - nd(c, i) for i in range(n))
+        vcb = _worst(nd(c, i) - nd(b, i) for i in range(n))
         out["hbt"][q] = {"vce": vce, "vbc_fwd": vbc, "vcb_rev": vcb}
-    worst, who = 0.0, ""
-    for dev, (d, g, s, _b) in netlist.CONN.items():
-        for i in range(n):
-            vd, vg, vs = (nd(x, i) for x in (d, g, s))
-            for label, val in (("VDS", vd - vs), ("VGS", vg - vs), ("VGD", vg - vd)):
-                if abs(val) > worst:
-                    worst, who = abs(val), f"{dev} {label}"
-    out["mos"] = (worst, who)
+    devices = [(dev, (d, g, s)) for dev, (d, g, s, _b) in netlist.CONN.items()]
+    nodes = {x for _, t in devices for x in t}
+    worst = (0.0, "")
+    for i in range(n):
+        w = soa_mod.worst(devices, {x: nd(x, i) for x in nodes})
+        if w[0] != w[0]:
+            worst = w
+            break
+        worst = max(worst, w, key=lambda x: x[0])
+    out["mos"] = worst
     return out
 
 
 def rating_figures(rts: list[dict]) -> tuple[dict, tuple[float, str], dict]:
     """One section's rating rows from the ratings() of its sweeps: (worst per HBT and kind over the
     sweeps, worst MOS (value, 'device VXX'), {row key: figure} for the vce, vbc_fwd and soa rows)."""
-    hb = {q: {k: max(rt["hbt"][q][k] for rt in rts) for k in rts[0]["hbt"][q]} for q in rts[0]["hbt"]}
-    worst_mos = max((rt["mos"] for rt in rts), key=lambda x: x[0])
-    return hb, worst_mos, {"vce": max(h["vce"] for h in hb.values()),
-                           "vbc_fwd": max(h["vbc_fwd"] for h in hb.values()), "soa": worst_mos[0]}
+    hb = {q: {k: _worst(rt["hbt"][q][k] for rt in rts) for k in rts[0]["hbt"][q]} for q in rts[0]["hbt"]}
+    worst_mos = next((rt["mos"] for rt in rts if rt["mos"][0] != rt["mos"][0]), None) or \
+        max((rt["mos"] for rt in rts), key=lambda x: x[0])
+    return hb, worst_mos, {"vce": _worst(h["vce"] for h in hb.values()),
+                           "vbc_fwd": _worst(h["vbc_fwd"] for h in hb.values()), "soa": worst_mos[0]}
 
 
 # --- TC trim (fuse6/fuse7 at the top level) -------------------------------------------------------

@@ -25,10 +25,20 @@ def full_corners() -> list[bench.FuseCorner]:
 
 
 def _bits(r: dict, vdd: float) -> int | None:
+    """The byte read, None if any bit was not reported or is NaN (a NaN compares as a 0 otherwise)."""
     try:
-        return sum(int(r[f"b{i}"][0] > vdd / 2) << i for i in range(8))
+        v = [float(r[f"b{i}"][0]) for i in range(8)]
     except (KeyError, IndexError):
         return None
+    if any(x != x for x in v):
+        return None
+    return sum(int(x > vdd / 2) << i for i, x in enumerate(v))
+
+
+def pattern_errors(got: int | None, pat: int) -> int:
+    """Wrong bits of one read (got: the byte _bits read, None if a bit was not reported) against the
+    programmed pattern: a read that reported nothing counts all 8 bits wrong."""
+    return 8 if got is None else bin(got ^ pat).count("1")
 
 
 def _first(r: dict, key: str) -> float:
@@ -85,7 +95,7 @@ def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=b
             r, secs = j.results, secs + j.seconds
             got = _bits(r, fc.vdd)
             reads[f"{pat:#04x}"] = None if got is None else f"{got:#04x}"
-            errors += 8 if got is None else bin(got ^ pat).count("1")
+            errors += pattern_errors(got, pat)
             tp, td = _first(r, "tpor"), _first(r, "tdone")
             times.append((td - tp) * 1e6)
             currents.append(abs(_first(r, "q")) / (td - tp) / 8 * 1e6)

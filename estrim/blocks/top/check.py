@@ -90,10 +90,20 @@ def _unsettled(r: dict) -> bool:
     output is more than 5 % from 1 V or still moving by more than 10 mV, the offset still moving by
     more than VOS_MOVING, the transient stopped short of the window's end, or the run reported nothing."""
     v, pp = r["vref"], r["vrefpp"]
-    vpp = r.get("vospp", 0.0)
-    whole = r.get("tend", bench.T_STOP) >= 0.999 * bench.T_STOP
+    vpp = r.get("vospp", math.nan)           # a figure the run did not report is not settled
+    whole = r.get("tend", math.nan) >= 0.999 * bench.T_STOP
     return not (whole and v == v and pp == pp and abs(v - 1.0) <= 0.05 and pp <= 0.01 and r["off"] == r["off"]
                 and vpp == vpp and vpp <= VOS_MOVING)
+
+
+def total_current_uA(r: dict) -> float:
+    """The total_current row's figure from one power-up's results (bench.results: idd in A, positive)."""
+    return r["idd"] * 1e6
+
+
+def area_row(area_um2: float) -> dict:
+    """The area row's measurement from the top layout's bounding box (um2 -> mm2)."""
+    return {"layout": area_um2 * 1e-6}
 
 
 def _retries(corner_name: str, runs, res) -> list[str]:
@@ -188,9 +198,9 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     current = {}
     for name, j in nominal.items():
         (r,) = bench.results(j, 1, pdk.parse_corner(name).vdd)
-        current[name] = {"steady_uA": r["idd"] * 1e6, "peak_uA": r["ipk"] * 1e6, "tdone_us": r["tdone"] * 1e6,
+        current[name] = {"steady_uA": total_current_uA(r), "peak_uA": r["ipk"] * 1e6, "tdone_us": r["tdone"] * 1e6,
                          "bits": r["bits"]}
-        m["total_current"][name] = r["idd"] * 1e6
+        m["total_current"][name] = total_current_uA(r)
         m["readback"][name] = m["readback"].get(name, 0) + int(r["bits"] != NOMINAL_BITS)
         unsettled[name] += int(_unsettled(r))
         retried += _retries(name, [bench.Run("nominal", 0)], [r])
@@ -228,7 +238,7 @@ def run(corners, mc_runs, tag="", out_name="spec.json", quiet=False, sign_swappe
     """area_um2: the top layout's bounding box (the area row), when the layout was built."""
     measured, extras = measure(corners, mc_runs, tag, quiet, sign_swapped, opamp_pex, current_corners)
     if area_um2 is not None:
-        measured["area"] = {"layout": area_um2 * 1e-6}
+        measured["area"] = area_row(area_um2)
     what = "op-amp extracted (Magic R+C)" if opamp_pex else "schematic"
     ok, rows = spec.check("top", measured, extras, out_name=out_name,
                           title=f"top specification: {len(corners)} corners, MC {mc_runs} samples (seed {MC_SEED}), "
