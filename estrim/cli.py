@@ -101,10 +101,10 @@ def _gds(block):
 
 
 def cmd_drc(args):
-    from .signoff.drc import run_drc
+    from .signoff.drc import drc_passed, run_drc
     r = run_drc(_block(args.block, _blocks_with("layout")), _gds(args.block))
     print(f"DRC {args.block}: {r['errors']} errors in {r['time_s']} s" + "".join(f"\n  {k}: {v}" for k, v in r["rules"].items()))
-    return 0 if r["errors"] == 0 else 1
+    return 0 if drc_passed(r["errors"], r["exit_code"]) else 1
 
 
 def cmd_lvs(args):

@@ -150,8 +150,9 @@ def centroids(units: list[dict]) -> dict[str, tuple[float, float]]:
 
 def check_arrays(ly, top, expected: dict | None = None) -> tuple[list[dict], list[str]]:
     """Read the HBT units back from a GDS (PCell instances + 'hbt:' labels): every device's centroid
-    on the array's centre (exactly, or within half a pitch when more than one device has an odd unit
-    count), one PCell variant in one orientation, dummies all round the outside."""
+    on the array's centre (exactly, in database units, or within half a pitch plus one grid step when
+    more than one device has an odd unit count), one PCell variant in one orientation, dummies all
+    round the outside."""
     from .kit import GRID, LAYERS
     labels = [(sh.text_dpos, sh.text_string[len(HBT_TEXT_PREFIX):])
               for sh in top.shapes(ly.layer(*LAYERS["TEXT"])).each()
@@ -163,32 +164,46 @@ def check_arrays(ly, top, expected: dict | None = None) -> tuple[list[dict], lis
         if not base.startswith(PCELL):
             continue
         box = cell.dbbox().transformed(inst.dcplx_trans)
+        ibox = cell.bbox().transformed(inst.cplx_trans)     # integer database units
         names = [n for pos, n in labels if box.contains(pos)]
         if len(names) != 1:
             raise EstrimError(f"HBT unit at {box.center()} has {len(names)} labels; cannot tell its device")
         units.append({"dev": names[0], "cell": cell.name, "x": box.center().x, "y": box.center().y,
+                      "x2": ibox.left + ibox.right, "y2": ibox.bottom + ibox.top,   # twice the centre
                       "orient": (inst.dcplx_trans.angle, inst.dcplx_trans.is_mirror())})
     if not units:
         return [], []
-    xs = sorted({round(u["x"], 3) for u in units})
-    ys = sorted({round(u["y"], 3) for u in units})
-    cx, cy = (xs[0] + xs[-1]) / 2, (ys[0] + ys[-1]) / 2
-    edge = [u for u in units if round(u["x"], 3) in (xs[0], xs[-1]) or round(u["y"], 3) in (ys[0], ys[-1])]
+    # Positions as integers (twice the centres in database units): centroids and the array centre are
+    # then exact rationals, and the exact branch of the gate needs no rounding margin (centroid_ok).
+    from fractions import Fraction
+    from ..signoff.layout_check import centroid_ok
+    xs = sorted({u["x2"] for u in units})
+    ys = sorted({u["y2"] for u in units})
+    cx2, cy2 = Fraction(xs[0] + xs[-1], 4), Fraction(ys[0] + ys[-1], 4)     # array centre, database units
+    edge = [u for u in units if u["x2"] in (xs[0], xs[-1]) or u["y2"] in (ys[0], ys[-1])]
     active = [u for u in units if u["dev"] != DUMMY]
     cents = centroids(active)
     counts = {d: sum(1 for u in active if u["dev"] == d) for d in cents}
     odd = sum(1 for n in counts.values() if n % 2)
-    pitch = min(b - a for a, b in zip(xs, xs[1:])) if len(xs) > 1 else 0.0
-    tol = GRID if odd <= 1 else pitch / 2 + GRID
-    off = max(math.hypot(x - cx, y - cy) for x, y in cents.values()) if cents else 0.0
+    pitch_dbu = Fraction(min(b - a for a, b in zip(xs, xs[1:])), 2) if len(xs) > 1 else Fraction(0)
+    pitch = float(pitch_dbu) * ly.dbu
+    tol = 0.0 if odd <= 1 else pitch / 2 + GRID
+    offs = []
+    for d in cents:
+        us = [u for u in active if u["dev"] == d]
+        offs.append((Fraction(sum(u["x2"] for u in us), 2 * len(us)) - cx2,
+                     Fraction(sum(u["y2"] for u in us), 2 * len(us)) - cy2))
+    off = max((math.hypot(*o) for o in offs), default=0.0) * ly.dbu
+    cx, cy = float(cx2) * ly.dbu, float(cy2) * ly.dbu
+    centroid_pass = all(centroid_ok(dx, dy, odd <= 1, pitch_dbu) for dx, dy in offs)
     entry = {"devices": sorted(cents), "kind": "hbt", "unit_counts": counts,
              "centroids": {d: [round(c[0], 4), round(c[1], 4)] for d, c in cents.items()},
-             "array_centre": [round(cx, 4), round(cy, 4)], "centroid_offset_um": round(off, 4),
+             "array_centre": [round(cx, 4), round(cy, 4)], "centroid_offset_um": round(off, 6),
              "tolerance_um": round(tol, 4), "one_cell_variant": len({u["cell"] for u in units}) == 1,
              "one_orientation": len({u["orient"] for u in units}) == 1,
              "dummy_border": all(u["dev"] == DUMMY for u in edge),
              "counts_match_sizes": expected is None or all(counts[d] == expected.get(d) for d in counts)}
-    checks = (("centroid", off <= tol + 1e-9), ("cell", entry["one_cell_variant"]),
+    checks = ((f"centroid {off * 1000:.4g} nm off (limit {tol * 1000:g} nm)", centroid_pass), ("cell", entry["one_cell_variant"]),
               ("orientation", entry["one_orientation"]), ("dummies", entry["dummy_border"]),
               ("counts", entry["counts_match_sizes"]))
     entry["passed"] = all(ok for _k, ok in checks)

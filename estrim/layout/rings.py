@@ -71,6 +71,13 @@ def draw_ring(cv: Canvas, kind: str, rect: tuple, bars: tuple = ()) -> dict:
     along(x1, y2, x2, y2)
     for yb in bars:
         along(x1, yb, x2, yb)
-    along(x1, y1, x1, y2)
-    along(x2, y1, x2, y2)
+    # The vertical sides are walked joint to joint: a bar's end contact is then one of the side's own
+    # contacts.  Walked corner to corner, the side's contacts next to a joint fell within a pitch of the
+    # bar's end contact and were dropped, leaving a gap of up to two pitches where one more contact
+    # fits at the kit's spacing (0.715-0.75 um seen in the bandgap and fuse rings); the layout check's
+    # completeness rule (estrim.signoff.layout_check.contact_gaps) refuses such a gap.
+    joints = [snap(y1)] + sorted(snap(yb) for yb in bars if y1 < yb < y2) + [snap(y2)]
+    for xs in (x1, x2):
+        for ya, yb in zip(joints, joints[1:]):
+            along(xs, ya, xs, yb)
     return {"kind": kind, "rect": (x1, y1, x2, y2), "width": w, "contacts": len(placed)}

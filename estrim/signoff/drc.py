@@ -33,6 +33,12 @@ def parse_lyrdb(path: Path) -> dict[str, int]:
     return counts
 
 
+def drc_passed(errors: int, exit_code: int = 0) -> bool:
+    """The DRC gate: no marker of any rule of the deck (main + maximal, no density) and a deck that ran
+    to its end.  One error (e.g. one Metal1 pair 5 nm under M1.b) fails."""
+    return errors == 0 and exit_code == 0
+
+
 def run_drc(block: str, gds, timeout: float = 900, parts: int | None = None) -> dict:
     """Run the kit's full DRC on gds; parts splits the deck over that many processes."""
     gds = Path(gds)
@@ -59,7 +65,7 @@ def run_drc(block: str, gds, timeout: float = 900, parts: int | None = None) -> 
         "errors": sum(counts.values()), "rules": counts, "time_s": round(elapsed, 1),
         "databases": [str(f) for f in dbs], "exit_code": proc.returncode,
     }
-    result["passed"] = result["errors"] == 0 and proc.returncode == 0
+    result["passed"] = drc_passed(result["errors"], proc.returncode)
     result["key"] = _key(gds)
     (out_dir / "drc.json").write_text(json.dumps(result, indent=1))
     return result

@@ -23,6 +23,16 @@ def _count(netlist) -> dict:
     return {"circuits": sum(1 for _ in netlist.each_circuit()), "devices": devices, "nets": nets}
 
 
+def _device(d) -> str:
+    """Name, class and W/L (um) of one side of a device pair, so a size mismatch reads as one."""
+    if d is None:
+        return "-"
+    cls = d.device_class()
+    names = {p.name for p in cls.parameter_definitions()}
+    size = " ".join(f"{k}={d.parameter(k):.6g}" for k in ("W", "L") if k in names)
+    return f"{d.expanded_name()} [{cls.name}{' ' + size if size else ''}]"
+
+
 def _mismatches(lvs: kdb.LayoutVsSchematic, limit: int = 40) -> list[str]:
     """Human-readable list of what did not match (nets, devices, pins, circuits)."""
     out = []
@@ -41,8 +51,7 @@ def _mismatches(lvs: kdb.LayoutVsSchematic, limit: int = 40) -> list[str]:
                            f"{np_.second().expanded_name() if np_.second() else '-'} ({np_.status()})")
         for dp in xref.each_device_pair(cp):
             if dp.status() not in ok:
-                out.append(f"{cname}: device {dp.first().expanded_name() if dp.first() else '-'} <> "
-                           f"{dp.second().expanded_name() if dp.second() else '-'} ({dp.status()})")
+                out.append(f"{cname}: device {_device(dp.first())} <> {_device(dp.second())} ({dp.status()})")
         for pp in xref.each_pin_pair(cp):
             if pp.status() not in ok:
                 out.append(f"{cname}: pin {pp.first().expanded_name() if pp.first() else '-'} <> "
