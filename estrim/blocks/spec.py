@@ -226,7 +226,8 @@ def signoff_tables(build: Path | None = None, required: dict | None = None) -> t
     build = build or BUILD
     required = REQUIRED if required is None else required
     tables, problems = {}, []
-    blocks = sorted(set(required) | {p.stem for p in SPECS.glob("*.toml") if p.name != OPEN.name})
+    # the blocks: every spec file that holds a table of rows (not open.toml, not corners.toml)
+    blocks = sorted(set(required) | {p.stem for p in SPECS.glob("*.toml") if "[[row]]" in p.read_text()})
     for block in blocks:
         for name in SIGNOFF:
             path = build / block / name
