@@ -214,9 +214,9 @@ def print_open(rows: list[dict]):
     if not rows:
         return
     import textwrap
-    print(f"  {'block':8s} {'row':16s} {'value':>8s} {'limit':>8s} {'corner':14s} closes")
+    print(f"  {'block':8s} {'row':16s} {'value':>8s} {'limit':>8s} {'corner':26s} closes")
     for r in rows:
-        print(f"  {r['block']:8s} {r['key']:16s} {r['value']:>8g} {r['limit']:>8g} {r['corner']:14s} {r['closes']}")
+        print(f"  {r['block']:8s} {r['key']:16s} {r['value']:>8g} {r['limit']:>8g} {r['corner']:26s} {r['closes']}")
         print(textwrap.fill(r["why"], 110, initial_indent="      why: ", subsequent_indent="           "))
 
 
