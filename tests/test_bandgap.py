@@ -45,12 +45,12 @@ def test_short_table_measures_every_row_and_the_ratings_hold_per_device():
 
 
 def test_vce_fault_fails_the_rating_row():
+    # unplanted: the stage's short table (the same drift sweeps at the same sections) holds the row
+    row = {r["key"]: r for r in signoff_table("bandgap")["rows"]}["vce"]
+    assert row["ok"] and row["value"] < check.VCE_RATING
     kw = dict(opamp=False, ratings_only=True, quiet=True)
-    _, clean, _ = check.run(pdk.short_grid(), 0, tag="fault_vce_clean", out_name="spec_vce_clean.json", **kw)
     ok, rows, extras = check.run(pdk.short_grid(), 0, tag="fault_vce", out_name="spec_fault_vce.json",
                                  fault="vce_collector_on_vdd", **kw)
-    row = {r["key"]: r for r in clean}["vce"]
-    assert row["ok"] and row["value"] < check.VCE_RATING
     row = {r["key"]: r for r in rows}["vce"]
     assert not ok and not row["ok"] and row["value"] > check.VCE_RATING
     # the fault is where it was planted: q2, not q1
