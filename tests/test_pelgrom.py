@@ -63,7 +63,7 @@ def test_wrappers_shift_vt_and_beta_as_promised(tmp_path):
         cur = " ".join(f"abs(vd{k}#branch)" for k in range(3))
         lines += [".control", f"dc vg {sgn * lo} {sgn * hi} {sgn * pelgrom.STEP}",
                   f"wrdata nominal.txt {cur}", 'echo "@@ done 1"', ".endc", ".end", ""]
-        job = run(Job(f"wrapper {pol}", "\n".join(lines), tmp_path / pol, timeout=60))
+        job = run(Job(f"wrapper {pol}", "\n".join(lines), tmp_path / pol))
         v, i = pelgrom.read_nominal(job.run_dir)
         at = [int(np.argmin(abs(v - x))) for x in pelgrom.VGS]
         dvt, _ = pelgrom.extract([i[at[0], 1]], [i[at[1], 1]], v, i[:, 0])

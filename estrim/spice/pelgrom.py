@@ -139,7 +139,7 @@ def fit(n_runs: int = 800, quiet: bool = False, seed: int = 1, geoms=GEOMS, writ
             raise EstrimError(f"geometry W={w} L={l} um outside the kit's range (W 0.3-10, L 0.45-10 um)")
     t0 = time.time()
     root = Path(work) if work else BUILD / "pelgrom"
-    jobs = [Job(f"{pol} {kind}", deck(pol, n, seed + i, geoms), root / f"{pol}_{kind}", timeout=300)
+    jobs = [Job(f"{pol} {kind}", deck(pol, n, seed + i, geoms), root / f"{pol}_{kind}")
             for i, pol in enumerate(POLS) for kind, n in (("mc", n_runs), ("nominal", 0))]
     run_many(jobs, label="pelgrom", quiet=quiet)
     out = {"source": (f"fitted by estrim.spice.pelgrom to the kit's mos_tt_mismatch Monte Carlo: "

@@ -4,10 +4,24 @@ A control script reports a figure with ``echo "@@ key $&vector"``; the runner
 collects every such line into ``{key: [values...]}`` (lists, so Monte Carlo loops
 can report once per run).  Failed runs raise with the deck path and ngspice's
 last error lines.
+
+Every run is bounded by counts, never by seconds (no wall-clock limit decides or aborts a run):
+- accepted points per analysis: the runner puts ``stop after N`` (``Job.max_points``) at the start of
+  the control script and after every ``reset`` (which clears ngspice's breakpoints); a run that
+  reaches it raises, naming the job and the count;
+- Newton iterations per point: ngspice's ``itl1`` (operating point, 100), ``itl2`` (dc sweep, 50) and
+  ``itl4`` (transient, 10) unless a deck states its own, and ngspice's stepping ladders (``gminsteps``,
+  ``srcsteps``); a transient whose step collapses stops at ngspice's minimum step ("timestep too
+  small"), it does not crawl;
+- retries: a fixed list stated in the bench that retries (the top's supply ramps, the fuse's numerics).
+An analysis that ngspice aborts on one of these counts raises, naming the job and the count, unless
+the job says its bench handles an aborted analysis itself (``aborts_handled``: the figures it did not
+reach stay missing and fail their rows).  Wall time is recorded (``Job.seconds``), never judged.
 """
 from __future__ import annotations
 
 import math
+import re
 import os
 import subprocess
 import sys
@@ -25,7 +39,11 @@ class Job:
     name: str          # e.g. "opamp tt_27C_3v3 loopgain"
     deck: str          # the whole deck text
     run_dir: Path
-    timeout: float = 600.0
+    # Accepted points allowed in any one analysis (transient time points, sweep points): the largest
+    # bench takes about 10,000 (the op-amp's slew transient, 0.5 ns steps over 4 us)
+    max_points: int = 200_000
+    aborts_handled: bool = False   # the bench reads an aborted analysis as missing figures (fuse, top)
+    stops: list = field(default_factory=list)   # the counts ngspice stopped an analysis on
     results: dict = field(default_factory=dict)
     seconds: float = 0.0
     reused: bool = False   # figures read from an earlier run of the identical deck (REUSE_ENV)
@@ -53,6 +71,50 @@ def _parse(stdout: str) -> dict:
 REUSE_ENV = "ESTRIM_REUSE_RUNS"
 
 
+_STOP = re.compile(r"condition met: stop\s+after\s+(\d+)")
+# ngspice's messages for an analysis it ended on a count, and the count each names
+_ABORTS = (
+    ("timestep too small", "transient time step below its minimum (the step collapsed; itl4 Newton iterations a point)"),
+    ("iteration limit", "Newton iteration limit (itl1 operating point, itl2 dc sweep, itl4 transient)"),
+    ("gmin stepping failed", "gmin stepping ladder (gminsteps) exhausted"),
+    ("source stepping failed", "source stepping ladder (srcsteps) exhausted"),
+)
+
+
+def bounded(deck: str, max_points: int) -> str:
+    """The deck with `stop after max_points` at the start of its control script and after every
+    `reset` (reset clears breakpoints).  A deck with no control script is refused: every estrim deck
+    reports through one, and without it no count can be set."""
+    lines = deck.splitlines()
+    if not any(l.strip().lower() == ".control" for l in lines):
+        raise EstrimError("deck has no .control section: estrim decks report through their control script")
+    out, in_ctl = [], False
+    cap = f"stop after {int(max_points)}"
+    for l in lines:
+        out.append(l)
+        w = l.strip().lower()
+        if w == ".control":
+            in_ctl = True
+            out.append(f"* runner: at most {int(max_points)} accepted points in any one analysis")
+            out.append(cap)
+        elif w == ".endc":
+            in_ctl = False
+        elif in_ctl and w == "reset":
+            out.append(l[:len(l) - len(l.lstrip())] + cap)
+    return "\n".join(out) + "\n"
+
+
+def stops(job: "Job", output: str) -> list[str]:
+    """The counts that ended an analysis of this run, as words."""
+    found = []
+    if any(int(n) == job.max_points for n in _STOP.findall(output)):
+        found.append(f"point count: {job.max_points} accepted points in one analysis (a runaway transient or sweep)")
+    low = output.lower()
+    if "simulation(s) aborted" in low or "simulation interrupted due to error" in low:
+        found += [what for key, what in _ABORTS if key in low] or ["analysis aborted by ngspice (see the log)"]
+    return found
+
+
 def _reused(job: Job, text: str) -> bool:
     deck_path, log = job.run_dir / "deck.cir", job.run_dir / "ngspice.log"
     if os.environ.get(REUSE_ENV) != "1" or not (deck_path.is_file() and log.is_file()):
@@ -69,21 +131,22 @@ def run(job: Job) -> Job:
     exe = pdk.ngspice_exe()
     # ngspice's OpenMP device threads fight each other when decks run side by side: one thread each
     title, _, rest = job.deck.partition("\n")
-    text = f"{title}\n.options num_threads=1\n{rest}"
+    text = bounded(f"{title}\n.options num_threads=1\n{rest}", job.max_points)
     if _reused(job, text):
         return job
     pdk.prepare_run_dir(job.run_dir)
     deck_path = job.run_dir / "deck.cir"
     deck_path.write_text(text)
     t0 = time.time()
-    try:
-        proc = subprocess.run([exe, "-b", deck_path.name], cwd=job.run_dir, env=pdk.sim_env(),
-                              capture_output=True, text=True, timeout=job.timeout)
-    except subprocess.TimeoutExpired:
-        raise EstrimError(f"ngspice ran over its limit of {job.timeout:.0f} s on {job.name} ({deck_path})")
-    job.seconds = time.time() - t0
+    proc = subprocess.run([exe, "-b", deck_path.name], cwd=job.run_dir, env=pdk.sim_env(),
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    job.seconds = time.time() - t0          # recorded and printed, never judged
     (job.run_dir / "ngspice.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     job.results = _parse(proc.stdout)
+    job.stops = stops(job, proc.stdout + proc.stderr)
+    hard = [s for s in job.stops if s.startswith("point count") or not job.aborts_handled]
+    if hard:
+        raise EstrimError(f"ngspice stopped {job.name} on a count: {'; '.join(hard)} ({deck_path})")
     if not job.results:
         tail = " | ".join(l for l in (proc.stdout + proc.stderr).splitlines() if "rror" in l)[-400:]
         raise EstrimError(f"ngspice reported nothing for {job.name} ({deck_path}): {tail or 'see ngspice.log'}")

@@ -182,7 +182,8 @@ def pattern_job(fc: FuseCorner, pat: int, p: dict | None = None, fault: str | No
     sub = f"{tag}/" if tag else ""
     try_dir = f"_try{attempt}" if attempt else ""
     return Job(name=f"fuse {fc.name} {pat:#04x}", deck=pattern_deck(fc, pat, p, fault, NUMERICS[attempt]),
-               run_dir=BUILD / "fuse" / "runs" / f"{sub}{fc.name}" / f"pattern_{pat:02x}{try_dir}")
+               run_dir=BUILD / "fuse" / "runs" / f"{sub}{fc.name}" / f"pattern_{pat:02x}{try_dir}",
+               aborts_handled=True)   # a stalled transient is re-run with the next NUMERICS (a fixed list)
 
 
 MC_SEED = 11

@@ -36,9 +36,6 @@ C_LOAD = "5p"
 # and back, the start-up node swinging 3 V), 6,900 points and 39,000 Newton iterations in a 50 us
 # window, and a deck of such samples ran for over 18 minutes.
 MAX_POINTS = 1500
-# Wall-clock limit per power-up in a deck (a settled one takes about 10 s of CPU): a deck that still
-# runs longer has stalled in a way the point cap did not catch, and fails with the deck named.
-T_LIMIT_PER_RUN = 120.0
 # When a transient stops short on a collapsed time step (during the ramp, at the bandgap's pg, ibias,
 # vref or HBT q1: 12 of 163 power-ups of a short run at tt and ff), the same part is powered up again
 # on a slightly different supply ramp; integrator options did not move the stall, the ramp does.  The
@@ -82,7 +79,10 @@ def job(corner: Corner, runs: list[Run], name: str, tag: str = "", dut: str | No
                   runs=runs, links_intact=intact, t_ramp=T_RAMP, t_stop=T_STOP, t_avg=T_AVG, t_step=T_STEP,
                   t_max=t_max, max_points=MAX_POINTS, c_load=C_LOAD, mismatch=mismatch, wave=wave, retries=RETRIES)
     run_dir = BUILD / "top" / "runs" / (f"{tag}/" if tag else "") / corner.name / name
-    return Job(f"top {corner.name} {name}", deck, run_dir, timeout=max(600.0, T_LIMIT_PER_RUN * len(runs)))
+    # Each power-up's transient is capped at MAX_POINTS by the deck itself (stop after, re-armed after
+    # each reset) and read as unsettled; a transient that stops on a collapsed step is retried on the
+    # next ramp of RETRIES (a fixed list), so the bench handles an aborted analysis itself.
+    return Job(f"top {corner.name} {name}", deck, run_dir, aborts_handled=True)
 
 
 def results(j: Job, n_runs: int, vdd: float) -> list[dict]:
