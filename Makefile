@@ -39,7 +39,7 @@ corners: setup
 	$(ESTRIM) spec opamp --mc 0 --partial
 
 mc: setup
-	$(ESTRIM) spec opamp --short --mc 200
+	$(ESTRIM) spec opamp --short --mc 200 --partial
 
 spec: setup
 	$(ESTRIM) spec opamp

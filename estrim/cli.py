@@ -184,14 +184,31 @@ def cmd_datasheet(args):
     return 0
 
 
+class _Parser(argparse.ArgumentParser):
+    """argparse that reports bad input as one line (`estrim: error: ...`), not usage plus error."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message} (see '{self.prog} -h')\n")
+
+
+def _count(text: str) -> int:
+    try:
+        n = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"must be a whole number of runs, got '{text}'") from None
+    if n < 0:
+        raise argparse.ArgumentTypeError(f"must be zero or positive, got {n}")
+    return n
+
+
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="estrim", description="design, verify and hand over the estrim op-amp subsystem")
-    sub = ap.add_subparsers(dest="cmd", required=True)
+    ap = _Parser(prog="estrim", description="design, verify and hand over the estrim op-amp subsystem")
+    sub = ap.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
     s = sub.add_parser("spec", help="hold a block's figures against its specification table")
     s.add_argument("block")
     s.add_argument("--short", action="store_true", help="typical and the two extreme corners, 50-run Monte Carlo")
     s.add_argument("--corners", help="comma-separated corner names, e.g. tt_27C_3v3,ss_125C_2v7")
-    s.add_argument("--mc", type=int, help="Monte Carlo runs for the offset")
+    s.add_argument("--mc", type=_count, help="Monte Carlo runs for the offset")
     s.add_argument("--postlayout", action="store_true", help="lay out, extract R+C and run the table on the extracted netlist")
     s.add_argument("--partial", action="store_true",
                    help="ask for a partial run (corner subset, --mc 0): rows it does not measure are listed as not "
@@ -225,6 +242,9 @@ def main(argv=None):
         return 2
     except KeyboardInterrupt:
         return 130
+    except OSError as e:            # a tool or file the step needs is missing or unreadable
+        print(f"estrim: error: {e.strerror or e}" + (f": {e.filename}" if e.filename else ""), file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":
