@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from estrim import ROOT, EstrimError, tools
+from estrim.signoff import _run
 
 
 def _links(folder: Path, progs) -> Path:
@@ -140,3 +141,65 @@ def test_requires_python_matches_tomllib():
     uses = [f for f in (ROOT / "estrim").rglob("*.py") if "import tomllib" in f.read_text()]
     assert uses
     assert tomllib.loads((ROOT / "pyproject.toml").read_text())["project"]["requires-python"] == ">=3.11"
+
+
+# --- the kit's DRC/LVS run under $PYTHON_EXE, nothing else ---
+
+def test_kit_python_is_python_exe():
+    assert _run.kit_python() == os.environ["PYTHON_EXE"]
+
+
+@pytest.mark.parametrize("value, why", [(None, "(unset)"), ("/nonexistent/python3", "(not an executable file)"),
+                                        ("bare", "(no klayout module: ModuleNotFoundError")])
+def test_kit_python_refuses_a_python_that_cannot_run_the_kit(monkeypatch, bare_python, value, why):
+    if value is None:
+        monkeypatch.delenv("PYTHON_EXE", raising=False)
+    else:
+        monkeypatch.setenv("PYTHON_EXE", str(bare_python) if value == "bare" else value)
+    with pytest.raises(EstrimError) as e:
+        _run.kit_python()
+    msg = str(e.value)
+    assert "\n" not in msg and msg.startswith("PYTHON_EXE") and why in msg, msg
+
+
+@pytest.mark.parametrize("cmd", [["drc", "opamp"], ["lvs", "opamp"]])
+def test_cli_names_python_exe_in_one_line(tmp_path, bare_python, cmd):
+    """`estrim drc|lvs` with a PYTHON_EXE lacking klayout: one 'estrim: error:' line naming it, no traceback,
+    before any layout is read or any kit script started."""
+    estrim = Path(sys.executable).parent / "estrim"
+    for env in ({k: v for k, v in os.environ.items() if k != "PYTHON_EXE"},
+                dict(os.environ, PYTHON_EXE=str(bare_python))):
+        proc = subprocess.run([str(estrim)] + cmd, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        lines = proc.stderr.splitlines()
+        assert proc.returncode == 2 and len(lines) == 1, proc.stderr
+        assert lines[0].startswith("estrim: error: PYTHON_EXE") and "klayout module" in lines[0], lines
+
+
+@pytest.mark.parametrize("tool", ["drc", "lvs"])
+def test_kit_script_failure_is_one_line_naming_tool_step_and_log(tmp_path, monkeypatch, tool):
+    """A PYTHON_EXE that imports klayout but whose kit script run fails (exit 7, no result database):
+    one error line naming KLayout's script, the step and the log, which holds the script's output."""
+    import klayout.db as kdb
+    from estrim import BUILD
+    from estrim.signoff.drc import run_drc
+    from estrim.signoff.lvs import run_lvs
+    real = os.environ["PYTHON_EXE"]
+    fake = _script(tmp_path / "bin", "python3",
+                   f'if [ "$1" = "-c" ]; then exec "{real}" "$@"; fi\necho "planted kit failure" >&2\nexit 7')
+    monkeypatch.setenv("PYTHON_EXE", str(fake))
+    ly = kdb.Layout()
+    ly.create_cell("probe").shapes(ly.layer(8, 0)).insert(kdb.Box(0, 0, 1000, 1000))
+    gds = tmp_path / "probe.gds"
+    ly.write(str(gds))
+    with pytest.raises(EstrimError) as e:
+        if tool == "drc":
+            run_drc("tools_fault/drc", gds)
+        else:
+            (tmp_path / "probe.cdl").write_text(".subckt probe\n.ends\n")
+            run_lvs("tools_fault/lvs", gds, tmp_path / "probe.cdl")
+    msg = str(e.value)
+    script, what = ("run_drc", "DRC") if tool == "drc" else ("run_lvs", "LVS")
+    log = BUILD / "tools_fault" / tool / f"{tool}_run" / f"{script}.log"
+    assert "\n" not in msg and msg.startswith(f"KLayout {what} ({script}.py, {what} of tools_fault/{tool}) wrote no ")
+    assert "(exit 7)" in msg and msg.endswith(f"see {log}"), msg
+    assert "planted kit failure" in log.read_text()

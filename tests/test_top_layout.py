@@ -49,7 +49,7 @@ def test_cdl_has_every_block_with_devices(built):
 
 def test_drc_clean(built):
     info, _ = built
-    r = run_drc_reuse("top", info["gds"], timeout=1500)
+    r = run_drc_reuse("top", info["gds"])
     print(f"top DRC: {r['errors']} errors in {r['time_s']} s{' (reused)' if r.get('reused') else ''}")
     assert r["errors"] == 0, r["rules"]
     assert r["passed"]
@@ -75,7 +75,7 @@ def test_planted_fault_fails_lvs(built, fault, tmp_path):
 def test_planted_space_fails_drc(tmp_path):
     info = layout.build_layout(out=tmp_path / "estrim_top.gds", fault="m4_space")
     assert info["planted"]["rule"] == "M4.b"
-    r = run_drc_reuse("top/fault_m4_space", info["gds"], timeout=1500)
+    r = run_drc_reuse("top/fault_m4_space", info["gds"])
     assert r["errors"] > 0
     assert "M4.b" in r["rules"], r["rules"]
 

@@ -1,33 +1,41 @@
 from __future__ import annotations
 
-import os
-import shutil
 import subprocess
+import time
 from pathlib import Path
 
 from .. import EstrimError
 from ..pdk import sim_env, klayout_path
+from ..tools import require_kit_python
 
 
 def kit_python() -> str:
-    exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")
-    if not exe:
-        raise EstrimError("no Python for the kit's DRC/LVS scripts: set PYTHON_EXE")
-    return exe
+    """$PYTHON_EXE, the Python the kit's DRC/LVS scripts run under; it must exist and import klayout.db.
+    No fallback: unset, not executable or without klayout is one EstrimError line naming it."""
+    return require_kit_python()
 
 
-def run_kit_script(script: Path, args: list[str], run_dir: Path, timeout: float) -> subprocess.CompletedProcess:
+def run_kit_script(script: Path, args: list[str], run_dir: Path, step: str) -> subprocess.CompletedProcess:
+    """Run one of the kit's KLayout scripts under $PYTHON_EXE in run_dir, its output in run_dir/<script>.log.
+    No time limit: the wall time is written to the log, never judged; stdin is closed so nothing waits."""
     if not script.is_file():
         raise EstrimError(f"kit script missing: {script}")
+    exe = kit_python()
     run_dir.mkdir(parents=True, exist_ok=True)
     env = sim_env()
     env["KLAYOUT_PATH"] = str(klayout_path())
-    cmd = [kit_python(), str(script)] + args
+    cmd = [exe, str(script)] + args
+    # The log is written after the run, as the kit's scripts list the *.log files of their run folder.
+    log = run_dir / f"{script.stem}.log"
+    t0 = time.time()
     try:
-        proc = subprocess.run(cmd, cwd=run_dir, env=env, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise EstrimError(f"{script.name} did not finish within {timeout:.0f} s") from exc
-    (run_dir / f"{script.stem}.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+        proc = subprocess.run(cmd, cwd=run_dir, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except OSError as exc:
+        log.write_text("$ " + " ".join(cmd) + f"\n{exc}\n")
+        raise EstrimError(f"{script.name} ({step}) did not start under PYTHON_EXE={exe}: {exc.strerror}; "
+                          f"see {log}") from None
+    log.write_text("$ " + " ".join(cmd) + "\n" + proc.stdout + "\n--- stderr ---\n" + proc.stderr
+                   + f"\n--- exit {proc.returncode}, wall {time.time() - t0:.1f} s\n")
     return proc
 
 

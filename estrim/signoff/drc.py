@@ -11,7 +11,7 @@ import klayout.rdb as rdb
 
 from .. import BUILD, EstrimError
 from ..pdk import klayout_path
-from ._run import gds_top, run_kit_script
+from ._run import gds_top, kit_python, run_kit_script
 
 
 def _default_parts() -> int:
@@ -39,8 +39,10 @@ def drc_passed(errors: int, exit_code: int = 0) -> bool:
     return errors == 0 and exit_code == 0
 
 
-def run_drc(block: str, gds, timeout: float = 900, parts: int | None = None) -> dict:
-    """Run the kit's full DRC on gds; parts splits the deck over that many processes."""
+def run_drc(block: str, gds, parts: int | None = None) -> dict:
+    """Run the kit's full DRC on gds; parts splits the deck over that many processes.  No time limit:
+    the wall time is recorded (time_s), never judged."""
+    kit_python()
     gds = Path(gds)
     if not gds.is_file():
         raise EstrimError(f"no layout to check: {gds} (run 'estrim layout {block}')")
@@ -51,11 +53,12 @@ def run_drc(block: str, gds, timeout: float = 900, parts: int | None = None) -> 
     t0 = time.time()
     proc = run_kit_script(klayout_path() / "tech" / "drc" / "run_drc.py",
                           [f"--path={gds.resolve()}", f"--run_dir={run_dir}", f"--topcell={top}",
-                           "--no_density", f"--mp={parts or _default_parts()}"], run_dir, timeout)
+                           "--no_density", f"--mp={parts or _default_parts()}"], run_dir, f"DRC of {block}")
     elapsed = time.time() - t0
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
-        raise EstrimError(f"DRC produced no result database (exit {proc.returncode}); see {run_dir}/run_drc.log")
+        raise EstrimError(f"KLayout DRC (run_drc.py, DRC of {block}) wrote no result database (exit {proc.returncode}); "
+                          f"see {run_dir / 'run_drc.log'}")
     counts: dict[str, int] = {}
     for f in dbs:
         for k, v in parse_lyrdb(f).items():

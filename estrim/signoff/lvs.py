@@ -10,7 +10,7 @@ import klayout.db as kdb
 
 from .. import BUILD, EstrimError
 from ..pdk import klayout_path
-from ._run import gds_top, run_kit_script
+from ._run import gds_top, kit_python, run_kit_script
 
 
 def _count(netlist) -> dict:
@@ -74,7 +74,10 @@ def _warnings(lvs: kdb.LayoutVsSchematic) -> list[str]:
     return out
 
 
-def run_lvs(block: str, gds, cdl, timeout: float = 600) -> dict:
+def run_lvs(block: str, gds, cdl) -> dict:
+    """The kit's LVS (deep mode) of gds against cdl.  No time limit: the wall time is recorded (time_s),
+    never judged."""
+    kit_python()
     gds, cdl = Path(gds), Path(cdl)
     for f, what in ((gds, "layout"), (cdl, "netlist")):
         if not f.is_file():
@@ -86,11 +89,12 @@ def run_lvs(block: str, gds, cdl, timeout: float = 600) -> dict:
     t0 = time.time()
     proc = run_kit_script(klayout_path() / "tech" / "lvs" / "run_lvs.py",
                           [f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}", f"--run_dir={run_dir}",
-                           "--run_mode=deep", f"--topcell={top}"], run_dir, timeout)
+                           "--run_mode=deep", f"--topcell={top}"], run_dir, f"LVS of {block}")
     elapsed = time.time() - t0
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
-        raise EstrimError(f"LVS produced no .lvsdb (exit {proc.returncode}); see {run_dir}/run_lvs.log")
+        raise EstrimError(f"KLayout LVS (run_lvs.py, LVS of {block}) wrote no .lvsdb (exit {proc.returncode}); "
+                          f"see {run_dir / 'run_lvs.log'}")
     lvs = kdb.LayoutVsSchematic()
     lvs.read(str(dbs[0]))
     layout_nl = _count(lvs.netlist())
