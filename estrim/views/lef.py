@@ -8,6 +8,7 @@ from __future__ import annotations
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 from .. import BUILD, EstrimError, pdk
@@ -56,11 +57,27 @@ def write(block: str, pins: list[str], gds: Path | None = None, out: Path | None
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "lef.tcl").write_text(SCRIPT.format(gds=gds.resolve(), top=top))
     rc = pdk.kit_dir() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    proc = subprocess.run([exe, "-dnull", "-noconsole", "-rcfile", str(rc), "lef.tcl"], cwd=run_dir,
-                          env=pdk.sim_env(), capture_output=True, text=True, timeout=300)
     raw = run_dir / f"{top}.lef"
-    if not raw.is_file():
-        raise EstrimError(f"Magic wrote no LEF (exit {proc.returncode}); see {run_dir}")
+    raw.unlink(missing_ok=True)
+    log = run_dir / "magic_lef.log"
+    step = f"LEF write of {block}"
+    # No time limit (the wall time goes to the log); stdin closed so Magic never waits for a console.
+    # Magic 8.3.629 crashes (SIGSEGV) with HOME unset: it gets a HOME of its own in the run folder.
+    home = run_dir / "home"
+    home.mkdir(exist_ok=True)
+    cmd = [exe, "-dnull", "-noconsole", "-rcfile", str(rc), "lef.tcl"]
+    t0 = time.time()
+    try:
+        proc = subprocess.run(cmd, cwd=run_dir, env=pdk.sim_env() | {"HOME": str(home)}, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True)
+    except OSError as exc:
+        raise EstrimError(f"magic ({step}) did not start: {exc.strerror}; Magic must be on PATH") from None
+    log.write_text("$ " + " ".join(cmd) + "\n" + proc.stdout + "\n--- stderr ---\n" + proc.stderr
+                   + f"\n--- exit {proc.returncode}, wall {time.time() - t0:.1f} s\n")
+    if proc.returncode != 0 or not raw.is_file() or not pin_names(raw.read_text()):
+        what = (f"exited {proc.returncode}" if proc.returncode != 0 else
+                "wrote no LEF" if not raw.is_file() else "wrote a LEF with no PIN")
+        raise EstrimError(f"magic ({step}) {what}; see {log}")
     out = out or VIEWS / f"{top}.lef"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(_abstract(raw.read_text(), pins))

@@ -63,9 +63,14 @@ def compile_osdi(va: Path) -> Path:
     if exe is None:
         raise EstrimError("openvaf not found on PATH: install OpenVAF to compile the Verilog-A model")
     osdi = va.with_suffix(".osdi")
-    r = subprocess.run([exe, str(va), "-o", str(osdi)], capture_output=True, text=True)
+    osdi.unlink(missing_ok=True)
+    log = va.with_suffix(".openvaf.log")
+    cmd = [exe, str(va), "-o", str(osdi)]
+    r = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log.write_text("$ " + " ".join(cmd) + "\n" + r.stdout + "\n--- stderr ---\n" + r.stderr + f"\n--- exit {r.returncode}\n")
     if r.returncode != 0 or not osdi.is_file():
-        raise EstrimError(f"openvaf failed on {va}: {(r.stderr or r.stdout).strip().splitlines()[-1:]}")
+        raise EstrimError(f"openvaf (Verilog-A compile of {va.name}) exited {r.returncode}"
+                          f"{'' if osdi.is_file() else ' and wrote no OSDI'}; see {log}")
     return osdi
 
 
