@@ -18,10 +18,15 @@ def test_symbol_is_current_and_pins_match_netlist():
 
 
 def test_symbol_check_catches_a_missing_pin():
-    bad = BUILD / "views" / "top_sym_bad" / "estrim_top.sym"
+    """xschem netlisted the planted symbol, and what it read lacks exactly prog3."""
+    work = BUILD / "views" / "top_sym_bad"
+    bad = work / "estrim_top.sym"
     bad.parent.mkdir(parents=True, exist_ok=True)
     bad.write_text(symbol.box_symbol([p for p in _pins() if p != "prog3"], symbol.TOP_SIDES))
-    assert symbol.xschem_pins(bad, bad.parent) != _pins()
+    got = symbol.xschem_pins(bad, work)
+    assert re.search(r"^\.subckt estrim_top ", (work / "probe.spice").read_text(), re.M)
+    assert got == [p for p in _pins() if p != "prog3"]
+    assert set(_pins()) - set(got) == {"prog3"}
 
 
 def test_lef_pins_match_netlist(tmp_path):

@@ -1,6 +1,7 @@
 """xschem symbols of the estrim blocks, written from the subcircuits' pin lists."""
 from __future__ import annotations
 
+import os
 import re
 from pathlib import Path
 
@@ -100,21 +101,61 @@ def write_top() -> Path:
     return path
 
 
+# xschem's exit status after -q -n: 0 for a clean netlist, 10 (measured, xschem 3.4.7) when it netlisted but
+# warned, as it does here: the probe leaves every pin unconnected and the symbol has no schematic.
+XSCHEM_NETLISTED = (0, 10)
+
+
 def xschem_pins(sym: Path, work: Path) -> list[str]:
-    """The pin order xschem netlists for a symbol: place it in a one-instance schematic and netlist it."""
+    """The pin order xschem netlists for a symbol: place it in a one-instance schematic and netlist it.
+
+    xschem runs with a HOME of its own inside `work` (with the `.xschem` folder it needs; with HOME unset it
+    crashes, and with a HOME lacking `.xschem` runs can exit 1 with no netlist) and with undo kept in memory,
+    so it works whatever HOME the caller has.  xschem failing or writing no netlist is one EstrimError line,
+    never an empty pin list."""
     import shutil
     import subprocess
+    import time
     exe = shutil.which("xschem")
     if exe is None:
         raise EstrimError("xschem not found on PATH: install xschem to check symbols")
-    work.mkdir(parents=True, exist_ok=True)
+    step = f"symbol pin check of {sym.name}"
+    if not sym.is_file():
+        raise EstrimError(f"no symbol for the {step}: {sym}")
+    work = work.resolve()
+    home = work / "xschem_home"
+    try:
+        (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    except OSError as exc:
+        raise EstrimError(f"xschem ({step}) needs a writable folder for its HOME and netlist: {home} ({exc.strerror})") from None
     sch = work / "probe.sch"
     sch.write_text("v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
                    f"C {{{sym.resolve()}}} 0 0 0 0 {{name=x1}}\n")
-    subprocess.run([exe, "-q", "-x", "-n", "-s", "-o", str(work), "-N", "probe.spice", str(sch)],
-                   capture_output=True, text=True, timeout=60, cwd=work)
     out = work / "probe.spice"
+    out.unlink(missing_ok=True)
+    log = work / "xschem.log"
+    env = dict(os.environ, HOME=str(home))
+    cmd = [exe, "-q", "-x", "-n", "-s", "--tcl", "set undo_type memory", "-o", str(work), "-N", out.name, str(sch)]
+    t0 = time.time()
     try:
-        return subckt_pins(out.read_text(), sym.stem) if out.is_file() else []
+        proc = subprocess.run(cmd, cwd=work, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except OSError as exc:
+        raise EstrimError(f"xschem ({step}) did not start: {exc.strerror}") from None
+    log.write_text("$ " + " ".join(cmd) + "\n" + proc.stdout + "\n--- stderr ---\n" + proc.stderr
+                   + f"\n--- exit {proc.returncode}, wall {time.time() - t0:.1f} s\n")
+    if proc.returncode not in XSCHEM_NETLISTED or not out.is_file():
+        raise EstrimError(f"xschem ({step}) exited {proc.returncode} and wrote "
+                          f"{'a netlist' if out.is_file() else 'no netlist'}; see {log}")
+    text = out.read_text()
+    inst = re.search(rf"^x1\s+(.*?)\s+{re.escape(sym.stem)}\s*$", text, re.M | re.I)
+    if inst is None or not re.search(r"^\.end\s*$", text, re.M):
+        raise EstrimError(f"xschem ({step}) wrote a netlist without the instance x1 of {sym.stem} or its .end; "
+                          f"see {out} and {log}")
+    try:
+        pins = subckt_pins(text, sym.stem)
     except EstrimError:
-        return []
+        raise EstrimError(f"xschem ({step}) wrote no .subckt {sym.stem} line; see {out} and {log}") from None
+    if len(inst.group(1).split()) != len(pins):
+        raise EstrimError(f"xschem ({step}) netlisted x1 with {len(inst.group(1).split())} nets but "
+                          f".subckt {sym.stem} with {len(pins)} pins; see {out}")
+    return pins
