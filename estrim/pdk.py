@@ -74,7 +74,7 @@ def sim_env() -> dict:
 def ngspice_exe() -> str:
     exe = shutil.which("ngspice")
     if exe is None:
-        raise EstrimError("ngspice not found on PATH: install ngspice 45 (apt-get install ngspice)")
+        raise EstrimError("ngspice not found on PATH: install ngspice 45 or later (Debian's package is 44.2, too old)")
     return exe
 
 

@@ -33,9 +33,12 @@ purpose (`make sim`, `--mc 0`, `--corners ...`) is labelled partial, written to 
 never a sign-off, and exits 1 unless asked for with `--partial`.
 
 Both commands create a virtual environment in `.venv` and install the package with its imports
-(numpy, scipy, jinja2, klayout, matplotlib for the datasheet plots, pytest) from PyPI; they need `python3`, ngspice 45 and the IHP SG13G2
-kit under `$PDK_ROOT` (default `/opt/pdk`), Magic (extraction, LEF), xschem (symbol check) and OpenVAF
-(Verilog-A). `PDK` is forced to `ihp-sg13g2` for every run whatever the shell says. No package substitutes were used.
+(numpy, scipy, jinja2, klayout, matplotlib for the datasheet plots, pytest) from PyPI; they need `python3` 3.11 or
+later, ngspice 45 or later and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic (extraction, LEF),
+Netgen, KLayout, xschem (symbol check), OpenVAF (Verilog-A) and `$PYTHON_EXE`, a Python with the `klayout` module
+that the kit's DRC/LVS scripts run under (no fallback). `.ci/check-tools` names on one line everything missing;
+`.ci/run` (CI) runs it before `make setup` and `make test`. No tool run has a time limit: wall times are recorded,
+never judged. `PDK` is forced to `ihp-sg13g2` for every run whatever the shell says. No package substitutes were used.
 
 estrim designs, verifies and hands over a fuse-trimmed two-stage Miller op-amp subsystem on IHP SG13G2
 for sensor chips (-40 to 125 °C, 2.7 to 3.6 V). The brief is `../shared/reference/brief.md`; the
