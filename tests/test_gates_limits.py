@@ -445,7 +445,7 @@ def _top_job(runs: list[dict], vdd: float):
                 for i, b in enumerate(v):
                     if b is not None:
                         res[f"r{k}_b{i}"] = [vdd / 2 * (1 + STEP) if b else vdd / 2 * (1 - STEP)]
-            elif key in ("idd", "ipk"):
+            elif key == "idd":
                 res[f"r{k}_{key}"] = [-v]
             else:
                 res[f"r{k}_{key}"] = [v]
@@ -453,7 +453,7 @@ def _top_job(runs: list[dict], vdd: float):
 
 
 def _top_run(bits, **kw) -> dict:
-    return {"attempt": 0, "npts": 400, "tdone": 6e-6, "idd": 300e-6, "ipk": 400e-6, **settled(), "bits": bits, **kw}
+    return {"attempt": 0, "npts": 400, "tdone": 6e-6, "idd": 300e-6, **settled(), "bits": bits, **kw}
 
 
 def test_top_results_missing_figures_are_unsettled():

@@ -73,11 +73,12 @@ def links_for(bits: list[int], tc_code: int = 0) -> list[float]:
 
 
 def job(corner: Corner, runs: list[Run], name: str, tag: str = "", dut: str | None = None,
-        mismatch: bool = True, wave: bool = False, t_max: float = T_MAX) -> Job:
+        mismatch: bool = True, wave: bool = False, t_max: float = T_MAX, aids: bool = True) -> Job:
     intact, _ = bands()
     deck = render(HERE / "power_up.cir.j2", bench=name, corner=corner, dut=dut or netlist.text(bench_links=True),
                   runs=runs, links_intact=intact, t_ramp=T_RAMP, t_stop=T_STOP, t_avg=T_AVG, t_step=T_STEP,
-                  t_max=t_max, max_points=MAX_POINTS, c_load=C_LOAD, mismatch=mismatch, wave=wave, retries=RETRIES)
+                  t_max=t_max, max_points=MAX_POINTS, c_load=C_LOAD, mismatch=mismatch, wave=wave, retries=RETRIES,
+                  aids=aids)
     run_dir = BUILD / "top" / "runs" / (f"{tag}/" if tag else "") / corner.name / name
     # Each power-up's transient is capped at MAX_POINTS by the deck itself (stop after, re-armed after
     # each reset) and read as unsettled; a transient that stops on a collapsed step is retried on the
@@ -86,7 +87,7 @@ def job(corner: Corner, runs: list[Run], name: str, tag: str = "", dut: str | No
 
 
 def results(j: Job, n_runs: int, vdd: float) -> list[dict]:
-    """Per run: offset (V), steady supply current (A, positive), peak read current (A), read_done
+    """Per run: offset (V), steady supply current (A, positive), read_done
     time (s), the eight bits read at the end (1 above vdd/2, -1 if not reported), the attempt used
     (0 = the first), where its transient ended and its accepted time points."""
     r = j.results
@@ -94,7 +95,7 @@ def results(j: Job, n_runs: int, vdd: float) -> list[dict]:
     for k in range(n_runs):
         g = lambda key: r.get(f"r{k}_{key}", [float("nan")])[0]
         out.append({"attempt": g("attempt"), "tend": g("tend"), "npts": g("npts"), "vref": g("vref"),
-                    "vrefpp": g("vrefpp"), "vospp": g("vospp"), "off": g("off"), "idd": -g("idd"), "ipk": -g("ipk"),
+                    "vrefpp": g("vrefpp"), "vospp": g("vospp"), "off": g("off"), "idd": -g("idd"),
                     "tdone": g("tdone"),
                     "bits": [(1 if g(f"b{i}") > vdd / 2 else 0) if g(f"b{i}") == g(f"b{i}") else -1 for i in range(8)]})
     return out

@@ -121,7 +121,7 @@ def _retries(corner_name: str, runs, res) -> list[str]:
 
 def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swapped: bool = False,
             opamp_pex: dict | None = None, current_corners=None):
-    """current_corners: where the nominal power-up (steady and peak current, read timing) runs; the
+    """current_corners: where the nominal power-up (steady current, read timing) runs; the
     offset corners if None."""
     if mc_runs < 2:
         raise EstrimError(f"top Monte Carlo needs at least 2 samples, got {mc_runs}")
@@ -143,7 +143,7 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     size1 = _chunk_size(n1, workers)
 
     # Phase 1, nothing in it depends on a trim code: the untrimmed power-ups; the DAC's nominal transfer
-    # at each trim condition; a nominal power-up at every corner for the steady and peak current
+    # at each trim condition; a nominal power-up at every corner for the steady current and the read timing
     t_max = bench.T_MAX_EXTRACTED if opamp_pex else bench.T_MAX
     p1 = {name: _jobs(c, untrimmed_runs, "untrimmed", tag, size1, dut, t_max) for name, c in unt_corners.items()}
     sweeps = {m: _transfer_job(tc, tag, opamp_pex) for m, tc in tcs.items()}
@@ -198,7 +198,7 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     current = {}
     for name, j in nominal.items():
         (r,) = bench.results(j, 1, pdk.parse_corner(name).vdd)
-        current[name] = {"steady_uA": total_current_uA(r), "peak_uA": r["ipk"] * 1e6, "tdone_us": r["tdone"] * 1e6,
+        current[name] = {"steady_uA": total_current_uA(r), "tdone_us": r["tdone"] * 1e6,
                          "bits": r["bits"]}
         m["total_current"][name] = total_current_uA(r)
         m["readback"][name] = m["readback"].get(name, 0) + int(r["bits"] != NOMINAL_BITS)
@@ -250,7 +250,7 @@ def run(corners, mc_runs, tag="", out_name="spec.json", quiet=False, sign_swappe
         print(f"  {k:14s} {b['abs_mean_plus_3sigma']:7.3f} -> {a['abs_mean_plus_3sigma']:7.3f}  "
               f"(sigma {b['sigma']:.3f} -> {a['sigma']:.3f})")
     for k, v in extras["current"].items():
-        print(f"  {k:14s} steady {v['steady_uA']:6.1f} uA, peak during read {v['peak_uA']:6.1f} uA, "
+        print(f"  {k:14s} steady {v['steady_uA']:6.1f} uA, "
               f"read_done at {v['tdone_us']:.2f} us")
     print(f"power-ups run again after a collapsed time step, or stopped at the point cap: {len(extras['retries'])}")
     for line in extras["retries"]:

@@ -21,9 +21,9 @@ option method=gear
 * step of lat's edge (ff, -40 C, fast ramp), a jump no device in it can make: with lat high, qb
 * has no path to vss unless fuse is already high
 option {{ numerics }}
-* 1 TOhm from every node to ground (2.7 to 3.6 pA, below every figure measured here): without it
-* the transient was seen to stall at the POR trip on the divider's top node (sf, -40 C, slow ramp)
-option rshunt=1e12
+* No rshunt or other simulator aid: the 1 TOhm from every node that this bench once carried itself
+* stalled the step at the POR's diode (sf_m40C_2v7, slow ramp, pattern 0x55) where the plain deck ran
+* through; a deck that stalls is re-run with the next NUMERICS
 tran {{ tstep }} {{ t_end }} 0 {{ tmax }}
 meas tran tpor when v(x.por)={{ fc.vdd / 2 }} rise=1
 meas tran tdone when v(done)={{ fc.vdd / 2 }} rise=1

@@ -1,11 +1,15 @@
 * estrim top bench: {{ bench }} at {{ corner.name }}
 .temp {{ corner.temp }}
-* 1 TOhm from every node to ground: invisible at these impedances (pA), it keeps nodes that a
-* switching edge leaves with no DC path (bias and start-up nodes of the bandgap) from stalling the time step
+{% if aids %}
+* Simulator aids, held by tests/test_sim_aids.py (a power-up with and without them, figures within
+* their stated tolerances): 1 TOhm from every node to ground, invisible at these impedances (pA), keeps
+* nodes that a switching edge leaves with no DC path (bias and start-up nodes of the bandgap) from
+* stalling the time step
 .options rshunt=1e12
 * and 30 fF from every node, about the wiring capacitance of a short route: without it the bandgap's
 * start-up nodes (pg, b, q1) stalled the time step during the ramp in one power-up in three at ff/-40 C
 .options cshunt=3e-14
+{% endif %}
 * the fuse latches and the POR decide in single edges: at the default reltol a bit latch was seen to
 * jump to its other state in one step (the fuse block's own bench runs at 1e-4 for the same reason)
 .options reltol=1e-4
@@ -63,18 +67,19 @@ echo "@@ r{{ r }}_npts $&npts"
 let vos = v(out) - v(inp)
 meas tran off avg vos from={{ t_stop - t_avg }} to={{ t_stop }}
 meas tran idd avg i(vdd) from={{ t_stop - t_avg }} to={{ t_stop }}
-meas tran ipk min i(vdd) from={{ t_ramp }} to={{ t_stop - t_avg }}
 meas tran vrefa avg v(x1.vref) from={{ t_stop - t_avg }} to={{ t_stop }}
 meas tran vrefpp pp v(x1.vref) from={{ t_stop - t_avg }} to={{ t_stop }}
 meas tran vospp pp vos from={{ t_stop - t_avg }} to={{ t_stop }}
 meas tran tdone when v(read_done)={{ corner.vdd / 2 }} rise=1
+* No read current here: in this bench it moves with the time-step aids and the integration method (peak
+* 0.53 against 0.79 mA, average over the read 0.41 against 0.51 mA at tt_27C_3v3, with and without);
+* the read's current is the fuse block's row (current per bit), on its own bench without aids.
 {% for i in range(8) %}
 let b{{ i }} = v(x1.f{{ i }})[length(v(x1.f{{ i }})) - 1]
 echo "@@ r{{ r }}_b{{ i }} $&b{{ i }}"
 {% endfor %}
 echo "@@ r{{ r }}_off $&off"
 echo "@@ r{{ r }}_idd $&idd"
-echo "@@ r{{ r }}_ipk $&ipk"
 echo "@@ r{{ r }}_tdone $&tdone"
 echo "@@ r{{ r }}_vref $&vrefa"
 echo "@@ r{{ r }}_vrefpp $&vrefpp"

@@ -1,0 +1,101 @@
+"""No simulator aid moves a figure.  The op-amp, trim DAC, fuse and bandgap benches carry none (every deck
+their short tables ran is scanned).  The top's power-up bench keeps two (`rshunt=1e12`, `cshunt=3e-14`:
+without them it stalls during the supply ramp at ff_m40C_3v6); each figure it reports is held here with and
+without them, on the same corner and ramp, within a tolerance stated per figure."""
+import math
+import re
+
+import pytest
+
+from estrim import BUILD, pdk
+from estrim.blocks.fuse import bench as fbench, netlist as fnetlist
+from estrim.blocks.top import bench as tbench
+from estrim.spice.run import Job, run_many
+
+# figure: (relative, absolute) tolerance; a figure is held when |a - b| <= max(rel * |a|, abs)
+TOP_TOL = {
+    # offset after the power-up: 5 uV, 1 % of the trimmed offset limit (0.5 mV)
+    "off": (0.0, 5e-6),
+    # steady supply current: 0.5 % (the total-current limit is 450 uA; the aid is pA a node)
+    "idd": (5e-3, 0.0),
+    # the bandgap's output: 0.5 mV (0.05 % of 1 V)
+    "vref": (0.0, 0.5e-3),
+    # the datasheet's informational read-done time: the 30 fF a node (about a short route's wiring)
+    # moves the read edge by 2.8 % at ss_125C_2v7 (measured); held at 5 %, as the datasheet states (a
+    # factor of 2, a swapped edge or a missing read still fail).  The bench reports no read current: it
+    # moved by up to 23 % with the aids (the fuse block's own bench, without aids, holds that row).
+    "tdone": (5e-2, 0.0),
+}
+
+
+def moved(a: dict, b: dict, tol: dict) -> list[str]:
+    """Figures of run a and run b that differ by more than their tolerance (or are missing in one)."""
+    out = []
+    for k, (rel, ab) in tol.items():
+        x, y = a.get(k, math.nan), b.get(k, math.nan)
+        if x != x or y != y or abs(x - y) > max(rel * abs(x), ab):
+            out.append(f"{k}: {x:.6g} against {y:.6g}")
+    return out
+
+
+def test_moved_holds_and_fails():
+    assert moved({"t": 1.0}, {"t": 1.004}, {"t": (5e-3, 0)}) == []
+    assert moved({"t": 1.0}, {"t": 1.006}, {"t": (5e-3, 0)}) == ["t: 1 against 1.006"]
+    assert moved({"t": 1.0}, {"t": math.nan}, {"t": (5e-3, 0)})          # missing is moved, never held
+
+
+AID = re.compile(r"^\s*\.?options?\b.*?\b(rshunt|cshunt|gshunt|gmin)\s*=\s*\S+", re.I | re.M)
+
+
+def aids_in(deck: str) -> list[str]:
+    """The simulator-aid options a deck sets (node shunts, a changed gmin)."""
+    return [m.group(0).strip() for m in AID.finditer(deck)]
+
+
+# Blocks whose benches carry no simulator aid: every deck their short tables ran (the `make test` stages
+# before the tests) is scanned.  The top's power-up keeps its stated aids, held above.
+NO_AID_BLOCKS = ("opamp", "trimdac", "fuse", "bandgap")
+
+
+@pytest.mark.parametrize("block", NO_AID_BLOCKS)
+def test_no_simulator_aid_in_the_decks_run(block):
+    decks = sorted((BUILD / block / "runs").rglob("deck.cir"))
+    assert decks, f"no {block} deck has run: run 'estrim spec {block} --short' first"
+    found = {str(d.relative_to(BUILD)): aids_in(d.read_text()) for d in decks}
+    assert {k: v for k, v in found.items() if v} == {}
+
+
+def test_aid_scan_finds_a_planted_aid():
+    fc = fbench.parse("tt_27C_3v3_restyp_fast")
+    deck = fbench.pattern_deck(fc, 0x55, fnetlist.params())
+    assert aids_in(deck) == []
+    assert aids_in(deck.replace("\ntran ", "\noption rshunt=1e12\ntran ", 1)) == ["option rshunt=1e12"]
+    assert aids_in("* x\n.options gmin=1e-10 reltol=1e-4\n") == [".options gmin=1e-10"]
+    assert aids_in("* x\n.options reltol=1e-4\n") == []
+
+
+# Without the aids the power-up stalls during the ramp at ff_m40C_3v6 on every ramp of RETRIES and at
+# tt_27C_3v3 on the 5 and 4 us ramps (measured); the comparison runs where both run through on the same
+# ramp: ss_125C_2v7 on the bench's ramp and tt_27C_3v3 on the 6 us one.
+TOP_CASES = (("ss_125C_2v7", tbench.T_RAMP), ("tt_27C_3v3", 6e-6))
+
+
+def test_top_rshunt_and_cshunt_move_no_figure(monkeypatch):
+    links = tbench.links_for([1, 0, 1, 0, 0, 1])
+    jobs = []
+    for cname, ramp in TOP_CASES:
+        c = pdk.parse_corner(cname)
+        monkeypatch.setattr(tbench, "T_RAMP", ramp)
+        monkeypatch.setattr(tbench, "RETRIES", [ramp])        # one attempt: both on this very ramp
+        jobs += [(c, tbench.job(c, [tbench.Run("nominal", 0, links)], name, tag="aids", mismatch=False, aids=aids))
+                 for name, aids in (("with_aids", True), ("without_aids", False))]
+    run_many([j for _, j in jobs], label="top aids", quiet=True)
+    res = [(c, tbench.results(j, 1, c.vdd)[0]) for c, j in jobs]
+    for (c, a), (_, b) in zip(res[::2], res[1::2]):
+        assert a["bits"] == b["bits"] == [1, 0, 1, 0, 0, 1, 0, 0], c.name
+        assert a["tend"] >= 0.999 * tbench.T_STOP and b["tend"] >= 0.999 * tbench.T_STOP, c.name   # both ran through
+        assert moved(a, b, TOP_TOL) == [], c.name
+    # planted: an offset moved by 6 uV, a read 6 % later, are caught
+    a = res[0][1]
+    assert moved(a, dict(a, off=a["off"] + 6e-6), TOP_TOL) == [f"off: {a['off']:.6g} against {a['off'] + 6e-6:.6g}"]
+    assert [m.split(":")[0] for m in moved(a, dict(a, tdone=a["tdone"] * 1.06), TOP_TOL)] == ["tdone"]

@@ -40,6 +40,18 @@ that the kit's DRC/LVS scripts run under (no fallback). `.ci/check-tools` names 
 `.ci/run` (CI) runs it before `make setup` and `make test`. No tool run has a time limit: wall times are recorded,
 never judged. `PDK` is forced to `ihp-sg13g2` for every run whatever the shell says. No package substitutes were used.
 
+### Runs bounded by counts, never by seconds
+
+Every ngspice run is bounded by counts: the runner (`estrim/spice/run.py`) puts `stop after N` (200,000
+accepted points in any one analysis unless a bench states fewer) at the start of each control script and
+after every `reset`; Newton iterations per point are ngspice's `itl1`/`itl2`/`itl4` (or the deck's own),
+a collapsed transient step ends the analysis, and the benches that retry do so over a fixed list (the top's
+supply ramps, the fuse's numerics). A run that reaches a count fails with the job's name and the count
+(`tests/test_run_limits.py` plants a runaway deck). No simulator aid moves a figure: the op-amp, trim DAC,
+fuse and bandgap benches carry none (`tests/test_sim_aids.py` scans every deck they ran); the top's power-up
+keeps `rshunt`/`cshunt` (it stalls during the ramp at ff_m40C_3v6 without them) and its figures are held
+with and without them within stated tolerances.
+
 estrim designs, verifies and hands over a fuse-trimmed two-stage Miller op-amp subsystem on IHP SG13G2
 for sensor chips (-40 to 125 °C, 2.7 to 3.6 V). The brief is `../shared/reference/brief.md`; the
 specification tables are `specs/*.toml` (brief limit, limit in force, reason).
