@@ -15,6 +15,7 @@ from fractions import Fraction
 import klayout.db as kdb
 import pytest
 
+from estrim.spice.run import default_workers
 from estrim import BUILD
 from estrim.layout.hbt import HBT_TEXT_PREFIX
 from estrim.layout.kit import DBU, GRID, LAYERS, PIN_TEXT_DT, Canvas, rules, snap
@@ -134,7 +135,7 @@ def kit_runs():
     drc_cases = {"past": _m1_pair(m1b - STEP), "inside": _m1_pair(m1b)}
     lvs_cases = {"exact": _lvs_cell("exact", LVS_W), "wide": _lvs_cell("wide", LVS_W + GRID),
                  "short": _lvs_cell("short", LVS_W, short=True)}
-    ex = ThreadPoolExecutor(max_workers=5)
+    ex = ThreadPoolExecutor(max_workers=min(5, default_workers()))   # the CPUs this run may use
     futs = {("drc", k): ex.submit(run_drc, f"gates/{name}", gds) for k, (name, gds) in drc_cases.items()}
     futs |= {("lvs", k): ex.submit(run_lvs, f"gates/lvs_{k}", gds, cdl) for k, (gds, cdl) in lvs_cases.items()}
     yield futs
