@@ -165,7 +165,7 @@ def test_corner_maps_all_four_libraries_as_the_table_pairs():
 def test_extraction_corner_is_the_one_stated():
     from estrim.signoff import pex
     t = corner_table()
-    diffs = extraction_differences(t, (pex.SCRIPT, pex.SCRIPT_C), _tech())
+    diffs = extraction_differences(t, (pex.SCRIPT,), _tech())
     assert not diffs, "\n".join(diffs)
     assert t["extraction"]["tech"] == "libs.tech/magic/ihp-sg13g2-extract.tech"
     assert (pdk.kit_dir() / t["extraction"]["tech"]).is_file()

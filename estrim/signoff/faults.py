@@ -64,7 +64,12 @@ def _opamp_faults():
     cdl = write_cdl(out=d / "clean" / "estrim_opamp.cdl")
 
     def pm_ok(gds, name):
-        info = pex.extract(f"faults/opamp/{name}", gds, "estrim_opamp")
+        # No R+C netlist is no post-layout result: the layout fails the check with the extraction's error
+        # (Magic's extresist stops on the Rz short, where ports n2 and nz are one net).
+        try:
+            info = pex.extract(f"faults/opamp/{name}", gds, "estrim_opamp")
+        except EstrimError as e:
+            return False, f"no R+C extraction: {e}"
         m, _ = check.measure(typ, mc_runs=0, tag=f"faults_{name}", quiet=True,
                              opamp_text=postlayout.include_text(info))
         return m["phase_margin"]["tt_27C_3v3"] >= 60, m["phase_margin"]["tt_27C_3v3"]
@@ -97,7 +102,7 @@ def _opamp_faults():
     return [
         ("one input device (m2) 20 % narrower", "offset (MC 50, tt)",
          lambda: offset_ok(p0, "faults_offset_clean"), lambda: offset_ok(narrow, "faults_offset_narrow")),
-        ("Rz shorted in the layout", "post-layout phase margin",
+        ("Rz shorted in the layout", "post-layout (R+C) phase margin",
          lambda: pm_ok(Path(base["gds"]), "clean_pex"), lambda: pm_ok(gds_rz, "rz_short_pex")),
         ("Rz shorted in the layout (n2-nz net short)", "LVS",
          lambda: lvs_ok(Path(base["gds"]), "clean_lvs"), lambda: lvs_ok(gds_rz, "rz_short_lvs")),

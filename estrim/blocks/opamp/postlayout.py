@@ -2,10 +2,9 @@
 from __future__ import annotations
 
 import json
-import re
 from pathlib import Path
 
-from ... import BUILD
+from ... import BUILD, EstrimError
 from ...signoff import pex
 from .. import spec
 from . import check, netlist
@@ -15,15 +14,9 @@ COMPARE = ("dc_gain", "ugb", "phase_margin", "noise", "slew_rise", "slew_fall", 
 
 
 def include_text(pex_info: dict) -> str:
-    """The extracted subcircuit wrapped as estrim_opamp with the schematic's pin order and internal names."""
+    """The extracted subcircuit wrapped as estrim_opamp with the schematic's pin order and internal names:
+    the netlist as extracted (estrim.signoff.pex checked it), nothing added to it."""
     text = Path(pex_info["netlist"]).read_text()
-    # Magic marks nodes reached only through capacitors (the rppd body under its field) as FLOATING;
-    # they make the DC matrix singular.  A 1 TOhm tie to vss is invisible to every figure and lets the
-    # operating point solve directly instead of through gmin stepping.
-    floating = sorted(set(re.findall(r"^C\S+ (\S+) \S+ \S+ \$ \*\*FLOATING", text, re.M)))
-    ties = [f"Rfloat{i} {n} vss 1e12" for i, n in enumerate(floating)]
-    if ties:
-        text = text.replace("\n.ends", "\n" + "\n".join(ties) + "\n.ends", 1)
     ports = " ".join(pex_info["ports"])
     wrapper = "\n".join([".subckt estrim_opamp inp inn out vdd vss ibias",
                          f"xpex {ports} {pex_info['subckt']}", ".ends estrim_opamp"])
@@ -31,13 +24,13 @@ def include_text(pex_info: dict) -> str:
 
 
 def extract(gds=None) -> dict:
+    """The op-amp's layout extracted into build/opamp/pex/, its devices held against the op-amp's CDL."""
+    from .cdl import cdl_text
     gds = gds or BUILD / "opamp" / "estrim_opamp.gds"
-    info = pex.extract("opamp", gds, "estrim_opamp")
+    info = pex.extract("opamp", gds, "estrim_opamp", expected=pex.device_counts(cdl_text()))
     missing = {"inp", "inn", "out", "vdd", "vss", "ibias"} - set(info["ports"])
     if missing:
-        from ... import EstrimError
         raise EstrimError(f"extracted netlist lacks pins {sorted(missing)}: label them in the layout")
-    (BUILD / "opamp" / "pex.json").write_text(json.dumps(info, indent=1) + "\n")
     return info
 
 
@@ -48,7 +41,8 @@ def run(corners, mc_runs, gds=None, quiet=False, layout_info=None):
         layout_info = build_layout(out=gds)
         gds = layout_info["gds"]
     info = extract(gds)
-    print(f"extracted {info['devices']} devices, {info['resistors']} R, {info['capacitors']} C in {info['time_s']} s")
+    print(f"extracted (R+C) {info['devices']} devices, {info['resistors']} R, {info['capacitors']} C "
+          f"in {info['time_s']} s wall")
     m, ex = check.measure(corners, mc_runs=mc_runs, tag="postlayout", quiet=quiet, opamp_text=include_text(info))
     ex["pex"] = info
     m["area"] = {"layout": layout_info["area_um2"] * 1e-6}
