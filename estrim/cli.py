@@ -129,11 +129,25 @@ def cmd_layoutcheck(args):
 
 
 def cmd_pex(args):
-    from .blocks.opamp import postlayout
-    _block(args.block, _blocks_with("layout"))
-    info = postlayout.extract(_gds(args.block))
-    print(f"extracted ({info['mode']}) {info['devices']} devices, {info['resistors']} R, {info['capacitors']} C "
-          f"in {info['time_s']} s -> {info['netlist']}")
+    """`estrim pex <block>`: Magic R+C extraction of build/<block>/estrim_<block>.gds into build/<block>/pex/
+    (that folder only is cleared), the devices held against the block's CDL."""
+    import importlib
+    from .signoff import pex
+    blocks = _blocks_with("layout")
+    if args.block not in blocks:
+        raise EstrimError(f"block '{args.block}' has no layout to extract: choose one of {', '.join(blocks)}")
+    expected = None
+    try:
+        cdl = importlib.import_module(f"estrim.blocks.{args.block}.cdl")
+    except ModuleNotFoundError:
+        cdl = None
+    gds = _gds(args.block)
+    if cdl is not None and gds.is_file() and pex.hbt_reason(gds) is None:
+        expected = pex.device_counts(cdl.cdl_text())
+    info = pex.extract(args.block, gds, f"estrim_{args.block}", expected=expected)
+    print(f"extracted {args.block} (R+C): {info['devices']} devices, {info['resistors']} R, {info['capacitors']} C, "
+          f"{info['body_caps_moved']} resistor-body capacitors onto the resistor ends; {info['time_s']} s wall "
+          f"-> {info['netlist']}")
     return 0
 
 

@@ -72,6 +72,7 @@ same shape: `size.py` → `params.json`, the netlist template, `benches/`, `chec
 | `estrim spec opamp [--short] [--corners a,b] [--mc N] [--partial]` | the checker |
 | `make layout drc lvs layoutcheck` / `estrim layout|drc|lvs|layoutcheck opamp` | GDS under `build/opamp/`, kit DRC (no density), kit LVS (deep), centroid/ring check |
 | `make pex postlayout` / `estrim spec opamp --postlayout` | Magic R+C extraction, the table on the extracted netlist |
+| `estrim pex <block>` | Magic R+C extraction of one block into `build/<block>/pex/` (that folder only is cleared), held against the block's CDL; a failed Magic step is an error naming it; bandgap and top (npn13G2) are refused: Magic's kit tech leaves the emitters unconnected |
 | `estrim spec trimdac\|bandgap\|fuse [--short]` | each block's table (`build/<block>/spec.json`) |
 | `make spec-top` / `estrim spec top [--short] [--postlayout]` | the subsystem: power-up → fuse read → trim → offset per Monte Carlo sample (kit mismatch libraries, one seed per sample), total current, area; `--postlayout` puts the op-amp's extracted netlist inside |
 | `estrim layout\|drc\|lvs trimdac\|bandgap\|fuse\|top`, `estrim layoutcheck bandgap` | every block's layout and the assembled `estrim_top` |
