@@ -286,8 +286,12 @@ def extract(block: str, gds, top: str, expected: Counter | dict | None = None, s
     t0 = time.time()
     (run_dir / "ext.tcl").write_text((script or SCRIPT).replace("@GDS@", str(gds.resolve())).replace("@TOP@", top))
     log_path = run_dir / "magic.log"
+    # Magic 8.3.629 crashes (SIGSEGV) with HOME unset (measured for the LEF): a HOME of its own here too
+    home = run_dir / "home"
+    home.mkdir()
     proc = subprocess.run([exe, "-dnull", "-noconsole", "-rcfile", str(rc), "ext.tcl"], cwd=run_dir,
-                          env=pdk.sim_env(), stdin=subprocess.DEVNULL, capture_output=True, text=True)
+                          env=pdk.sim_env() | {"HOME": str(home)}, stdin=subprocess.DEVNULL, capture_output=True,
+                          text=True)
     log = proc.stdout + proc.stderr
     log_path.write_text(log)
     bad = failed_step(log, proc.returncode)
