@@ -202,7 +202,7 @@ class _Parser(argparse.ArgumentParser):
     """argparse that reports bad input as one line (`estrim: error: ...`), not usage plus error."""
 
     def error(self, message):
-        self.exit(2, f"{self.prog}: error: {message} (see '{self.prog} -h')\n")
+        self.exit(2, f"estrim: error: {message} (see '{self.prog} -h')\n")
 
 
 def _count(text: str) -> int:
