@@ -13,6 +13,8 @@ from ...spice.run import Job
 from . import netlist
 
 HERE = Path(__file__).resolve().parent / "benches"
+# every bench template (benches/<name>.cir.j2); op: one operating point, the drift sweep's cross-check
+BENCHES = ("drift", "psrr", "startup", "mc", "loop", "mc_drift", "op")
 # The drift bench's `dc temp` sweeps: 27 °C down to -40 °C and up to 125 °C in 1 °C steps (166 points)
 DRIFT_T0, DRIFT_TMIN, DRIFT_TMAX = 27, -40, 125
 DRIFT_TEMPS = [float(t) for t in range(DRIFT_TMIN, DRIFT_TMAX + 1)]
@@ -72,7 +74,7 @@ class Sections:
 def deck(bench: str, sec: Sections, temp: float, vdd: float, p: dict | None = None, mismatch: bool = False,
          hbt_conn: dict | None = None, code: int = 0, **extra) -> str:
     """code: the TC trim code the instance's tc0/tc1 pins are tied to (to its supply / vss)."""
-    if bench not in ("drift", "psrr", "startup", "mc", "loop", "mc_drift"):
+    if bench not in BENCHES:
         raise EstrimError(f"unknown bandgap bench '{bench}'")
     label = f"{sec.name} {temp:g}C {vdd:g}V"
     text = netlist.include_text(p, hbt_conn=hbt_conn)

@@ -98,8 +98,10 @@ def _kit_deck(hbt: str) -> str:
     lines += ["vr1 r1 0 dc 1", "xr1 r1 0 0 rppd w=1u l=10u",
               "vr2 r2 0 dc 1", "xr2 r2 0 0 rppd w=1u l=100u",
               ".control"]
+    # one op per temperature on a fresh circuit: reset first (it also undoes the previous option temp
+    # and alter), then this temperature and these currents
     for t in TEMPS:
-        lines += [f"option temp={t}"]
+        lines += ["reset", f"option temp={t}"]
         for k, i0 in enumerate(I_UNIT):
             lines += [f"alter iq{k} dc = {i0 * (t + 273.15) / T0:.6e}"]
         lines += ["op"] + [f'echo "@@ vbe{k} $&v(c{k})"' for k in range(len(I_UNIT))]

@@ -5,6 +5,15 @@ x1 vdd vss vref ibias {{ tc('vdd') }} estrim_bandgap
 {% include '_nodeset.j2' %}
 .nodeset v(x1.ngl)={{ '%.5f' % ns['x1.ng'] if ns is defined and ns else 0.85 }}
 .control
+* the operating point first, held against the regulated point (OTA inputs a, g; vref), then
+* the ac analysis on a reset circuit
+reset
+op
+echo "@@ op_vref $&v(vref)"
+let dab = v(x1.a) - v(x1.g)
+echo "@@ op_dab $&dab"
+destroy all
+reset
 ac dec 20 1 1g
 let tl = -v(x1.ng)/v(x1.ngl)
 let mg = db(tl)
