@@ -20,6 +20,7 @@ MC_SEED = 20261217
 VCE_RATING = 1.6     # npn13G2, kit model vce_max
 MOS_RATING = 3.3     # hv MOS
 SUPPLIES = (2.7, 3.3, 3.6)  # the order the drift bench reports them in
+DRIFT_POINTS = len(bench.DRIFT_TEMPS) + 1   # a session's report: 27..-40 C, then 27..125 C
 T_SLOW, T_FAST, T_STOP = 200e-6, 1e-6, 400e-6
 
 
@@ -44,6 +45,66 @@ def _worst(values) -> float:
     keep or lose it depending on where it falls)."""
     v = list(values)
     return math.nan if any(x != x for x in v) else max(v)
+
+
+# --- the regulated point ----------------------------------------------------------------------------
+# A bandgap has more than one DC solution; Newton can land on a false one (seen: vref 0.67 V with the
+# OTA inputs 33 mV apart after a Monte Carlo reset; q2's VBE 35 mV low with vref 1.19 V from an op at
+# -40 C).  On the regulated point the OTA's inputs a and g (the selected R1 tap) sit together, within
+# its offset: 0.14 mV worst over the nominal drift grid (45 sections, 3 supplies, 4 codes), a few mV
+# with the kit's mismatch.  A solution with them more than DAB_MAX apart, or vref outside VREF_WINDOW,
+# is not the circuit's point: it gives no figure (its vref, output and supply current become NaN) and
+# counts on the off_branch row.  Its node voltages stay: the device ratings hold every state the sweeps
+# solved, regulated or not (a planted fault that stops the regulation must still show its over-stressed
+# device).  Both sweeps of a drift session start at 27 C from a reset: their 27 C points must agree
+# within T27_TOL (one printed digit of vref), or one of them is off.
+DAB_MAX = 5e-3              # V, 5 sigma of the OTA's offset (the Monte Carlo's)
+VREF_WINDOW = (0.9, 1.1)    # V, twice the vref_abs row's 5 % around the 1.0 V design value
+T27_TOL = 10e-6             # V
+
+
+def off_points(vref, a, g) -> np.ndarray:
+    """Mask of the points off the regulated point (or not solved: NaN)."""
+    vref, a, g = (np.asarray(x, float) for x in (vref, a, g))
+    with np.errstate(invalid="ignore"):
+        ok = (np.abs(a - g) <= DAB_MAX) & (vref >= VREF_WINDOW[0]) & (vref <= VREF_WINDOW[1])
+    return ~ok
+
+
+FIGURES = ("vref", "iout", "idd")   # the reported vectors figures are made of
+
+
+def screen_sweeps(res: dict, n_sessions: int = 1) -> int:
+    """Screen the reported points of drift sweeps (n_sessions sessions in report order, each a down and
+    an up sweep from 27 C): the FIGURES vectors of a point off the regulated point become NaN in place,
+    and both 27 C points of a session whose sweeps disagree there.  Returns how many points were off
+    (a 27 C disagreement counts one)."""
+    n = len(res["vref"])
+    per = DRIFT_POINTS
+    if n != n_sessions * per:
+        raise EstrimError(f"drift bench reported {n} points, expected {n_sessions * per}")
+    bad = off_points(res["vref"], res["node_x1_a"], res["node_x1_g"])
+    count = int(bad.sum())
+    n_down = bench.DRIFT_T0 - bench.DRIFT_TMIN + 1
+    for k in range(n_sessions):
+        i0, i1 = k * per, k * per + n_down
+        v0, v1 = res["vref"][i0], res["vref"][i1]
+        if not bad[i0] and not bad[i1] and not abs(v0 - v1) <= T27_TOL:
+            bad[i0] = bad[i1] = True
+            count += 1
+    for key in FIGURES:
+        if key in res:
+            res[key] = [math.nan if b else x for x, b in zip(res[key], bad)]
+    return count
+
+
+def screen_op(res: dict, runs: int = 1) -> int:
+    """Screen an op's reported vref and OTA imbalance (op_vref/op_dab, or vref/dab in the Monte Carlo)."""
+    vref = res.get("op_vref", res.get("vref"))
+    dab = res.get("op_dab", res.get("dab"))
+    if vref is None or dab is None or len(vref) != runs or len(dab) != runs:
+        return runs
+    return int(off_points(vref, np.asarray(dab, float), np.zeros(len(dab))).sum())
 
 
 def ratings(res: dict, hbt_conn=None, code: int = 0) -> dict:
@@ -105,17 +166,21 @@ def tap_step(slopes_by_code: dict) -> float:
     return float(np.polyfit(x, y, 1)[0])
 
 
-def choose_code(s0: float, step: float) -> tuple[int, dict]:
-    """The code whose predicted chord slope (from code 0's measured slope s0) is nearest zero."""
+def choose_code(s0: float, step: float) -> tuple[int | None, dict]:
+    """The code whose predicted chord slope (from code 0's measured slope s0) is nearest zero; None
+    when s0 or step was not measured (NaN: a sweep off the regulated point)."""
     t0 = netlist.TAP_OF_CODE[0]
     pred = {c: s0 + step * (netlist.TAP_OF_CODE[c] - t0) for c in range(netlist.TC_CODES)}
+    if any(x != x for x in pred.values()):
+        return None, pred
     return min(pred, key=lambda c: abs(pred[c])), pred
 
 
 def pick_codes(code0_jobs: dict, char_jobs: dict, trim_fault=None) -> tuple[dict, dict, float, dict]:
     """The production TC trim from finished drift sweeps at TRIM_VDD: code0_jobs {section name: its
     code-0 sweep}, char_jobs {code: the typical section's sweep at that code}.  Returns ({section: code},
-    {section: slope, code, tap, predicted}, the tap step, {code: the typical section's slope})."""
+    {section: slope, code, tap, predicted}, the tap step, {code: the typical section's slope}).
+    A section whose slope or the step was not measured gets code None."""
     char = {c: chord_slope(bench.drift_grid(char_jobs[c].results["vref"], 1)[:, 0]) for c in sorted(char_jobs)}
     step = tap_step(char)
     codes, trim = {}, {}
@@ -127,7 +192,8 @@ def pick_codes(code0_jobs: dict, char_jobs: dict, trim_fault=None) -> tuple[dict
         elif trim_fault is not None:
             raise EstrimError(f"unknown trim fault {trim_fault!r}: one of {', '.join(TRIM_FAULTS)}")
         codes[name] = code
-        trim[name] = {"slope0_ppm": s0, "code": code, "tap": netlist.TAP_OF_CODE[code], "predicted": pred}
+        trim[name] = {"slope0_ppm": s0, "code": code, "tap": None if code is None else netlist.TAP_OF_CODE[code],
+                      "predicted": pred}
     return codes, trim, step, char
 
 
@@ -139,6 +205,10 @@ def tc_codes(mos_corners, tag: str = "", quiet: bool = False) -> dict:
     char = {c: bench.job("drift", TYPICAL, 27.0, TRIM_VDD, code=c, tag=tag)
             for c in range(netlist.TC_CODES) if c or TYPICAL.name not in code0}
     run_many(list(code0.values()) + list(char.values()), label="bandgap TC trim", quiet=quiet)
+    off = {j.name: screen_sweeps(j.results) for j in list(code0.values()) + list(char.values())}
+    if any(off.values()):
+        raise EstrimError("TC trim: sweeps off the bandgap's regulated point, no code from them: "
+                          + ", ".join(f"{n} ({k} points)" for n, k in off.items() if k))
     char.setdefault(0, code0.get(TYPICAL.name))
     codes = pick_codes(code0, char)[0]
     return {m: codes[s.name] for m, s in secs.items()}
@@ -150,21 +220,20 @@ MC_DRIFT_RUNS = 20   # parts in the trimmed-drift Monte Carlo (typical, 3.3 V, s
 def mc_drift(jobs: dict, step: float, trim_fault=None) -> dict:
     """Per Monte Carlo part (decks of the four codes, same seeds): its code-0 chord slope, the code the
     trim picks, its untrimmed (code 0) and trimmed box drift at 3.3 V."""
-    n = None
-    sweeps = {}
+    n = MC_DRIFT_RUNS
+    sweeps, off = {}, {}
     for c, j in jobs.items():
+        off[c] = screen_sweeps(j.results, n)   # NaN at every point off the regulated point
         v = np.array(j.results["vref"], float)
-        n = n or MC_DRIFT_RUNS
-        per = v.size // n
-        sweeps[c] = [bench.drift_grid(v[k * per:(k + 1) * per], 1)[:, 0] for k in range(n)]
+        sweeps[c] = [bench.drift_grid(v[k * DRIFT_POINTS:(k + 1) * DRIFT_POINTS], 1)[:, 0] for k in range(n)]
     box = lambda col: float((col.max() - col.min()) / col.mean() / 165.0 * 1e6)  # noqa: E731
     parts = []
     for k in range(n):
         s0 = chord_slope(sweeps[0][k])
         code = 0 if trim_fault == "code_stuck_0" else choose_code(s0, step)[0]
         parts.append({"slope0_ppm": s0, "code": code, "untrimmed_ppm": box(sweeps[0][k]),
-                      "trimmed_ppm": box(sweeps[code][k])})
-    return {"runs": n, "seed": MC_SEED, "parts": parts}
+                      "trimmed_ppm": math.nan if code is None else box(sweeps[code][k])})
+    return {"runs": n, "seed": MC_SEED, "parts": parts, "off_branch": off}
 
 
 # Planted faults of the trim: the code forced to 0 (trim not applied) at every section
@@ -205,6 +274,15 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
     char_jobs = {c: bench.job("drift", TYPICAL, 27.0, TRIM_VDD, code=c, **kw)
                  for c in range(netlist.TC_CODES) if c or typ_i is None}
     run_many(raw_jobs + list(char_jobs.values()), label="bandgap", quiet=quiet)
+    # every sweep screened once, as it finishes: points off the regulated point become NaN
+    off = {}
+
+    def screened(jobs):
+        for j in jobs:
+            if j.name not in off:
+                off[j.name] = screen_sweeps(j.results)
+        return jobs
+    screened(raw_jobs + list(char_jobs.values()))
     vi = SUPPLIES.index(TRIM_VDD)
     if typ_i is not None:
         char_jobs[0] = raw_jobs[typ_i * ns + vi]
@@ -212,18 +290,20 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
                                    trim_fault)
     # 2. trimmed: the same decks at each section's code (code 0 reuses step 1), and the other benches
     # at their kit-paired section's code
-    drift_jobs = [raw_jobs[si * ns + k] if codes[s.name] == 0 else
-                  bench.job("drift", s, 27.0, v, code=codes[s.name], **kw)
+    # a section whose code could not be picked (its code-0 sweep or the step not measured) keeps code 0
+    # for the other benches; its trimmed drift is not measured (NaN below)
+    codes_run = {n: 0 if c is None else c for n, c in codes.items()}
+    drift_jobs = [raw_jobs[si * ns + k] if codes_run[s.name] == 0 else
+                  bench.job("drift", s, 27.0, v, code=codes_run[s.name], **kw)
                   for si, s in enumerate(secs) for k, v in enumerate(SUPPLIES)]
     new_drift = [j for j in drift_jobs if j not in raw_jobs]
 
     def code_of(c):
-        return codes.get(bench.Sections(c.mos).name, 0)
+        return codes_run.get(bench.Sections(c.mos).name, 0)
     su_jobs = [bench.job("startup", bench.Sections(c.mos), c.temp, c.vdd, t_slow=T_SLOW, t_fast=T_FAST,
                          t_stop=T_STOP, code=code_of(c), **kw) for c in corners] if not ratings_only else []
-    for j in su_jobs:
-        j.timeout = 300.0
     run_many(new_drift + su_jobs, label="bandgap", quiet=quiet)
+    screened(new_drift)
 
     # The small-signal and Monte Carlo decks start their operating point from the drift sweep's
     # solution at their own section, temperature and supply: from generic nodesets the op went to
@@ -232,8 +312,10 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
         name = sec.name
         j = drift_jobs[[x.name for x in secs].index(name) * len(SUPPLIES) + SUPPLIES.index(vdd)]
         ti = bench.DRIFT_TEMPS.index(float(temp))
-        return {n: float(bench.drift_grid(j.results["node_" + n.replace(".", "_") if n != "vref" else "vref"], 1)[ti, 0])
-                for n in bench.NODES if n not in ("vdd", "ibias")}
+        ns_ = {n: float(bench.drift_grid(j.results["node_" + n.replace(".", "_") if n != "vref" else "vref"], 1)[ti, 0])
+               for n in bench.NODES if n not in ("vdd", "ibias")}
+        # a sweep point off the regulated point (NaN) gives no nodesets: the generic ones then
+        return None if any(v != v for v in ns_.values()) else ns_
 
     def sj(b, c, **x):
         sec = bench.Sections(c.mos)
@@ -245,8 +327,6 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
     mcd_jobs = {c: bench.job("mc_drift", TYPICAL, 27.0, TRIM_VDD, code=c, mismatch=True, seed=MC_SEED,
                              n_runs=MC_DRIFT_RUNS, **kw) for c in range(netlist.TC_CODES)} \
         if mc_runs and not ratings_only else {}
-    for j in mcd_jobs.values():
-        j.timeout = 1200.0
     run_many(psrr_jobs + loop_jobs + mc_jobs + list(mcd_jobs.values()), label="bandgap", quiet=quiet)
     wall = time.time() - t0
 
@@ -265,7 +345,8 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
         for k, v in enumerate(SUPPLIES):
             name = f"{s.name} {v:g}V"
             col = vref[:, k]
-            m["drift"][name] = float((col.max() - col.min()) / col.mean() / 165.0 * 1e6)
+            m["drift"][name] = float((col.max() - col.min()) / col.mean() / 165.0 * 1e6) \
+                if codes[s.name] is not None else math.nan
             m["ibias_min"][name] = float(iout[:, k].min() * 1e6)
             m["ibias_max"][name] = float(iout[:, k].max() * 1e6)
             ic = iout[:, k]
@@ -274,22 +355,32 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
             m["current"][name] = float((idd[:, k] - iout[:, k]).max() * 1e6)
             m["vref_abs"][name] = float(np.abs(col - 1.0).max() / 1.0 * 100)
             detail["drift"][name] = {"vref_min": float(col.min()), "vref_max": float(col.max()),
-                                     "t_min": bench.DRIFT_TEMPS[int(col.argmin())],
-                                     "t_max": bench.DRIFT_TEMPS[int(col.argmax())], "code": codes[s.name],
+                                     "t_min": bench.DRIFT_TEMPS[int(col.argmin())] if col.min() == col.min() else None,
+                                     "t_max": bench.DRIFT_TEMPS[int(col.argmax())] if col.max() == col.max() else None,
+                                     "code": codes[s.name],
                                      "untrimmed_ppm": m["drift_untrimmed"][name]}
         m["line_reg"][s.name] = float(np.abs(vref[:, 2] - vref[:, 0]).max() / 0.9 * 1e3)  # worst temperature
+        m["off_branch"][f"{s.name} drift sweeps"] = float(sum(off[n] for n in dict.fromkeys(
+            j.name for j in raw_jobs[si * ns:(si + 1) * ns] + js)))
         # ratings over the trimmed and the untrimmed sweeps
-        rts = [ratings(j.results, hbt_conn, codes[s.name]) for j in js] + \
+        rts = [ratings(j.results, hbt_conn, codes_run[s.name]) for j in js] + \
               [ratings(j.results, hbt_conn, 0) for j in raw_jobs[si * ns:(si + 1) * ns]]
         hb, worst_mos, figs = rating_figures(rts)
         for k, v in figs.items():
             m[k][s.name] = v
         detail["hbt"][s.name] = hb
         detail["mos_soa"][s.name] = worst_mos[1]
+    step_only = [j.name for j in char_jobs.values() if j.name not in {x.name for x in raw_jobs}]
+    if step_only:
+        m["off_branch"][f"{TYPICAL.name} {TRIM_VDD:g}V tap-step sweeps"] = float(sum(off[n] for n in step_only))
     for c, j in zip(corners, psrr_jobs):
-        m["psrr"][c.name] = j.results["psrr"][0]
+        k = screen_op(j.results)
+        m["off_branch"][f"{c.name} psrr op"] = float(k)
+        m["psrr"][c.name] = math.nan if k else j.results["psrr"][0]
     for c, j in zip(corners, loop_jobs):
-        m["loop_pm"][c.name] = j.results["pm"][0]
+        k = screen_op(j.results)
+        m["off_branch"][f"{c.name} loop op"] = float(k)
+        m["loop_pm"][c.name] = math.nan if k else j.results["pm"][0]
     for c, j in zip(corners, su_jobs):
         path = j.run_dir / "startup.txt"
         d = np.atleast_2d(np.loadtxt(path))
@@ -306,9 +397,10 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
     if mc_jobs:
         r = mc_jobs[0].results
         v = np.array(r["vref"])
-        # a run whose OTA inputs differ by more than any offset could make them is not at the
-        # regulated point (a false Newton point, 5 sigma of the OTA offset): no figure from that run
-        bad = int(np.sum(np.abs(np.array(r["dab"])) > 5e-3))
+        # a run off the regulated point (OTA inputs apart by more than 5 sigma of the OTA offset, or
+        # vref outside the window: a false Newton point): no figure from the whole Monte Carlo
+        bad = screen_op(r, mc_runs)
+        m["off_branch"][f"{typ.name} MC{mc_runs}"] = float(bad)
         if bad:
             v = v * np.nan
         st = mc.stats(v * 1e3)
@@ -319,7 +411,8 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
     if mcd_jobs:
         md = mc_drift(mcd_jobs, step, trim_fault)
         mc_stats["trimmed_drift"] = md
-        m["mc_drift"][f"{TYPICAL.name} 3.3V MC{md['runs']}"] = max(pp["trimmed_ppm"] for pp in md["parts"])
+        m["mc_drift"][f"{TYPICAL.name} 3.3V MC{md['runs']}"] = _worst(pp["trimmed_ppm"] for pp in md["parts"])
+        m["off_branch"][f"{TYPICAL.name} 3.3V MC{md['runs']} drift sweeps"] = float(sum(md["off_branch"].values()))
     extras = {"wall_s": wall, "mc_seed": MC_SEED, "mc_runs": mc_runs, "mc": mc_stats, "detail": detail,
               "drift_sections": [s.name for s in secs], "n_corners": len(corners)}
     return dict(m), extras
@@ -352,8 +445,11 @@ def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cro
         res_o = fut.result() if fut else None
     if res_o:
         ok_o, rows_o, ex_o = res_o
-        extras["opamp_on_bias"] = {"ok": ok_o, "rows": rows_o, "wall_s": ex_o["wall_s"]}
+        extras["opamp_on_bias"] = {"ok": ok_o, "rows": rows_o, "wall_s": ex_o["wall_s"],
+                                   "generator_off_branch": ex_o["generator_off_branch"]}
         measured["opamp_table"] = {"opamp short table on real bias": 1.0 if ok_o else 0.0}
+        measured.setdefault("off_branch", {})["opamp benches on this bias: generator op"] = \
+            float(len(ex_o["generator_off_branch"]))
     ok, rows = spec.check("bandgap", measured, extras, out_name=out_name,
                           partial="drift sweeps and ratings only" if ratings_only else None,
                           title=f"bandgap specification: {len(corners)} corners, drift on "
@@ -365,6 +461,9 @@ def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cro
           f"{TRIM_TEMPS[0]:g}..{TRIM_TEMPS[1]:g} C at {TRIM_VDD:g} V; by code "
           + ", ".join(f"{c}: {v:+.1f}" for c, v in d["typical_slopes"].items()) + ")")
     for sec, t in d["trim"].items():
+        if t["code"] is None:
+            print(f"  {sec}: code-0 slope {t['slope0_ppm']:+.1f} ppm/C -> no code (a sweep off the regulated point)")
+            continue
         print(f"  {sec}: code-0 slope {t['slope0_ppm']:+.1f} ppm/C -> code {t['code']} (tap {t['tap']}, "
               f"predicted {t['predicted'][t['code']]:+.1f})")
     if extras["mc"].get("trimmed_drift"):
@@ -373,7 +472,8 @@ def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cro
         un = np.array([pp["untrimmed_ppm"] for pp in md["parts"]])
         print(f"trimmed drift MC ({md['runs']} parts, typical, 3.3 V): untrimmed mean {un.mean():.1f} max "
               f"{un.max():.1f}, trimmed mean {tr.mean():.1f} max {tr.max():.1f} ppm/C; codes "
-              + str(np.bincount([pp["code"] for pp in md["parts"]], minlength=netlist.TC_CODES).tolist()))
+              + str(np.bincount([pp["code"] for pp in md["parts"] if pp["code"] is not None],
+                                minlength=netlist.TC_CODES).tolist()))
     if extras["mc"].get("vref_mV"):
         s = extras["mc"]["vref_mV"]
         print(f"vref MC: mean {s['mean']:.2f} mV, sigma {s['sigma']:.2f} mV; ibias sigma "
@@ -382,34 +482,45 @@ def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cro
     return ok, rows, extras
 
 
-def _op_nodesets(deck: str, run_dir, name: str, skip=()) -> str:
-    """One op of deck (its text up to .control) and every node of it as .nodeset lines."""
+def _op_solution(deck: str, run_dir, name: str) -> dict:
+    """One op of deck (its text up to .control): {node: voltage} of every node ngspice prints."""
     head = deck.split("\n.control", 1)[0]
     pre = Job(name + " (op for nodesets)", head + "\n.control\nop\nprint all\necho \"@@ done 1\"\n.endc\n.end\n", run_dir)
     run_job(pre)
-    vals = []
+    vals = {}
     for line in (pre.run_dir / "ngspice.log").read_text().splitlines():
         k, eq, v = line.partition(" = ")
         k = k.strip()
-        if not eq or "#" in k or "(" in k or k.startswith("@") or k in skip:  # device-internal nodes: not nodeset-able
+        if not eq or "#" in k or "(" in k or k.startswith("@"):  # device-internal nodes: not nodeset-able
             continue
         try:
-            vals.append((k, float(v)))
+            vals[k] = float(v)
         except ValueError:
             continue
-    return "\n".join(".nodeset " + " ".join(f"v({k})={v:.6g}" for k, v in vals[i:i + 8]) for i in range(0, len(vals), 8))
+    return vals
 
 
-def bias_job(p=None):
+def _nodesets(vals: dict, skip=()) -> str:
+    """.nodeset lines for every node of an op solution but those in skip."""
+    items = [(k, v) for k, v in vals.items() if k not in skip]
+    return "\n".join(".nodeset " + " ".join(f"v({k})={v:.6g}" for k, v in items[i:i + 8]) for i in range(0, len(items), 8))
+
+
+def _op_nodesets(deck: str, run_dir, name: str, skip=()) -> str:
+    """One op of deck (its text up to .control) and every node of it as .nodeset lines."""
+    return _nodesets(_op_solution(deck, run_dir, name), skip)
+
+
+def bias_job(p=None, off: list | None = None):
     """A job factory with the op-amp bench.job's signature whose decks take the op-amp's bias from
     estrim_bandgap instead of the ideal source: the generator's output drives the op-amp's ibias pin
-    (the start-up bench's ramped source becomes a generator on the ramped supply)."""
+    (the start-up bench's ramped source becomes a generator on the ramped supply).
+    off: a list the factory appends (bench, corner, vref_bg, a - g) to for every deck whose operating
+    point has the generator off its regulated point (screen_op's test)."""
     from ..opamp import bench as obench
     bg = netlist.include_text(p, wrappers=False)
-    # 10 GOhm per node, as in the bandgap's own benches (a netlist option: it must survive the
-    # offset Monte Carlo's `reset`, after which the generator converged to a false point, vref
-    # 0.7 V): without it the swing sweep's first point failed at ss/125 C/2.7 V
-    cards = bg + "\n.options rshunt=1e10"
+    # No simulator aid: the generator's nodes get nodesets (below), nothing that loads them
+    cards = bg
 
     def job(b, corner, pp=None, tag="", **extra):
         tag = f"bandgap_bias/{tag}" if tag else "bandgap_bias"
@@ -432,22 +543,31 @@ def bias_job(p=None):
                                      ideal.name, skip=("ibias",))])
         real = dict(bias="xbg vdd vss vref_bg ibias vss vss estrim_bandgap", **extra)
         j = obench.job(b, corner, pp, tag=tag, bias_cards=cards + "\n" + ns, **real)
+        # One op of this deck (the operating point its first analysis starts from, same nodesets):
+        # the generator must be on its regulated point there
+        sol = _op_solution(j.deck, j.run_dir.parent / (j.run_dir.name + "_op"), j.name)
+        vref, dab = sol.get("vref_bg", math.nan), sol.get("xbg.a", math.nan) - sol.get("xbg.g", math.nan)
+        if screen_op({"op_vref": [vref], "op_dab": [dab]}) and off is not None:
+            off.append((b, corner.name, vref, dab))
         if b == "offset_mc":
             # The offset Monte Carlo resets the circuit before each run; from junction guesses every
-            # op then went through gmin stepping (1.8 s a run with the generator's 72 HBTs).  One op
-            # of the nominal deck first, and every node of it as a nodeset: 4 s for 50 runs, offsets
-            # within 50 uV.
-            sol = _op_nodesets(j.deck, j.run_dir.parent / (j.run_dir.name + "_op"), j.name)
-            j = obench.job(b, corner, pp, tag=tag, bias_cards=cards + "\n" + ns + "\n" + sol, **real)
+            # op then went through gmin stepping (1.8 s a run with the generator's 72 HBTs).  Every
+            # node of the nominal deck's op as a nodeset: 4 s for 50 runs, offsets within 50 uV.
+            j = obench.job(b, corner, pp, tag=tag, bias_cards=cards + "\n" + ns + "\n" + _nodesets(sol), **real)
         return j
 
     return job
 
 
 def opamp_on_bias(corners, p=None, mc_runs=50, quiet=False):
+    """The op-amp's table on this generator's bias: (ok, rows, extras) of the op-amp check, extras
+    with 'generator_off_branch', the decks whose operating point had the generator off its point."""
     from ..opamp import check as ocheck
-    return ocheck.run(corners, mc_runs, tag="real_bias", out_name="spec_bandgap_bias.json", quiet=quiet,
-                      job=bias_job(p))
+    off = []
+    ok, rows, extras = ocheck.run(corners, mc_runs, tag="real_bias", out_name="spec_bandgap_bias.json", quiet=quiet,
+                                  job=bias_job(p, off))
+    extras["generator_off_branch"] = off
+    return ok, rows, extras
 
 
 def cli(args, corners) -> bool:
