@@ -65,6 +65,49 @@ def test_no_simulator_aid_in_the_decks_run(block):
     assert {k: v for k, v in found.items() if v} == {}
 
 
+ANALYSES = ("op", "dc", "ac", "tran", "noise", "tf", "sens", "pz")
+
+
+def unreset(deck: str) -> list[str]:
+    """Analyses of a deck's control script that reuse the circuit of an earlier analysis without a
+    `reset` in between: a later analysis in the script, or one inside a loop (which runs after its own
+    previous pass) with no reset in the loop before it.  The first analysis of a session needs none."""
+    m = re.search(r"^\.control\s*$(.*?)^\.endc\s*$", deck, re.M | re.S | re.I)
+    lines = [l.strip() for l in (m.group(1) if m else "").splitlines() if l.strip() and not l.strip().startswith("*")]
+    out, since_last, seen, loops = [], False, False, []       # loops: reset seen since each open loop's start
+    for l in lines:
+        w = l.split()[0].lower()
+        if w in ("while", "repeat", "dowhile", "foreach"):
+            loops.append(False)
+        elif w == "end" and loops:
+            loops.pop()
+        elif w == "reset":
+            since_last = True
+            loops = [True] * len(loops)
+        elif w in ANALYSES:
+            if (seen and not since_last) or (loops and not loops[-1]):
+                out.append(l)
+            seen, since_last = True, False
+    return out
+
+
+def test_unreset_finds_a_planted_reuse():
+    ok = ".control\nop\nreset\nac dec 10 1 1k\nwhile k < 3\n  reset\n  op\n  let k = k + 1\nend\n.endc\n"
+    assert unreset(ok) == []
+    assert unreset(ok.replace("reset\nac", "ac")) == ["ac dec 10 1 1k"]             # a second analysis, no reset
+    assert unreset(ok.replace("  reset\n  op", "  op")) == ["op"]                   # a loop without its reset
+    assert unreset(".control\ntran 1n 1u\n.endc\n") == []                          # one analysis: nothing to reset
+
+
+@pytest.mark.parametrize("block", NO_AID_BLOCKS + ("top",))
+def test_every_analysis_of_a_session_starts_from_a_reset_circuit(block):
+    """Every deck the short tables ran resets the circuit before each analysis that follows another."""
+    decks = sorted((BUILD / block / "runs").rglob("deck.cir"))
+    assert decks, f"no {block} deck has run: run 'estrim spec {block} --short' first"
+    found = {str(d.relative_to(BUILD)): unreset(d.read_text()) for d in decks}
+    assert {k: v for k, v in found.items() if v} == {}
+
+
 def test_aid_scan_finds_a_planted_aid():
     fc = fbench.parse("tt_27C_3v3_restyp_fast")
     deck = fbench.pattern_deck(fc, 0x55, fnetlist.params())

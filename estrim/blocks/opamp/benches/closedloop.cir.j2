@@ -16,12 +16,14 @@ echo "@@ idd $&i(vdd)"
 {% for n in nodes %}
 echo "@@ node_{{ n|replace('.', '_') }} $&v({{ n }})"
 {% endfor %}
+reset
 dc vin -{{ corner.vdd / 2 }} {{ corner.vdd / 2 }} 0.01
 let gcl = deriv(v(out))
 meas dc vo_lo min v(out)
 meas dc vo_hi max v(out)
 echo "@@ swing_lo $&vo_lo"
 echo "@@ swing_hi $&vo_hi"
+reset
 ac dec 20 1 1g
 meas ac acl find vdb(out) at=10
 let lim = acl - 3
@@ -29,6 +31,7 @@ meas ac f3db when vdb(out)=lim fall=1
 echo "@@ cl_gain_db $&acl"
 echo "@@ cl_bw $&f3db"
 * small-signal step response of the closed loop (-20 mV at the output)
+reset
 tran 1n 1.5u
 meas tran v0 find v(out) at=0.49u
 meas tran vmin min v(out) from=0.5u to=1.5u

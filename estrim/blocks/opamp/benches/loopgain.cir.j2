@@ -9,6 +9,8 @@ ii 0 x dc 0 ac 0
 rw x inn 1m
 .control
 ac dec 40 1 1g
+* the second injection on a freshly reset circuit (reset restores the netlist: vi driven, ii not)
+reset
 alter @vi[acmag] = 0
 alter @ii[acmag] = 1
 ac dec 40 1 1g

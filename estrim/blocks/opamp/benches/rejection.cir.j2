@@ -9,18 +9,21 @@ eb outb 0 out 0 1
 rf outb inn 1g
 cin in inn 1
 .control
+* one source driven at a time; the circuit is reset before each analysis (reset also puts every
+* source's ac magnitude back to the netlist's 0)
+reset
 alter @vdiff[acmag] = 1
 ac lin 1 1k 1k
 let ad = mag(v(out))
-alter @vdiff[acmag] = 0
+reset
 alter @vcm[acmag] = 1
 ac lin 1 1k 1k
 let acm = mag(v(out))
-alter @vcm[acmag] = 0
+reset
 alter @vdd[acmag] = 1
 ac lin 1 1k 1k
 let add = mag(v(out))
-alter @vdd[acmag] = 0
+reset
 alter @vss[acmag] = 1
 ac lin 1 1k 1k
 let ass = mag(v(out))

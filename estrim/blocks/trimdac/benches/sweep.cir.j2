@@ -7,8 +7,9 @@
 {% for k, v in s.items() %}
 alterparam {{ k }} = {{ '%.6f' % v }}
 {% endfor %}
-reset
 {% for code, bits in codes %}
+* each code on a freshly reset circuit (the draws above persist: alterparam survives reset, alter does not)
+reset
 {% for k in range(6) %}
 alter vt{{ k }} dc = {{ bits[k] * corner.vdd }}
 {% endfor %}
