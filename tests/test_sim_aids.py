@@ -57,9 +57,16 @@ def aids_in(deck: str) -> list[str]:
 NO_AID_BLOCKS = ("opamp", "trimdac", "fuse", "bandgap")
 
 
+def ran(block: str) -> list:
+    """Every deck a run of this block left under build/<block>/runs, but those of a test's planted
+    fault (a folder named *planted*: the fault is the point of them)."""
+    return sorted(d for d in (BUILD / block / "runs").rglob("deck.cir")
+                  if not any("planted" in part for part in d.relative_to(BUILD).parts))
+
+
 @pytest.mark.parametrize("block", NO_AID_BLOCKS)
 def test_no_simulator_aid_in_the_decks_run(block):
-    decks = sorted((BUILD / block / "runs").rglob("deck.cir"))
+    decks = ran(block)
     assert decks, f"no {block} deck has run: run 'estrim spec {block} --short' first"
     found = {str(d.relative_to(BUILD)): aids_in(d.read_text()) for d in decks}
     assert {k: v for k, v in found.items() if v} == {}
@@ -102,7 +109,7 @@ def test_unreset_finds_a_planted_reuse():
 @pytest.mark.parametrize("block", NO_AID_BLOCKS + ("top",))
 def test_every_analysis_of_a_session_starts_from_a_reset_circuit(block):
     """Every deck the short tables ran resets the circuit before each analysis that follows another."""
-    decks = sorted((BUILD / block / "runs").rglob("deck.cir"))
+    decks = ran(block)
     assert decks, f"no {block} deck has run: run 'estrim spec {block} --short' first"
     found = {str(d.relative_to(BUILD)): unreset(d.read_text()) for d in decks}
     assert {k: v for k, v in found.items() if v} == {}
