@@ -122,7 +122,7 @@ def test_fault_tie_in_the_extracted_netlist_is_rejected(opamp_pex, opamp_cdl_cou
 @pytest.fixture(scope="module")
 def small():
     raw = (CASES / "pex_small.spice").read_text()
-    bodies = pex.resistor_bodies((CASES / "pex_small.res.ext").read_text())
+    bodies = pex.resistor_bodies((CASES / "pex_small_records.txt").read_text())
     resolved, moved = pex.resolve_resistor_bodies(raw, bodies)
     return raw, resolved, moved, pex.device_counts((CASES / "pex_small.cdl").read_text())
 
