@@ -4,7 +4,6 @@ the circuit before each; the drift sweep agrees with single-temperature operatin
 circuits; a solution off the regulated point is a failure, not a figure.  Each check is shown to
 fail on a planted deck or point."""
 import math
-import re
 
 import numpy as np
 import pytest
@@ -14,58 +13,9 @@ from estrim.blocks import spec
 from estrim.blocks.bandgap import bench, check, size
 from estrim.spice.run import run as run_job, run_many
 
-# --- the two deck checks --------------------------------------------------------------------------
+from deckscan import aids, several_analyses, unreset
 
-# options that move a figure: a conductance or capacitance from every node, or another gmin.
-# (gminsteps/srcsteps only choose how the operating point is found, not where it is.)
-AID = re.compile(r"^\s*\.?options?\b.*\b(rshunt|cshunt|gmin)\s*=", re.I | re.M)
-ANALYSES = ("op", "dc", "ac", "tran", "noise", "tf", "sens", "pz", "disto")
-LOOPS = ("while", "repeat", "dowhile", "foreach")
-
-
-def aids(deck: str) -> list[str]:
-    return [m.group(0).strip() for m in AID.finditer(deck)]
-
-
-def control_lines(deck: str) -> list[str]:
-    m = re.search(r"^\.control\s*$(.*?)^\.endc\s*$", deck, re.M | re.S | re.I)
-    if not m:
-        return []
-    return [l.strip() for l in m.group(1).splitlines() if l.strip() and not l.strip().startswith("*")]
-
-
-def several_analyses(deck: str) -> bool:
-    """The session runs more than one analysis: several analysis lines, or one inside a loop."""
-    words = [l.split()[0].lower() for l in control_lines(deck)]
-    depth, looped = 0, False
-    for w in words:
-        if w in LOOPS:
-            depth += 1
-        elif w == "end":
-            depth -= 1
-        elif w in ANALYSES and depth:
-            looped = True
-    return looped or sum(w in ANALYSES for w in words) > 1
-
-
-def missing_resets(deck: str) -> list[str]:
-    """The analyses of a deck's control block that are not preceded by a `reset` since the previous
-    analysis (or since the start, for the first), when the session runs more than one analysis.
-    [] when every analysis is reset."""
-    if not several_analyses(deck):
-        return []
-    lines = control_lines(deck)
-    words = [l.split()[0].lower() for l in lines]
-    out, reset = [], False
-    for l, w in zip(lines, words):
-        if w == "reset":
-            reset = True
-        elif w in ANALYSES:
-            if not reset:
-                out.append(l)
-            reset = False
-    return out
-
+# --- the two deck checks (tests/deckscan.py) on every deck the bandgap renders ---------------------
 
 def rendered_decks() -> dict:
     """Every kind of deck the bandgap block renders itself: each bench at a short corner's section
@@ -114,7 +64,7 @@ def test_op_amp_decks_on_the_generator_carry_no_simulator_aid():
 
 def test_every_multi_analysis_bandgap_deck_resets_before_each():
     decks = rendered_decks()
-    bad = {k: missing_resets(d) for k, d in decks.items() if missing_resets(d)}
+    bad = {k: unreset(d) for k, d in decks.items() if unreset(d)}
     assert not bad, bad
     # the sessions that do run several analyses are seen as such (the check is not vacuous)
     multi = {k for k, d in decks.items() if several_analyses(d)}
@@ -123,10 +73,10 @@ def test_every_multi_analysis_bandgap_deck_resets_before_each():
     # planted: the drift deck as it was (no reset before its second sweep), and the Monte Carlo's
     # loop without its reset
     old = decks["drift tc0"].replace("reset\ndc temp 27 125 1", "dc temp 27 125 1")
-    assert missing_resets(old) == ["dc temp 27 125 1"]
-    assert missing_resets(decks["mc"].replace("  reset\n", "")) == ["op"]
+    assert unreset(old) == ["dc temp 27 125 1"]
+    assert unreset(decks["mc"].replace("  reset\n", "")) == ["op"]
     # one analysis, once: nothing to reset
-    assert missing_resets(decks["op"]) == [] and missing_resets(decks["startup"]) == []
+    assert unreset(decks["op"]) == [] and unreset(decks["startup"]) == []
 
 
 # --- the drift sweep against single-temperature operating points ----------------------------------

@@ -3,14 +3,15 @@ their short tables ran is scanned).  The top's power-up bench keeps two (`rshunt
 without them it stalls during the supply ramp at ff_m40C_3v6); each figure it reports is held here with and
 without them, on the same corner and ramp, within a tolerance stated per figure."""
 import math
-import re
 
 import pytest
 
 from estrim import BUILD, pdk
 from estrim.blocks.fuse import bench as fbench, netlist as fnetlist
 from estrim.blocks.top import bench as tbench
-from estrim.spice.run import Job, run_many
+from estrim.spice.run import run_many
+
+from deckscan import aids, unreset
 
 # figure: (relative, absolute) tolerance; a figure is held when |a - b| <= max(rel * |a|, abs)
 TOP_TOL = {
@@ -44,14 +45,6 @@ def test_moved_holds_and_fails():
     assert moved({"t": 1.0}, {"t": math.nan}, {"t": (5e-3, 0)})          # missing is moved, never held
 
 
-AID = re.compile(r"^\s*\.?options?\b.*?\b(rshunt|cshunt|gshunt|gmin)\s*=\s*\S+", re.I | re.M)
-
-
-def aids_in(deck: str) -> list[str]:
-    """The simulator-aid options a deck sets (node shunts, a changed gmin)."""
-    return [m.group(0).strip() for m in AID.finditer(deck)]
-
-
 # Blocks whose benches carry no simulator aid: every deck their short tables ran (the `make test` stages
 # before the tests) is scanned.  The top's power-up keeps its stated aids, held above.
 NO_AID_BLOCKS = ("opamp", "trimdac", "fuse", "bandgap")
@@ -68,34 +61,8 @@ def ran(block: str) -> list:
 def test_no_simulator_aid_in_the_decks_run(block):
     decks = ran(block)
     assert decks, f"no {block} deck has run: run 'estrim spec {block} --short' first"
-    found = {str(d.relative_to(BUILD)): aids_in(d.read_text()) for d in decks}
+    found = {str(d.relative_to(BUILD)): aids(d.read_text()) for d in decks}
     assert {k: v for k, v in found.items() if v} == {}
-
-
-ANALYSES = ("op", "dc", "ac", "tran", "noise", "tf", "sens", "pz")
-
-
-def unreset(deck: str) -> list[str]:
-    """Analyses of a deck's control script that reuse the circuit of an earlier analysis without a
-    `reset` in between: a later analysis in the script, or one inside a loop (which runs after its own
-    previous pass) with no reset in the loop before it.  The first analysis of a session needs none."""
-    m = re.search(r"^\.control\s*$(.*?)^\.endc\s*$", deck, re.M | re.S | re.I)
-    lines = [l.strip() for l in (m.group(1) if m else "").splitlines() if l.strip() and not l.strip().startswith("*")]
-    out, since_last, seen, loops = [], False, False, []       # loops: reset seen since each open loop's start
-    for l in lines:
-        w = l.split()[0].lower()
-        if w in ("while", "repeat", "dowhile", "foreach"):
-            loops.append(False)
-        elif w == "end" and loops:
-            loops.pop()
-        elif w == "reset":
-            since_last = True
-            loops = [True] * len(loops)
-        elif w in ANALYSES:
-            if (seen and not since_last) or (loops and not loops[-1]):
-                out.append(l)
-            seen, since_last = True, False
-    return out
 
 
 def test_unreset_finds_a_planted_reuse():
@@ -118,10 +85,10 @@ def test_every_analysis_of_a_session_starts_from_a_reset_circuit(block):
 def test_aid_scan_finds_a_planted_aid():
     fc = fbench.parse("tt_27C_3v3_restyp_fast")
     deck = fbench.pattern_deck(fc, 0x55, fnetlist.params())
-    assert aids_in(deck) == []
-    assert aids_in(deck.replace("\ntran ", "\noption rshunt=1e12\ntran ", 1)) == ["option rshunt=1e12"]
-    assert aids_in("* x\n.options gmin=1e-10 reltol=1e-4\n") == [".options gmin=1e-10"]
-    assert aids_in("* x\n.options reltol=1e-4\n") == []
+    assert aids(deck) == []
+    assert aids(deck.replace("\ntran ", "\noption rshunt=1e12\ntran ", 1)) == ["option rshunt=1e12"]
+    assert aids("* x\n.options gmin=1e-10 reltol=1e-4\n") == [".options gmin=1e-10"]
+    assert aids("* x\n.options reltol=1e-4\n") == []
 
 
 # Without the aids the power-up stalls during the ramp at ff_m40C_3v6 on every ramp of RETRIES and at
