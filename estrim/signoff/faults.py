@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 import klayout.db as kdb
+import numpy as np
 
 from .. import BUILD, EstrimError
 from ..layout.kit import LAYERS, PIN_TEXT_DT
@@ -233,18 +234,48 @@ NOT_YET = [
 ]
 
 
-def campaign() -> bool:
+def _outcome(fn) -> tuple[bool | None, str]:
+    """(passes, what it measured) of one check; (None, why) when the check could not run.  A check that
+    cannot run neither passes nor fails: an unplanted design it cannot judge is no baseline, a planted one
+    it cannot judge is not caught."""
+    try:
+        ok, val = fn()
+    except EstrimError as e:
+        return None, f"check did not run: {e}"
+    if not isinstance(ok, (bool, np.bool_)):
+        return None, f"check gave no verdict ({ok!r})"
+    return bool(ok), str(val)
+
+
+def judge_rows(faults: list) -> list[dict]:
+    """Run each (fault, check, unplanted fn or None, planted fn) and decide whether it was caught: the
+    planted copy fails the named check AND the unplanted design passes that same check.  Rows that share a
+    check name share one unplanted run (the first row of a check must carry its unplanted fn); a check with
+    no unplanted run, or whose unplanted run fails or cannot run, catches nothing."""
+    rows, baseline = [], {}
+    for fault, chk, clean_fn, planted_fn in faults:
+        if clean_fn is not None and chk not in baseline:
+            baseline[chk] = _outcome(clean_fn)
+        clean_ok, clean_val = baseline.get(chk, (None, "no unplanted run of this check"))
+        planted_ok, planted_val = _outcome(planted_fn)
+        caught = clean_ok is True and planted_ok is False
+        rows.append({"fault": fault, "check": chk, "unplanted_passes": clean_ok, "unplanted": clean_val,
+                     "planted_fails": None if planted_ok is None else not planted_ok, "planted": planted_val,
+                     "caught": caught})
+    return rows
+
+
+def _word(ok, yes, no):
+    return "no run" if ok is None else yes if ok else no
+
+
+def campaign(faults: list | None = None, out: Path | None = None) -> bool:
+    """The campaign over `faults` (default: every block's list); True only when every fault was caught."""
     t0 = time.time()
-    rows = []
-    baseline_cache = {}
-    for fault, chk, clean_fn, planted_fn in _opamp_faults() + _trimdac_faults() + _fuse_faults() + _bandgap_faults() + _bandgap_vce_fault():
-        if clean_fn is not None and chk not in baseline_cache:
-            baseline_cache[chk] = clean_fn()
-        clean_ok, clean_val = baseline_cache.get(chk, (True, "see above"))
-        planted_ok, planted_val = planted_fn()
-        caught = (not planted_ok) and clean_ok
-        rows.append({"fault": fault, "check": chk, "unplanted_passes": clean_ok, "unplanted": str(clean_val),
-                     "planted_fails": not planted_ok, "planted": str(planted_val), "caught": caught})
+    if faults is None:
+        faults = (_opamp_faults() + _trimdac_faults() + _fuse_faults() + _bandgap_faults()
+                  + _bandgap_vce_fault())
+    rows = judge_rows(faults)
     for fault, chk, why in NOT_YET:
         rows.append({"fault": fault, "check": chk, "caught": None, "note": why})
     print(f"\n{'fault':44s} {'check that must fail':28s} {'unplanted':>10s} {'planted':>10s} result")
@@ -252,12 +283,15 @@ def campaign() -> bool:
         if r["caught"] is None:
             print(f"{r['fault'][:44]:44s} {r['check'][:28]:28s} {'':>10s} {'':>10s} NOT RUN ({r['note']})")
             continue
-        up = "pass" if r["unplanted_passes"] else "FAIL"
-        pl = "fails" if r["planted_fails"] else "passes"
+        up = _word(r["unplanted_passes"], "pass", "FAIL")
+        pl = _word(r["planted_fails"], "fails", "passes")
         print(f"{r['fault'][:44]:44s} {r['check'][:28]:28s} {up:>10s} {pl:>10s} {'CAUGHT' if r['caught'] else 'MISSED'}")
-    ok = all(r["caught"] for r in rows if r["caught"] is not None)
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "faults.json").write_text(json.dumps({"ok": ok, "rows": rows, "time_s": round(time.time() - t0, 1)},
-                                                indent=1, default=str) + "\n")
+        if not r["caught"]:
+            print(f"    unplanted: {r['unplanted'][:150]}\n    planted:   {r['planted'][:150]}")
+    ok = bool(rows) and all(r["caught"] for r in rows if r["caught"] is not None)
+    out = out or OUT / "faults.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"ok": ok, "rows": rows, "time_s": round(time.time() - t0, 1)},
+                              indent=1, default=str) + "\n")
     print(f"fault campaign {'passed' if ok else 'FAILED'} in {time.time() - t0:.0f} s")
     return ok
