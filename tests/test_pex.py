@@ -117,7 +117,7 @@ def test_fault_tie_in_the_extracted_netlist_is_rejected(opamp_pex, opamp_cdl_cou
     assert any("Rfloat0" in p and "two nets" in p for p in problems), problems
 
 
-# --- the checker on a small hand-written netlist (tests/cases/pex_small.*) ----------------------------
+# --- the checker on a small netlist written for these tests (tests/cases/pex_small.*) ---------------
 
 @pytest.fixture(scope="module")
 def small():
@@ -182,16 +182,16 @@ def test_unplanted_script_extracts(opamp_cdl_counts):
 
 @pytest.mark.parametrize("step, cut", [
     ("gds read", lambda s: _plant(s, "gds read @GDS@\n", "")),
-    ("extract", lambda s: _plant(s, "extract all\n", "")),
+    ("extract", lambda s: _plant(s, "\nextract all\n", "\n")),
     ("ext2sim", lambda s: _plant(s, "\next2sim\n", "\n")),
     ("extresist", lambda s: _plant(s, "extresist all\n", "")),
     ("extresist", lambda s: "\n".join(l for l in s.splitlines() if "extresist" not in l) + "\n"),
     ("ext2spice", lambda s: _plant(s, "ext2spice -o @TOP@_magic.spice\n", "")),
 ])
-def test_fault_failed_step_is_named(step, cut):
+def test_fault_failed_step_is_named(step, cut, opamp_cdl_counts):
     block = f"pex_faults/{step.replace(' ', '_')}"
     with pytest.raises(EstrimError) as e:
-        pex.extract(block, _opamp_gds(), "estrim_opamp", script=cut(pex.SCRIPT))
+        pex.extract(block, _opamp_gds(), "estrim_opamp", opamp_cdl_counts, script=cut(pex.SCRIPT))
     msg = str(e.value)
     log = BUILD / block / "pex" / "magic.log"
     assert f"failed at step '{step}'" in msg and str(log) in msg and "\n" not in msg, msg
@@ -223,13 +223,13 @@ def test_trimdac_extraction_leaves_the_opamps_folder(opamp_pex, capsys):
     assert pex.check_netlist(text, "estrim_trimdac_flat", pex.device_counts(cdl_text())) == []
 
 
-def test_fault_extraction_into_the_opamps_folder_is_seen(opamp_pex, monkeypatch, tmp_path):
+def test_fault_extraction_into_the_opamps_folder_is_seen(opamp_pex, opamp_cdl_counts, monkeypatch, tmp_path):
     """What `estrim pex trimdac` did before: extract into build/opamp/pex.  The snapshot sees it."""
     monkeypatch.setattr(pex, "BUILD", tmp_path)
     folder = tmp_path / "opamp" / "pex"
     shutil.copytree(Path(opamp_pex["netlist"]).parent, folder)
     before = _snapshot(folder)
-    pex.extract("opamp", _opamp_gds(), "estrim_opamp")
+    pex.extract("opamp", _opamp_gds(), "estrim_opamp", opamp_cdl_counts)
     assert _snapshot(folder) != before
 
 
@@ -274,11 +274,11 @@ def test_hbt_check_on_synthetic_layouts(tmp_path):
         assert "npn13G2" in pex.hbt_reason(_gds_with(tmp_path, f"l{layer[0]}", hbt_layer=layer))
     assert "cell npn13G2" in pex.hbt_reason(_gds_with(tmp_path, "cell", hbt_cell=True))
     with pytest.raises(EstrimError, match="npn13G2"):
-        pex.extract("pex_faults/hbt", _gds_with(tmp_path, "trans", hbt_layer=(26, 0)), "estrim_syn")
+        pex.extract("pex_faults/hbt", _gds_with(tmp_path, "trans", hbt_layer=(26, 0)), "estrim_syn", {"rppd": 1})
 
 
 def test_bad_input_one_line(capsys, tmp_path):
     err = _one_line_error(capsys, ["pex", "nosuchblock"])
     assert "nosuchblock" in err and "opamp" in err
     with pytest.raises(EstrimError, match="no layout to extract"):
-        pex.extract("pex_faults/missing", tmp_path / "absent.gds", "estrim_absent")
+        pex.extract("pex_faults/missing", tmp_path / "absent.gds", "estrim_absent", {"rppd": 1})

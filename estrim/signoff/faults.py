@@ -64,15 +64,22 @@ def _opamp_faults():
     cdl = write_cdl(out=d / "clean" / "estrim_opamp.cdl")
 
     def pm_ok(gds, name):
-        # No R+C netlist is no post-layout result: the layout fails the check with the extraction's error
-        # (Magic's extresist stops on the Rz short, where ports n2 and nz are one net).
+        # The phase margin at tt measured on the layout's R+C extraction (its devices held against the
+        # CDL's), judged against the limit in force of specs/opamp.toml.  An extraction or a measurement
+        # that fails is no result: it raises, so it is never read as the check failing on the planted layout.
+        from ..blocks import spec
+        from ..blocks.opamp.cdl import cdl_text
         try:
-            info = pex.extract(f"faults/opamp/{name}", gds, "estrim_opamp")
+            info = pex.extract(f"faults/opamp/{name}", gds, "estrim_opamp", expected=pex.device_counts(cdl_text()))
+            m, _ = check.measure(typ, mc_runs=0, tag=f"faults_{name}", quiet=True,
+                                 opamp_text=postlayout.include_text(info))
         except EstrimError as e:
-            return False, f"no R+C extraction: {e}"
-        m, _ = check.measure(typ, mc_runs=0, tag=f"faults_{name}", quiet=True,
-                             opamp_text=postlayout.include_text(info))
-        return m["phase_margin"]["tt_27C_3v3"] >= 60, m["phase_margin"]["tt_27C_3v3"]
+            raise EstrimError(f"post-layout phase margin of {gds} not measured, the check did not run: {e}") from None
+        pm = m.get("phase_margin", {}).get("tt_27C_3v3")
+        if not isinstance(pm, (int, float)) or pm != pm:
+            raise EstrimError(f"post-layout phase margin of {gds} not measured (got {pm!r}), the check did not run")
+        limit = next(r["limit"] for r in spec.load("opamp")["rows"] if r["key"] == "phase_margin")
+        return pm >= limit, pm
 
     def offset_ok(p, tag):
         r = check.offset_check(typ, 50, p=p, tag=tag)["row"]

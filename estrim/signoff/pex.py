@@ -19,6 +19,15 @@ are the resistor's two ends.  `resolve_resistor_bodies` moves each body capacita
 (the pi model), reading which node is a body from Magic's own device record (.res.ext), never from the
 FLOATING marker.  No element is added that the layout lacks; `check_netlist` rejects a netlist in which
 any node is still reached only through capacitors.
+
+Two ports on one net (a short in the layout, e.g. a strap across Rz joining n2 and nz) are extracted
+too.  Magic's `extract` names the net after one of its ports and writes each other port label on it as
+`equiv "<net>" "<port>"`; its extresist then died of SIGSEGV on such a layout (Magic 8.3.629, measured
+on the op-amp with Rz shorted: ports nz and n2).  With one of the two labels removed it extracts.  So
+after `extract all` the script reads the .ext it wrote, turns every port but the one the net is named
+after back into a plain label (`port <name> remove`: the label and the layout stay), says so in the
+log ("estrim ports on one net: nz n2") and extracts again; the netlist then has one pin for that net,
+named after the port kept, and `ports_on_one_net` in the result lists the ports of each such net.
 """
 from __future__ import annotations
 
@@ -44,6 +53,38 @@ SCRIPT = """proc estrim_done {step product} {
         quit -noprompt
     }
 }
+proc estrim_one_port_per_net {ext} {
+    set f [open $ext r]
+    set ports {}
+    set nets {}
+    while {[gets $f line] >= 0} {
+        if {[regexp {^port "([^"]+)"} $line -> name]} {
+            lappend ports $name
+        } elseif {[regexp {^equiv "([^"]+)" "([^"]+)"} $line -> net name]} {
+            dict lappend nets $net $name
+        }
+    }
+    close $f
+    set removed 0
+    dict for {net names} $nets {
+        set on {}
+        foreach n [linsert $names 0 $net] {
+            if {[lsearch -exact $ports $n] >= 0 && [lsearch -exact $on $n] < 0} {lappend on $n}
+        }
+        if {[llength $on] > 1} {
+            puts "estrim ports on one net: [join $on { }]"
+            foreach n [lrange $on 1 end] {
+                port $n remove
+                incr removed
+            }
+        }
+    }
+    if {$removed} {
+        file delete $ext
+        select top cell
+        extract all
+    }
+}
 gds read @GDS@
 if {[lsearch -exact [cellname list allcells] @TOP@] < 0} {
     puts "estrim step failed: gds read: no cell @TOP@ in @GDS@"
@@ -56,6 +97,8 @@ load @TOP@_flat
 select top cell
 extract path .
 extract all
+estrim_done extract @TOP@_flat.ext
+estrim_one_port_per_net @TOP@_flat.ext
 estrim_done extract @TOP@_flat.ext
 ext2sim labels on
 ext2sim
@@ -103,18 +146,30 @@ def _value(tok: str) -> float:
                                 "k": 1e3, "meg": 1e6}[m.group(2)]
 
 
-def resistor_bodies(res_ext: str) -> dict[str, tuple[str, str]]:
-    """{body node: (end 1, end 2)} for every resistor device (`device rsubckt`) in Magic's .res.ext / .ext.
-    The record is `device rsubckt <model> llx lly urx ury [params] "<substrate>" "<body>" len attrs
-    "<end 1>" len attrs "<end 2>" len attrs`."""
+# Magic's resistor device record (.ext and .res.ext): `device rsubckt <model> llx lly urx ury [k=v ...]
+# "<substrate>" "<body>" len attrs "<end 1>" len attrs "<end 2>" len attrs`, attrs a number or "a,b".
+_NUM = r"-?\d+"
+_ATTRS = r"(?:-?\d+(?:,-?\d+)*)"
+RESISTOR_RECORD = re.compile(
+    rf'^device rsubckt (?P<model>\S+) {_NUM} {_NUM} {_NUM} {_NUM}(?: [^\s"=]+=[^\s"]+)* +'
+    rf'"(?P<sub>[^"\s]+)" "(?P<body>[^"\s]+)" {_NUM} {_ATTRS} '
+    rf'"(?P<end1>[^"\s]+)" {_NUM} {_ATTRS} "(?P<end2>[^"\s]+)" {_NUM} {_ATTRS}\s*$')
+
+
+def resistor_bodies(res_ext: str, source: str = "Magic's device records") -> dict[str, tuple[str, str]]:
+    """{body node: (end 1, end 2)} for every resistor device (`device rsubckt`) in Magic's .res.ext / .ext
+    (RESISTOR_RECORD).  A record of any other form, or whose body is one of its own ends, is one
+    EstrimError naming `source` and the line: it is never skipped."""
     out = {}
-    for line in res_ext.splitlines():
-        if not line.startswith("device rsubckt "):
+    for i, line in enumerate(res_ext.splitlines(), 1):
+        if line.split()[:2] != ["device", "rsubckt"]:
             continue
-        nodes = re.findall(r'"([^"]*)"', line)
-        if len(nodes) < 4:
-            raise EstrimError(f"Magic resistor record with fewer than 4 nodes: {line.strip()}")
-        out[nodes[1]] = (nodes[2], nodes[3])
+        m = RESISTOR_RECORD.match(line)
+        if not m or m["body"] in (m["end1"], m["end2"], m["sub"]):
+            raise EstrimError(f"{source}, line {i}: resistor record not understood (expected 'device rsubckt "
+                              f"<model> llx lly urx ury [k=v ...] \"sub\" \"body\" len attrs \"end1\" len attrs "
+                              f"\"end2\" len attrs' with a body apart from its ends): {line.strip()[:160]}")
+        out[m["body"]] = (m["end1"], m["end2"])
     return out
 
 
@@ -185,7 +240,10 @@ def check_netlist(text: str, subckt: str, expected: Counter | dict | None = None
     if not m:
         return [f"no subcircuit {subckt}"]
     pins = m.group(1).split()
-    body = text[m.end():text.lower().find(".ends", m.end())]
+    end = text.lower().find(".ends", m.end())
+    if end < 0:
+        return [f"subcircuit {subckt} has no .ends: the netlist is cut short"]
+    body = text[m.end():end]
     parent: dict[str, str] = {}
 
     def find(n):
@@ -207,7 +265,12 @@ def check_netlist(text: str, subckt: str, expected: Counter | dict | None = None
         if "**FLOATING" in line:
             problems.append(f"node marked FLOATING by Magic: {line.strip()}")
         tok = line.split("$")[0].split()
+        if not tok:
+            continue
         kind = tok[0][0].upper()
+        if kind in "RC" and len(tok) < 4:
+            problems.append(f"{tok[0]}: line not understood (two nodes and a value expected): {line.strip()[:120]}")
+            continue
         if kind == "X":
             nodes = [t for t in tok[1:] if "=" not in t]
             model = nodes.pop() if nodes else "?"
@@ -247,13 +310,15 @@ def check_netlist(text: str, subckt: str, expected: Counter | dict | None = None
 
 
 def failed_step(log: str, returncode: int = 0) -> tuple[str, str] | None:
-    """(step, reason) of the first step of STEPS Magic's log does not mark done, or None."""
+    """(step, reason) of the first step of STEPS Magic's log does not mark done, or None.  A step the
+    script marks failed is named first (the re-extraction after keeping one port per net marks the
+    extract step a second time)."""
+    failed = re.search(r"^estrim step failed: (.+?): (.+?)\s*$", log, re.M)
+    if failed:
+        return failed.group(1), failed.group(2)
     done = set(re.findall(r"^estrim step done: (.+?)\s*$", log, re.M))
     for step in STEPS:
         if step not in done:
-            m = re.search(rf"^estrim step failed: {re.escape(step)}: (.+?)\s*$", log, re.M)
-            if m:
-                return step, m.group(1)
             err = [l.strip() for l in log.splitlines() if re.search(r"error|segmentation|abort", l, re.I)]
             if err:
                 return step, err[-1]
@@ -263,10 +328,26 @@ def failed_step(log: str, returncode: int = 0) -> tuple[str, str] | None:
     return None
 
 
-def extract(block: str, gds, top: str, expected: Counter | dict | None = None, script: str | None = None) -> dict:
+def ports_on_one_net(ext: str) -> list[list[str]]:
+    """Port names Magic's .ext puts on one net (`port` records joined by `equiv "<net>" "<name>"`), one
+    list per net, the port the net is named after first."""
+    ports = re.findall(r'^port "([^"]+)"', ext, re.M)
+    nets: dict[str, list[str]] = {}
+    for net, name in re.findall(r'^equiv "([^"]+)" "([^"]+)"', ext, re.M):
+        nets.setdefault(net, [net]).append(name)
+    out = []
+    for names in nets.values():
+        on = list(dict.fromkeys(n for n in names if n in ports))
+        if len(on) > 1:
+            out.append(on)
+    return out
+
+
+def extract(block: str, gds, top: str, expected: Counter | dict | None, script: str | None = None) -> dict:
     """Magic R+C extraction of `top` in `gds` into build/<block>/pex/ (that folder only is cleared).
-    expected: the CDL's device count by model, held against the extracted one.  script: the Magic
-    script template (tests plant faults in it)."""
+    expected: the CDL's device count by model, held against the extracted one; without it (None or
+    empty) there is no extraction, only an error naming the block.  script: the Magic script
+    template (tests plant faults in it)."""
     gds = Path(gds)
     if not gds.is_file():
         raise EstrimError(f"no layout to extract: {gds} (run 'estrim layout {block}')")
@@ -274,6 +355,9 @@ def extract(block: str, gds, top: str, expected: Counter | dict | None = None, s
     if why:
         raise EstrimError(f"Magic cannot extract {block}: {why}, and Magic's ihp-sg13g2 tech as installed leaves every "
                           f"npn13G2 emitter unconnected, so the netlist would be wrong")
+    if not expected or not sum(dict(expected).values()):
+        raise EstrimError(f"no CDL device count for '{block}': an extraction is held against its block's CDL "
+                          f"(estrim/blocks/<block>/cdl.py, cdl_text()) and is not run without one")
     exe = shutil.which("magic")
     if exe is None:
         raise EstrimError("magic not found on PATH: install Magic for parasitic extraction")
@@ -298,9 +382,16 @@ def extract(block: str, gds, top: str, expected: Counter | dict | None = None, s
     if bad:
         raise EstrimError(f"Magic R+C extraction of {block} failed at step '{bad[0]}' ({bad[1]}); log {log_path}")
     raw = run_dir / f"{top}_magic.spice"
+    ext = run_dir / f"{top}_flat.ext"
+    joined = [l.split(": ", 1)[1].split() for l in log.splitlines() if l.startswith("estrim ports on one net: ")]
+    left = ports_on_one_net(ext.read_text())
+    if left:
+        raise EstrimError(f"Magic R+C extraction of {block}: ports {', '.join(' and '.join(p) for p in left)} are still "
+                          f"one net in {ext} after the script kept one port per net; log {log_path}")
     # the body's ends as extresist names them (n2.t10) where it split the nets, else as extract did (n2)
-    bodies = resistor_bodies((run_dir / f"{top}_flat.ext").read_text())
-    bodies.update(resistor_bodies((run_dir / f"{top}_flat.res.ext").read_text()))
+    bodies = resistor_bodies(ext.read_text(), str(ext))
+    res_ext = run_dir / f"{top}_flat.res.ext"
+    bodies.update(resistor_bodies(res_ext.read_text(), str(res_ext)))
     text, moved = resolve_resistor_bodies(raw.read_text(), bodies)
     out = run_dir / f"{top}_pex.spice"
     out.write_text(text)
@@ -312,6 +403,7 @@ def extract(block: str, gds, top: str, expected: Counter | dict | None = None, s
     info = {"netlist": str(out), "mode": "RC", "subckt": subckt, "ports": ports(text, subckt),
             "resistors": len(re.findall(r"^R", text, re.M)), "capacitors": len(re.findall(r"^C", text, re.M)),
             "devices": sum(device_counts(text).values()), "resistor_bodies": len(bodies),
-            "body_caps_moved": moved, "time_s": round(time.time() - t0, 2), "log": str(log_path)}
+            "body_caps_moved": moved, "ports_on_one_net": joined, "time_s": round(time.time() - t0, 2),
+            "log": str(log_path)}
     (run_dir / "pex.json").write_text(json.dumps(info, indent=1) + "\n")
     return info

@@ -1,5 +1,5 @@
-* A small extracted netlist in the form Magic's ext2spice writes with extresist on (hand-written test
-* input for estrim.signoff.pex): an NMOS, a PMOS, an rppd between n2 and nz, a MIM capacitor from nz to
+* A small extracted netlist in the form Magic's ext2spice writes with extresist on (test input written
+* for estrim.signoff.pex): an NMOS, a PMOS, an rppd between n2 and nz, a MIM capacitor from nz to
 * out, wire resistances within each net, and the rppd body a_100_200# reached only through capacitors.
 
 .subckt small_flat inp out vdd vss

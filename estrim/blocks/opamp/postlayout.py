@@ -29,6 +29,10 @@ def extract(gds=None) -> dict:
     gds = gds or BUILD / "opamp" / "estrim_opamp.gds"
     info = pex.extract("opamp", gds, "estrim_opamp", expected=pex.device_counts(cdl_text()))
     missing = {"inp", "inn", "out", "vdd", "vss", "ibias"} - set(info["ports"])
+    joined = [on for on in info["ports_on_one_net"] if missing & set(on)]
+    if joined:
+        raise EstrimError(f"extracted netlist of {gds}: pins {', '.join(' and '.join(on) for on in joined)} are one "
+                          f"net in the layout (a short), so no bench can drive them apart")
     if missing:
         raise EstrimError(f"extracted netlist lacks pins {sorted(missing)}: label them in the layout")
     return info
