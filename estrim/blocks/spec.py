@@ -146,6 +146,7 @@ def check(block: str, measured: dict[str, dict[str, float]], extra: dict | None 
            "not_measured": not_measured, "rows": [dict(r, **{"pass": r["ok"]}) for r in rows]}
     if extra:
         out.update(extra)
+    out["provenance"] = __import__("estrim.provenance", fromlist=["tree_digest"]).tree_digest()  # the tree that made it
     d = BUILD / block
     d.mkdir(parents=True, exist_ok=True)
     (d / verdict["out"]).write_text(json.dumps(out, indent=1, default=float) + "\n")
