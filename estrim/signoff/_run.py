@@ -39,11 +39,33 @@ def run_kit_script(script: Path, args: list[str], run_dir: Path, step: str) -> s
     return proc
 
 
-def gds_top(gds: Path) -> str:
+def read_gds(gds: Path, what: str = "layout"):
+    """The layout in gds (klayout.db.Layout): a missing or unreadable file is one EstrimError line."""
     import klayout.db as db
+    gds = Path(gds)
+    if not gds.is_file():
+        raise EstrimError(f"no {what} to check: {gds} (run 'estrim layout <block>' to write it)")
     ly = db.Layout()
-    ly.read(str(gds))
-    tops = [c.name for c in ly.top_cells()]
-    if len(tops) != 1:
-        raise EstrimError(f"{gds} must have exactly one top cell, has {tops}")
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise EstrimError(f"{gds} is not a readable layout ({str(e).splitlines()[0]}): write it again with "
+                          f"'estrim layout <block>'") from None
+    return ly
+
+
+def top_cell(ly, gds: Path):
+    """The one top cell of a layout; none or several is one EstrimError line naming them."""
+    tops = ly.top_cells()
+    if not tops:
+        raise EstrimError(f"{gds} has no top cell (no cell at all): nothing to check")
+    if len(tops) > 1:
+        raise EstrimError(f"{gds} has {len(tops)} top cells ({', '.join(sorted(c.name for c in tops))}): "
+                          f"a check needs exactly one")
     return tops[0]
+
+
+def gds_top(gds: Path) -> str:
+    """The name of the one top cell of gds (read_gds, top_cell)."""
+    ly = read_gds(gds)          # held: a cell outlives its layout only as a dangling object
+    return top_cell(ly, gds).name

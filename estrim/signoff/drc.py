@@ -21,15 +21,37 @@ def _default_parts() -> int:
 
 
 def parse_lyrdb(path: Path) -> dict[str, int]:
+    """{rule: markers} of a KLayout report database, every marker counted under its rule.  A file
+    KLayout cannot read, a report without rule categories (the kit's deck lists every rule it ran, with
+    or without markers) or markers outside the rules' categories is one EstrimError line: never a
+    zero."""
+    path = Path(path)
     db = rdb.ReportDatabase("")
-    db.load(str(path))
+    try:
+        db.load(str(path))
+    except RuntimeError as e:
+        raise EstrimError(f"DRC report {path} cannot be read ({str(e).splitlines()[0]}): run the DRC again") from None
     counts: dict[str, int] = {}
-    for cat in db.each_category():
-        n = cat.num_items()
-        # Parent categories count their children's items too; leaves only.
-        if n and not list(cat.each_sub_category()):
-            name = cat.path().strip("'\"")
-            counts[name] = counts.get(name, 0) + n
+    leaves = 0
+
+    def walk(cats):
+        nonlocal leaves
+        for cat in cats:
+            subs = list(cat.each_sub_category())
+            if subs:
+                walk(subs)
+                continue
+            # Parent categories count their children's items too; leaves only.
+            leaves += 1
+            if cat.num_items():
+                name = cat.path().strip("'\"")
+                counts[name] = counts.get(name, 0) + cat.num_items()
+    walk(db.each_category())
+    if not leaves:
+        raise EstrimError(f"DRC report {path} holds no rule category: not a report of the kit's deck; run the DRC again")
+    if sum(counts.values()) != db.num_items():
+        raise EstrimError(f"DRC report {path}: {db.num_items()} markers, {sum(counts.values())} of them under a rule; "
+                          f"run the DRC again")
     return counts
 
 
@@ -42,10 +64,10 @@ def drc_passed(errors: int, exit_code: int = 0) -> bool:
 def run_drc(block: str, gds, parts: int | None = None) -> dict:
     """Run the kit's full DRC on gds; parts splits the deck over that many processes.  No time limit:
     the wall time is recorded (time_s), never judged."""
-    kit_python()
     gds = Path(gds)
     if not gds.is_file():
         raise EstrimError(f"no layout to check: {gds} (run 'estrim layout {block}')")
+    kit_python()
     top = gds_top(gds)
     out_dir = BUILD / block
     run_dir = out_dir / "drc_run"
@@ -85,17 +107,42 @@ def _key(gds: Path) -> str:
     return h.hexdigest()
 
 
+def _cached_problem(old) -> str | None:
+    """What makes a cached DRC result (build/<block>/drc.json) no result run_drc writes, or None."""
+    if not isinstance(old, dict):
+        return "not a JSON object"
+    need = {"key": str, "gds": str, "errors": int, "rules": dict, "exit_code": int, "passed": bool}
+    for k, t in need.items():
+        if k not in old:
+            return f"no field '{k}'"
+        if not isinstance(old[k], t) or (t is int and isinstance(old[k], bool)):
+            return f"field '{k}' is {old[k]!r}, not a {t.__name__}"
+    if old["errors"] < 0 or any(not isinstance(v, int) or v <= 0 for v in old["rules"].values()):
+        return "negative or non-integer marker counts"
+    if sum(old["rules"].values()) != old["errors"]:
+        return f"{old['errors']} errors but {sum(old['rules'].values())} markers by rule"
+    if old["passed"] != drc_passed(old["errors"], old["exit_code"]):
+        return f"'passed' {old['passed']} disagrees with {old['errors']} errors and exit code {old['exit_code']}"
+    return None
+
+
 def run_drc_reuse(block: str, gds, **kw) -> dict:
     """run_drc, unless build/<block>/drc.json already holds the result for these very GDS bytes and
     deck (a generator writing without timestamps makes equal layouts byte-equal): a test and the
-    fault campaign then share one run of the unplanted layout."""
+    fault campaign then share one run of the unplanted layout.  A cached file that is not such a
+    result (no JSON, a field missing or of the wrong kind, counts that disagree) is one EstrimError
+    line: it is neither read nor silently replaced."""
     gds = Path(gds)
     f = BUILD / block / "drc.json"
     if gds.is_file() and f.is_file():
         try:
             old = json.loads(f.read_text())
-        except ValueError:
-            old = {}
-        if old.get("key") == _key(gds) and Path(old.get("gds", "")) == gds:
+        except ValueError as e:
+            old, why = None, f"not JSON: {e}"
+        else:
+            why = _cached_problem(old)
+        if why:
+            raise EstrimError(f"cached DRC result {f} is garbled ({why}): delete it and run 'estrim drc {block}'")
+        if old["key"] == _key(gds) and Path(old["gds"]) == gds:
             return old | {"reused": True}
     return run_drc(block, gds, **kw)

@@ -21,6 +21,7 @@ import klayout.db as kdb
 from .. import BUILD, EstrimError
 from ..layout.kit import DBU, GRID, LAYERS, rules
 from ..layout.mos import DUMMY, UNIT_TEXT_PREFIX
+from ._run import read_gds, top_cell
 
 GRID_DBU = int(round(GRID / DBU))       # the layout grid in database units (5)
 
@@ -212,14 +213,8 @@ def check_layout(gds, expected_m: dict | None = None, out: Path | str | None = N
     unmatched: devices that only share a row (switches carrying no matched current): left out of the
     row's centroid (default for the bandgap: its TC selector and inverters); every other check holds."""
     gds = Path(gds)
-    if not gds.is_file():
-        raise EstrimError(f"no layout to check: {gds}")
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    tops = ly.top_cells()
-    if len(tops) != 1:
-        raise EstrimError(f"{gds} must have one top cell")
-    top = tops[0]
+    ly = read_gds(gds)
+    top = top_cell(ly, gds)
     if expected_m is None and top.name == "estrim_opamp":
         from ..blocks.opamp.netlist import params
         expected_m = {k: int(v["m"]) for k, v in params()["devices"].items()}

@@ -20,15 +20,25 @@ def figures_from_spec(path: Path | None = None) -> dict:
     path = path or BUILD / "opamp" / "spec.json"
     if not path.is_file():
         raise EstrimError(f"{path} missing: run 'estrim spec opamp' first")
-    data = json.loads(path.read_text())
-    rows = {r["key"]: r for r in data["rows"] if not r.get("pending")}
+    try:
+        data = json.loads(path.read_text())
+        rows = {r["key"]: r for r in data["rows"] if not r.get("pending")}
+    except (ValueError, KeyError, TypeError) as e:
+        raise EstrimError(f"{path} is no table of 'estrim spec opamp' ({type(e).__name__}: {e}): run it again") from None
     if TYP not in data.get("per_corner", {}):
         raise EstrimError(f"{path} holds no {TYP} corner: run the checker with it")
     pc = data["per_corner"][TYP]
-    return {"dc_gain": rows["dc_gain"]["typ"], "ugb": rows["ugb"]["typ"], "phase_margin": rows["phase_margin"]["typ"],
-            "noise": rows["noise"]["typ"], "slew_rise": rows["slew_rise"]["typ"], "slew_fall": rows["slew_fall"]["typ"],
-            "current": rows["current"]["typ"], "swing_lo": pc["swing_lo"], "swing_hi": pc["swing_hi"],
-            "offset_mean_mv": data["offset_mc_mV"][TYP]["mean"], "vdd": 3.3}
+
+    def num(where, v):
+        if not isinstance(v, (int, float)) or isinstance(v, bool) or v != v:
+            raise EstrimError(f"{path}: {where} is {v!r}, not a measured number: run 'estrim spec opamp' again")
+        return float(v)
+    typ = {k: num(f"row {k} typ", rows.get(k, {}).get("typ"))
+           for k in ("dc_gain", "ugb", "phase_margin", "noise", "slew_rise", "slew_fall", "current")}
+    return typ | {"swing_lo": num(f"per_corner {TYP} swing_lo", pc.get("swing_lo")),
+                  "swing_hi": num(f"per_corner {TYP} swing_hi", pc.get("swing_hi")),
+                  "offset_mean_mv": num(f"offset_mc_mV {TYP} mean", data.get("offset_mc_mV", {}).get(TYP, {}).get("mean")),
+                  "vdd": 3.3}
 
 
 def model_params(fig: dict, p: dict | None = None) -> dict:
@@ -66,11 +76,18 @@ def compile_osdi(va: Path) -> Path:
     osdi.unlink(missing_ok=True)
     log = va.with_suffix(".openvaf.log")
     cmd = [exe, str(va), "-o", str(osdi)]
-    r = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    try:
+        r = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except OSError as e:
+        log.write_text("$ " + " ".join(cmd) + f"\n{e}\n")
+        raise EstrimError(f"openvaf ({exe}) did not start for the Verilog-A compile of {va.name}: {e.strerror}; "
+                          f"see {log}") from None
     log.write_text("$ " + " ".join(cmd) + "\n" + r.stdout + "\n--- stderr ---\n" + r.stderr + f"\n--- exit {r.returncode}\n")
-    if r.returncode != 0 or not osdi.is_file():
+    wrote = osdi.is_file() and osdi.stat().st_size > 0
+    if r.returncode != 0 or not wrote:
         raise EstrimError(f"openvaf (Verilog-A compile of {va.name}) exited {r.returncode}"
-                          f"{'' if osdi.is_file() else ' and wrote no OSDI'}; see {log}")
+                          f"{'' if wrote else (' and wrote an empty OSDI' if osdi.is_file() else ' and wrote no OSDI')}"
+                          f"; see {log}")
     return osdi
 
 
