@@ -79,14 +79,23 @@ def test_lvs_match(built):
     assert r["layout"]["devices"] > 0 and r["layout"]["devices"] == r["schematic"]["devices"]
 
 
-def test_ties_and_pairs(built, tmp_path):
+@pytest.fixture(scope="module")
+def layout_check(built):
+    info, _ = built
+    return check_layout(info["gds"], out=BUILD / "fuse" / "layout_check.json")
+
+
+def test_layout_check_passes(layout_check):
+    # The whole verdict of the layout check: every group, ring and latch-up distance, no failure left out.
+    assert layout_check["failures"] == [] and layout_check["passed"], layout_check["failures"]
+
+
+def test_ties_and_pairs(layout_check):
     # Every active within the kit's latch-up distance of a tie of its ring; the bit's comparator
     # pairs (m1/m2, m3/m4) interleaved on one centroid with dummies at the row ends.
-    info, _ = built
-    r = check_layout(info["gds"], out=tmp_path / "lc.json")
+    r = layout_check
     assert r["max_distance_to_tie_um"] <= r["latchup_limit_um"]
     assert r["rings"] and all(g["passed"] for g in r["rings"])
-    assert not [f for f in r["failures"] if not f.startswith("group")], r["failures"]
     for i in range(8):
         for pair in (["m1", "m2"], ["m3", "m4"]):
             g = [g for g in r["groups"] if g["devices"] == [f"b{i}_{d}" for d in pair]]
