@@ -64,10 +64,10 @@ def drc_passed(errors: int, exit_code: int = 0) -> bool:
 def run_drc(block: str, gds, parts: int | None = None) -> dict:
     """Run the kit's full DRC on gds; parts splits the deck over that many processes.  No time limit:
     the wall time is recorded (time_s), never judged."""
+    kit_python()
     gds = Path(gds)
     if not gds.is_file():
         raise EstrimError(f"no layout to check: {gds} (run 'estrim layout {block}')")
-    kit_python()
     top = gds_top(gds)
     out_dir = BUILD / block
     run_dir = out_dir / "drc_run"

@@ -330,7 +330,7 @@ def failed_step(log: str, returncode: int = 0) -> tuple[str, str] | None:
 
 def ports_on_one_net(ext: str) -> list[list[str]]:
     """Port names Magic's .ext puts on one net (`port` records joined by `equiv "<net>" "<name>"`), one
-    list per net, the port the net is named after first."""
+    list per net, in the order the script keeps them: the net's own name first when it is a port."""
     ports = re.findall(r'^port "([^"]+)"', ext, re.M)
     nets: dict[str, list[str]] = {}
     for net, name in re.findall(r'^equiv "([^"]+)" "([^"]+)"', ext, re.M):
