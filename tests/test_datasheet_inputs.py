@@ -120,7 +120,7 @@ def test_fault_missing_input_is_one_error_naming_file_and_command(inputs, rel):
         datasheet.generate()
     msg = str(e.value)
     assert str(inputs / rel) in msg and f"'{INPUTS[rel]}'" in msg and "\n" not in msg, msg
-    assert not (datasheet.DOCS / "datasheet.md").exists()
+    assert not datasheet.DOCS.exists()          # every input read before anything is written
 
 
 @pytest.mark.parametrize("rel", ["opamp/spec.json", "top/spec.json", "opamp/veriloga/veriloga.json",

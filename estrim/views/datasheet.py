@@ -61,19 +61,23 @@ def _fmt(v):
     return f"{v:.4g}" if isinstance(v, float) else str(v)
 
 
-def _plots(op: dict) -> list[tuple[str, str]]:
-    """The op-amp's plots at typical, from the spec run's own output (every one is required)."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def _opamp_data(op: dict) -> dict:
+    """What the op-amp's plots at typical are drawn from, the spec run's own output (every one required)."""
     runs = BUILD / "opamp" / "runs" / TYP
     made_by = "estrim spec opamp"
     vals = op["offset_mc_mV"].get(TYP, {}).get("values") or []
     if len(vals) < 2:
         raise EstrimError(f"datasheet input {BUILD / 'opamp' / 'spec.json'} holds {len(vals)} offset Monte Carlo values "
                           f"at {TYP}, none to plot: run '{made_by}' (with Monte Carlo) again")
-    loop, noise, slew = (_column_file(runs / b / f"{b}.txt", made_by, n)
-                         for b, n in (("loopgain", 4), ("noise", 2), ("slew", 2)))
+    return {"offsets": vals} | {b: _column_file(runs / b / f"{b}.txt", made_by, n)
+                                for b, n in (("loopgain", 4), ("noise", 2), ("slew", 2))}
+
+
+def _plots(data: dict) -> list[tuple[str, str]]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    loop, noise, slew, vals = data["loopgain"], data["noise"], data["slew"], data["offsets"]
     DOCS.mkdir(exist_ok=True)
 
     fig, (a1, a2) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
@@ -123,16 +127,12 @@ def bandgap_sweeps(bg: dict) -> dict[str, tuple[int, Path]]:
     return out
 
 
-def _bandgap_plot(bg: dict) -> list[tuple[str, str]]:
-    """VREF against temperature at every drift section at 3.3 V and its TC code, from the drift
-    benches' own output (two `dc temp` sweeps from 27 C: down to -40, up to 125, 1 C steps)."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def _bandgap_curves(bg: dict) -> tuple[np.ndarray, list[tuple[str, np.ndarray]]]:
+    """(temperatures, [(section and code, VREF)]) at every drift section at 3.3 V and its TC code, from
+    the drift benches' own output (two `dc temp` sweeps from 27 C: down to -40, up to 125, 1 C steps)."""
     from ..blocks.bandgap.bench import DRIFT_T0, DRIFT_TMAX, DRIFT_TMIN
     sweeps = bandgap_sweeps(bg)
     temps = np.concatenate([np.arange(DRIFT_T0, DRIFT_TMIN - 1, -1), np.arange(DRIFT_T0, DRIFT_TMAX + 1, 1)])
-    order = np.argsort(temps, kind="stable")
     curves = []
     for sec, (code, log) in sweeps.items():
         v = []
@@ -147,6 +147,14 @@ def _bandgap_plot(bg: dict) -> list[tuple[str, str]]:
             raise EstrimError(f"datasheet input {log} holds {len(v)} VREF points, {len(temps)} expected: "
                               f"run 'estrim spec bandgap' again")
         curves.append((f"{sec} tc{code}", np.array(v)))
+    return temps, curves
+
+
+def _bandgap_plot(temps: np.ndarray, curves: list) -> list[tuple[str, str]]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    order = np.argsort(temps, kind="stable")
     fig, ax = plt.subplots(figsize=(6.5, 4))
     for label, v in curves:
         ax.plot(temps[order], v[order] * 1e3, lw=1, label=label)
@@ -161,13 +169,18 @@ def _bandgap_plot(bg: dict) -> list[tuple[str, str]]:
                                       f"run states")]
 
 
-def _top_plots(top: dict) -> list[tuple[str, str]]:
+def _top_wave() -> np.ndarray:
+    """The nominal power-up at typical, as ngspice wrdata writes it: a (time, value) column pair per vector,
+    vdd, read_done, fuse0 to fuse7 and vref the first eleven."""
+    return _column_file(BUILD / "top" / "runs" / TYP / "nominal" / "wave0.txt", "estrim spec top", 22)
+
+
+def _top_plots(top: dict, wave: np.ndarray) -> list[tuple[str, str]]:
     """Offset before/after trim per corner, and the power-up read timing, from the top-level bench."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     hist = top["histogram_mV"]
-    wave = _column_file(BUILD / "top" / "runs" / TYP / "nominal" / "wave0.txt", "estrim spec top", 22)
     DOCS.mkdir(exist_ok=True)
     fig, axes = plt.subplots(1, len(hist), figsize=(4 * len(hist), 3.2), squeeze=False)
     for ax, (c, h) in zip(axes[0], hist.items()):
@@ -241,8 +254,11 @@ def inputs() -> dict[str, tuple[Path, str]]:
 
 def generate() -> Path:
     """docs/datasheet.md and its plots.  Every table, plot and run log it states is required: a missing
-    or unreadable one is one EstrimError line naming the file and the command that makes it."""
+    or unreadable one is one EstrimError line naming the file and the command that makes it.  Every
+    input is read before anything is written, so a failed run leaves docs/ as it was."""
     tables = {name: _table(path, cmd, FIELDS[name]) for name, (path, cmd) in inputs().items()}
+    opamp_data, wave = _opamp_data(tables["opamp"]), _top_wave()
+    temps, curves = _bandgap_curves(tables["bandgap"])
     op, post, va = tables["opamp"], tables["postlayout"], tables["veriloga"]
     p = netlist.params()
     others = {}
@@ -258,11 +274,11 @@ def generate() -> Path:
     revisions = "; ".join(f"{r['figure']}: {r['limit']} {r['unit']} ({r['reason']})" for r in op["rows"]
                           if not r.get("pending") and isinstance(r.get("limit"), (int, float))
                           and r["brief_limit"] != "none" and str(r["limit"]) not in r["brief_limit"])
-    text = render(HERE / "datasheet.md.j2", op=op, fmt=_fmt, plots=_plots(op), kit=pdk.KIT,
+    text = render(HERE / "datasheet.md.j2", op=op, fmt=_fmt, plots=_plots(opamp_data), kit=pdk.KIT,
                   generated=datetime.date.today().isoformat(), post=post, ibias_ua=p["ibias"] * 1e6,
                   cc_pf=p["passives"]["cc"]["value"] * 1e12, rz_k=p["passives"]["rz"]["value"] / 1e3,
-                  va=va, others=others, revisions=revisions, top_plots=_top_plots(others["top"]),
-                  bandgap_plots=_bandgap_plot(others["bandgap"]), open_rows=spec.open_rows())
+                  va=va, others=others, revisions=revisions, top_plots=_top_plots(others["top"], wave),
+                  bandgap_plots=_bandgap_plot(temps, curves), open_rows=spec.open_rows())
     DOCS.mkdir(exist_ok=True)
     out = DOCS / "datasheet.md"
     out.write_text(text)
