@@ -10,10 +10,10 @@ import pytest
 
 from estrim import BUILD, EstrimError
 from estrim.blocks.fuse.cdl import cdl_text, write_cdl
-from estrim.blocks.fuse.layout import AREA_ALLOC_UM2, FAULT_BIT, build_layout, groups
+from estrim.blocks.fuse.layout import AREA_ALLOC_UM2, FAULT_BIT, MATCHED, build_layout, groups, unmatched
 from estrim.blocks.fuse.netlist import params
 from estrim.layout.block import fingers, res_segments
-from estrim.layout.mos import DUMMY
+from estrim.layout.mos import DUMMY, UNIT_TEXT_PREFIX
 from estrim.layout.spice import parse
 from estrim.signoff.drc import run_drc_reuse
 from estrim.signoff.layout_check import check_layout
@@ -100,6 +100,51 @@ def test_ties_and_pairs(layout_check):
         for pair in (["m1", "m2"], ["m3", "m4"]):
             g = [g for g in r["groups"] if g["devices"] == [f"b{i}_{d}" for d in pair]]
             assert len(g) == 1 and g[0]["passed"] and g[0]["centroid_offset_um"] <= 0.005, (i, pair)
+
+
+def test_only_logic_groups_go_unjudged(layout_check):
+    # A centroid is judged for every group holding a device of MATCHED (the comparator pairs, the mirrors
+    # and cascodes of the fuse and reference legs); a group of logic alone (latch, POR, controller) has none.
+    names = {d.name for devs in groups()[1].values() for d in devs if d.kind}
+    assert {n for n in names if n.split("_", 1)[1] in MATCHED} == names - unmatched()
+    judged = [g for g in layout_check["groups"] if "centroid_judged" in g]
+    assert judged and all(g["centroid_judged"] == any(d not in unmatched() for d in g["devices"]) for g in judged)
+    for i in range(8):
+        g = next(g for g in judged if g["devices"] == [f"b{i}_mf", f"b{i}_mr"])
+        assert g["centroid_judged"] and g["passed"]
+
+
+def _moved(built, tmp_path, dev, steps, name):
+    from test_gates_layout import _labelled, _move, _read, _write
+    ly, top = _read(built[0]["gds"])
+    units = _labelled(ly, top, UNIT_TEXT_PREFIX, dev)
+    assert units, dev
+    _move(units[0], dx=5 * steps)
+    return check_layout(_write(ly, tmp_path / f"{name}.gds"), out=tmp_path / f"{name}.json")
+
+
+def test_comparator_pair_unit_one_grid_step_off_fails(built, tmp_path):
+    r = _moved(built, tmp_path, "b2_m1", 1, "m1")
+    assert not r["passed"] and [f for f in r["failures"] if f.startswith("group b2_m1/b2_m2")], r["failures"]
+    assert len(r["failures"]) == 1, r["failures"]
+
+
+def test_sense_mirror_past_its_pitch_limit_fails(built, tmp_path, layout_check):
+    # mf/mr (one unit each) sit 1540 nm from their centroid, limit 1545 nm: mf moved two grid steps
+    # away from mr is past the limit, one step toward it inside.
+    g = next(g for g in layout_check["groups"] if g["devices"] == ["b5_mf", "b5_mr"])
+    cx = g["centroids"]
+    away = 1 if cx["b5_mf"][0] > cx["b5_mr"][0] else -1
+    r = _moved(built, tmp_path, "b5_mf", 2 * away, "mf")
+    assert not r["passed"] and [f for f in r["failures"] if f.startswith("group b5_mf/b5_mr")], r["failures"]
+    r = _moved(built, tmp_path, "b5_mf", -away, "mf_in")
+    assert r["passed"], r["failures"]
+
+
+def test_logic_unit_moved_keeps_no_centroid_but_other_checks(built, tmp_path):
+    r = _moved(built, tmp_path, "b2_k1p", 1, "k1p")
+    g = next(g for g in r["groups"] if "b2_k1p" in g["devices"])
+    assert not g["centroid_judged"] and g["passed"] and r["passed"], r["failures"]
 
 
 def test_ref_open_fails_lvs(built, tmp_path):

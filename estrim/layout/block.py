@@ -94,6 +94,7 @@ class Block:
     nshelves: list = field(default_factory=list)  # rows side by side sharing one band of tracks
     pshelves: list = field(default_factory=list)
     width: float = 0.0
+    pairs: list = field(default_factory=list)     # (a, b) interleaved A B B A on one centroid
 
     @property
     def rows(self):
@@ -128,6 +129,7 @@ def plan_block(cv: Canvas, name: str, devices: list[Device], rails=("vss", "vdd"
         pair = len(devs) == 2 and devs[0][1] == devs[1][1] and devs[0][1] >= 2
         if pair:
             seq = abba(devs[0][0].name, devs[1][0].name, devs[0][1])
+            blk.pairs.append((devs[0][0].name, devs[1][0].name))
         else:
             seq = [d.name for d, k in devs for _ in range(k)]
         probe = Row(kind, wu, l, [DUMMY], conn, vss, gap=UNIT_GAP)

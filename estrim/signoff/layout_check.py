@@ -210,8 +210,10 @@ def _rings(ly, top):
 def check_layout(gds, expected_m: dict | None = None, out: Path | str | None = None,
                  unmatched: set | frozenset = frozenset()) -> dict:
     """Check the GDS; expected_m maps device -> unit count (default: the op-amp's params.json).
-    unmatched: devices that only share a row (switches carrying no matched current): left out of the
-    row's centroid (default for the bandgap: its TC selector and inverters); every other check holds."""
+    unmatched: devices that only share a row (switches and logic carrying no matched current): left out
+    of the row's centroid, and a group of such devices alone has no centroid judged (defaults: the
+    bandgap's TC selector and inverters, the fuse's devices other than its interleaved pairs); every
+    other check holds."""
     gds = Path(gds)
     ly = read_gds(gds)
     top = top_cell(ly, gds)
@@ -225,6 +227,9 @@ def check_layout(gds, expected_m: dict | None = None, out: Path | str | None = N
     if not unmatched and top.name == "estrim_bandgap":
         from ..blocks.bandgap.layout import SWITCHES
         unmatched = SWITCHES
+    if not unmatched and top.name == "estrim_fuse":
+        from ..blocks.fuse.layout import unmatched as fuse_unmatched
+        unmatched = fuse_unmatched()
     units = _units(ly, top)
     if not units:
         raise EstrimError(f"{gds}: no MOS units found")
@@ -249,7 +254,9 @@ def check_layout(gds, expected_m: dict | None = None, out: Path | str | None = N
         offs = {d: (Fraction(sum(u["x2"] for u in us), 2 * len(us)) - gx2, Fraction(sum(u["y2"] for u in us), 2 * len(us)) - gy2)
                 for d, us in by_dev.items() if d not in unmatched or len(mu) == len(gu)}
         spread = max(math.hypot(*o) for o in offs.values()) * ly.dbu
-        centroid_pass = all(centroid_ok(dx, dy, odd <= 1, pitch_dbu) for dx, dy in offs.values())
+        # A group of devices that only share rows (no matched device in it) has no centroid to hold.
+        judged = any(d not in unmatched for d in g)
+        centroid_pass = not judged or all(centroid_ok(dx, dy, odd <= 1, pitch_dbu) for dx, dy in offs.values())
         cells = {u["cell"] for u in gu}
         orients = {u["orient"] for u in gu}
         ends_ok = all(r[0]["dev"] == DUMMY and r[-1]["dev"] == DUMMY for r in grow)
@@ -257,7 +264,7 @@ def check_layout(gds, expected_m: dict | None = None, out: Path | str | None = N
         entry = {
             "devices": g, "unit_counts": counts, "centroids": {d: [round(c[0], 4), round(c[1], 4)] for d, c in cent.items()},
             "centroid_offset_um": round(spread, 6), "tolerance_um": round(tol, 4),
-            "exact_possible": odd <= 1, "one_cell_variant": len(cells) == 1, "one_orientation": len(orients) == 1,
+            "centroid_judged": judged, "exact_possible": odd <= 1, "one_cell_variant": len(cells) == 1, "one_orientation": len(orients) == 1,
             "dummies_at_both_ends": ends_ok, "counts_match_sizes": count_ok, "rows": len(grow),
         }
         entry["passed"] = (centroid_pass and len(cells) == 1 and len(orients) == 1 and ends_ok and count_ok)

@@ -64,6 +64,20 @@ def groups(p: dict | None = None) -> tuple[list[str], dict]:
     return subs[SUBCKT].pins, g
 
 
+# The devices whose matching sets a bit's read margin, by their name inside the bit: the comparator's
+# input and load pairs and the mirrors and cascodes that feed the fuse and reference legs.  Every other
+# MOS device (latch, tri-state, POR, controller logic, switches, delay and capacitor devices) only shares
+# a row with devices of its finger size.
+MATCHED = frozenset({"m1", "m2", "m3", "m4", "mb", "mf", "mr", "mfc", "mrc"})
+
+
+def unmatched(p: dict | None = None) -> set[str]:
+    """The layout's MOS devices outside MATCHED (names are '<instance>_<device>'): the layout check
+    leaves them out of their row's centroid and judges no centroid for a group made of them alone."""
+    _, g = groups(p)
+    return {d.name for devs in g.values() for d in devs if d.kind and d.name.split("_", 1)[-1] not in MATCHED}
+
+
 def _order(names) -> list[str]:
     first = [n for n in ORDER if n in names]
     return first + sorted(n for n in names if n not in first)
