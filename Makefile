@@ -84,6 +84,7 @@ lvs: layout
 layoutcheck: layout
 	$(ESTRIM) layoutcheck opamp
 	$(ESTRIM) layoutcheck bandgap
+	$(ESTRIM) layoutcheck fuse
 
 pex: layout
 	$(ESTRIM) pex opamp

@@ -118,7 +118,7 @@ def cmd_lvs(args):
 
 def cmd_layoutcheck(args):
     from .signoff.layout_check import check_layout
-    r = check_layout(_gds(_block(args.block, ('opamp', 'bandgap'))))
+    r = check_layout(_gds(_block(args.block, ('opamp', 'bandgap', 'fuse'))))
     for g in r["groups"]:
         print(f"  group {'/'.join(g['devices'])}: centroid offset {g['centroid_offset_um']:.3f} um, "
               f"{'pass' if g['passed'] else 'FAIL'}")

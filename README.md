@@ -90,7 +90,7 @@ same shape: `size.py` → `params.json`, the netlist template, `benches/`, `chec
 | `estrim pex <block>` | Magic R+C extraction of one block into `build/<block>/pex/` (that folder only is cleared), held against the block's CDL; a failed Magic step is an error naming it; bandgap and top (npn13G2) are refused: Magic's kit tech leaves the emitters unconnected |
 | `estrim spec trimdac\|bandgap\|fuse [--short]` | each block's table (`build/<block>/spec.json`) |
 | `make spec-top` / `estrim spec top [--short] [--postlayout]` | the subsystem: power-up → fuse read → trim → offset per Monte Carlo sample (kit mismatch libraries, one seed per sample), total current, area; `--postlayout` puts the op-amp's extracted netlist inside |
-| `estrim layout\|drc\|lvs trimdac\|bandgap\|fuse\|top`, `estrim layoutcheck bandgap` | every block's layout and the assembled `estrim_top` |
+| `estrim layout\|drc\|lvs trimdac\|bandgap\|fuse\|top`, `estrim layoutcheck bandgap\|fuse` | every block's layout and the assembled `estrim_top` |
 | `make faults` / `estrim faults` | planted faults, each must fail its named check |
 | `make views datasheet` | symbol, LEF, Verilog-A model, `docs/datasheet.md` |
 
