@@ -3,6 +3,8 @@ from __future__ import annotations
 
 import numpy as np
 
+from .. import EstrimError
+
 
 def wrapper_samples(instances: list[str], n_runs: int, seed: int) -> list[dict]:
     """n_runs dicts {<inst>vt: N(0,1), <inst>u0: N(0,1)} from a fixed seed (numpy PCG64)."""
@@ -10,6 +12,17 @@ def wrapper_samples(instances: list[str], n_runs: int, seed: int) -> list[dict]:
     keys = [f"{i}{s}" for i in instances for s in ("vt", "u0")]
     draws = rng.standard_normal((n_runs, len(keys)))
     return [dict(zip(keys, row)) for row in draws]
+
+
+def checked(values, asked: int, what: str) -> np.ndarray:
+    """values as an array when there are exactly `asked` of them and each is a number; else an
+    EstrimError naming what (block and corner), the samples got and the number asked."""
+    v = np.asarray(values, dtype=float).ravel()
+    finite = int(np.isfinite(v).sum())
+    if v.size != asked or finite != asked:
+        short = f", {v.size - finite} of them without a value" if finite != v.size else ""
+        raise EstrimError(f"{what}: got {v.size} Monte Carlo samples{short}, asked for {asked}")
+    return v
 
 
 def stats(values) -> dict:

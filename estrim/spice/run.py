@@ -17,6 +17,18 @@ Every run is bounded by counts, never by seconds (no wall-clock limit decides or
 An analysis that ngspice aborts on one of these counts raises, naming the job and the count, unless
 the job says its bench handles an aborted analysis itself (``aborts_handled``: the figures it did not
 reach stay missing and fail their rows).  Wall time is recorded (``Job.seconds``), never judged.
+
+A run that cannot be read raises, naming the job and the deck:
+- a ``@@ key`` line without a value (what ``echo "@@ key $&x"`` prints when ``meas`` failed and left no
+  ``x``) or with a value that is not a number: the key is kept as NaN and listed in ``Job.unreported``;
+  the run raises unless the job says its check reads a missing figure as "not measured"
+  (``missing_handled``, or ``aborts_handled``, whose figures stay missing by definition);
+- ngspice's exit code: ngspice-45 in batch mode exits 0 on a clean run and on a failed ``meas``, 1 when
+  an analysis was aborted or the netlist was refused, and a crash ends it on a signal (a negative code
+  here).  A non-zero exit raises unless it is 1 with an aborted analysis named in the output and the
+  job handles aborts;
+- a control script that did not run to its end (a crash, output cut short): the runner adds
+  ``echo "@@ end_of_control 1"`` as the script's last line and requires it.
 """
 from __future__ import annotations
 
@@ -43,26 +55,42 @@ class Job:
     # bench takes about 10,000 (the op-amp's slew transient, 0.5 ns steps over 4 us)
     max_points: int = 200_000
     aborts_handled: bool = False   # the bench reads an aborted analysis as missing figures (fuse, top)
+    # the check reads a figure the run did not report (a value-less `@@ key`, NaN here) as "not
+    # measured" and fails its row; otherwise such a run raises
+    missing_handled: bool = False
     stops: list = field(default_factory=list)   # the counts ngspice stopped an analysis on
     results: dict = field(default_factory=dict)
+    unreported: list = field(default_factory=list)   # keys echoed without a number (NaN in results)
+    exit_code: int | None = None
     seconds: float = 0.0
     reused: bool = False   # figures read from an earlier run of the identical deck (REUSE_ENV)
 
 
-def _parse(stdout: str) -> dict:
+# The line the runner adds as the control script's last: a run whose output lacks it did not finish
+END_KEY = "end_of_control"
+END_LINE = f'echo "@@ {END_KEY} 1"'
+
+
+def _parse(stdout: str) -> tuple[dict, list[str]]:
+    """({key: [values...]}, [keys echoed without a number]).  A `@@ key` line without a value or with
+    one that is not a number (or is NaN) is kept as NaN and its key listed, never dropped."""
     out: dict[str, list[float]] = {}
+    unreported: list[str] = []
     for line in stdout.splitlines():
         if not line.startswith("@@"):
             continue
         parts = line.split()
-        if len(parts) < 3:
+        if len(parts) < 2:
+            unreported.append(line.strip())
             continue
         try:
-            val = float(parts[2])
+            val = float(parts[2]) if len(parts) == 3 else math.nan
         except ValueError:
             val = math.nan
+        if math.isnan(val) and parts[1] not in unreported:
+            unreported.append(parts[1])
         out.setdefault(parts[1], []).append(val)
-    return out
+    return out, unreported
 
 
 # Opt-in (ESTRIM_REUSE_RUNS=1): a job whose run folder already holds the identical deck and the log
@@ -83,11 +111,14 @@ _ABORTS = (
 
 def bounded(deck: str, max_points: int) -> str:
     """The deck with `stop after max_points` at the start of its control script and after every
-    `reset` (reset clears breakpoints).  A deck with no control script is refused: every estrim deck
-    reports through one, and without it no count can be set."""
+    `reset` (reset clears breakpoints), and END_LINE as the script's last line (the run is read only
+    if it printed it).  A deck with no control script is refused: every estrim deck reports through
+    one, and without it no count can be set."""
     lines = deck.splitlines()
-    if not any(l.strip().lower() == ".control" for l in lines):
-        raise EstrimError("deck has no .control section: estrim decks report through their control script")
+    words = [l.strip().lower() for l in lines]
+    if words.count(".control") != 1 or words.count(".endc") != 1 or words.index(".endc") < words.index(".control"):
+        what = "no .control section" if ".control" not in words else "not one .control ... .endc section"
+        raise EstrimError(f"deck has {what}: estrim decks report through one control script")
     out, in_ctl = [], False
     cap = f"stop after {int(max_points)}"
     for l in lines:
@@ -99,6 +130,7 @@ def bounded(deck: str, max_points: int) -> str:
             out.append(cap)
         elif w == ".endc":
             in_ctl = False
+            out.insert(len(out) - 1, END_LINE)
         elif in_ctl and w == "reset":
             out.append(l[:len(l) - len(l.lstrip())] + cap)
     return "\n".join(out) + "\n"
@@ -115,16 +147,58 @@ def stops(job: "Job", output: str) -> list[str]:
     return found
 
 
+LOG_STDERR = "\n--- stderr ---\n"
+LOG_EXIT = "\n--- exit code "
+_EXIT = re.compile(r"\n--- exit code (-?\d+) ---\n?$")
+
+
 def _reused(job: Job, text: str) -> bool:
+    """Only a log that records its exit code is reused; its output is judged as a fresh run's is."""
     deck_path, log = job.run_dir / "deck.cir", job.run_dir / "ngspice.log"
     if os.environ.get(REUSE_ENV) != "1" or not (deck_path.is_file() and log.is_file()):
         return False
     if deck_path.read_text() != text:
         return False
-    job.results = _parse(log.read_text().split("\n--- stderr ---\n", 1)[0])
+    body = log.read_text()
+    code = _EXIT.search(body)
+    if code is None:
+        return False
+    stdout, _, stderr = body[:code.start()].partition(LOG_STDERR)
+    _judge(job, stdout, stderr, int(code.group(1)), deck_path)
     job.seconds = 0.0
-    job.reused = bool(job.results)
-    return job.reused
+    job.reused = True
+    return True
+
+
+def _judge(job: Job, stdout: str, stderr: str, code: int, deck_path: Path) -> None:
+    """Read the run's figures into the job, or raise naming what makes the run unreadable."""
+    job.exit_code = code
+    job.results, job.unreported = _parse(stdout)
+    job.stops = stops(job, stdout + stderr)
+    log = deck_path.parent / "ngspice.log"
+    if code < 0:
+        raise EstrimError(f"ngspice ended on signal {-code} running {job.name} (a crash): see {log}")
+    hard = [s for s in job.stops if s.startswith("point count") or not job.aborts_handled]
+    if hard:
+        raise EstrimError(f"ngspice stopped {job.name} on a count: {'; '.join(hard)} ({deck_path})")
+    aborted = any(not s.startswith("point count") for s in job.stops)
+    if code != 0 and not (code == 1 and aborted and job.aborts_handled):
+        tail = " | ".join(l for l in (stdout + stderr).splitlines() if "rror" in l)[-400:]
+        raise EstrimError(f"ngspice exited with code {code} running {job.name} ({deck_path}): "
+                          f"{tail or 'no error line'}; see {log}")
+    if job.results.pop(END_KEY, None) is None:
+        if END_KEY in job.unreported:
+            job.unreported.remove(END_KEY)
+        if not job.results and not job.unreported:
+            tail = " | ".join(l for l in (stdout + stderr).splitlines() if "rror" in l)[-400:]
+            raise EstrimError(f"ngspice reported nothing for {job.name} ({deck_path}): {tail or 'see ' + str(log)}")
+        raise EstrimError(f"ngspice output of {job.name} ends before its control script did (a crash or "
+                          f"output cut short: no '@@ {END_KEY}' line): see {log}")
+    if job.unreported and not (job.missing_handled or job.aborts_handled):
+        raise EstrimError(f"{job.name}: no value for {', '.join(job.unreported)} (a meas that failed, or a "
+                          f"vector the script did not make) in {deck_path}; see {log}")
+    if not job.results:
+        raise EstrimError(f"ngspice reported nothing for {job.name} ({deck_path}): see {log}")
 
 
 def run(job: Job) -> Job:
@@ -141,15 +215,9 @@ def run(job: Job) -> Job:
     proc = subprocess.run([exe, "-b", deck_path.name], cwd=job.run_dir, env=pdk.sim_env(),
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
     job.seconds = time.time() - t0          # recorded and printed, never judged
-    (job.run_dir / "ngspice.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
-    job.results = _parse(proc.stdout)
-    job.stops = stops(job, proc.stdout + proc.stderr)
-    hard = [s for s in job.stops if s.startswith("point count") or not job.aborts_handled]
-    if hard:
-        raise EstrimError(f"ngspice stopped {job.name} on a count: {'; '.join(hard)} ({deck_path})")
-    if not job.results:
-        tail = " | ".join(l for l in (proc.stdout + proc.stderr).splitlines() if "rror" in l)[-400:]
-        raise EstrimError(f"ngspice reported nothing for {job.name} ({deck_path}): {tail or 'see ngspice.log'}")
+    (job.run_dir / "ngspice.log").write_text(proc.stdout + LOG_STDERR + proc.stderr
+                                             + f"{LOG_EXIT}{proc.returncode} ---\n")
+    _judge(job, proc.stdout, proc.stderr, proc.returncode, deck_path)
     return job
 
 

@@ -9,6 +9,7 @@ from collections import defaultdict
 import numpy as np
 
 from ... import EstrimError
+from ...spice import montecarlo as mc_mod
 from ...spice.run import run_many
 from .. import spec
 from . import bench, netlist
@@ -78,8 +79,9 @@ def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=b
     offsets = {}
     for key, (nom, mcr) in mcj.items():
         v0 = _first(nom.results, "vf")
-        v = np.array(mcr.results.get("vf", []), dtype=float)
-        if not v.size or np.isnan(v).any() or math.isnan(v0):
+        # exactly the samples asked, each a flip point: a lost or extra sample is an error
+        v = mc_mod.checked(mcr.results.get("vf", []), mc_runs, f"fuse {key} offset Monte Carlo")
+        if math.isnan(v0):
             offsets[key] = {"mean_mV": math.nan, "sigma_mV": math.nan, "n": int(v.size)}
         else:
             off = (v - v0) * 1e3

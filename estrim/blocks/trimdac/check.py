@@ -33,9 +33,18 @@ def linearity(v: np.ndarray) -> dict:
 
 
 def _sweep(job, n):
+    """([offsets (mV) at every code, one array per sample], the largest DAC current (uA) of sample 0).
+    Each of the n samples asked must report one value at every code, else EstrimError."""
     codes = [c for c, _ in bench.CODES]
-    return [np.array([job.results[f"s{s}_c{c}"][0] for c in codes]) * 1e3 for s in range(n)], \
-        max(job.results[f"s0_i{c}"][0] for c in codes) * 1e6
+
+    def one(key):
+        v = job.results.get(key, [])
+        if len(v) != 1:
+            raise EstrimError(f"{job.name}: {len(v)} values for {key}, expected 1 ({n} sample(s) asked; "
+                              f"{job.run_dir})")
+        return v[0]
+    return [np.array([one(f"s{s}_c{c}") for c in codes]) * 1e3 for s in range(n)], \
+        max(one(f"s0_i{c}") for c in codes) * 1e6
 
 
 def soa(job, p=None) -> tuple[float, str]:
@@ -116,19 +125,24 @@ def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped
             m["ugb"][label] = r["ugb"] / 1e6
             m["phase_margin"][label] = r["phase_margin"]
         else:
-            m["noise"][label] = opamp_check._noise_at(j.run_dir / "noise.txt") * 1e9
+            try:
+                m["noise"][label] = opamp_check._noise_at(j.run_dir / "noise.txt") * 1e9
+            except EstrimError as e:
+                raise EstrimError(f"{j.name}: {e}") from None
 
-    # Phase 2: trim every run at the trim corner, then measure it everywhere
-    before = {TRIM_CORNER: np.array(untr[0].results["offset0"]) * 1e3}
-    trims = [trim.trim(float(v), transfer, sign_swapped=sign_swapped) for v in before[TRIM_CORNER]]
-    tr = [bench.mc_job(c, [(s, [zero, t["bits"]]) for s, t in zip(samples, trims)], "mc_trimmed", MC_SEED, **kw)
+    # Phase 2: trim every run at the trim corner, then measure it everywhere.  Each job must give one
+    # offset per sample asked (a lost sample would pair the next sample's draws with this one's trim);
+    # sample i's trim goes with sample i's draws
+    before = {TRIM_CORNER: mc.checked(untr[0].results.get("offset0", []), mc_runs, untr[0].name) * 1e3}
+    trims = [trim.trim(float(before[TRIM_CORNER][i]), transfer, sign_swapped=sign_swapped) for i in range(mc_runs)]
+    tr = [bench.mc_job(c, [(samples[i], [zero, trims[i]["bits"]]) for i in range(mc_runs)], "mc_trimmed", MC_SEED, **kw)
           for c in mc_corners]
     run_many(tr, label="trimdac", quiet=quiet)
     after = {}
     for j in tr:
         cname = j.name.split()[1]
-        before[cname] = np.array(j.results["offset0"]) * 1e3
-        after[cname] = np.array(j.results["offset1"]) * 1e3
+        before[cname] = mc.checked(j.results.get("offset0", []), mc_runs, f"{j.name} (code 0)") * 1e3
+        after[cname] = mc.checked(j.results.get("offset1", []), mc_runs, f"{j.name} (trimmed code)") * 1e3
     wall = time.time() - t0
 
     for c in mc_corners:
