@@ -18,6 +18,15 @@ let sr_r = 0.6/(tr2-tr1)/1e6
 let sr_f = 0.6/(tf2-tf1)/1e6
 echo "@@ slew_rise $&sr_r"
 echo "@@ slew_fall $&sr_f"
+* the output must reach each level of the step (within {{ '%g' % (slew_reach * 1e3) }} mV) after its edge (0.2 us up,
+* 2.001 us down) and before the next: on an output that clips short of a level the meas finds no
+* crossing, the echo has no value and the slew and settling rows read "not measured"
+let vtop = hi - {{ slew_reach }}
+let vbot = lo + {{ slew_reach }}
+meas tran treach_hi when v(out)=vtop rise=1 td=0.2u
+meas tran treach_lo when v(out)=vbot fall=1 td=2u
+echo "@@ reach_hi $&treach_hi"
+echo "@@ reach_lo $&treach_lo"
 wrdata slew.txt v(out)
 .endc
 .end
