@@ -35,12 +35,50 @@ FORM: dict = {"partial": None}
 VERDICTS: list[dict] = []
 
 
+# Every [[row]] of a specification states these; sense is "min" or "max", limit a number, brief a
+# number or a text (a limit the brief states in words)
+ROW_FIELDS = ("key", "figure", "unit", "sense", "brief", "limit", "reason")
+
+
+def _number(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def _toml(path: Path) -> dict:
+    """A TOML file's tables, or one EstrimError line naming the file and where it does not parse."""
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+        raise EstrimError(f"{path}: not valid TOML ({e}): fix the file") from None
+
+
 def load(block: str) -> dict:
+    """specs/<block>.toml: {'meta': its top-level fields, 'rows': its [[row]] tables}, each row with
+    every ROW_FIELDS field; anything else is one EstrimError line naming the file and what to fix."""
     path = SPECS / f"{block}.toml"
     if not path.is_file():
         raise EstrimError(f"no specification for block '{block}': expected {path}")
-    data = tomllib.loads(path.read_text())
-    return {"meta": {k: v for k, v in data.items() if k != "row"}, "rows": data["row"]}
+    data = _toml(path)
+    rows = data.get("row")
+    if not isinstance(rows, list) or not rows or not all(isinstance(r, dict) for r in rows):
+        raise EstrimError(f"{path}: no [[row]] tables: a specification lists each figure as a [[row]] "
+                          f"with {', '.join(ROW_FIELDS)}")
+    seen = set()
+    for i, r in enumerate(rows):
+        name = f"{path}: row {i + 1} ({r.get('key', 'no key')})"
+        missing = [f for f in ROW_FIELDS if f not in r or r[f] in ("", None)]
+        if missing:
+            raise EstrimError(f"{name} lacks {', '.join(missing)}")
+        if not isinstance(r["key"], str) or r["key"] in seen:
+            raise EstrimError(f"{name}: the key must be a text that no other row of the file has")
+        seen.add(r["key"])
+        if r["sense"] not in ("min", "max"):
+            raise EstrimError(f"{name}: sense must be \"min\" or \"max\", not {r['sense']!r}")
+        if not _number(r["limit"]):
+            raise EstrimError(f"{name}: limit must be a number, not {r['limit']!r}")
+        if not (_number(r["brief"]) or isinstance(r["brief"], str)):
+            raise EstrimError(f"{name}: brief must be a number or a text, not {r['brief']!r}")
+    return {"meta": {k: v for k, v in data.items() if k != "row"}, "rows": rows}
 
 
 def open_rows(path: Path | None = None) -> list[dict]:
@@ -48,15 +86,20 @@ def open_rows(path: Path | None = None) -> list[dict]:
     path = path or OPEN
     if not path.is_file():
         raise EstrimError(f"no list of open figures: expected {path} (an empty file if every figure is met)")
-    try:
-        rows = tomllib.loads(path.read_text()).get("open", [])
-    except tomllib.TOMLDecodeError as e:
-        raise EstrimError(f"{path}: {e}") from None
+    rows = _toml(path).get("open", [])
+    if not isinstance(rows, list) or not all(isinstance(r, dict) for r in rows):
+        raise EstrimError(f"{path}: 'open' must be [[open]] tables, each with {', '.join(OPEN_FIELDS)}")
     for i, r in enumerate(rows):
         missing = [f for f in OPEN_FIELDS if f not in r or r[f] in ("", None)]
         if missing:
             raise EstrimError(f"{path}: open row {i + 1} ({r.get('block')}/{r.get('key')}) lacks {', '.join(missing)}")
-        keys = {x["key"] for x in load(r["block"])["rows"]}
+        bad = [f for f in ("value", "limit") if not _number(r[f])]
+        if bad:
+            raise EstrimError(f"{path}: open row {i + 1} ({r['block']}/{r['key']}): {' and '.join(bad)} must be numbers")
+        try:
+            keys = {x["key"] for x in load(r["block"])["rows"]}
+        except EstrimError as e:
+            raise EstrimError(f"{path}: open row {i + 1} names block '{r['block']}': {e}") from None
         if r["key"] not in keys:
             raise EstrimError(f"{path}: open row {i + 1}: specs/{r['block']}.toml has no row '{r['key']}'")
     return rows
@@ -75,7 +118,8 @@ def _brief_text(row) -> str:
 
 def judge(row: dict, values: dict[str, float]) -> dict:
     """values: {corner: measured}.  Picks the worst corner and decides PASS/FAIL.  No value at all, or
-    a NaN/None at any corner, fails: a figure not measured never passes."""
+    a NaN/None at any corner, fails: a figure not measured never passes (not_measured_at names the
+    corners without a value)."""
     values = values or {}
     finite = {c: v for c, v in values.items() if v is not None and not math.isnan(v)}
     lim = row["limit"]
@@ -86,14 +130,14 @@ def judge(row: dict, values: dict[str, float]) -> dict:
         return out
     if len(finite) < len(values):
         bad = [c for c in values if c not in finite]
-        out.update(corner=bad[0], value=None, margin=None, ok=False)
+        out.update(corner=bad[0], value=None, margin=None, ok=False, not_measured_at=bad)
         return out
     pick = min if row["sense"] == "min" else max
     corner = pick(finite, key=finite.get)
     v = finite[corner]
     margin = v - lim if row["sense"] == "min" else lim - v
     vals = list(finite.values())
-    out.update(corner=corner, value=v, margin=margin, ok=margin >= 0,
+    out.update(corner=corner, value=v, margin=margin, ok=bool(margin >= 0),
                min=min(vals), typ=finite.get("tt_27C_3v3", vals[0]), max=max(vals))
     return out
 
@@ -123,8 +167,9 @@ def check(block: str, measured: dict[str, dict[str, float]], extra: dict | None 
         if r.get("info"):
             # informational: reported against the limit, never part of the table's verdict
             row["info"] = True
-        elif not row["ok"] and r["key"] in listed and not row.get("not_measured"):
-            # a listed row still has to be measured: only a measured failure is carried by the list
+        elif not row["ok"] and r["key"] in listed and not row.get("not_measured") and not row.get("not_measured_at"):
+            # a listed row still has to be measured (at every corner): only a measured failure is
+            # carried by the list
             row["open"] = True
         rows.append(row)
     judged = [r for r in rows if not r.get("pending") and not r.get("info")]
@@ -135,6 +180,7 @@ def check(block: str, measured: dict[str, dict[str, float]], extra: dict | None 
                "open": [r["key"] for r in judged if r.get("open")],
                "unlisted": [r["key"] for r in judged if not r["ok"] and not r.get("open")],
                "not_measured": not_measured, "partial": partial,
+               "not_measured_at": {r["key"]: r["not_measured_at"] for r in judged if r.get("not_measured_at")},
                "measured_ok": all(r["ok"] for r in judged if not r.get("not_measured"))}
     VERDICTS.append(verdict)
     title = title or f"{block} specification"
@@ -156,11 +202,13 @@ def verdict_line(v: dict) -> str:
     if v["ok"]:
         return f"{v['block']}: PASS, every row measured and within its limit"
     parts = []
-    failing = [k for k in v["unlisted"] if k not in v["not_measured"]]
+    at = v.get("not_measured_at", {})
+    failing = [k for k in v["unlisted"] if k not in v["not_measured"] and k not in at]
     if failing:
         parts.append(f"failing: {', '.join(failing)}")
-    if v["not_measured"]:
-        parts.append(f"not measured: {', '.join(v['not_measured'])}")
+    missing = list(v["not_measured"]) + [f"{k} at {', '.join(c)}" for k, c in at.items()]
+    if missing:
+        parts.append(f"not measured: {', '.join(missing)}")
     if v["open"]:
         parts.append(f"failing and listed in specs/open.toml: {', '.join(v['open'])}")
     return f"{v['block']}: FAIL ({'; '.join(parts)})"
@@ -199,7 +247,10 @@ def print_table(rows: list[dict], title: str):
         elif r.get("open"):
             res = "FAIL (open)"
         corner = "" if r.get("not_measured") else str(r["corner"])
-        print(f"{r['figure'][:44]:44s} {r['brief_limit']:>8s} {r['limit']:>8g} {r['unit']:8s} {corner[:22]:22s} {v:>12s} {m:>9s} {res}")
+        where = f"{corner[:22]:22s} {v:>12s}"
+        if r.get("not_measured_at"):
+            where = f"{NOT_MEASURED + ' at ' + ', '.join(r['not_measured_at']):35s}"
+        print(f"{r['figure'][:44]:44s} {r['brief_limit']:>8s} {r['limit']:>8g} {r['unit']:8s} {where} {m:>9s} {res}")
 
 
 # --- the list of figures not yet met, held true --------------------------------------------------
@@ -220,6 +271,35 @@ def print_open(rows: list[dict]):
         print(textwrap.fill(r["why"], 110, initial_indent="      why: ", subsequent_indent="           "))
 
 
+def read_table(path: Path, block: str, name: str) -> dict:
+    """A sign-off table that `check` wrote, or one EstrimError line naming the file and how to rewrite it."""
+    again = f"run `estrim spec {block}{' --postlayout' if 'postlayout' in name else ''} --short` to write it again"
+    try:
+        t = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise EstrimError(f"{path}: not a JSON table ({e.msg} at line {e.lineno}): {again}") from None
+    except UnicodeDecodeError:
+        raise EstrimError(f"{path}: not a text file: {again}") from None
+    rows = t.get("rows") if isinstance(t, dict) else None
+    if not isinstance(rows, list) or not rows or not all(isinstance(r, dict) for r in rows):
+        raise EstrimError(f"{path}: no rows (not a table `estrim spec` wrote): {again}")
+    for i, r in enumerate(rows):
+        v = r.get("value")
+        bad = [] if isinstance(r.get("key"), str) else ["key"]
+        if not r.get("pending"):
+            bad += [f for f, typ in (("unit", str), ("pass", bool)) if not isinstance(r.get(f), typ)]
+            if not _number(r.get("limit")):
+                bad.append("limit")
+            # a value is None (not measured) or a number; inf is a measured "never settled"
+            if not (v is None or (isinstance(v, (int, float)) and not isinstance(v, bool) and not math.isnan(v))):
+                bad.append("value")
+            if "corner" not in r:
+                bad.append("corner")
+        if bad:
+            raise EstrimError(f"{path}: row {i + 1} ({r.get('key', 'no key')}) has no valid {', '.join(bad)}: {again}")
+    return t
+
+
 def signoff_tables(build: Path | None = None, required: dict | None = None) -> tuple[dict, list[str]]:
     """{(block, table name): its JSON} of every sign-off table in build/, and a problem line for each
     required one that is missing or partial."""
@@ -236,7 +316,7 @@ def signoff_tables(build: Path | None = None, required: dict | None = None) -> t
                     problems.append(f"{block}: no sign-off table {path.relative_to(build.parent)} "
                                     f"(run `estrim spec {block}{' --postlayout' if 'postlayout' in name else ''} --short`)")
                 continue
-            t = json.loads(path.read_text())
+            t = read_table(path, block, name)
             if t.get("partial"):
                 problems.append(f"{block}: {name} is a partial run ({t['partial']}): not a sign-off table")
             tables[(block, name)] = t
@@ -256,6 +336,8 @@ def open_check(build: Path | None = None, required: dict | None = None, listed: 
                 continue
             if r.get("not_measured"):
                 problems.append(f"{block}/{r['key']} ({name}): not measured")
+            elif r.get("not_measured_at"):
+                problems.append(f"{block}/{r['key']} ({name}): not measured at {', '.join(map(str, r['not_measured_at']))}")
             elif (block, r["key"]) not in keys:
                 v = "n/a" if r["value"] is None else f"{r['value']:.4g}"
                 problems.append(f"{block}/{r['key']} ({name}): fails ({v} {r['unit']} at {r['corner']}, limit "
