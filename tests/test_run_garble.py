@@ -85,12 +85,18 @@ def test_parse_keeps_every_value_less_line():
     assert all(math.isnan(got[k][0]) for k in ("b", "c", "d"))
 
 
-def test_bounded_adds_the_end_line_and_refuses_two_control_scripts():
+def test_bounded_adds_the_end_line_once_at_the_script_end():
     deck = run_mod.bounded(TWO, 100)
     lines = deck.splitlines()
     assert lines[lines.index(".endc") - 1] == run_mod.END_LINE
-    with pytest.raises(EstrimError, match="not one .control"):
-        run_mod.bounded(TWO.replace(".end\n", ".control\nop\n.endc\n.end\n"), 100)
+    # two sections (a pre_osdi preamble, then the script): the line goes before the last .endc only
+    two = run_mod.bounded(".control\npre_osdi x.osdi\n.endc\n" + TWO, 100).splitlines()
+    ends = [i for i, l in enumerate(two) if l == ".endc"]
+    assert two.count(run_mod.END_LINE) == 1 and two[ends[-1] - 1] == run_mod.END_LINE
+    with pytest.raises(EstrimError, match="do not pair"):
+        run_mod.bounded(TWO.replace(".endc\n", ""), 100)
+    with pytest.raises(EstrimError, match="do not pair"):
+        run_mod.bounded(TWO.replace(".endc\n", ".endc\n.endc\n"), 100)
 
 
 def _stand_in(folder: Path, body: str, monkeypatch) -> Path:

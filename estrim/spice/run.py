@@ -111,17 +111,25 @@ _ABORTS = (
 
 def bounded(deck: str, max_points: int) -> str:
     """The deck with `stop after max_points` at the start of its control script and after every
-    `reset` (reset clears breakpoints), and END_LINE as the script's last line (the run is read only
-    if it printed it).  A deck with no control script is refused: every estrim deck reports through
-    one, and without it no count can be set."""
+    `reset` (reset clears breakpoints), and END_LINE as the script's last line, before the last
+    `.endc` (ngspice runs the sections in file order; the run is read only if it printed the line).
+    A deck with no control script is refused: every estrim deck reports through one, and without it
+    no count can be set; so is one whose .control and .endc lines do not pair."""
     lines = deck.splitlines()
     words = [l.strip().lower() for l in lines]
-    if words.count(".control") != 1 or words.count(".endc") != 1 or words.index(".endc") < words.index(".control"):
-        what = "no .control section" if ".control" not in words else "not one .control ... .endc section"
-        raise EstrimError(f"deck has {what}: estrim decks report through one control script")
+    if ".control" not in words:
+        raise EstrimError("deck has no .control section: estrim decks report through their control script")
+    depth = 0
+    for w in words:
+        depth += (w == ".control") - (w == ".endc")
+        if depth not in (0, 1):
+            break
+    if depth != 0:
+        raise EstrimError("deck's .control and .endc lines do not pair: each .control section ends with .endc")
+    last_endc = len(words) - 1 - words[::-1].index(".endc")
     out, in_ctl = [], False
     cap = f"stop after {int(max_points)}"
-    for l in lines:
+    for i, l in enumerate(lines):
         out.append(l)
         w = l.strip().lower()
         if w == ".control":
@@ -130,7 +138,8 @@ def bounded(deck: str, max_points: int) -> str:
             out.append(cap)
         elif w == ".endc":
             in_ctl = False
-            out.insert(len(out) - 1, END_LINE)
+            if i == last_endc:
+                out.insert(len(out) - 1, END_LINE)
         elif in_ctl and w == "reset":
             out.append(l[:len(l) - len(l.lstrip())] + cap)
     return "\n".join(out) + "\n"
