@@ -60,13 +60,14 @@ def test_vce_fault_fails_the_rating_row():
 
 def _opamp_startup_on_bias(corner: str, tag: str) -> float:
     """The op-amp's start-up bench (10 us supply ramp) with its bias from the generator: time until its
-    output stays within 10 mV of vdd/2, as the op-amp table's start-up row measures it (limit 20 us)."""
+    output stays within 10 mV of the buffer's operating point (the noise bench's op of the same buffer
+    on the same bias), as the op-amp table's start-up row measures it (limit 20 us)."""
     from estrim.blocks.opamp import check as ocheck
-    from estrim.spice.run import run as run_job
+    from estrim.spice.run import run_many
     c = pdk.parse_corner(corner)
-    j = check.bias_job()("startup", c, tag=tag)
-    run_job(j)
-    return ocheck._last_outside(j.run_dir / "startup.txt", c.vdd / 2, 10e-3, 0, 40e-6) * 1e6
+    su, nz = (check.bias_job()(b, c, tag=tag) for b in ("startup", "noise"))
+    run_many([su, nz], quiet=True)
+    return ocheck.startup_time(su.run_dir / "startup.txt", nz.results["vout_op"][0]) * 1e6
 
 
 def test_startup_injector_into_ng_is_what_makes_the_opamp_start_in_time(monkeypatch):

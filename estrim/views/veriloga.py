@@ -115,6 +115,11 @@ def simulate_model(osdi: Path, tag: str = "va") -> dict:
             for b in ("loopgain", "slew", "closedloop")]
     run_many(jobs, label="veriloga", quiet=True)
     r = {k: v[0] for j in jobs for k, v in j.results.items()}
+    want = ("dc_gain", "ugb", "phase_margin", "slew_rise", "slew_fall", "swing_lo", "swing_hi")
+    lost = [k for k in want if not isinstance(r.get(k), float) or r[k] != r[k]]
+    if lost:
+        raise EstrimError(f"the Verilog-A model's benches at {TYP} measured no {', '.join(lost)} "
+                          f"(see the ngspice.log under {jobs[0].run_dir.parent})")
     return {"dc_gain": r["dc_gain"], "ugb": r["ugb"] / 1e6, "phase_margin": r["phase_margin"],
             "slew": min(r["slew_rise"], r["slew_fall"]), "swing_lo": r["swing_lo"], "swing_hi": r["swing_hi"]}
 
