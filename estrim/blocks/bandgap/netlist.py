@@ -9,11 +9,12 @@ from __future__ import annotations
 import copy
 from pathlib import Path
 
+from ...signoff.cdl import declared_pins
 from ...spice.netlist import render, mos_wrappers
 from .size import load_params
 
 HERE = Path(__file__).resolve().parent
-PINS = ("vdd", "vss", "vref", "ibias", "tc0", "tc1")
+PINS = declared_pins("bandgap")    # specs/bandgap.toml, the one declaration of the order
 TC_CODES = 4
 # the R1 tap (0 = b, 1 = t1, 2 = t2, 3 = t3; R1eff falls with the index) each code senses: code 0,
 # all fuses intact, is the tap nearest a zero slope at typical

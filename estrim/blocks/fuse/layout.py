@@ -29,6 +29,7 @@ from ...layout.block import NWELL_ENC, RING_MARGIN, ROW_MAX_W, block_height, dra
 from ...layout.kit import Canvas, PIN_DT, PIN_TEXT_DT, snap
 from ...layout.rings import ring_width
 from ...layout.spice import flatten, parse
+from ...signoff.cdl import declared_pins
 from .netlist import subckt
 
 TOP = "estrim_fuse"
@@ -61,7 +62,12 @@ def groups(p: dict | None = None) -> tuple[list[str], dict]:
     g = flatten(subs, SUBCKT)
     if g.pop(""):
         raise EstrimError(f"{SUBCKT} holds devices at the top level; the floorplan expects only instances")
-    return subs[SUBCKT].pins, g
+    # The pin list and its order are declared once (specs/fuse.toml); the rendered circuit must agree.
+    pins = list(declared_pins("fuse"))
+    if list(subs[SUBCKT].pins) != pins:
+        raise EstrimError(f"{SUBCKT} pins {' '.join(subs[SUBCKT].pins)} differ from the order declared in "
+                          f"specs/fuse.toml: {' '.join(pins)}")
+    return pins, g
 
 
 def _order(names) -> list[str]:

@@ -8,14 +8,21 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from ... import EstrimError
 from ...signoff.cdl import dummy_lines, mos_lines, u as _u, write
+from ...spice.netlist import subckt_pins
 from .layout import PINS, TOP, plan
-from .netlist import CONN, params as load
+from .netlist import CONN, params as load, subckt
 
 
 def cdl_text(p: dict | None = None) -> str:
     p = p or load()
     devs = p["devices"]
+    # The pin order is declared once (specs/opamp.toml): the simulation subcircuit must agree with it.
+    sim = subckt_pins(subckt(p), TOP)
+    if sim != list(PINS):
+        raise EstrimError(f"{TOP} simulation pins {' '.join(sim)} differ from the order declared in "
+                          f"specs/opamp.toml: {' '.join(PINS)}")
     lines = [f"* {TOP}: written by estrim.blocks.opamp.cdl from params.json and the CONN table",
              f".SUBCKT {TOP} {' '.join(PINS)}"]
     lines += mos_lines(devs, CONN)

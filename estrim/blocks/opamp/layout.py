@@ -15,10 +15,11 @@ from ...layout.kit import snap
 from ...layout.mos import (DUMMY, Row, abba, draw_row, measure_rows, open_block, row_extent, stack_rows,
                            symmetric_row)
 from ...layout.rings import draw_ring, ring_width
+from ...signoff.cdl import declared_pins
 from .netlist import CONN, params as load
 
 TOP = "estrim_opamp"
-PINS = ("inp", "inn", "out", "vdd", "vss", "ibias")
+PINS = declared_pins("opamp")      # specs/opamp.toml, the one declaration of the order
 INTERNAL = ("n1", "n2", "tail", "nz")
 # Spine order, left to right: the differential nets sit side by side so their tracks have equal length.
 SPINE_ORDER = ("vss", "ibias", "tail", "inn", "inp", "n1", "n2", "out", "nz", "vdd")

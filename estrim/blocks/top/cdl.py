@@ -14,15 +14,20 @@ import re
 from pathlib import Path
 
 from ... import EstrimError
-from ...signoff.cdl import write
+from ...signoff.cdl import declared_pins, write
 from ...spice.netlist import subckt_pins as _pins
 from ..opamp import netlist as op_netlist
 from .layout import TOP, connections
 
 
 def _opamp_trim(text: str, cell: str) -> str:
-    """The op-amp CDL with the trimmed subcircuit's pin list (n1 n2 added)."""
-    want = _pins(op_netlist.subckt(trim_pins=True), "estrim_opamp_trim")
+    """The op-amp CDL with the trimmed variant's pin list: the declared pins, then its trim_pins
+    (specs/opamp.toml), which the trimmed simulation subcircuit must list in the same order."""
+    want = list(declared_pins("opamp", trim=True))
+    sim = _pins(op_netlist.subckt(trim_pins=True), "estrim_opamp_trim")
+    if sim != want:
+        raise EstrimError(f"estrim_opamp_trim pins {' '.join(sim)} differ from the order declared in "
+                          f"specs/opamp.toml: {' '.join(want)}")
     have = _pins(text, cell)
     if want[:len(have)] != have:
         raise EstrimError(f"op-amp CDL pins {have} are not the head of the trimmed pins {want}")

@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from ... import EstrimError
+from ...signoff.cdl import declared_pins
 from ...spice.netlist import mos_wrappers, render
 from ..bandgap import netlist as bg_netlist
 from ..fuse import netlist as fuse_netlist
@@ -13,7 +14,7 @@ from ..opamp import netlist as op_netlist
 from ..trimdac import netlist as dac_netlist
 
 HERE = Path(__file__).resolve().parent
-PINS = ("vdd", "vss", "inp", "inn", "out", "fsrc") + tuple(f"prog{i}" for i in range(8)) + ("read_done",)
+PINS = declared_pins("top")        # specs/top.toml, the one declaration of the order
 TRIM_BITS = 6        # fuse0..fuse5 steer the DAC; fuse6, fuse7 the bandgap's TC code (tc0, tc1)
 TC_BITS = (6, 7)
 OWN_CELLS = {"estrim_bandgap", "estrim_fuse8", "estrim_trimdac", "estrim_opamp_trim"}

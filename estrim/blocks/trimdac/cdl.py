@@ -10,12 +10,19 @@ from pathlib import Path
 
 from ... import EstrimError
 from ...signoff.cdl import dummy_lines, mos_lines, u as _u, write
+from ...spice.netlist import subckt_pins
 from .layout import TOP, connections, plan
-from .netlist import PINS, params as load
+from .netlist import PINS, params as load, subckt
+
 
 def cdl_text(p: dict | None = None) -> str:
     p = p or load()
     devs = p["devices"]
+    # The pin order is declared once (specs/trimdac.toml): the simulation subcircuit must agree with it.
+    sim = subckt_pins(subckt(p), TOP)
+    if sim != list(PINS):
+        raise EstrimError(f"{TOP} simulation pins {' '.join(sim)} differ from the order declared in "
+                          f"specs/trimdac.toml: {' '.join(PINS)}")
     conn, res = connections(p)
     pl = plan(p)          # also validates the sizes
     lines = [f"* {TOP}: written by estrim.blocks.trimdac.cdl from params.json and trimdac.spice.j2",

@@ -4,12 +4,13 @@ from __future__ import annotations
 import copy
 from pathlib import Path
 
+from ...signoff.cdl import declared_pins
 from ...spice.netlist import render, mos_wrappers
 from ..opamp import netlist as opamp_netlist
 from .size import load_params
 
 HERE = Path(__file__).resolve().parent
-PINS = ("vdd", "vss", "ibias", "n1", "n2", "t0", "t1", "t2", "t3", "t4", "t5")
+PINS = declared_pins("trimdac")    # specs/trimdac.toml, the one declaration of the order
 
 
 # Devices whose mismatch can move a trimmed offset: the current path from the bias mirror to n1/n2.
