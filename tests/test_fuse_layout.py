@@ -75,7 +75,7 @@ def test_drc_clean(built):
 def test_lvs_match(built):
     info, cdl = built
     r = run_lvs("fuse", info["gds"], cdl)
-    assert r["match"], r["mismatches"] + r["warnings"]
+    assert r["match"], r["reasons"] + r["mismatches"] + r["warnings"]
     assert r["layout"]["devices"] > 0 and r["layout"]["devices"] == r["schematic"]["devices"]
 
 

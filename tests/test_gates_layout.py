@@ -434,7 +434,7 @@ def test_drc_m1_space_one_grid_step_under_fails(kit_runs):
 
 def test_lvs_exact_matches(kit_runs):
     r = kit_runs[("lvs", "exact")].result()
-    assert r["match"], r["mismatches"] + r["warnings"]
+    assert r["match"], r["reasons"] + r["mismatches"] + r["warnings"]
     assert r["layout"] == r["schematic"] == {"circuits": 1, "devices": 1, "nets": 4}
 
 

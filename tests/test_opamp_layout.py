@@ -41,7 +41,7 @@ def test_drc_clean(built):
 def test_lvs_match(built):
     info, cdl = built
     r = run_lvs("opamp", info["gds"], cdl)
-    assert r["match"], r["mismatches"] + r["warnings"]
+    assert r["match"], r["reasons"] + r["mismatches"] + r["warnings"]
     assert r["layout"]["devices"] > 0 and r["layout"]["devices"] == r["schematic"]["devices"]
     assert json.loads((BUILD / "opamp" / "lvs.json").read_text())["match"]
 

@@ -58,8 +58,11 @@ def test_drc_clean(built):
 def test_lvs_match(built):
     info, cdl = built
     r = run_lvs("top", info["gds"], cdl)
-    assert r["match"], r["mismatches"] + r["warnings"]
+    assert r["match"], r["reasons"] + r["mismatches"] + r["warnings"]
     assert r["layout"]["circuits"] == 5
+    # every block's header in the top's CDL was held to its declared pin order
+    assert r["port_order"] == {"checked": ["estrim_bandgap", "estrim_fuse", "estrim_opamp", "estrim_trimdac",
+                                           "estrim_top"], "problems": []}
     assert r["layout"]["devices"] == r["schematic"]["devices"] > 100
 
 
