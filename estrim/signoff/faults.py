@@ -237,7 +237,7 @@ def campaign() -> bool:
     t0 = time.time()
     rows = []
     baseline_cache = {}
-    for fault, chk, clean_fn, planted_fn in _opamp_faults() + _trimdac_faults() + _fuse_faults() + _bandgap_faults() + _bandgap_vce_fault():
+    for fault, chk, clean_fn, planted_fn in _opamp_faults() + _trimdac_faults() + _fuse_faults() + _bandgap_faults() + _bandgap_vce_fault() + _lvs_faults():
         if clean_fn is not None and chk not in baseline_cache:
             baseline_cache[chk] = clean_fn()
         clean_ok, clean_val = baseline_cache.get(chk, (True, "see above"))
@@ -261,3 +261,73 @@ def campaign() -> bool:
                                                 indent=1, default=str) + "\n")
     print(f"fault campaign {'passed' if ok else 'FAILED'} in {time.time() - t0:.0f} s")
     return ok
+
+
+def _lvs_faults():
+    """LVS faults on every block: copies of its clean layout and CDL under build/faults/lvs/<block>/,
+    each planted by a deliberate-test-bug file of tests/faults/ (one file per kind), each must fail
+    LVS while the clean pair matches.  One fixed list, the same on every run."""
+    import importlib
+    import importlib.util
+    import sys
+
+    from .. import ROOT
+    from .lvs import run_lvs
+
+    folder = ROOT / "tests" / "faults"
+
+    def planted(kind: str):
+        # The tests' own planting code, loaded as a package from its folder (tests/ is no installed package).
+        name = "_estrim_planted_faults"
+        if name not in sys.modules:
+            init = folder / "__init__.py"
+            if not init.is_file():
+                raise EstrimError(f"planted LVS faults missing: no {init}")
+            spec = importlib.util.spec_from_file_location(name, init, submodule_search_locations=[str(folder)])
+            mod = importlib.util.module_from_spec(spec)
+            sys.modules[name] = mod
+            spec.loader.exec_module(mod)
+        if not (folder / f"{kind}.py").is_file():
+            raise EstrimError(f"planted LVS fault missing: no {folder / (kind + '.py')}")
+        return importlib.import_module(f"{name}.{kind}")
+
+    width, length = planted("cdl_width"), planted("cdl_length")
+    header, labels = planted("cdl_header_swap"), planted("gds_label_swap")
+    # (block, the header pair and every label pair swapped)
+    plan = {"opamp": [("inp", "inn"), ("vdd", "vss")], "trimdac": [("n1", "n2"), ("vdd", "vss")],
+            "fuse": [("vdd", "vss")], "bandgap": [("vref", "ibias"), ("vdd", "vss")],
+            "top": [("inp", "inn"), ("vdd", "vss")]}
+
+    def lvs_ok(tag, gds, cdl):
+        r = run_lvs(f"faults/lvs/{tag}", gds, cdl)
+        return r["match"], f"LVS {r['time_s']} s: " + ("; ".join(r["reasons"][:3]) or "match")
+
+    rows = []
+    for block, pairs in plan.items():
+        lay = importlib.import_module(f"estrim.blocks.{block}.layout")
+        cdl_mod = importlib.import_module(f"estrim.blocks.{block}.cdl")
+        d = OUT / "lvs" / block
+        gds = Path(lay.build_layout(out=d / "clean" / f"{lay.TOP}.gds")["gds"])
+        cdl = cdl_mod.write_cdl(out=d / "clean" / f"{lay.TOP}.cdl")
+        chk = f"LVS ({block})"
+        clean = (lambda b=block, g=gds, c=cdl: lvs_ok(f"{b}/clean", g, c))
+        copies = []   # (fault, tag, gds, cdl)
+        for mod, what in ((width, "W"), (length, "L")):
+            out = d / f"cdl_{what}" / cdl.name
+            desc = mod.plant(cdl, out)
+            copies.append((f"{block} CDL {what} x (1 + 1.5e-6): {desc}", f"cdl_{what}", gds, out))
+        a, b = pairs[0]
+        out = d / f"header_{a}_{b}" / cdl.name
+        desc = header.plant(cdl, out, lay.TOP, a, b)
+        copies.append((f"{block} CDL header {a}/{b} swapped ({desc})", f"header_{a}_{b}", gds, out))
+        for a, b in pairs:
+            out = d / f"labels_{a}_{b}" / gds.name
+            desc = labels.plant(gds, out, a, b)
+            copies.append((f"{block} GDS labels {a}/{b} swapped ({desc})", f"labels_{a}_{b}", out, cdl))
+        if block == "top":
+            out = d / "opamp_header_inp_inn" / cdl.name
+            desc = header.plant(cdl, out, "estrim_opamp", "inp", "inn")
+            copies.append((f"top CDL op-amp header inp/inn swapped ({desc})", "opamp_header_inp_inn", gds, out))
+        for fault, tag, g, c in copies:
+            rows.append((fault, chk, clean, lambda b=block, t=tag, g=g, c=c: lvs_ok(f"{b}/{t}", g, c)))
+    return rows
