@@ -111,8 +111,9 @@ def cmd_lvs(args):
     from .signoff.lvs import run_lvs
     from . import BUILD
     r = run_lvs(_block(args.block, _blocks_with("layout")), _gds(args.block), BUILD / args.block / f"estrim_{args.block}.cdl")
-    print(f"LVS {args.block}: {'match' if r['match'] else 'MISMATCH'} ({r['layout']['devices']} devices, "
-          f"{r['layout']['nets']} nets) in {r['time_s']} s" + "".join(f"\n  {m}" for m in r["mismatches"] + r["warnings"]))
+    # run_lvs has printed the verdict and each reason; the counts follow
+    print(f"LVS {args.block}: {r['layout']['devices']} devices, {r['layout']['nets']} nets in the layout; "
+          f"{r['schematic']['devices']} devices, {r['schematic']['nets']} nets in the CDL")
     return 0 if r["match"] else 1
 
 
