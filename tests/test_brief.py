@@ -1,12 +1,14 @@
-"""The brief's specification table and specs/*.toml, compared (never retyped).
+"""The specification table of the subsystem request and specs/*.toml, compared (never retyped).
 
-The brief (../shared/reference/brief.md) is parsed: its figure column and limit column, each limit
-split into its parts (sense, value, unit, qualifier) or a text part.  Every spec row whose brief is
-not "none" names the brief row it comes from (brief_row) and its brief value, sense and unit equal
-one part of that row; every part of every brief row is held by a row checked against it.  A limit in
-force that differs from the brief's figure has a reason and stays within a factor of 2, unless it is
-an allocation: a block's share of a subsystem total held in specs/top.toml, and the shares of one
-total sum to no more than it.  Each comparison is shown to catch a planted fault.
+The request ("Fuse-trimmed op-amp subsystem on IHP SG13G2: request and specification", its
+Specification table; ../shared/reference/subsystem-request.md) is parsed: its figure column and limit
+column, each limit split into its parts (sense, value, unit, qualifier) or a text part.  Every spec row
+whose brief is not "none" names the specification's row it comes from (brief_row) and its brief value,
+sense and unit equal one part of that row; every part of every specification row is held by a row
+checked against it at the specification's figure.  A limit never changes: a limit in force equals the
+specification's figure, or it is an allocation, a block's share of a subsystem total held in
+specs/top.toml, and then only stricter than the total, and the shares of one total sum to no more than
+it.  Each comparison is shown to catch a planted fault.
 """
 from __future__ import annotations
 
@@ -19,9 +21,8 @@ import pytest
 
 from estrim import ROOT, SPECS
 
-BRIEF = ROOT.parent / "shared" / "reference" / "brief.md"
+BRIEF = ROOT.parent / "shared" / "reference" / "subsystem-request.md"
 TOP = "top"                    # the block whose rows hold the subsystem totals
-FACTOR = 2.0                   # a revised limit stays within this factor of the brief's figure
 SENSE = {"≥": "min", ">=": "min", "≤": "max", "<=": "max"}
 
 
@@ -94,8 +95,8 @@ def parse_brief(text: str) -> dict[str, list[dict]]:
 @pytest.fixture(scope="module")
 def brief() -> dict[str, list[dict]]:
     if not BRIEF.is_file():
-        pytest.fail(f"the brief is not at {BRIEF}: the specification table is read from it "
-                    f"(shared/reference/brief.md beside the repository)", pytrace=False)
+        pytest.fail(f"the subsystem request is not at {BRIEF}: the specification table is read from it "
+                    f"(shared/reference/subsystem-request.md beside the repository)", pytrace=False)
     return parse_brief(BRIEF.read_text(encoding="utf-8"))
 
 
@@ -180,9 +181,15 @@ def unheld(specs: dict, brief: dict) -> list[str]:
     return out
 
 
+def _stricter(sense: str, limit: float, figure: float) -> bool:
+    """A limit that asks at least as much as the figure: no more for a maximum, no less for a minimum."""
+    return limit <= figure if sense == "max" else limit >= figure
+
+
 def limit_violations(specs: dict) -> list[str]:
-    """Rule 2: a limit that differs from the brief's figure has a reason and is within FACTOR of it,
-    unless the row is an allocation; a 'none' row (an addition) has a reason."""
+    """A limit never changes: a limit in force equals the specification's figure, or the row is an
+    allocation (a share of a subsystem total) and its limit is stricter than the figure; a 'none' row
+    (an addition) has a reason, and so does every allocation."""
     out = []
     for block, rows in specs.items():
         for r in rows:
@@ -193,16 +200,19 @@ def limit_violations(specs: dict) -> list[str]:
                     out.append(f"{where}: an addition (brief 'none') without a reason")
                 continue
             b, lim = r.get("brief"), r.get("limit")
-            if not _numeric(b) or not _numeric(lim) or math.isclose(float(b), float(lim), rel_tol=1e-9):
+            if not _numeric(b) or not _numeric(lim):
                 continue
+            if lim == b:
+                continue
+            if not r.get("allocation"):
+                out.append(f"{where}: limit {lim:g} is not the specification's {b:g} and the row is no "
+                           f"allocation: a limit never changes")
+                continue
+            if not _stricter(r.get("sense"), float(lim), float(b)):
+                out.append(f"{where}: allocation limit {lim:g} is looser than the specification's {b:g} "
+                           f"({r.get('sense')}): a share of a total is only stricter")
             if not reason:
-                out.append(f"{where}: limit {lim} differs from the brief's {b} without a reason")
-            if r.get("allocation"):
-                continue
-            ratio = float(lim) / float(b) if b else math.inf
-            if not (1 / FACTOR <= ratio <= FACTOR):
-                out.append(f"{where}: limit {lim} is {ratio:.3g}x the brief's {b}, outside a factor of "
-                           f"{FACTOR:g}, and the row is no allocation")
+                out.append(f"{where}: allocation {lim:g} of the specification's {b:g} without a reason")
     return out
 
 
@@ -382,23 +392,48 @@ def test_fault_brief_row_dropped(specs, brief):
     assert any("A figure added to the brief" in x for x in unheld(specs, b2))
 
 
-def test_fault_limit_beyond_factor_two_without_allocation(specs):
+def _row_of_sense(s, sense, allocation=False):
+    return next((b, r) for b, rows in s.items() for r in rows if _numeric(r.get("brief"))
+                and r.get("sense") == sense and bool(r.get("allocation")) == allocation and r.get("brief_row"))
+
+
+@pytest.mark.parametrize("sense", ["max", "min"])
+def test_fault_limit_just_past_or_inside_the_figure(specs, sense):
+    # Any limit off the figure fails unless it is an allocation, whichever side and however little; the
+    # old rule let a limit with a reason sit anywhere between 0.5x and 2x of the figure.
+    for factor in (1 + 1e-6, 1 - 1e-6, 1.99, 0.51):
+        s = copy.deepcopy(specs)
+        b, r = _row_of_sense(s, sense)
+        r["limit"] = r["brief"] * factor
+        assert any(f"{b}/{r['key']}" in x and "never changes" in x for x in limit_violations(s)), factor
     s = copy.deepcopy(specs)
-    b, r = _numeric_row(s)
-    r["limit"] = r["brief"] * 2.01
-    assert any(f"{b}/{r['key']}" in x and "factor" in x for x in limit_violations(s))
-    r["limit"] = r["brief"] / 2.01
-    assert any(f"{b}/{r['key']}" in x and "factor" in x for x in limit_violations(s))
-    r["limit"] = r["brief"] * 1.99                  # inside the factor, with its reason: allowed
+    b, r = _row_of_sense(s, sense)
+    r["limit"] = r["brief"]                         # at the figure: passes
     assert not any(f"{b}/{r['key']}" in x for x in limit_violations(s))
-    r["reason"] = ""                                # ... but never without one
+
+
+def test_fault_allocation_looser_than_the_figure(specs):
+    s = copy.deepcopy(specs)
+    b, r = _numeric_row(s, allocation=True)
+    assert r["sense"] == "max" and r["limit"] < r["brief"]
+    r["limit"] = r["brief"] * (1 + 1e-6)            # just past the total: fails
+    assert any(f"{b}/{r['key']}" in x and "looser" in x for x in limit_violations(s))
+    r["limit"] = r["brief"]                         # at it: passes this rule
+    assert not any(f"{b}/{r['key']}" in x for x in limit_violations(s))
+    r["limit"] = r["brief"] * (1 - 1e-6)            # just inside: passes
+    assert not any(f"{b}/{r['key']}" in x for x in limit_violations(s))
+    r["reason"] = ""                                # ... but never without a reason
     assert any(f"{b}/{r['key']}" in x and "without a reason" in x for x in limit_violations(s))
+
+
+def test_stricter_on_both_senses():
+    assert _stricter("max", 1.0, 2.0) and not _stricter("max", 2.0, 1.0)
+    assert _stricter("min", 2.0, 1.0) and not _stricter("min", 1.0, 2.0)
 
 
 def test_fault_allocation_mark_removed(specs):
     s = copy.deepcopy(specs)
     b, r = _numeric_row(s, allocation=True)
-    assert r["limit"] < r["brief"] / FACTOR, "this fault needs an allocation below half its total"
     assert not any(f"{b}/{r['key']}" in x for x in limit_violations(s))
     r.pop("allocation")
     assert any(f"{b}/{r['key']}" in x and "no allocation" in x for x in limit_violations(s))

@@ -53,8 +53,11 @@ keeps `rshunt`/`cshunt` (it stalls during the ramp at ff_m40C_3v6 without them) 
 with and without them within stated tolerances.
 
 estrim designs, verifies and hands over a fuse-trimmed two-stage Miller op-amp subsystem on IHP SG13G2
-for sensor chips (-40 to 125 °C, 2.7 to 3.6 V). The brief is `../shared/reference/brief.md`; the
-specification tables are `specs/*.toml` (brief limit, limit in force, reason).
+for sensor chips (-40 to 125 °C, 2.7 to 3.6 V). The request is "Fuse-trimmed op-amp subsystem on IHP
+SG13G2: request and specification" (`../shared/reference/subsystem-request.md`); its Specification table
+is held in `specs/*.toml`, one file per block: the specification's figure (`brief`), the limit in force
+and its reason. A limit never changes: it is the specification's figure, or a block's stricter share of a
+subsystem total (`allocation`); `tests/test_brief.py` holds every row against the request's table.
 
 ## Layout of the package
 
