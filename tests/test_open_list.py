@@ -62,12 +62,13 @@ def test_partial_run_is_labelled_written_apart_and_exits_1_unless_asked(build, c
 def test_open_rows_fail_in_the_table_and_the_exit_depends_on_the_list(build, monkeypatch):
     m = _measured("trimdac")
     m["soa"] = {"ff_m40C_3v6": 3.6}
-    monkeypatch.setattr(spec, "_open_keys", lambda block: {"soa"} if block == "trimdac" else set())
+    unbuilt = {o["key"] for o in _unbuilt("trimdac")}
+    monkeypatch.setattr(spec, "_open_keys", lambda block: {"soa"} | unbuilt if block == "trimdac" else set())
     ok, rows = spec.check("trimdac", m)
     row = next(r for r in rows if r["key"] == "soa")
     assert not ok and not row["ok"] and row["open"]            # printed as FAIL (open), never skipped
     assert spec.exit_status(spec.VERDICTS[-1:], partial_asked=False) == 0
-    monkeypatch.setattr(spec, "_open_keys", lambda block: set())   # taken off the list
+    monkeypatch.setattr(spec, "_open_keys", lambda block: unbuilt)  # soa taken off the list
     spec.check("trimdac", m)
     assert spec.exit_status(spec.VERDICTS[-1:], partial_asked=False) == 1
 
@@ -81,12 +82,18 @@ def _tables(build, soa):
     return {"trimdac": ("spec.json",), "fuse": ("spec.json",)}
 
 
+def _unbuilt(*blocks):
+    """The rows of these blocks marked not_built, as the list holds them."""
+    return [{"block": b, "key": r["key"], "value": spec.NOT_BUILT} for b in blocks
+            for r in spec.load(b)["rows"] if r.get("not_built")]
+
+
 def test_open_check_synthetic(build):
-    listed = [{"block": "trimdac", "key": "soa"}]
+    listed = [{"block": "trimdac", "key": "soa"}] + _unbuilt("trimdac", "fuse")
     req = _tables(build, 3.6)
     assert spec.open_check(build, req, listed) == []
     # a new failing row that is not listed
-    assert any("not on specs/open.toml" in p for p in spec.open_check(build, req, []))
+    assert any("fails" in p and "not on specs/open.toml" in p for p in spec.open_check(build, req, _unbuilt("trimdac", "fuse")))
     # a listed row that now passes
     _tables(build, 3.2)
     assert any("now passes" in p for p in spec.open_check(build, req, listed))
@@ -95,6 +102,51 @@ def test_open_check_synthetic(build):
     probs = spec.open_check(build, {"fuse": ("spec.json",)}, listed)
     assert any("measured in no sign-off table" in p for p in probs)
     assert any("no sign-off table" in p for p in spec.open_check(build, req, listed))
+
+
+def test_not_built_rows_fail_in_their_table_and_must_be_listed(build, capsys):
+    unbuilt = _unbuilt("trimdac", "fuse")
+    assert unbuilt, "no not_built row: this test needs one"
+    m = _measured("trimdac")
+    ok, rows = spec.check("trimdac", m)
+    row = next(r for r in rows if r["key"] == unbuilt[0]["key"])
+    assert not ok and row["not_built"] and not row["ok"] and row["value"] is None
+    assert "NOT BUILT" in capsys.readouterr().out
+    req = _tables(build, 3.2)
+    assert spec.open_check(build, req, unbuilt) == []
+    # one taken off the list: named
+    probs = spec.open_check(build, req, unbuilt[1:])
+    assert any(p.startswith(f"trimdac/{unbuilt[0]['key']} ") and "not built and not on" in p for p in probs), probs
+    # listed as not built while no table holds it as not built (built since, or its table absent)
+    planted = unbuilt + [{"block": "trimdac", "key": "dc_gain_range", "value": spec.NOT_BUILT}]
+    keys = [r["key"] for r in spec.load("trimdac")["rows"] if not r.get("not_built")]
+    planted[-1]["key"] = keys[0]
+    assert any("held as not built in no sign-off table" in p for p in spec.open_check(build, req, planted))
+
+
+def test_a_listed_failure_stands_while_its_corner_is_not_measured(build):
+    # the full grid's failure at a corner the short tables do not run: it stands while they pass the row
+    # elsewhere; a table that measured that corner and passes takes it off
+    unbuilt = _unbuilt("trimdac", "fuse")
+    req = _tables(build, 3.2)                                 # soa passes, measured at ff_m40C_3v6 only
+    far = {"block": "trimdac", "key": "soa", "corner": "sf_125C_2v7"}
+    assert spec.open_check(build, req, unbuilt + [far]) == []
+    near = dict(far, corner="ff_m40C_3v6")
+    assert any("now passes" in p for p in spec.open_check(build, req, unbuilt + [near]))
+
+
+def test_not_built_value_matches_the_row_mark(tmp_path):
+    row = next(r for r in spec.load("trimdac")["rows"] if r.get("not_built"))
+    bad = tmp_path / "open.toml"
+    base = f'[[open]]\nblock = "trimdac"\nkey = "{row["key"]}"\nlimit = 0\ncorner = "none"\nwhy = "y"\ncloses = "z"\n'
+    bad.write_text(base + 'value = "not built"\n')
+    assert spec.open_rows(bad)[0]["value"] == "not built"
+    bad.write_text(base + "value = 3\n")
+    with pytest.raises(EstrimError, match="marked not_built"):
+        spec.open_rows(bad)
+    bad.write_text(base.replace(row["key"], "soa") + 'value = "not built"\n')
+    with pytest.raises(EstrimError, match="not marked not_built"):
+        spec.open_rows(bad)
 
 
 def test_open_list_is_well_formed_and_names_real_rows(tmp_path):

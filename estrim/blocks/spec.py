@@ -27,6 +27,9 @@ OPEN_FIELDS = ("block", "key", "value", "limit", "corner", "why", "closes")
 # an extracted run, `estrim spec <block> --postlayout` (spec_postlayout.json).
 SIGNOFF = ("spec.json", "spec_postlayout.json")
 NOT_MEASURED = "not measured"
+# A row of the specification whose bench, table or block is not built yet (not_built = true in its
+# specs/<block>.toml row): it is printed in its table, fails, and is listed in specs/open.toml.
+NOT_BUILT = "not built"
 
 # What the current command asked for: set by the CLI before the block's check runs.
 # partial: None for a sign-off run, else why the run is partial (it then never writes a sign-off table).
@@ -93,15 +96,20 @@ def open_rows(path: Path | None = None) -> list[dict]:
         missing = [f for f in OPEN_FIELDS if f not in r or r[f] in ("", None)]
         if missing:
             raise EstrimError(f"{path}: open row {i + 1} ({r.get('block')}/{r.get('key')}) lacks {', '.join(missing)}")
-        bad = [f for f in ("value", "limit") if not _number(r[f])]
-        if bad:
-            raise EstrimError(f"{path}: open row {i + 1} ({r['block']}/{r['key']}): {' and '.join(bad)} must be numbers")
         try:
-            keys = {x["key"] for x in load(r["block"])["rows"]}
+            spec_rows = {x["key"]: x for x in load(r["block"])["rows"]}
         except EstrimError as e:
             raise EstrimError(f"{path}: open row {i + 1} names block '{r['block']}': {e}") from None
-        if r["key"] not in keys:
+        if r["key"] not in spec_rows:
             raise EstrimError(f"{path}: open row {i + 1}: specs/{r['block']}.toml has no row '{r['key']}'")
+        unbuilt = bool(spec_rows[r["key"]].get("not_built"))
+        if unbuilt != (r["value"] == NOT_BUILT):
+            raise EstrimError(f"{path}: open row {i + 1} ({r['block']}/{r['key']}): value {r['value']!r}, but the "
+                              f"row is {'' if unbuilt else 'not '}marked not_built in specs/{r['block']}.toml: "
+                              f"a row not built is listed with value \"{NOT_BUILT}\", a built one with its figure")
+        bad = [f for f in ("value", "limit") if not _number(r[f]) and not (f == "value" and unbuilt)]
+        if bad:
+            raise EstrimError(f"{path}: open row {i + 1} ({r['block']}/{r['key']}): {' and '.join(bad)} must be numbers")
     return rows
 
 
@@ -124,7 +132,8 @@ def judge(row: dict, values: dict[str, float]) -> dict:
     finite = {c: v for c, v in values.items() if v is not None and not math.isnan(v)}
     lim = row["limit"]
     out = {"key": row["key"], "figure": row["figure"], "unit": row["unit"], "brief_limit": _brief_text(row),
-           "limit": lim, "sense": row["sense"], "reason": row["reason"], "n_corners": len(values)}
+           "limit": lim, "sense": row["sense"], "reason": row["reason"], "n_corners": len(values),
+           "corners": sorted(map(str, values))}
     if not values:
         out.update(corner=NOT_MEASURED, value=None, margin=None, ok=False, not_measured=True)
         return out
@@ -162,6 +171,13 @@ def check(block: str, measured: dict[str, dict[str, float]], extra: dict | None 
             rows.append({"key": r["key"], "figure": r["figure"], "unit": r["unit"], "brief_limit": _brief_text(r),
                          "limit": r["limit"], "corner": None, "value": None, "margin": None, "ok": None,
                          "pending": True, "reason": r["reason"]})
+            continue
+        if r.get("not_built"):
+            # not built yet: fails, carried only by the list (never skipped, never measured by absence)
+            rows.append({"key": r["key"], "figure": r["figure"], "unit": r["unit"], "brief_limit": _brief_text(r),
+                         "limit": r["limit"], "sense": r["sense"], "corner": NOT_BUILT, "value": None,
+                         "margin": None, "ok": False, "not_built": True, "open": r["key"] in listed,
+                         "reason": r["reason"], "n_corners": 0, "corners": []})
             continue
         row = judge(r, measured.get(r["key"]))
         if r.get("info"):
@@ -240,14 +256,17 @@ def print_table(rows: list[dict], title: str):
         if r.get("pending"):
             print(f"{r['figure'][:44]:44s} {r['brief_limit']:>8s} {r['limit']:>8g} {r['unit']:8s} {'':22s} {'':>12s} {'':>9s} pending")
             continue
-        v = NOT_MEASURED if r.get("not_measured") else "n/a" if r["value"] is None else f"{r['value']:.4g}"
+        v = NOT_BUILT if r.get("not_built") else NOT_MEASURED if r.get("not_measured") else \
+            "n/a" if r["value"] is None else f"{r['value']:.4g}"
         m = "n/a" if r["margin"] is None else f"{r['margin']:+.3g}"
         res = "PASS" if r["ok"] else "FAIL"
         if r.get("info"):
             res = f"info ({res.lower()})"
         elif r.get("open"):
-            res = "FAIL (open)"
-        corner = "" if r.get("not_measured") else str(r["corner"])
+            res = "NOT BUILT (open)" if r.get("not_built") else "FAIL (open)"
+        elif r.get("not_built"):
+            res = "NOT BUILT"
+        corner = "" if r.get("not_measured") or r.get("not_built") else str(r["corner"])
         where = f"{corner[:22]:22s} {v:>12s}"
         if r.get("not_measured_at"):
             where = f"{NOT_MEASURED + ' at ' + ', '.join(r['not_measured_at']):35s}"
@@ -266,9 +285,10 @@ def print_open(rows: list[dict]):
     if not rows:
         return
     import textwrap
-    print(f"  {'block':8s} {'row':16s} {'value':>8s} {'limit':>8s} {'corner':26s} closes")
+    print(f"  {'block':8s} {'row':16s} {'value':>9s} {'limit':>8s} {'corner':32s} closes")
     for r in rows:
-        print(f"  {r['block']:8s} {r['key']:16s} {r['value']:>8g} {r['limit']:>8g} {r['corner']:26s} {r['closes']}")
+        v = r["value"] if isinstance(r["value"], str) else f"{r['value']:g}"
+        print(f"  {r['block']:8s} {r['key']:16s} {v:>9s} {r['limit']:>8g} {r['corner'][:32]:32s} {r['closes']}")
         print(textwrap.fill(r["why"], 110, initial_indent="      why: ", subsequent_indent="           "))
 
 
@@ -335,7 +355,10 @@ def open_check(build: Path | None = None, required: dict | None = None, listed: 
         for r in t["rows"]:
             if r.get("pending") or r.get("info") or r["pass"]:
                 continue
-            if r.get("not_measured"):
+            if r.get("not_built"):
+                if (block, r["key"]) not in keys:
+                    problems.append(f"{block}/{r['key']} ({name}): not built and not on specs/open.toml")
+            elif r.get("not_measured"):
                 problems.append(f"{block}/{r['key']} ({name}): not measured")
             elif r.get("not_measured_at"):
                 problems.append(f"{block}/{r['key']} ({name}): not measured at {', '.join(map(str, r['not_measured_at']))}")
@@ -344,14 +367,23 @@ def open_check(build: Path | None = None, required: dict | None = None, listed: 
                 problems.append(f"{block}/{r['key']} ({name}): fails ({v} {r['unit']} at {r['corner']}, limit "
                                 f"{r['limit']:g}) and is not on specs/open.toml")
     for o in listed:
-        hits = [(name, r) for (b, name), t in tables.items() if b == o["block"] for r in t["rows"]
-                if r["key"] == o["key"] and not r.get("not_measured") and not r.get("pending")]
+        rows = [(name, r) for (b, name), t in tables.items() if b == o["block"] for r in t["rows"]
+                if r["key"] == o["key"] and not r.get("pending")]
+        if o.get("value") == NOT_BUILT:
+            if not any(r.get("not_built") for _, r in rows):
+                problems.append(f"{o['block']}/{o['key']} (open, not built): held as not built in no sign-off table")
+            continue
+        hits = [(name, r) for name, r in rows if not r.get("not_measured") and not r.get("not_built")]
         if not hits:
             problems.append(f"{o['block']}/{o['key']} (open): measured in no sign-off table")
         elif all(r["pass"] for _, r in hits):
-            problems.append(f"{o['block']}/{o['key']} (open): now passes in "
-                            + ", ".join(f"{n} ({r['value']:.4g} {r['unit']} at {r['corner']})" for n, r in hits)
-                            + ": take it off specs/open.toml")
+            # A failure listed at a corner that these tables did not measure (the full grid's, read by a
+            # short table) stands until a table measures that corner; one measured there and passing is off.
+            at = [n for n, r in hits if o.get("corner") in r.get("corners", [])] if o.get("corner") else hits
+            if at or not any("corners" in r for _, r in hits):
+                problems.append(f"{o['block']}/{o['key']} (open): now passes in "
+                                + ", ".join(f"{n} ({r['value']:.4g} {r['unit']} at {r['corner']})" for n, r in hits)
+                                + ": take it off specs/open.toml")
     return problems
 
 

@@ -226,12 +226,14 @@ def _run_line(blk: dict) -> str:
 
 
 def _normalise(blocks) -> None:
-    """Every row with every field the template reads: spec.check writes "pending" and "info" only
-    where they hold, and a row not measured has no value."""
+    """Every row with every field the template reads: spec.check writes "pending", "info", "open" and
+    "not_built" only where they hold, and a row not measured has no value."""
     for blk in blocks:
         for r in blk.get("rows", []):
             r.setdefault("pending", False)
             r.setdefault("info", False)
+            r.setdefault("open", False)
+            r.setdefault("not_built", False)
             for k in ("min", "typ", "max", "value", "corner", "post", "post_ok"):
                 r.setdefault(k, None)
 
