@@ -35,8 +35,9 @@ def test_short_table_measures_every_row_and_the_ratings_hold_per_device():
     rows = {r["key"]: r for r in t["rows"]}
     assert not t["not_measured"]
     assert {"drift", "drift_untrimmed", "mc_drift", "vce", "soa", "startup", "mc_vref", "loop_pm", "opamp_table"} <= set(rows)
-    # the untrimmed row is informational: reported, never part of the verdict
-    assert rows["drift_untrimmed"].get("info")
+    # the drift with the fuses intact is judged like every row (no informational rows left)
+    assert not any(r.get("info") for r in t["rows"])
+    assert rows["drift_untrimmed"]["pass"] == (rows["drift_untrimmed"]["value"] <= rows["drift_untrimmed"]["limit"])
     assert set(t["detail"]["trim"]) == set(t["drift_sections"])
     assert t["opamp_on_bias"]["ok"] == (rows["opamp_table"]["value"] == 1.0)
     # the row's worst is the worst of every HBT at every drift point
