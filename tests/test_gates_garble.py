@@ -16,6 +16,8 @@ import klayout.db as kdb
 import klayout.rdb as rdb
 import pytest
 
+from test_tools import _script   # a stand-in tool: a shell script written for the test
+
 import conftest
 from estrim import BUILD, EstrimError
 from estrim.cli import main
@@ -42,14 +44,6 @@ def _gds(path: Path, tops=("estrim_syn",), box=True) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(path))
     return path
-
-
-def _script(folder: Path, name: str, body: str) -> Path:
-    folder.mkdir(parents=True, exist_ok=True)
-    f = folder / name
-    f.write_text("#!/bin/sh\n" + body + "\n")
-    f.chmod(0o755)
-    return f
 
 
 # --- DRC ----------------------------------------------------------------------------------------------
