@@ -1,5 +1,6 @@
 """Bandgap layout: generation from params.json and the netlist tables, kit DRC and LVS (HBT units with
-Nx and m compared), common centroid of the MOS groups and of the npn13G2 array, planted faults.
+Nx and m compared), common centroid of the MOS groups and of the npn13G2 array, planted faults (the
+files tests/faults/gds_hbt_*.py on copies of the generated layout).
 
 DRC runs once on the signed-off sizing (about 25 s); the planted faults are checked here by the
 cheap checks that must catch them (layout check, LVS) and again in the fault campaign.
@@ -7,6 +8,7 @@ cheap checks that must catch them (layout check, LVS) and again in the fault cam
 import json
 
 import pytest
+from faults import _gds, gds_hbt_off_centroid, gds_hbt_unit_missing
 
 from estrim import BUILD, EstrimError
 from estrim.blocks.bandgap.cdl import cdl_text, write_cdl
@@ -84,19 +86,57 @@ def test_layout_check_passes(built):
     assert {"mp1", "mp2"} in [set(g["devices"]) for g in mos]
 
 
-def test_hbt_off_centroid_fails_symmetry(tmp_path):
-    info = build_layout(out=tmp_path / "off.gds", fault="hbt_off_centroid")
-    r = check_layout(info["gds"], out=tmp_path / "off.json")
+def _hbt_labels(gds):
+    ly, top = _gds.read(gds)
+    return {(u.inst.bbox().left, u.inst.bbox().bottom): u.dev for u in _gds.units(ly, top, "hbt:", ("npn13G2",))}
+
+
+def test_hbt_off_centroid_fails_symmetry(built, tmp_path):
+    """The planted copy (tests/faults/gds_hbt_off_centroid.py): the centre unit and its right neighbour
+    trade labels and wiring, no shape is added or removed, LVS still matches, and the HBT centroid
+    gate fails."""
+    info, cdl = built
+    out = tmp_path / "off.gds"
+    gds_hbt_off_centroid.plant(info["gds"], out)
+    before, after = _hbt_labels(info["gds"]), _hbt_labels(out)
+    changed = sorted(k for k in before if before[k] != after[k])
+    grid = info["hbt"]["grid"]
+    c = len(grid) // 2
+    assert len(changed) == 2 and changed[0][1] == changed[1][1]          # two neighbours of one row
+    assert [after[k] for k in changed] == [grid[c][c + 1], grid[c][c]] != [grid[c][c], grid[c][c + 1]]
+    assert all(n == 0 for n, *_ in _gds.differences(info["gds"], out).values())
+    r = check_layout(out, out=tmp_path / "off.json")
     assert not r["passed"]
+    assert [f for f in r["failures"] if not f.startswith("HBT array")] == []
     assert any(f.startswith("HBT array") and "centroid" in f for f in r["failures"])
+    lvs = run_lvs("bandgap_off_centroid", out, cdl)
+    assert lvs["match"], lvs["reasons"] + lvs["mismatches"]
 
 
-def test_hbt_unit_missing_fails_lvs(tmp_path):
-    info = build_layout(out=tmp_path / "miss.gds", fault="hbt_unit_missing")
-    assert info["hbt"]["counts"]["q2"] == params()["hbts"]["q2"]["nx"] - 1
-    r = run_lvs("bandgap_missing", info["gds"], write_cdl(out=tmp_path / "miss.cdl"))
+def test_hbt_unit_missing_fails_lvs(built, tmp_path):
+    """The planted copy (tests/faults/gds_hbt_unit_missing.py): one q2 unit labelled and wired as a
+    dummy, no shape added or removed; LVS fails on the q2 count."""
+    info, cdl = built
+    out = tmp_path / "miss.gds"
+    gds_hbt_unit_missing.plant(info["gds"], out)
+    before, after = _hbt_labels(info["gds"]), _hbt_labels(out)
+    changed = [k for k in before if before[k] != after[k]]
+    assert [(before[k], after[k]) for k in changed] == [("q2", DUMMY)]
+    assert sum(1 for d in after.values() if d == "q2") == params()["hbts"]["q2"]["nx"] - 1
+    assert all(n == 0 for n, *_ in _gds.differences(info["gds"], out).values())
+    r = run_lvs("bandgap_missing", out, cdl)
     assert not r["match"]
     assert r["mismatches"]
+
+
+def test_hbt_faults_need_an_hbt_array(tmp_path):
+    # the op-amp's layout holds no npn13G2 unit: nothing to plant, so nothing is written
+    from estrim.blocks.opamp.layout import build_layout as opamp_layout
+    gds = opamp_layout(out=tmp_path / "opamp.gds")["gds"]
+    for mod in (gds_hbt_off_centroid, gds_hbt_unit_missing):
+        with pytest.raises(ValueError, match="no npn13G2 unit"):
+            mod.plant(gds, tmp_path / "x.gds")
+    assert not (tmp_path / "x.gds").exists()
 
 
 def test_layout_follows_sizes(tmp_path):
@@ -116,8 +156,6 @@ def test_layout_follows_sizes(tmp_path):
 
 
 def test_bad_input_one_clear_error():
-    with pytest.raises(EstrimError, match="unknown layout fault"):
-        build_layout(fault="nonsense", out="/tmp/never.gds")
     with pytest.raises(EstrimError, match="matched pair"):
         plan(params({"mp2": {"w": 5.0}}))
     with pytest.raises(EstrimError, match="integer m"):

@@ -1,5 +1,5 @@
 """Fuse read path layout: generated from the rendered subcircuits, kit DRC and LVS, sizes followed,
-the opened reference leg caught by LVS.
+the opened reference leg (tests/faults/gds_ref_open.py on a copy) caught by LVS.
 
 DRC runs once (about 30 s); the fault campaign reuses nothing of it but runs its own LVS pair.
 """
@@ -7,12 +7,14 @@ import copy
 import json
 
 import pytest
+from faults import _gds, gds_ref_open
 
 from estrim import BUILD, EstrimError
 from estrim.blocks.fuse.cdl import cdl_text, write_cdl
-from estrim.blocks.fuse.layout import AREA_ALLOC_UM2, FAULT_BIT, MATCHED, build_layout, groups, unmatched
+from estrim.blocks.fuse.layout import AREA_ALLOC_UM2, MATCHED, build_layout, groups, unmatched
 from estrim.blocks.fuse.netlist import params
 from estrim.layout.block import fingers, res_segments
+from estrim.layout.kit import rules
 from estrim.layout.mos import DUMMY, UNIT_TEXT_PREFIX
 from estrim.layout.spice import parse
 from estrim.signoff.drc import run_drc_reuse
@@ -148,12 +150,29 @@ def test_logic_unit_moved_keeps_no_centroid_but_other_checks(built, tmp_path):
 
 
 def test_ref_open_fails_lvs(built, tmp_path):
-    _, cdl = built
-    info = build_layout(out=tmp_path / "estrim_fuse.gds", fault="ref_open")
-    assert info["opened"] == [(f"b{FAULT_BIT}_ref", f"b{FAULT_BIT}_ref")]
-    r = run_lvs("fuse_ref_open", info["gds"], cdl)
+    """The planted copy (tests/faults/gds_ref_open.py) loses exactly its bit-3 reference head's stub, Via1
+    and the Via1's Metal1 pad, and LVS fails on the bit's reference resistor and net."""
+    info, cdl = built
+    out = tmp_path / "estrim_fuse.gds"
+    what = gds_ref_open.plant(info["gds"], out, bit=3)
+    assert what.startswith("bit 3 rppd head at") and "3 shapes removed" in what, what
+    diff = _gds.differences(info["gds"], out)
+    assert {k: v[0] for k, v in diff.items()} == {(8, 0): -2, (19, 0): -1}
+    m1, v1 = diff[(8, 0)][1], diff[(19, 0)][1]
+    assert v1.count() == 1 and (v1 - m1).is_empty()            # the cut lies under the removed Metal1
+    # one column: the stub (twice the kit's Metal1 width, as the generator draws resistor heads) and its pad
+    assert m1.bbox().width() == round(2 * rules()["M1_a"] * 1000)
+    r = run_lvs("fuse_ref_open", out, cdl)
     assert not r["match"]
-    assert any(f"B{FAULT_BIT}_REF" in m.upper() for m in r["mismatches"]), r["mismatches"]
+    assert any("B3_REF" in m.upper() for m in r["mismatches"]), r["mismatches"]
+
+
+def test_ref_open_needs_its_bit(built, tmp_path):
+    with pytest.raises(ValueError, match="no MOS unit labelled unit:b9_"):
+        gds_ref_open.plant(built[0]["gds"], tmp_path / "x.gds", bit=9)
+    with pytest.raises(ValueError, match="0 on vdd"):        # a head on the named rail must exist
+        gds_ref_open.plant(built[0]["gds"], tmp_path / "x.gds", bit=3, rail="vdd")
+    assert not (tmp_path / "x.gds").exists()
 
 
 def test_layout_follows_sizes(built, tmp_path):
@@ -170,8 +189,6 @@ def test_layout_follows_sizes(built, tmp_path):
 
 
 def test_bad_input_one_clear_error():
-    with pytest.raises(EstrimError, match="unknown layout fault"):
-        build_layout(fault="nonsense", out="/tmp/never.gds")
     with pytest.raises(EstrimError, match="columns must be 1 or even"):
         build_layout(columns=3, out="/tmp/never.gds")
     with pytest.raises(EstrimError, match="reads only X lines"):

@@ -7,6 +7,7 @@ from __future__ import annotations
 from pathlib import Path
 
 import pytest
+from faults import gds_rz_short
 
 from estrim import BUILD, EstrimError
 from estrim.blocks.opamp import layout
@@ -23,8 +24,10 @@ def counts():
 
 @pytest.fixture(scope="module")
 def rz_short_gds() -> Path:
+    # the campaign's planted fault (tests/faults/gds_rz_short.py) on a copy of the generated layout
+    clean = layout.build_layout(out=BUILD / "pex_shorted" / "unplanted" / f"{TOP}.gds")["gds"]
     gds = BUILD / "pex_shorted" / "rz_short" / f"{TOP}.gds"
-    layout.build_layout(out=gds, fault="rz_short")
+    gds_rz_short.plant(clean, gds)
     return gds
 
 

@@ -1,4 +1,5 @@
-"""Trim DAC layout: generation from params.json, kit DRC and LVS, sizes followed, the planted spacing cut.
+"""Trim DAC layout: generation from params.json, kit DRC and LVS, sizes followed, the planted spacing cut
+(tests/faults/gds_spacing_cut.py on a copy).
 
 DRC dominates (about 80 s for this array); it runs once here, on the signed-off sizing, and the fault
 campaign (`estrim faults`, after pytest in `make test`) reuses that result for the unplanted layout and
@@ -8,10 +9,11 @@ import json
 
 import klayout.db as kdb
 import pytest
+from faults import _gds, gds_spacing_cut
 
 from estrim import BUILD, EstrimError
 from estrim.blocks.trimdac.cdl import cdl_text, write_cdl
-from estrim.blocks.trimdac.layout import FAULT_RULE, build_layout, plan
+from estrim.blocks.trimdac.layout import build_layout, plan
 from estrim.blocks.trimdac.netlist import params
 from estrim.layout.kit import LAYERS, rules
 from estrim.layout.mos import DUMMY
@@ -73,25 +75,43 @@ def test_layout_follows_sizes(tmp_path):
     assert run_lvs("trimdac_wide", gds, cdl)["match"]
 
 
-def test_spacing_cut_is_planted(tmp_path):
-    # The planted layout breaks the Metal3 space between two spines (DRC of it runs in the campaign).
-    info = build_layout(out=tmp_path / "cut.gds", fault="spacing_cut")
-    assert info["planted"]["rule"] == FAULT_RULE == "M3.b"
-    space = rules()["Mn_b"]
-    assert info["planted"]["gap_um"] < space
+def _m3_spaces(gds, space):
     ly = kdb.Layout()
-    ly.read(info["gds"])
+    ly.read(str(gds))
     m3 = kdb.Region(ly.top_cell().begin_shapes_rec(ly.layer(*LAYERS["Metal3"])))
-    assert m3.merged().space_check(int(round(space / ly.dbu))).count() > 0
-    ly0 = kdb.Layout()
-    ly0.read(build_layout(out=tmp_path / "clean.gds")["gds"])
-    m30 = kdb.Region(ly0.top_cell().begin_shapes_rec(ly0.layer(*LAYERS["Metal3"])))
-    assert m30.merged().space_check(int(round(space / ly0.dbu))).count() == 0
+    return m3.merged().space_check(int(round(space / ly.dbu)))
+
+
+def test_spacing_cut_is_planted(built, tmp_path):
+    """The planted copy (tests/faults/gds_spacing_cut.py) breaks the Metal3 space between the t1 spine
+    and its left neighbour t0 and changes nothing else: the same shapes, t1's column moved sideways
+    (DRC of the copy runs in the campaign)."""
+    info, _ = built
+    out = tmp_path / "cut" / "estrim_trimdac.gds"
+    what = gds_spacing_cut.plant(info["gds"], out, "t1")
+    assert gds_spacing_cut.RULE == "M3.b"
+    space = rules()["Mn_b"]
+    assert "Metal3 gap to t0 0.105 um" in what and 0.105 < space, what
+    short = _m3_spaces(out, space)
+    assert short.count() > 0 and _m3_spaces(info["gds"], space).count() == 0
+    diff = _gds.differences(info["gds"], out)
+    assert all(n == 0 for n, *_ in diff.values())                  # moved, none added or removed
+    assert set(diff) <= {(10, 0), (29, 0), (30, 0), (30, 2), (30, 25)}, sorted(diff)
+    (label_from,), (label_to,) = diff[(30, 25)][2], diff[(30, 25)][3]
+    assert label_from[0] == label_to[0] == "t1" and label_from[1] - label_to[1] == 395 and label_from[2] == label_to[2]
+    t1 = _gds.pin_boxes(*_gds.read(info["gds"]), "t1")[0]
+    for k in set(diff) - {(30, 25)}:                                # all within t1's column and its new place
+        bb = diff[k][1].bbox().to_dtype(0.001)
+        assert t1.left - 0.395 - 1e-6 <= bb.left and bb.right <= t1.right + 1e-6, (k, bb, t1)
+
+
+def test_spacing_cut_needs_its_spine(built, tmp_path):
+    with pytest.raises(ValueError, match="0 Metal3 pin boxes labelled t9"):
+        gds_spacing_cut.plant(built[0]["gds"], tmp_path / "x.gds", "t9")
+    assert not (tmp_path / "x.gds").exists()
 
 
 def test_bad_input_one_clear_error():
-    with pytest.raises(EstrimError, match="unknown layout fault"):
-        build_layout(fault="nonsense", out="/tmp/never.gds")
     with pytest.raises(EstrimError, match="unit size"):
         plan(params({"du3": {"w": 2.0}}))
     with pytest.raises(EstrimError, match="integer m"):

@@ -463,9 +463,8 @@ def via_fill(cv: Canvas, cut: str, lo: str, hi: str, box: tuple, enc: float = 0.
 
 
 def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, labels: dict | None = None,
-               open_heads: set = frozenset(), rails=("vss", "vdd")) -> dict:
-    """Draw blk with its substrate ring's lower centre line at y0, ring left edge at x = 0.
-    open_heads: {(resistor, net)} terminals left unconnected (a planted open)."""
+               rails=("vss", "vdd")) -> dict:
+    """Draw blk with its substrate ring's lower centre line at y0, ring left edge at x = 0."""
     vss, vdd = rails
     rt = Router(cv, track_pitch=0.6)
     rt.widths = dict(widths)
@@ -490,7 +489,7 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
         band_top = band_y
         for d in line:
             info = _resistor(cv, d, x, band_y, blk.res_seg_max)
-            _res_heads(cv, rt, d, info, rys, spine_x, open_heads)
+            _res_heads(cv, rt, info, rys, spine_x)
             x = snap(info["right"] + RES_GAP)
             band_top = max(band_top, info["top"])
             res_info.append(info)
@@ -512,7 +511,7 @@ def draw_block(cv: Canvas, blk: Block, y0: float, spine_x: dict, widths: dict, l
     for row, down, up in nstack + pstack:
         if isinstance(row, ResItem):
             info = _resistor(cv, row.d, row.x0, row.y0)
-            _res_heads(cv, rt, row.d, info, up, spine_x, open_heads)
+            _res_heads(cv, rt, info, up, spine_x)
             res_info.append(info)
             notches.append((snap(row.x0 - RES_GAP / 2), snap(row.y0 - RES_GAP / 2), nring[2],
                             snap(info["top"] + RES_GAP / 2)))
@@ -565,11 +564,9 @@ def _join_implant(cv: Canvas, row: Row) -> None:
     cv.box("pSD", row.x0 + lo, row.y0 + y1, last + hi, row.y0 + y2)
 
 
-def _res_heads(cv: Canvas, rt: Router, d: Device, info: dict, ys: dict, spine_x: dict, open_heads) -> None:
+def _res_heads(cv: Canvas, rt: Router, info: dict, ys: dict, spine_x: dict) -> None:
     """Stub each resistor head down to its net's track (a track below the resistor)."""
     for net, hx, hy in info["heads"]:
-        if (d.name, net) in open_heads:
-            continue
         tr = rt.track(net, ys[net], [hx, spine_x[net]])
         rt.connect_up(net, hx, hy, tr, w=rt.m1_w * 2)
         if tr.w > rt.wire:

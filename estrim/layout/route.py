@@ -10,8 +10,6 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-import klayout.db as db
-
 from .. import EstrimError
 from .kit import Canvas, rules, snap, PIN_DT, PIN_TEXT_DT
 
@@ -128,27 +126,6 @@ class Router:
             if labels and net in labels:
                 self.cv.box("Metal3", sx - w / 2, lo, sx + w / 2, hi, dt=PIN_DT)
                 self.cv.text("Metal3", labels[net], sx, (lo + hi) / 2, dt=PIN_TEXT_DT)
-
-    def shift_spine(self, net: str, dx: float) -> int:
-        """Move a finished spine sideways with its Via2s, pads and pin: a planted layout fault (the
-        net stays connected, since its tracks run under the moved vias, but its spacing changes).
-        Returns the number of shapes moved."""
-        if net not in self.spine_span:
-            raise EstrimError(f"router: no finished spine for net {net}")
-        sx, w = self.spines[net], self.width(net)
-        lo, hi = self.spine_span[net]
-        col = db.DBox(sx - w / 2, lo, sx + w / 2, hi)
-        top = self.cv.top
-        moved = 0
-        for name, dt in (("Metal2", None), ("Via2", None), ("Metal3", None), ("Metal3", PIN_DT),
-                         ("Metal3", PIN_TEXT_DT)):
-            shapes = top.shapes(self.cv.li(name, dt))
-            hits = [s for s in shapes.each() if col.contains(s.dbbox().p1) and col.contains(s.dbbox().p2)]
-            for s in hits:
-                shapes.transform(s, db.DTrans(snap(dx), 0.0))
-                moved += 1
-        self.spines[net] = snap(sx + dx)
-        return moved
 
     def ring_taps(self, ring_net: str, ring_rect: tuple, ring_w: float) -> int:
         """Via1 wherever a track of the ring's own net crosses the ring's left or right side."""

@@ -50,6 +50,40 @@ def open_net(gds_in: Path, gds_out: Path, net: str) -> int:
     return removed
 
 
+def planted(kind: str):
+    """The planting module tests/faults/<kind>.py (a deliberate test bug that transforms a copy), loaded
+    with its folder as a package from its path: tests/ is no installed package."""
+    import importlib
+    import importlib.util
+    import sys
+
+    from .. import ROOT
+
+    folder = ROOT / "tests" / "faults"
+    name = "_estrim_planted_faults"
+    if name not in sys.modules:
+        init = folder / "__init__.py"
+        if not init.is_file():
+            raise EstrimError(f"planted faults missing: no {init}")
+        spec = importlib.util.spec_from_file_location(name, init, submodule_search_locations=[str(folder)])
+        mod = importlib.util.module_from_spec(spec)
+        sys.modules[name] = mod
+        spec.loader.exec_module(mod)
+    if not (folder / f"{kind}.py").is_file():
+        raise EstrimError(f"planted fault missing: no {folder / (kind + '.py')}")
+    return importlib.import_module(f"{name}.{kind}")
+
+
+def plant(kind: str, *args, **kw) -> str:
+    """Apply tests/faults/<kind>.py to a copy (its plant(...) with these arguments); returns what it
+    changed.  A target it does not find in the copy is an error of the campaign, never a fault
+    planted as nothing."""
+    try:
+        return planted(kind).plant(*args, **kw)
+    except ValueError as e:
+        raise EstrimError(f"cannot plant {kind}: {e}") from None
+
+
 def _opamp_faults():
     from .. import pdk
     from ..blocks.opamp import check, layout, netlist, postlayout
@@ -96,10 +130,11 @@ def _opamp_faults():
 
     p0 = netlist.params()
     narrow = netlist.params({"m2": {"w": round(p0["devices"]["m2"]["w"] * 0.8, 3)}})
+    # Rz shorted and a pair unit off-centroid: transformations of copies of the unplanted layout.
     gds_rz = d / "rz_short" / "estrim_opamp.gds"
-    layout.build_layout(out=gds_rz, fault="rz_short")
+    plant("gds_rz_short", base["gds"], gds_rz)
     gds_off = d / "off_centroid" / "estrim_opamp.gds"
-    layout.build_layout(out=gds_off, fault="pair_off_centroid")
+    plant("gds_pair_off_centroid", base["gds"], gds_off, "m1", "m2")
     gds_miss = d / "missized" / "estrim_opamp.gds"
     layout.build_layout(netlist.params({"m6": {"w": round(p0["devices"]["m6"]["w"] * 0.8 / 0.005) * 0.005}}),
                         out=gds_miss)
@@ -131,17 +166,16 @@ def _trimdac_faults():
     # left in build/trimdac/drc.json when the bytes are unchanged (reused, not rerun).
     base = layout.build_layout()
     gds_cut = OUT / "trimdac" / "spacing_cut" / f"{layout.TOP}.gds"
-    planted = layout.build_layout(out=gds_cut, fault="spacing_cut")["planted"]
+    what = plant("gds_spacing_cut", base["gds"], gds_cut, "t1")
+    rule = planted("gds_spacing_cut").RULE
 
     def drc_ok(r):
         # Caught only if DRC fails naming the rule the fault breaks.
-        rule = planted["rule"]
         return r["errors"] == 0 or rule not in r["rules"], (
             f"{r['errors']} errors" + (f" ({', '.join(f'{k}: {v}' for k, v in r['rules'].items())})" if r["rules"] else ""))
 
     return [
-        (f"a spacing cut in the trim DAC ({planted['nets'][0]}/{planted['nets'][1]} Metal3 at "
-         f"{planted['gap_um']} um)", f"DRC names {planted['rule']}",
+        (f"a spacing cut in the trim DAC: {what}", f"DRC names {rule}",
          lambda: drc_ok(run_drc_reuse("trimdac", base["gds"])),
          lambda: drc_ok(run_drc("faults/trimdac/spacing_cut", gds_cut))),
     ]
@@ -152,12 +186,12 @@ def _fuse_faults():
     from ..blocks.fuse.cdl import write_cdl
     from .lvs import run_lvs
 
-    # The LVS half of the opened reference leg: the layout leaves one bit's rppd head unconnected.
+    # The LVS half of the opened reference leg: a copy of the layout with one bit's rppd head unconnected.
     d = OUT / "fuse"
     base = layout.build_layout(out=d / "clean" / f"{layout.TOP}.gds")
     cdl = write_cdl(out=d / "clean" / f"{layout.TOP}.cdl")
     gds_open = d / "ref_open" / f"{layout.TOP}.gds"
-    opened = layout.build_layout(out=gds_open, fault="ref_open")["opened"]
+    plant("gds_ref_open", base["gds"], gds_open, bit=3)
 
     def lvs_ok(gds, tag):
         r = run_lvs(f"faults/fuse/{tag}", gds, cdl)
@@ -173,7 +207,7 @@ def _fuse_faults():
 
     # The check is named apart from the op-amp's "LVS": the campaign keys unplanted results by check.
     return [
-        (f"the fuse reference leg opened in the layout ({opened[0][0]})", "LVS (fuse)",
+        ("the fuse reference leg opened in the layout (b3_ref)", "LVS (fuse)",
          lambda: lvs_ok(Path(base["gds"]), "clean_lvs"), lambda: lvs_ok(gds_open, "ref_open_lvs")),
         ("the fuse reference leg opened (netlist, every bit)", "fuse read pattern (tt, fast ramp)",
          lambda: read_ok(None), lambda: read_ok("ref_open")),
@@ -190,9 +224,9 @@ def _bandgap_faults():
     base = layout.build_layout(out=d / "clean" / f"{layout.TOP}.gds")
     cdl = write_cdl(out=d / "clean" / f"{layout.TOP}.cdl")
     gds_off = d / "hbt_off_centroid" / f"{layout.TOP}.gds"
-    layout.build_layout(out=gds_off, fault="hbt_off_centroid")
+    plant("gds_hbt_off_centroid", base["gds"], gds_off)
     gds_miss = d / "hbt_unit_missing" / f"{layout.TOP}.gds"
-    layout.build_layout(out=gds_miss, fault="hbt_unit_missing")
+    plant("gds_hbt_unit_missing", base["gds"], gds_miss)
 
     def sym_ok(gds, tag):
         r = check_layout(gds, out=d / tag / "layout_check.json")
@@ -203,7 +237,7 @@ def _bandgap_faults():
         return r["match"], f"{len(r['mismatches'])} mismatches"
 
     return [
-        ("bandgap q1 swapped with a q2 unit (HBT off-centroid)", "HBT symmetry (layout check)",
+        ("bandgap HBT centre unit swapped with its neighbour", "HBT symmetry (layout check)",
          lambda: sym_ok(Path(base["gds"]), "clean_sym"), lambda: sym_ok(gds_off, "hbt_off_centroid")),
         ("bandgap HBT array one q2 unit short", "LVS (bandgap)",
          lambda: lvs_ok(Path(base["gds"]), "clean_lvs"), lambda: lvs_ok(gds_miss, "hbt_unit_missing")),
@@ -309,28 +343,8 @@ def _lvs_faults():
     each planted by a deliberate-test-bug file of tests/faults/ (one file per kind), each must fail
     LVS while the clean pair matches.  One fixed list, the same on every run."""
     import importlib
-    import importlib.util
-    import sys
 
-    from .. import ROOT
     from .lvs import run_lvs
-
-    folder = ROOT / "tests" / "faults"
-
-    def planted(kind: str):
-        # The tests' own planting code, loaded as a package from its folder (tests/ is no installed package).
-        name = "_estrim_planted_faults"
-        if name not in sys.modules:
-            init = folder / "__init__.py"
-            if not init.is_file():
-                raise EstrimError(f"planted LVS faults missing: no {init}")
-            spec = importlib.util.spec_from_file_location(name, init, submodule_search_locations=[str(folder)])
-            mod = importlib.util.module_from_spec(spec)
-            sys.modules[name] = mod
-            spec.loader.exec_module(mod)
-        if not (folder / f"{kind}.py").is_file():
-            raise EstrimError(f"planted LVS fault missing: no {folder / (kind + '.py')}")
-        return importlib.import_module(f"{name}.{kind}")
 
     width, length = planted("cdl_width"), planted("cdl_length")
     header, labels = planted("cdl_header_swap"), planted("gds_label_swap")

@@ -30,7 +30,6 @@ from ...layout.route import Router
 from .netlist import CONN, HBT_CONN, PINS, RES_CONN, params as load
 
 TOP = "estrim_bandgap"
-FAULTS = (None, "hbt_off_centroid", "hbt_unit_missing")
 # Matched pairs laid out as cross-coupled ABBA rows.
 PAIRS = (("mp1", "mp2"),)
 
@@ -213,11 +212,9 @@ def hbt_counts(p: dict) -> dict[str, int]:
     return {n: int(q["nx"]) for n, q in p["hbts"].items()}
 
 
-def plan(p: dict | None = None, fault: str | None = None) -> dict:
+def plan(p: dict | None = None) -> dict:
     """Rows, HBT grid and resistor strip order (nothing drawn).  The CDL writer reads the dummies here."""
     p = p or load()
-    if fault not in FAULTS:
-        raise EstrimError(f"unknown layout fault {fault!r}: choose one of {FAULTS[1:]}")
     _check(p)
     devs = p["devices"]
     nmos = _group_rows(devs, [n for n in CONN if devs[n]["type"] == "n"], "n", "vss")
@@ -230,16 +227,6 @@ def plan(p: dict | None = None, fault: str | None = None) -> dict:
     pgroups = [(b, _group_rows(devs, wells[b], "p", b)) for b in order]
     counts = hbt_counts(p)
     grid = hbtlay.unit_grid(counts)
-    if fault == "hbt_unit_missing":
-        # Planted: one unit of the larger HBT drawn as a dummy (LVS must see the count).
-        big = max(counts, key=counts.get)
-        r, c = next((r, c) for r, row in enumerate(grid) for c, d in enumerate(row) if d == big)
-        grid[r][c] = DUMMY
-        counts = dict(counts, **{big: counts[big] - 1})
-    if fault == "hbt_off_centroid":
-        # Planted: the centre unit swaps places with a neighbour of another device.
-        c = len(grid) // 2
-        grid[c][c], grid[c][c + 1] = grid[c][c + 1], grid[c][c]
     return {"nmos": nmos, "pwells": pgroups, "pmos": [r for _b, rs in pgroups for r in rs],
             "hbt_grid": grid, "hbt_counts": counts, "strips": strip_order(p)}
 
@@ -257,10 +244,10 @@ def strip_order(p: dict) -> list[tuple[str, int]]:
     return [(DUMMY, out[0][0])] + out + [(DUMMY, out[-1][0])]
 
 
-def build_layout(params: dict | None = None, out: Path | str | None = None, fault: str | None = None) -> dict:
+def build_layout(params: dict | None = None, out: Path | str | None = None) -> dict:
     """Generate the bandgap GDS; returns a summary (path, bounding box, area, rings, rows, arrays)."""
     p = params or load()
-    pl = plan(p, fault)
+    pl = plan(p)
     # Supplies carry every mirror leg: the sum of the PMOS units' share of the branch current
     # (tens of uA): the kit minimum width wins, sized from the numbers all the same.
     i_total = p["choices"]["i_branch"] * sum(int(d["m"]) for d in p["devices"].values() if d["type"] == "p") / 3
@@ -365,7 +352,6 @@ def build_layout(params: dict | None = None, out: Path | str | None = None, faul
         "resistors": {"order": [f"{n}:{i}" for n, i in pl["strips"]], "ring": bank["ring"]},
         "cap": cap,
         "rows": [{"kind": r.kind, "w": r.w, "l": r.l, "pattern": r.pattern, "pitch": r.pitch} for r in all_rows],
-        "fault": fault,
     }
 
 

@@ -14,9 +14,6 @@ Area: AREA_ALLOC_UM2 is the fuse's share of the subsystem's area (its reason is 
 
 The programming path (fsrc -> link -> fz -> program switch -> vss) is drawn wide end to end
 (PROG_WIDTH) with via arrays where it changes layer.
-
-Planted fault "ref_open": the reference resistor's head on the sense side of bit FAULT_BIT is
-left unconnected, the layout twin of the netlist's opened reference leg.
 """
 from __future__ import annotations
 
@@ -34,8 +31,6 @@ from .netlist import subckt
 
 TOP = "estrim_fuse"
 SUBCKT = "estrim_fuse8"
-FAULTS = (None, "ref_open")
-FAULT_BIT = 3
 # Programming current (~22 mA typical, params.json prog.i_mA_typ) flows for the blow pulse only;
 # the path is drawn this wide, with via arrays.  The kit publishes no pulsed electromigration
 # limit, so this width is a choice, not a checked rating.
@@ -54,8 +49,7 @@ AREA_ALLOC_UM2 = 50000.0
 
 
 def groups(p: dict | None = None) -> tuple[list[str], dict]:
-    """(pins, {instance: devices}); p: params (default params.json).  The layout's own fault is
-    drawn, never rendered: the netlist read here is always the intact circuit."""
+    """(pins, {instance: devices}); p: params (default params.json)."""
     subs = parse(subckt(p))
     if SUBCKT not in subs:
         raise EstrimError(f"fuse netlist has no {SUBCKT}")
@@ -215,10 +209,7 @@ def _local_spines(b, nets: list, spine_x: dict, taken: dict, wof) -> None:
         spine_x[n] = used[n] = best
 
 
-def build_layout(out: Path | str | None = None, fault: str | None = None, p: dict | None = None,
-                 columns: int = 2) -> dict:
-    if fault not in FAULTS:
-        raise EstrimError(f"unknown layout fault {fault!r}: choose one of {FAULTS[1:]}")
+def build_layout(out: Path | str | None = None, p: dict | None = None, columns: int = 2) -> dict:
     out = Path(out) if out else BUILD / "fuse" / f"{TOP}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     cv = Canvas(TOP)
@@ -238,18 +229,6 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
     def col_x(c: int, x: float) -> float:
         return snap(c // 2 * pair_w + (axis2 - x if c % 2 else x))
 
-    fault_heads = set()
-    if fault == "ref_open":
-        bit = f"b{FAULT_BIT}"
-        refs = [d for d in pl["devices"].get(bit, []) if d.model == "rppd"]
-        if len(refs) != 1:
-            raise EstrimError(f"bit {FAULT_BIT} has {len(refs)} rppd reference legs; cannot plant ref_open")
-        r = refs[0]
-        sense = [n for n in r.nets[:2] if n != "vss"]
-        if not sense:
-            raise EstrimError(f"{r.name} has no terminal off vss to open")
-        fault_heads = {(r.name, sense[0])}
-
     if columns < 1 or (columns > 1 and columns % 2):
         raise EstrimError(f"fuse layout columns must be 1 or even, not {columns}")
     column_blocks = _split(_heights(p, columns), columns) if columns > 1 else [list(range(len(blocks)))]
@@ -262,7 +241,7 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
         y = 0.0
         for b in part:
             labels = {n: n for n in b.nets if n in pins and n not in shared}
-            info = draw_block(cv, b, snap(y + enc), spine_x, widths[b.name], labels=labels, open_heads=fault_heads)
+            info = draw_block(cv, b, snap(y + enc), spine_x, widths[b.name], labels=labels)
             infos.append(info | {"column": c})
             y = snap(info["top"] + BLOCK_GAP)
         col, cv.top = cv.top, main
@@ -312,8 +291,7 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, p: dic
             "width_um": bb.width(), "height_um": bb.height(), "area_um2": bb.width() * bb.height(),
             "blocks": [{"name": i["name"], "column": i["column"], "y0": i["y0"], "top": i["top"],
                         "res": [{k: v for k, v in r.items() if k != "heads"} for r in i["res"]]} for i in infos],
-            "rows": [{"kind": r.kind, "w": r.w, "l": r.l, "pattern": r.pattern} for r in pl["nmos"] + pl["pmos"]],
-            "fault": fault, "opened": sorted(fault_heads)}
+            "rows": [{"kind": r.kind, "w": r.w, "l": r.l, "pattern": r.pattern} for r in pl["nmos"] + pl["pmos"]]}
 
 
 if __name__ == "__main__":

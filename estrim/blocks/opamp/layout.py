@@ -23,7 +23,6 @@ PINS = declared_pins("opamp")      # specs/opamp.toml, the one declaration of th
 INTERNAL = ("n1", "n2", "tail", "nz")
 # Spine order, left to right: the differential nets sit side by side so their tracks have equal length.
 SPINE_ORDER = ("vss", "ibias", "tail", "inn", "inp", "n1", "n2", "out", "nz", "vdd")
-FAULTS = (None, "pair_off_centroid", "rz_short")
 
 N_DUMMIES = 1          # per row end
 TRACK_PITCH = 0.6
@@ -53,20 +52,16 @@ def _ends(seq: list[str]) -> list[str]:
     return [DUMMY] * N_DUMMIES + seq + [DUMMY] * N_DUMMIES
 
 
-def plan(p: dict | None = None, fault: str | None = None) -> dict:
+def plan(p: dict | None = None) -> dict:
     """Rows of the two groups (patterns only; nothing drawn).  The CDL writer reads the dummies here."""
     p = p or load()
     _check(p)
-    if fault not in FAULTS:
-        raise EstrimError(f"unknown layout fault {fault!r}: choose one of {FAULTS[1:]}")
     d = p["devices"]
     k = int(d["m1"]["m"])
     if k % 2:
         raise EstrimError(f"m1/m2 need an even m for the two cross-coupled rows (m={k})")
     pair0 = abba("m1", "m2", k // 2)
     pair1 = [{"m1": "m2", "m2": "m1"}[x] for x in pair0]
-    if fault == "pair_off_centroid":
-        pair0[0], pair0[1] = pair0[1], pair0[0]
     mirror = symmetric_row({"m8": int(d["m8"]["m"]), "m5": int(d["m5"]["m"]), "m7": int(d["m7"]["m"])})
     load_row = abba("m3", "m4", int(d["m3"]["m"]))
     m6_row = ["m6"] * int(d["m6"]["m"])
@@ -88,10 +83,10 @@ def _stack(cv, rt, rows, y, xc):
     return stack_rows(cv, rt, rows, y, xc, TRACK_PITCH, CH_MARGIN, bars_after=(0,) if len(rows) > 2 else ())
 
 
-def build_layout(params: dict | None = None, out: Path | str | None = None, fault: str | None = None) -> dict:
+def build_layout(params: dict | None = None, out: Path | str | None = None) -> dict:
     """Generate the op-amp GDS; returns a summary (path, bounding box, area, rings, rows)."""
     p = params or load()
-    pl = plan(p, fault)
+    pl = plan(p)
     # Supply and output carry the second-stage current (k_sink x ibias) plus the first stage.
     i_total = p["ibias"] * (1 + int(p["devices"]["m5"]["m"]) + int(p["devices"]["m7"]["m"]))
     cv, rt, out = open_block(TOP, out, BUILD / "opamp" / f"{TOP}.gds", TRACK_PITCH, i_total, ("vdd", "vss", "out"))
@@ -128,7 +123,7 @@ def build_layout(params: dict | None = None, out: Path | str | None = None, faul
     cv.box("NWell", pring[0] - enc, pring[1] - enc, pring[2] + enc, pring[3] + enc)
 
     # Passives, right of the spine column, wired in the band below the NMOS ring.
-    pas = _passives(cv, rt, p, spine_x[SPINE_ORDER[-1]] + 2.5, nring[1] - rw / 2, fault)
+    pas = _passives(cv, rt, p, spine_x[SPINE_ORDER[-1]] + 2.5, nring[1] - rw / 2)
 
     rt.finish(spine_x, labels={n: n for n in PINS + INTERNAL})
     for net, rect in (("vss", nring), ("vdd", pring)):
@@ -147,11 +142,10 @@ def build_layout(params: dict | None = None, out: Path | str | None = None, faul
         "rings": rings,
         "passives": pas,
         "rows": [{"kind": r.kind, "pattern": r.pattern, "pitch": r.pitch} for r in pl["nmos"] + pl["pmos"]],
-        "fault": fault,
     }
 
 
-def _passives(cv, rt, p, x0, y_top, fault):
+def _passives(cv, rt, p, x0, y_top):
     """Rz (rppd, vertical) then Cc (cmim); their tracks run below y_top."""
     rz = p["passives"]["rz"]
     cc = p["passives"]["cc"]
@@ -168,9 +162,6 @@ def _passives(cv, rt, p, x0, y_top, fault):
     for net, yy in (("nz", y_rt), ("n2", y_rb)):
         rt.via1(rx, yy)
         rt.track(net, yy, [rx])
-    if fault == "rz_short":
-        # Planted fault: a Metal1 strap over the resistor body joins its two heads.
-        cv.box("Metal1", rx - 0.15, y_rb, rx + 0.15, y_rt)
 
     ccell = cv.pcell("cmim", {"w": f"{snap(cc['w']):g}u", "l": f"{snap(cc['l']):g}u"})
     m5 = max(cv.shapes_of(ccell, "Metal5"), key=lambda b: b.area())

@@ -13,11 +13,6 @@ from the top netlist (estrim_top in netlist.py), never restated here.  A net on 
 vref) takes no column: it is labelled in place on a top-level copy of that Metal3 pin, a top pin
 there too.  vdd and vss, which join all four blocks, have their top pins at the foot of their
 columns on the bottom edge.  Column widths follow the widest block pin of the net.
-
-Planted faults: "short_f0_f1" bridges two adjacent fuse-output columns on Metal3; "open_ibias"
-leaves out the trim DAC's ibias stub (both for LVS); "m4_space" adds a Metal4 scrap closer than
-the kit's Metal4 space (M4.b) to a stub (for DRC); "spread" sets the blocks SPREAD apart (for the
-area row).
 """
 from __future__ import annotations
 
@@ -30,11 +25,10 @@ import klayout.db as db
 from ... import BUILD, EstrimError
 from ...layout.assemble import WIDE_SPACE, Channel, block_pins, load_block, metal3, obstacles
 from ...spice.netlist import subckt_pins
-from ...layout.kit import PIN_DT, PIN_TEXT_DT, Canvas, rules, snap
+from ...layout.kit import PIN_DT, PIN_TEXT_DT, Canvas, snap
 from . import netlist as top_netlist
 
 TOP = "estrim_top"
-FAULTS = (None, "short_f0_f1", "open_ibias", "m4_space", "spread")
 # schematic cell of each instance -> block package (whose layout.TOP is the layout cell)
 BLOCK_OF = {"estrim_bandgap": "bandgap", "estrim_fuse8": "fuse", "estrim_trimdac": "trimdac",
             "estrim_opamp_trim": "opamp"}
@@ -42,7 +36,6 @@ STACK = ("bandgap", "trimdac", "opamp")      # right column, bottom up
 # Between block outlines: a block's n-well may reach its outline (op-amp top, trim DAC top and left),
 # so the kit's n-well space (NW.b, 1.8 um, two wells of different nets) plus grid margin.
 BLOCK_GAP = 2.0
-SPREAD = 60.0       # the "spread" fault's block gap: a floorplan far too loose for the area row
 MIN_W = 0.3          # narrowest column/stub: Via3 plus end-cap enclosure (Router.wire)
 
 
@@ -108,10 +101,8 @@ def floorplan(fuse_h: float, h: dict, g: float = BLOCK_GAP) -> str:
     return "stack" if stack <= under else "under"
 
 
-def build_layout(out: Path | str | None = None, fault: str | None = None, plan: str | None = None) -> dict:
+def build_layout(out: Path | str | None = None, plan: str | None = None) -> dict:
     """plan: "stack" or "under" (floorplan()); None picks the lower one."""
-    if fault not in FAULTS:
-        raise EstrimError(f"unknown layout fault {fault!r}: choose one of {FAULTS[1:]}")
     if plan not in (None, "stack", "under"):
         raise EstrimError(f"unknown floorplan {plan!r}: choose stack or under")
     out = Path(out) if out else BUILD / "top" / f"{TOP}.gds"
@@ -140,7 +131,7 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, plan: 
     trans = {"fuse": db.DTrans(-fb.left, -fb.bottom)}
     fuse_box = fb.transformed(trans["fuse"])
     box = {b: cells[b].dbbox() for b in STACK}
-    g = SPREAD if fault == "spread" else BLOCK_GAP
+    g = BLOCK_GAP
     plan = plan or floorplan(fuse_box.height(), {b: box[b].height() for b in STACK}, g)
     stack = list(STACK) if plan == "stack" else [b for b in STACK if b != "opamp"]
     left_box = db.DBox(fuse_box)
@@ -178,27 +169,19 @@ def build_layout(out: Path | str | None = None, fault: str | None = None, plan: 
     lands = [(net, b, max(bpins[b][bp], key=lambda q: q.height()).transformed(trans[b]))
              for net in order for b, bp in nets[net]]
     for net, b, pin in sorted(lands, key=lambda t: t[2].height()):
-        if fault == "open_ibias" and (b, net) == ("trimdac", "ibias"):
-            continue
         ch.land(net, pin)
     y_pins = snap(min(c.dbbox().transformed(trans[b]).bottom for b, c in cells.items()))
-    spans = ch.draw(pins_at=y_pins, pin_nets=set(pins) - local, labels=set(order) - set(pins))
+    ch.draw(pins_at=y_pins, pin_nets=set(pins) - local, labels=set(order) - set(pins))
     for net in sorted(local):
         (b, bp), = nets[net]
         _label_in_place(cv, net, max(bpins[b][bp], key=lambda q: q.height()).transformed(trans[b]), net in pins)
-    planted = None
-    if fault == "short_f0_f1":
-        planted = _bridge(cv, columns, spans, "f0", "f1")
-
-    if fault == "m4_space":
-        planted = _scrap(cv, ch.stubs[0])
     cv.write(out)
     bb = cv.top.dbbox()
     return {"gds": str(out), "top": TOP, "bbox_um": [bb.left, bb.bottom, bb.right, bb.top],
             "width_um": bb.width(), "height_um": bb.height(), "area_um2": bb.width() * bb.height(),
             "columns": {n: list(v) for n, v in columns.items()}, "stubs": len(ch.stubs),
             "placement": {b: [t.disp.x, t.disp.y, t.is_mirror()] for b, t in trans.items()},
-            "floorplan": plan, "fault": fault, "planted": planted}
+            "floorplan": plan}
 
 
 def _label_in_place(cv, net, pin, is_pin):
@@ -208,29 +191,6 @@ def _label_in_place(cv, net, pin, is_pin):
     if is_pin:
         cv.box("Metal3", pin.left, pin.bottom, pin.right, pin.top, dt=PIN_DT)
     cv.text("Metal3", net, pin.center().x, pin.center().y, dt=PIN_TEXT_DT)
-
-
-def _scrap(cv, st):
-    """A Metal4 square above a stub's end, half the kit's Metal4 space away from it."""
-    gap = snap(rules()["Mn_b"] / 2)
-    y0 = st.y + st.w / 2 + gap
-    cv.box("Metal4", st.x1, y0, st.x1 + 0.5, y0 + 0.5)
-    return {"rule": "M4.b", "gap_um": gap, "net": st.net}
-
-
-def _bridge(cv, columns, spans, a, b):
-    if a not in spans or b not in spans:
-        raise EstrimError(f"fault: no drawn columns for {a} and {b}")
-    lo = max(spans[a][0], spans[b][0])
-    hi = min(spans[a][1], spans[b][1])
-    if hi - lo < 1.0:
-        raise EstrimError(f"fault: columns {a} and {b} share no height to bridge")
-    (xa, wa), (xb, wb) = columns[a], columns[b]
-    if any(min(xa, xb) < x < max(xa, xb) for x, _ in columns.values()):
-        raise EstrimError(f"fault: columns {a} and {b} are not neighbours")
-    ym = snap((lo + hi) / 2)
-    cv.box("Metal3", min(xa, xb), ym - 0.25, max(xa, xb), ym + 0.25)
-    return {"nets": [a, b], "y": ym}
 
 
 if __name__ == "__main__":

@@ -17,17 +17,13 @@ import klayout.db as db
 
 from ... import BUILD, EstrimError
 from ...layout.array import array_shape, centroid_array
-from ...layout.kit import rules, snap
+from ...layout.kit import snap
 from ...layout.mos import (DUMMY, Row, draw_row, measure_rows, open_block, row_extent, row_width,
                            spine_order, stack_rows)
 from ...layout.rings import draw_ring, ring_width
 from .netlist import PINS, params as load, subckt
 
 TOP = "estrim_trimdac"
-FAULTS = (None, "spacing_cut")
-# The planted fault moves this spine towards its left neighbour, leaving less than the Metal3 space.
-FAULT_SPINE = "t1"
-FAULT_RULE = "M3.b"
 
 N_DUMMIES = 1          # per row end
 TRACK_PITCH = 0.6
@@ -91,11 +87,9 @@ def _ends(seq: list[str]) -> list[str]:
     return [DUMMY] * N_DUMMIES + seq + [DUMMY] * N_DUMMIES
 
 
-def plan(p: dict | None = None, fault: str | None = None) -> dict:
+def plan(p: dict | None = None) -> dict:
     """Rows of the two groups (patterns only; nothing drawn).  The CDL writer reads the dummies here."""
     p = p or load()
-    if fault not in FAULTS:
-        raise EstrimError(f"unknown layout fault {fault!r}: choose one of {FAULTS[1:]}")
     conn, res = connections(p)
     _check(p, conn)
     devs = p["devices"]
@@ -127,10 +121,10 @@ def plan(p: dict | None = None, fault: str | None = None) -> dict:
             "counts": counts, "conn": conn, "res": res, "groups": {"units": tuple(units)}}
 
 
-def build_layout(params: dict | None = None, out: Path | str | None = None, fault: str | None = None) -> dict:
-    """Generate the trim DAC GDS; returns a summary (path, bounding box, area, rings, rows, fault)."""
+def build_layout(params: dict | None = None, out: Path | str | None = None) -> dict:
+    """Generate the trim DAC GDS; returns a summary (path, bounding box, area, rings, rows)."""
     p = params or load()
-    pl = plan(p, fault)
+    pl = plan(p)
     # The rails carry I_ref plus the full-scale current: microamps, so the kit minimum wins; sized
     # from the numbers all the same, so a redesign with more current widens them.
     i_total = p["i_ref"] + p["i_unit"] * sum(n for d, n in pl["counts"].items() if d != "dd")
@@ -189,17 +183,6 @@ def build_layout(params: dict | None = None, out: Path | str | None = None, faul
         if rt.ring_taps(net, rect, rw) == 0:
             raise EstrimError(f"guard ring of {net} got no connection from the router")
 
-    planted = None
-    if fault == "spacing_cut":
-        # Planted fault: one spine slides towards its neighbour until the Metal3 gap is half the
-        # kit's space; the net stays connected, only the spacing rule can see it.
-        left = nets[nets.index(FAULT_SPINE) - 1]
-        gap = spine_x[FAULT_SPINE] - spine_x[left] - (rt.width(FAULT_SPINE) + rt.width(left)) / 2
-        dx = -snap(gap - rules()["Mn_b"] / 2)
-        moved = rt.shift_spine(FAULT_SPINE, dx)
-        planted = {"rule": FAULT_RULE, "nets": [left, FAULT_SPINE], "moved_um": -dx, "shapes": moved,
-                   "gap_um": snap(gap + dx)}
-
     opts = db.SaveLayoutOptions()
     opts.gds2_write_timestamps = False   # same layout, same bytes: the DRC result can be reused
     cv.ly.write(str(out), opts)
@@ -212,7 +195,6 @@ def build_layout(params: dict | None = None, out: Path | str | None = None, faul
         "array": {"shape": list(pl["array_shape"]), "counts": pl["counts"],
                   "patterns": [r.pattern for r in pl["array"]]},
         "rows": [{"kind": r.kind, "w": r.w, "l": r.l, "pattern": r.pattern, "pitch": r.pitch} for r in rows_all],
-        "fault": fault, "planted": planted,
     }
 
 
