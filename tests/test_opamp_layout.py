@@ -118,6 +118,13 @@ def test_rz_short_needs_a_resistor(built, tmp_path):
     bare = _gds.write(ly, tmp_path / "no_rz.gds")
     with pytest.raises(ValueError, match="0 rppd instances"):
         gds_rz_short.plant(bare, tmp_path / "x.gds")
+    # the campaign's entry to the same file: one EstrimError line naming the fault, nothing written
+    from estrim.signoff import faults
+    with pytest.raises(EstrimError, match="cannot plant gds_rz_short: .*0 rppd instances") as e:
+        faults.plant("gds_rz_short", bare, tmp_path / "x.gds")
+    assert "\n" not in str(e.value) and not (tmp_path / "x.gds").exists()
+    with pytest.raises(EstrimError, match="planted fault missing: no .*gds_no_such.py"):
+        faults.plant("gds_no_such", bare, tmp_path / "x.gds")
 
 
 def test_wider_pair_is_clean(tmp_path):
