@@ -71,7 +71,8 @@ def test_each_cdl_has_the_declared_order(block):
 ])
 def test_declared_pins_bad_input_is_one_line(monkeypatch, tmp_path, content, why):
     monkeypatch.setattr(spec, "SPECS", tmp_path)
-    (tmp_path / "probe.toml").write_text(f'block = "probe"\n{content}\n[[row]]\nkey = "x"\n')
+    row = 'key = "x"\nfigure = "x"\nunit = "V"\nsense = "max"\nbrief = "none"\nlimit = 1\nreason = "written for this test"'
+    (tmp_path / "probe.toml").write_text(f'block = "probe"\n{content}\n[[row]]\n{row}\n')
     with pytest.raises(EstrimError) as e:
         declared_pins("probe")
     msg = str(e.value)

@@ -19,8 +19,8 @@ def declared_pins(block: str, trim: bool = False) -> tuple[str, ...]:
     from ..blocks import spec
     try:
         meta = spec.load(block)["meta"]
-    except (tomllib.TOMLDecodeError, KeyError) as e:
-        raise EstrimError(f"specs/{block}.toml cannot be read for its pins: {type(e).__name__}: {e}") from None
+    except (tomllib.TOMLDecodeError, KeyError, EstrimError) as e:
+        raise EstrimError(f"specs/{block}.toml cannot be read for its pins: {e}") from None
     out = []
     for key in ("pins", "trim_pins") if trim else ("pins",):
         names = meta.get(key)
