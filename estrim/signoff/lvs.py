@@ -42,7 +42,7 @@ _LOG_MISMATCH = re.compile(r"\bmismatch(es)?\b", re.I)
 _DB_ENTRY = re.compile(r"(?<![A-Za-z0-9_])M\(\s*([EWI])?\s*B\('((?:[^'\\]|\\.)*)'\)")
 _DB_ENTRY_START = re.compile(r"(?<![A-Za-z0-9_])M\(")
 _SEVERITY = {"E": "error", "W": "warning", "I": "info", None: "no severity"}
-LIST_LIMIT = 40
+LIST_MOST = 40
 
 
 def _count(netlist) -> dict:
@@ -245,14 +245,14 @@ def run_lvs(block: str, gds, cdl) -> dict:
     result = {
         "block": block, "gds": str(gds), "cdl": str(cdl), "topcell": top, "mode": "deep",
         "match": match,
-        "reasons": reasons[:LIST_LIMIT] + ([f"... and {len(reasons) - LIST_LIMIT} more"] if len(reasons) > LIST_LIMIT else []),
-        "exit_code": proc.returncode, "log": str(log), "log_verdict": verdict, "log_lines": log_lines[:LIST_LIMIT],
-        "xref_log": port_msgs[:LIST_LIMIT], "port_order": ports,
+        "reasons": reasons[:LIST_MOST] + ([f"... and {len(reasons) - LIST_MOST} more"] if len(reasons) > LIST_MOST else []),
+        "exit_code": proc.returncode, "log": str(log), "log_verdict": verdict, "log_lines": log_lines[:LIST_MOST],
+        "xref_log": port_msgs[:LIST_MOST], "port_order": ports,
         "layout": layout_nl, "schematic": ref_nl, "empty_netlist": empty,
-        "circuits": items["circuits"][:LIST_LIMIT], "nets": items["nets"][:LIST_LIMIT],
-        "devices": items["devices"][:LIST_LIMIT], "pins": pins[:LIST_LIMIT],
-        "mismatches": mism[:LIST_LIMIT],
-        "warnings": warned[:LIST_LIMIT],
+        "circuits": items["circuits"][:LIST_MOST], "nets": items["nets"][:LIST_MOST],
+        "devices": items["devices"][:LIST_MOST], "pins": pins[:LIST_MOST],
+        "mismatches": mism[:LIST_MOST],
+        "warnings": warned[:LIST_MOST],
         "errors": len(reasons),
         "rules": sorted({m.rsplit("(", 1)[-1].rstrip(")") for m in items["circuits"] + items["nets"]
                          + items["devices"] + items["pins"]}),
@@ -261,5 +261,5 @@ def run_lvs(block: str, gds, cdl) -> dict:
     out_dir.mkdir(parents=True, exist_ok=True)
     result_path.write_text(json.dumps(result, indent=1) + "\n")
     print(f"LVS {block}: {'match' if match else 'FAIL'} in {result['time_s']} s"
-          + "".join(f"\n  {r}" for r in reasons[:LIST_LIMIT]))
+          + "".join(f"\n  {r}" for r in reasons[:LIST_MOST]))
     return result
