@@ -72,14 +72,14 @@ class Sections:
 
 
 def deck(bench: str, sec: Sections, temp: float, vdd: float, p: dict | None = None, mismatch: bool = False,
-         hbt_conn: dict | None = None, code: int = 0, **extra) -> str:
+         code: int = 0, **extra) -> str:
     """code: the TC trim code the instance's tc0/tc1 pins are tied to (to its supply / vss)."""
     if bench not in BENCHES:
         raise EstrimError(f"unknown bandgap bench '{bench}'")
     label = f"{sec.name} {temp:g}C {vdd:g}V"
-    text = netlist.include_text(p, hbt_conn=hbt_conn)
+    text = netlist.include_text(p)
     if bench == "loop":
-        text = netlist.include_text(p, hbt_conn=hbt_conn, broken_loop=True)
+        text = netlist.include_text(p, broken_loop=True)
     return render(HERE / f"{bench}.cir.j2", bench=bench, label=label, temp=temp, vdd=vdd,
                   libs=sec.lib_lines(mismatch), bandgap=text,
                   vload=VLOAD, nodes=NODES, tc=lambda sup: netlist.tc_nodes(code, sup), code=code, **extra)

@@ -176,7 +176,7 @@ def choose_code(s0: float, step: float) -> tuple[int | None, dict]:
     return min(pred, key=lambda c: abs(pred[c])), pred
 
 
-def pick_codes(code0_jobs: dict, char_jobs: dict, trim_fault=None) -> tuple[dict, dict, float, dict]:
+def pick_codes(code0_jobs: dict, char_jobs: dict) -> tuple[dict, dict, float, dict]:
     """The production TC trim from finished drift sweeps at TRIM_VDD: code0_jobs {section name: its
     code-0 sweep}, char_jobs {code: the typical section's sweep at that code}.  Returns ({section: code},
     {section: slope, code, tap, predicted}, the tap step, {code: the typical section's slope}).
@@ -187,10 +187,6 @@ def pick_codes(code0_jobs: dict, char_jobs: dict, trim_fault=None) -> tuple[dict
     for name, j in code0_jobs.items():
         s0 = chord_slope(bench.drift_grid(j.results["vref"], 1)[:, 0])
         code, pred = choose_code(s0, step)
-        if trim_fault == "code_stuck_0":
-            code = 0
-        elif trim_fault is not None:
-            raise EstrimError(f"unknown trim fault {trim_fault!r}: one of {', '.join(TRIM_FAULTS)}")
         codes[name] = code
         trim[name] = {"slope0_ppm": s0, "code": code, "tap": None if code is None else netlist.TAP_OF_CODE[code],
                       "predicted": pred}
@@ -217,7 +213,7 @@ def tc_codes(mos_corners, tag: str = "", quiet: bool = False) -> dict:
 MC_DRIFT_RUNS = 20   # parts in the trimmed-drift Monte Carlo (typical, 3.3 V, seeds MC_SEED + k)
 
 
-def mc_drift(jobs: dict, step: float, trim_fault=None) -> dict:
+def mc_drift(jobs: dict, step: float) -> dict:
     """Per Monte Carlo part (decks of the four codes, same seeds): its code-0 chord slope, the code the
     trim picks, its untrimmed (code 0) and trimmed box drift at 3.3 V."""
     n = MC_DRIFT_RUNS
@@ -230,14 +226,10 @@ def mc_drift(jobs: dict, step: float, trim_fault=None) -> dict:
     parts = []
     for k in range(n):
         s0 = chord_slope(sweeps[0][k])
-        code = 0 if trim_fault == "code_stuck_0" else choose_code(s0, step)[0]
+        code = choose_code(s0, step)[0]
         parts.append({"slope0_ppm": s0, "code": code, "untrimmed_ppm": box(sweeps[0][k]),
                       "trimmed_ppm": math.nan if code is None else box(sweeps[code][k])})
     return {"runs": n, "seed": MC_SEED, "parts": parts, "off_branch": off}
-
-
-# Planted faults of the trim: the code forced to 0 (trim not applied) at every section
-TRIM_FAULTS = ("code_stuck_0",)
 
 
 def _settle(path, col, final, band, t_from):
@@ -251,20 +243,14 @@ def _settle(path, col, final, band, t_from):
     return max(0.0, float(t[out[-1] + 1] - t_from))
 
 
-# Planted fault for the rating check: q2's collectors moved from their diode node to vdd, so
-# every q2 unit sees VCE = VDD (up to 3.6 V, over the 1.6 V rating) while the core still runs.
-FAULTS = {"vce_collector_on_vdd": dict(netlist.HBT_CONN, q2=("vdd",) + netlist.HBT_CONN["q2"][1:])}
-
-
-def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_conn=None, ratings_only=False,
-            sections=None, trim_fault=None):
+def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, ratings_only=False, sections=None):
     """ratings_only: the drift sweeps alone (they carry the drift and VCE/VBC/MOS rating rows); the
     table then lists the other rows as not measured.  sections: the drift sections instead of the
-    corners' (planted-fault tests).  trim_fault: one of TRIM_FAULTS."""
+    corners' (planted-fault tests)."""
     p = p or netlist.params()
     cross = len(corners) > len(pdk.SHORT_CORNERS) if cross is None else cross
     secs = list(sections) if sections else drift_sections(corners, cross)
-    kw = dict(p=p, tag=tag, hbt_conn=hbt_conn)
+    kw = dict(p=p, tag=tag)
     ns = len(SUPPLIES)
     t0 = time.time()
     # 1. untrimmed (fuses intact, code 0): one deck per section and supply (its nodesets follow vdd),
@@ -286,8 +272,7 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
     vi = SUPPLIES.index(TRIM_VDD)
     if typ_i is not None:
         char_jobs[0] = raw_jobs[typ_i * ns + vi]
-    codes, trim, step, char = pick_codes({s.name: raw_jobs[si * ns + vi] for si, s in enumerate(secs)}, char_jobs,
-                                   trim_fault)
+    codes, trim, step, char = pick_codes({s.name: raw_jobs[si * ns + vi] for si, s in enumerate(secs)}, char_jobs)
     # 2. trimmed: the same decks at each section's code (code 0 reuses step 1), and the other benches
     # at their kit-paired section's code
     # a section whose code could not be picked (its code-0 sweep or the step not measured) keeps code 0
@@ -363,8 +348,8 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
         m["off_branch"][f"{s.name} drift sweeps"] = float(sum(off[n] for n in dict.fromkeys(
             j.name for j in raw_jobs[si * ns:(si + 1) * ns] + js)))
         # ratings over the trimmed and the untrimmed sweeps
-        rts = [ratings(j.results, hbt_conn, codes_run[s.name]) for j in js] + \
-              [ratings(j.results, hbt_conn, 0) for j in raw_jobs[si * ns:(si + 1) * ns]]
+        rts = [ratings(j.results, code=codes_run[s.name]) for j in js] + \
+              [ratings(j.results, code=0) for j in raw_jobs[si * ns:(si + 1) * ns]]
         hb, worst_mos, figs = rating_figures(rts)
         for k, v in figs.items():
             m[k][s.name] = v
@@ -409,7 +394,7 @@ def measure(corners, p=None, mc_runs=50, tag="", quiet=False, cross=None, hbt_co
         m["mc_vref"][f"{typ.name} MC{mc_runs}"] = 3 * st["sigma"] / st["mean"] * 100
         m["mc_ibias"][f"{typ.name} MC{mc_runs}"] = 3 * sti["sigma"] / sti["mean"] * 100
     if mcd_jobs:
-        md = mc_drift(mcd_jobs, step, trim_fault)
+        md = mc_drift(mcd_jobs, step)
         mc_stats["trimmed_drift"] = md
         m["mc_drift"][f"{TYPICAL.name} 3.3V MC{md['runs']}"] = _worst(pp["trimmed_ppm"] for pp in md["parts"])
         m["off_branch"][f"{TYPICAL.name} 3.3V MC{md['runs']} drift sweeps"] = float(sum(md["off_branch"].values()))
@@ -429,19 +414,15 @@ def print_ratings(extras):
         print(f"  {q}: VCE {v['vce']:.3f} V, VBC (forward) {v['vbc_fwd']:.3f} V, VCB (reverse) {v['vcb_rev']:.3f} V")
 
 
-def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cross=None, fault=None,
-        opamp=True, ratings_only=False, sections=None, trim_fault=None):
-    """The bandgap table; with opamp=True also the op-amp's table on this generator's bias (in extras).
-    fault: a key of FAULTS, planted in the simulated netlist."""
-    if fault is not None and fault not in FAULTS:
-        raise EstrimError(f"unknown bandgap fault '{fault}': one of {', '.join(FAULTS)}")
-    hbt_conn = FAULTS[fault] if fault else None
+def run(corners, mc_runs, p=None, tag="", out_name="spec.json", quiet=False, cross=None,
+        opamp=True, ratings_only=False, sections=None):
+    """The bandgap table; with opamp=True also the op-amp's table on this generator's bias (in extras)."""
     # The op-amp's table on this bias runs beside the bandgap's own benches: its offset Monte Carlo
     # at 125 C (one deck, ~65 s) is the long pole.  Only the op-amp prints to stdout meanwhile.
     with ThreadPoolExecutor(max_workers=1) as ex:
         fut = ex.submit(opamp_on_bias, corners, p, quiet=quiet) if opamp else None
-        measured, extras = measure(corners, p, mc_runs, tag=tag, quiet=quiet, cross=cross, hbt_conn=hbt_conn,
-                                   ratings_only=ratings_only, sections=sections, trim_fault=trim_fault)
+        measured, extras = measure(corners, p, mc_runs, tag=tag, quiet=quiet, cross=cross,
+                                   ratings_only=ratings_only, sections=sections)
         res_o = fut.result() if fut else None
     if res_o:
         ok_o, rows_o, ex_o = res_o

@@ -98,9 +98,9 @@ def params(overrides: dict | None = None) -> dict:
     return p
 
 
-def subckt(p: dict | None = None, conn: dict | None = None, hbt_conn: dict | None = None) -> str:
+def subckt(p: dict | None = None, conn: dict | None = None) -> str:
     p = p or params()
-    return render(HERE / "bandgap.spice.j2", p=p, conn=conn or CONN, hbt_conn=hbt_conn or HBT_CONN,
+    return render(HERE / "bandgap.spice.j2", p=p, conn=conn or CONN, hbt_conn=HBT_CONN,
                   res_conn=RES_CONN, pins=PINS)
 
 
@@ -112,17 +112,16 @@ def mismatch_params(p: dict | None = None) -> str:
     return "\n".join(f".param {n}{s}=0" for n in instances(p) for s in ("vt", "u0"))
 
 
-def include_text(p: dict | None = None, hbt_conn: dict | None = None, wrappers: bool = True,
-                 broken_loop: bool = False) -> str:
+def include_text(p: dict | None = None, wrappers: bool = True, broken_loop: bool = False) -> str:
     """What a bench includes: wrappers (unless the op-amp's text already brings them), subckt, parameters.
     broken_loop (loop-gain bench only): mnn's gate on ngl, driven from ng through an AC source."""
     parts = [mos_wrappers()] if wrappers else []
     if broken_loop:
         conn = dict(CONN, mnn=("pg", "ngl", "vss", "vss"))
-        sub = subckt(p, conn=conn, hbt_conn=hbt_conn).replace(
+        sub = subckt(p, conn=conn).replace(
             ".ends estrim_bandgap", "vinj ngl ng dc 0 ac 1\n.ends estrim_bandgap")
     else:
-        sub = subckt(p, hbt_conn=hbt_conn)
+        sub = subckt(p)
     return "\n".join(parts + [sub, mismatch_params(p)])
 
 

@@ -128,8 +128,8 @@ def deck_nodes(sub: str) -> list[str]:
     return sorted({n for _, _, dgs in flat_mos(sub) for n in dgs} - {"vss"})
 
 
-def pattern_sub(pat: int, p: dict, fault: str | None = None) -> str:
-    return netlist.subckt(p, links=link_values(pat, p), fault=fault, tag="_0")
+def pattern_sub(pat: int, p: dict) -> str:
+    return netlist.subckt(p, links=link_values(pat, p), tag="_0")
 
 
 def soa(results: dict, sub: str) -> dict:
@@ -162,14 +162,13 @@ def stalled(job) -> bool:
     return "tdone" not in job.results or (log.is_file() and "Timestep too small" in log.read_text())
 
 
-def pattern_deck(fc: FuseCorner, pat: int, p: dict | None = None, fault: str | None = None,
-                 numerics: str = NUMERICS[0]) -> str:
+def pattern_deck(fc: FuseCorner, pat: int, p: dict | None = None, numerics: str = NUMERICS[0]) -> str:
     """One pattern per deck: a transient that stalls on one pattern cannot take the others with
     it, and the decks run side by side."""
     p = p or netlist.params()
     if not 0 <= pat <= 255:
         raise EstrimError(f"fuse pattern {pat}: must be a byte, 0..255")
-    sub = netlist.subckt(p, links=link_values(pat, p), fault=fault, tag="_0")
+    sub = netlist.subckt(p, links=link_values(pat, p), tag="_0")
     t_end = fc.t_ramp + 4e-6
     nodes = deck_nodes(sub)
     return render(HERE / "pattern.cir.j2", fc=fc, pattern=pat, fuse=sub, nodes=nodes,
@@ -177,11 +176,10 @@ def pattern_deck(fc: FuseCorner, pat: int, p: dict | None = None, fault: str | N
                   tstep=1e-9, tmax=5e-9, numerics=numerics)
 
 
-def pattern_job(fc: FuseCorner, pat: int, p: dict | None = None, fault: str | None = None,
-                tag: str = "", attempt: int = 0) -> Job:
+def pattern_job(fc: FuseCorner, pat: int, p: dict | None = None, tag: str = "", attempt: int = 0) -> Job:
     sub = f"{tag}/" if tag else ""
     try_dir = f"_try{attempt}" if attempt else ""
-    return Job(name=f"fuse {fc.name} {pat:#04x}", deck=pattern_deck(fc, pat, p, fault, NUMERICS[attempt]),
+    return Job(name=f"fuse {fc.name} {pat:#04x}", deck=pattern_deck(fc, pat, p, NUMERICS[attempt]),
                run_dir=BUILD / "fuse" / "runs" / f"{sub}{fc.name}" / f"pattern_{pat:02x}{try_dir}",
                aborts_handled=True)   # a stalled transient is re-run with the next NUMERICS (a fixed list)
 

@@ -47,7 +47,7 @@ def _first(r: dict, key: str) -> float:
     return float(v[0]) if v else math.nan
 
 
-def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=bench.MC_RUNS):
+def measure(corners, p=None, tag="", quiet=False, mc=True, mc_runs=bench.MC_RUNS):
     """({row key: {corner: value}}, extras)."""
     if not corners:
         raise EstrimError("fuse check: no corners given")
@@ -55,7 +55,7 @@ def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=b
     pats = bench.patterns()
     # one deck per (corner, pattern): a transient that stalls on one pattern costs that pattern
     # only (its figures stay NaN and fail), and the decks spread over the cores
-    jobs = {(fc.name, pat): bench.pattern_job(fc, pat, p, fault=fault, tag=tag) for fc in corners for pat in pats}
+    jobs = {(fc.name, pat): bench.pattern_job(fc, pat, p, tag=tag) for fc in corners for pat in pats}
     mcj = {}
     if mc:
         for fc in corners:
@@ -67,7 +67,7 @@ def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=b
     run_many(order, label="fuse", quiet=quiet)
     retried = {}
     for attempt in range(1, len(bench.NUMERICS)):
-        again = {k: bench.pattern_job(next(fc for fc in corners if fc.name == k[0]), k[1], p, fault=fault, tag=tag,
+        again = {k: bench.pattern_job(next(fc for fc in corners if fc.name == k[0]), k[1], p, tag=tag,
                                       attempt=attempt) for k, j in jobs.items() if bench.stalled(j)}
         if not again:
             break
@@ -88,7 +88,7 @@ def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=b
             offsets[key] = {"mean_mV": float(off.mean()), "sigma_mV": float(off.std(ddof=1)), "n": int(v.size),
                             "dc_flip_nominal_mV": -v0 * 1e3}
     m, detail = defaultdict(dict), {}
-    subs = {pat: bench.pattern_sub(pat, p, fault) for pat in pats}
+    subs = {pat: bench.pattern_sub(pat, p) for pat in pats}
     for fc in corners:
         errors, times, currents, idle, dvs, secs = 0, [], [], [], [], 0.0
         reads, soa = {}, {"sense": [], "logic": []}
@@ -121,22 +121,22 @@ def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=b
             m["decision_margin"][fc.name] = sense - abs(o["mean_mV"]) - 3 * o["sigma_mV"]
         detail[fc.name] = {"reads": reads, "sense_margin_mV": sense, "cpu_seconds": secs,
                            "soa_worst_device": soa}
-    extras = {"wall_s": time.time() - t0, "patterns": [f"{x:#04x}" for x in pats], "fault": fault,
+    extras = {"wall_s": time.time() - t0, "patterns": [f"{x:#04x}" for x in pats],
               "per_corner": detail, "offset_mc": offsets, "mc_seed": bench.MC_SEED,
               "bands": {"intact": p["link"], "blown": p["blown"], "ref": p["ref"]},
               "ramps_s": bench.RAMPS, "rerun_numerics": retried}
     return dict(m), extras
 
 
-def run(corners, p=None, fault=None, tag="", out_name="spec.json", quiet=False, mc=True, mc_runs=bench.MC_RUNS):
+def run(corners, p=None, tag="", out_name="spec.json", quiet=False, mc=True, mc_runs=bench.MC_RUNS):
     """Returns (ok, rows, extras) and writes build/fuse/<out_name>.  Every active row of
     specs/fuse.toml is judged: a row this run did not measure is a FAIL, never a silent pass."""
-    measured, extras = measure(corners, p, fault, tag, quiet, mc, mc_runs)
+    measured, extras = measure(corners, p, tag, quiet, mc, mc_runs)
     for r in spec.load("fuse")["rows"]:
         if not r.get("pending"):
             measured.setdefault(r["key"], {})
     ok, rows = spec.check("fuse", measured, extras, out_name=out_name,
-                          title=f"fuse specification: {len(corners)} corners" + (f", planted fault {fault}" if fault else ""))
+                          title=f"fuse specification: {len(corners)} corners")
     return ok, rows, extras
 
 

@@ -106,12 +106,7 @@ rlink fz fsrc {{ link_ohm }}
 {% else %}
 xlink fz fsrc vss rsil w={{ p.link.w }}u l={{ p.link.l }}u
 {% endif %}
-{% if fault == 'ref_open' %}
-* planted fault: the reference leg opened
-xref refx vss vss rppd w={{ p.ref.w }}u l={{ p.ref.l }}u
-{% else %}
 xref ref vss vss rppd w={{ p.ref.w }}u l={{ p.ref.l }}u
-{% endif %}
 xprog fz prog vss vss sg13_hv_nmos w={{ p.prog.w }}u l={{ p.prog.l }}u ng={{ p.prog.ng }}
 {{ mos('mt', 'p', 't', 'biasp', 'vdd', 'vdd', 'cmp_tail') }}
 * pair: ref on the diode side, so o1 falls and o2 rises when fz is above ref (blown)

@@ -8,19 +8,15 @@ from ...spice.netlist import render
 from .size import load_params
 
 HERE = Path(__file__).resolve().parent
-FAULTS = (None, "ref_open")
 
 
 def params() -> dict:
     return load_params()
 
 
-def subckt(p: dict | None = None, links: list[float] | None = None, fault: str | None = None,
-           tag: str = "", shared: bool = True) -> str:
+def subckt(p: dict | None = None, links: list[float] | None = None, tag: str = "", shared: bool = True) -> str:
     """The subcircuits.  links: per-bit link resistance for benches (band edges); None = kit rsil."""
     p = p or params()
-    if fault not in FAULTS:
-        raise EstrimError(f"unknown fuse fault '{fault}': one of {', '.join(str(f) for f in FAULTS[1:])}")
     if links is None:
         variants, bits = [("fuse_bit", None)], ["fuse_bit"] * 8
     else:
@@ -28,7 +24,7 @@ def subckt(p: dict | None = None, links: list[float] | None = None, fault: str |
             raise EstrimError(f"fuse links: need 8 resistances, got {len(links)}")
         variants = [(f"fuse_bit{tag}_{i}", f"{r:.6g}") for i, r in enumerate(links)]
         bits = [v[0] for v in variants]
-    return render(HERE / "fuse.spice.j2", p=p, variants=variants, bits=bits, fault=fault, tag=tag, shared=shared)
+    return render(HERE / "fuse.spice.j2", p=p, variants=variants, bits=bits, tag=tag, shared=shared)
 
 
 KIT_DEVICES = {"rppd", "rsil", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos",

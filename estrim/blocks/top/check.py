@@ -119,8 +119,8 @@ def _retries(corner_name: str, runs, res) -> list[str]:
     return out
 
 
-def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swapped: bool = False,
-            opamp_pex: dict | None = None, current_corners=None):
+def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, opamp_pex: dict | None = None,
+            current_corners=None):
     """current_corners: where the nominal power-up (steady current, read timing) runs; the
     offset corners if None."""
     if mc_runs < 2:
@@ -169,7 +169,7 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
             bad = [i for i, o in enumerate(offs) if not np.isfinite(o)]
             raise EstrimError(f"top: untrimmed power-up at {tc.name} gave no offset for samples {bad} "
                               f"(no attempt reached the end of the window; see build/top/runs)")
-        codes[m] = [trim.trim(float(o), transfer, sign_swapped=sign_swapped) for o in offs]
+        codes[m] = [trim.trim(float(o), transfer) for o in offs]
 
     # Phase 2: the trimmed power-up of every sample at every corner
     trimmed_runs = {c.name: [bench.Run(f"sample {i} trimmed code {codes[c.mos][i]['code']:+d} TC {tc_code[c.mos]}", s,
@@ -233,10 +233,10 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     return dict(m), extras
 
 
-def run(corners, mc_runs, tag="", out_name="spec.json", quiet=False, sign_swapped=False, opamp_pex=None,
+def run(corners, mc_runs, tag="", out_name="spec.json", quiet=False, opamp_pex=None,
         area_um2: float | None = None, current_corners=None):
     """area_um2: the top layout's bounding box (the area row), when the layout was built."""
-    measured, extras = measure(corners, mc_runs, tag, quiet, sign_swapped, opamp_pex, current_corners)
+    measured, extras = measure(corners, mc_runs, tag, quiet, opamp_pex, current_corners)
     if area_um2 is not None:
         measured["area"] = area_row(area_um2)
     what = "op-amp extracted (Magic R+C)" if opamp_pex else "schematic"

@@ -21,23 +21,23 @@ def _run_dir(tag, corner, bench):
     return BUILD / "trimdac" / "runs" / (f"{tag}/" if tag else "") / corner.name / bench
 
 
-def sweep_job(corner: Corner, samples: list[dict], p=None, op=None, tag="", swap_sign=False, opamp_text=None,
+def sweep_job(corner: Corner, samples: list[dict], p=None, op=None, tag="", opamp_text=None,
               soa=False, **bias) -> Job:
     """bias: `bias` (the line that replaces the ideal bias source) and `bias_cards` (what it needs);
     opamp_text: the extracted op-amp in place of the schematic one (netlist.include_text);
     soa: the first sample reports every DAC node at SOA_CODES (the check's SOA row)."""
     op_p = op or netlist.opamp_netlist.params()
     deck = render(HERE / "sweep.cir.j2", bench="sweep", corner=corner,
-                  dut=netlist.include_text(p, op_p, swap_sign, opamp_text),
+                  dut=netlist.include_text(p, op_p, opamp_text),
                   ibias=op_p["ibias"], samples=samples, codes=CODES, soa_codes=SOA_CODES,
                   soa_probes=netlist.probes(p) if soa else [], **bias)
     return Job(f"trimdac {corner.name} sweep", deck, _run_dir(tag, corner, "sweep"))
 
 
-def mc_job(corner: Corner, runs: list[tuple[dict, list[int]]], name: str, seed: int, p=None, op=None, tag="",
-           swap_sign=False) -> Job:
+def mc_job(corner: Corner, runs: list[tuple[dict, list[int]]], name: str, seed: int, p=None, op=None,
+           tag="") -> Job:
     op_p = op or netlist.opamp_netlist.params()
-    deck = render(HERE / "mc.cir.j2", bench=name, corner=corner, dut=netlist.include_text(p, op_p, swap_sign),
+    deck = render(HERE / "mc.cir.j2", bench=name, corner=corner, dut=netlist.include_text(p, op_p),
                   ibias=op_p["ibias"], runs=runs, seed=seed)
     return Job(f"trimdac {corner.name} {name}", deck, _run_dir(tag, corner, name))
 

@@ -61,8 +61,8 @@ def soa(job, p=None) -> tuple[float, str]:
     return worst, who
 
 
-def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped=False, table=True,
-            sweeps=True, drift=True, quiet=False):
+def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", table=True, sweeps=True, drift=True,
+            quiet=False):
     """Returns ({row key: {corner: value}}, extras)."""
     if mc_runs < 2:
         raise EstrimError(f"trimdac Monte Carlo needs at least 2 runs, got {mc_runs}")
@@ -134,7 +134,7 @@ def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped
     # offset per sample asked (a lost sample would pair the next sample's draws with this one's trim);
     # sample i's trim goes with sample i's draws
     before = {TRIM_CORNER: mc.checked(untr[0].results.get("offset0", []), mc_runs, untr[0].name) * 1e3}
-    trims = [trim.trim(float(before[TRIM_CORNER][i]), transfer, sign_swapped=sign_swapped) for i in range(mc_runs)]
+    trims = [trim.trim(float(before[TRIM_CORNER][i]), transfer) for i in range(mc_runs)]
     tr = [bench.mc_job(c, [(samples[i], [zero, trims[i]["bits"]]) for i in range(mc_runs)], "mc_trimmed", MC_SEED, **kw)
           for c in mc_corners]
     run_many(tr, label="trimdac", quiet=quiet)
@@ -158,7 +158,7 @@ def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped
     codes = np.array([t["code"] for t in trims])
     extras = {
         "wall_s": wall, "mc_seed": MC_SEED, "mc_runs": mc_runs, "trim_corner": TRIM_CORNER,
-        "sign_swapped": sign_swapped, "linearity": lin, "transfer_mV": transfer,
+        "linearity": lin, "transfer_mV": transfer,
         "offset_before_mV": {k: mc.stats(v) for k, v in before.items()},
         "offset_after_mV": {k: mc.stats(v) for k, v in after.items()},
         "drift_uV_per_C": mc.stats(slope) if drift else None,
@@ -169,9 +169,9 @@ def measure(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped
     return dict(m), extras
 
 
-def run(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", sign_swapped=False, out_name="spec.json",
+def run(corners, mc_runs, mc_sweeps=3, p=None, op=None, tag="", out_name="spec.json",
         quiet=False, table=True, sweeps=True, drift=True):
-    measured, extras = measure(corners, mc_runs, mc_sweeps, p, op, tag, sign_swapped, table, sweeps, drift, quiet)
+    measured, extras = measure(corners, mc_runs, mc_sweeps, p, op, tag, table, sweeps, drift, quiet)
     left = [w for w, on in (("no op-amp table", not table), ("no code sweeps", not sweeps), ("no drift", not drift)) if on]
     ok, rows = spec.check("trimdac", measured, extras, out_name=out_name, partial=", ".join(left) or None,
                           title=f"trimdac specification: {len(corners)} corners, MC {mc_runs} runs (seed {MC_SEED}), "

@@ -26,8 +26,8 @@ def params(overrides: dict | None = None) -> dict:
     return p
 
 
-def subckt(p: dict | None = None, swap_sign: bool = False) -> str:
-    return render(HERE / "trimdac.spice.j2", p=(p or params()), swap_sign=swap_sign)
+def subckt(p: dict | None = None) -> str:
+    return render(HERE / "trimdac.spice.j2", p=(p or params()))
 
 
 def terminals(p: dict | None = None) -> dict[str, tuple[str, str, str]]:
@@ -57,8 +57,7 @@ def mismatch_params(p: dict | None = None, values: dict | None = None) -> str:
     return "\n".join(f".param {n}{s}={values.get(n + s, 0)}" for n in instances(p) for s in ("vt", "u0"))
 
 
-def include_text(p: dict | None = None, op: dict | None = None, swap_sign: bool = False,
-                 opamp_text: str | None = None) -> str:
+def include_text(p: dict | None = None, op: dict | None = None, opamp_text: str | None = None) -> str:
     """Wrappers, the op-amp with trim pins, the DAC, and every mismatch parameter of both.
 
     opamp_text: another estrim_opamp_trim with its parameters (the extracted op-amp,
@@ -66,7 +65,7 @@ def include_text(p: dict | None = None, op: dict | None = None, swap_sign: bool 
     if opamp_text is None:
         op = op or opamp_netlist.params()
         opamp_text = "\n".join([opamp_netlist.subckt(op, trim_pins=True), opamp_netlist.mismatch_params(op)])
-    return "\n".join([mos_wrappers(), opamp_text, subckt(p, swap_sign), mismatch_params(p)])
+    return "\n".join([mos_wrappers(), opamp_text, subckt(p), mismatch_params(p)])
 
 
 def fixed_code_opamp(bits: list[int], p: dict | None = None, op: dict | None = None) -> str:

@@ -9,16 +9,12 @@ from ... import EstrimError
 FULL = 31
 
 
-def code_to_bits(code: int, sign_swapped: bool = False) -> list[int]:
-    """Signed code -31..31 -> [t0..t5].  Positive codes shift the offset up (sign bit 0).
-
-    sign_swapped exists only to plant a fault (a programmer with the sign convention inverted)."""
+def code_to_bits(code: int) -> list[int]:
+    """Signed code -31..31 -> [t0..t5].  Positive codes shift the offset up (sign bit 0)."""
     if not isinstance(code, int) or abs(code) > FULL:
         raise EstrimError(f"trim code {code!r} outside -{FULL}..{FULL}")
     mag = abs(code)
     neg = code < 0
-    if sign_swapped:
-        neg = not neg
     return [(mag >> k) & 1 for k in range(5)] + [1 if neg and mag else 0]
 
 
@@ -48,7 +44,7 @@ def best_code(vos_mV: float, transfer: dict[int, float] | float) -> int:
     return min(transfer, key=lambda k: (abs(vos_mV + transfer[k]), abs(k)))
 
 
-def trim(vos_mV: float, transfer, sign_swapped: bool = False) -> dict:
+def trim(vos_mV: float, transfer) -> dict:
     k = best_code(vos_mV, transfer)
-    bits = code_to_bits(k, sign_swapped)
+    bits = code_to_bits(k)
     return {"code": k, "bits": bits, "pattern": pattern(bits)}

@@ -28,10 +28,6 @@ xrd vdd sd vdd rppd w={{ p.rd.w }}u l={{ p.rd.l }}u
 {{ mos('di%dp' % k, 'tb%d' % k, 't%d' % k, 'vdd', 'vdd') }}
 {% endfor %}
 * sign steering: t5 low -> dsp on -> n1; t5 high -> tb5 low -> dsn on -> n2
-{% set sp, sn = ('n2', 'n1') if swap_sign else ('n1', 'n2') %}
-{% if swap_sign %}
-* planted fault: sign steering swapped
-{% endif %}
-{{ mos('dsp', sp, 't5', 'isum', 'vdd') }}
-{{ mos('dsn', sn, 'tb5', 'isum', 'vdd') }}
+{{ mos('dsp', 'n1', 't5', 'isum', 'vdd') }}
+{{ mos('dsn', 'n2', 'tb5', 'isum', 'vdd') }}
 .ends estrim_trimdac
