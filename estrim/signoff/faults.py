@@ -6,6 +6,10 @@ Faults of blocks that are not laid out or simulated yet are listed as not run, n
 from __future__ import annotations
 
 import json
+import os
+import shutil
+import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -163,12 +167,11 @@ def _fuse_faults():
         r = run_lvs(f"faults/fuse/{tag}", gds, cdl)
         return r["match"], f"{len(r['mismatches'])} mismatches"
 
-    def read_ok(fault):
-        # The netlist half: the six read patterns at the typical corner; any wrong bit fails.
-        from ..blocks.fuse import bench, check
-        m, _ = check.measure([bench.parse("tt_27C_3v3_restyp_fast")], fault=fault, tag=f"faults/{fault}",
-                             quiet=True, mc=False)
-        errs = next(iter(m["read_errors"].values()))
+    def read_ok(patch):
+        # The netlist half: the six read patterns at the typical corner, on this tree (patch None) or on
+        # a copy of it with the deliberate test bug tests/faults/<patch>.patch applied; any wrong bit fails.
+        errs = fuse_read_errors("faults/fuse_read_clean") if patch is None else \
+            run_patched(patch, _call("fuse_read_errors", f"faults/{patch}"))
         return errs == 0, f"{errs:.0f} wrong bits"
 
     # The check is named apart from the op-amp's "LVS": the campaign keys unplanted results by check.
@@ -176,8 +179,16 @@ def _fuse_faults():
         (f"the fuse reference leg opened in the layout ({opened[0][0]})", "LVS (fuse)",
          lambda: lvs_ok(Path(base["gds"]), "clean_lvs"), lambda: lvs_ok(gds_open, "ref_open_lvs")),
         ("the fuse reference leg opened (netlist, every bit)", "fuse read pattern (tt, fast ramp)",
-         lambda: read_ok(None), lambda: read_ok("ref_open")),
+         lambda: read_ok(None), lambda: read_ok("src_fuse_ref_open")),
     ]
+
+
+def fuse_read_errors(tag: str) -> float:
+    """Wrong bits over the fuse's six read patterns at tt_27C_3v3_restyp_fast (no Monte Carlo): the
+    campaign's fuse netlist check, run on this tree and, by run_patched, in a patched copy."""
+    from ..blocks.fuse import bench, check
+    m, _ = check.measure([bench.parse("tt_27C_3v3_restyp_fast")], tag=tag, quiet=True, mc=False)
+    return next(iter(m["read_errors"].values()))
 
 
 def _bandgap_faults():
@@ -210,31 +221,160 @@ def _bandgap_faults():
     ]
 
 
-def _bandgap_vce_fault():
+def bandgap_ratings_row(key: str, name: str, sections: list | None = None) -> tuple[bool, float]:
+    """(ok, value) of one row of the bandgap's drift sweeps at the short corners (ratings only: the drift
+    and rating rows), tag faults/<name>, table build/bandgap/spec_fault_<name>.json.  sections: (mos, hbt,
+    res) triples instead of the corners' sections.  The campaign's bandgap netlist checks, run on this
+    tree and, by run_patched, in a patched copy."""
     from .. import pdk
-    from ..blocks.bandgap import check
+    from ..blocks.bandgap import bench, check
+    secs = [bench.Sections(*s) for s in sections] if sections else None
+    _, rows, _ = check.run(pdk.short_grid(), 0, tag=f"faults/{name}", quiet=True, out_name=f"spec_fault_{name}.json",
+                           opamp=False, ratings_only=True, sections=secs)
+    row = next(r for r in rows if r["key"] == key)
+    return row["ok"], row["value"]
 
-    def vce_ok(fault):
+
+def _bandgap_vce_fault():
+    # The section that needs the trim most (hbt wcs with res bcs: code-0 slope ~ +45 ppm/C)
+    trim_section = [("tt", "wcs", "bcs")]
+
+    def row_ok(key, name, patch, sections=None):
+        # On this tree (patch None) or on a copy with the deliberate test bug tests/faults/<patch>.patch
+        if patch is None:
+            return bandgap_ratings_row(key, name, sections)
+        ok, value = run_patched(patch, _call("bandgap_ratings_row", key, name, sections))
+        return ok, value
+
+    def vce_ok(patch):
         # The drift sweeps at the short corners carry the rating rows; only the VCE row is judged.
-        _, rows, _ = check.run(pdk.short_grid(), 0, tag=f"faults/vce_{fault or 'clean'}", quiet=True,
-                               out_name=f"spec_fault_{fault or 'clean'}.json", fault=fault, opamp=False,
-                               ratings_only=True)
-        row = next(r for r in rows if r["key"] == "vce")
-        return row["ok"], f"VCE {row['value']:.2f} V"
+        ok, value = row_ok("vce", "vce_clean" if patch is None else patch, patch)
+        return ok, f"VCE {value:.2f} V"
 
-    def trim_ok(fault):
-        # The crossed section that needs the trim most (code-0 slope ~ +45 ppm/C): trimmed drift row only.
-        from ..blocks.bandgap import bench
-        _, rows, _ = check.run(pdk.short_grid(), 0, tag=f"faults/trim_{fault or 'clean'}", quiet=True,
-                               out_name=f"spec_fault_trim_{fault or 'clean'}.json", opamp=False,
-                               ratings_only=True, sections=[bench.Sections("tt", "wcs", "bcs")], trim_fault=fault)
-        row = next(r for r in rows if r["key"] == "drift")
-        return row["ok"], f"{row['value']:.1f} ppm/C"
+    def trim_ok(patch):
+        # The crossed section that needs the trim most: trimmed drift row only.
+        ok, value = row_ok("drift", "trim_clean" if patch is None else patch, patch, trim_section)
+        return ok, f"{value:.1f} ppm/C"
 
     return [("bandgap q2 collectors on vdd (netlist)", "HBT VCE rating (bandgap)",
-             lambda: vce_ok(None), lambda: vce_ok("vce_collector_on_vdd")),
+             lambda: vce_ok(None), lambda: vce_ok("src_bandgap_vce_collector_on_vdd")),
             ("bandgap TC code stuck at 0 (trim not applied)", "trimmed drift (bandgap)",
-             lambda: trim_ok(None), lambda: trim_ok("code_stuck_0"))]
+             lambda: trim_ok(None), lambda: trim_ok("src_bandgap_code_stuck_0"))]
+
+
+# --- checks in a patched copy of the source tree --------------------------------------------------------
+# A fault in the source (a netlist template, the netlist tables, the trim code) is a unified diff under
+# tests/faults/ (one deliberate test bug a file), applied to a copy of the package and its specification
+# files under build/faults/tree/<name>/; the check runs there, in a separate process of this interpreter
+# that imports the copy's estrim, and hands its result back as JSON.
+TREE = OUT / "tree"
+TREE_PARTS = ("estrim", "specs")   # what the package reads: its own folder and the specification files
+
+
+def copy_tree(dest: Path) -> Path:
+    """A fresh copy of the package and the specification files at dest (no build/, no .venv, no caches);
+    what was at dest before is removed first."""
+    from .. import ROOT
+    dest = Path(dest)
+    if dest.exists():
+        shutil.rmtree(dest)
+    for part in TREE_PARTS:
+        src = ROOT / part
+        if not src.is_dir():
+            raise EstrimError(f"cannot copy the source tree: no folder {src}")
+        shutil.copytree(src, dest / part, ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
+    return dest
+
+
+# The program the copy runs (python -c): argv = tree, code, result file.  It refuses to run the code
+# unless estrim is imported from the copy, and refuses the result if any estrim module came from elsewhere.
+_CHILD = r"""
+import json, sys
+from pathlib import Path
+tree, code, out = Path(sys.argv[1]).resolve(), sys.argv[2], Path(sys.argv[3])
+
+
+def elsewhere():
+    bad = []
+    for n, m in list(sys.modules.items()):
+        if n != "estrim" and not n.startswith("estrim."):
+            continue
+        f = getattr(m, "__file__", None)
+        where = [f] if f else list(getattr(m, "__path__", []))
+        bad += [f"{n} from {w}" for w in where if not Path(w).resolve().is_relative_to(tree)]
+    return bad
+
+
+def plain(x):
+    import numpy as np
+    if isinstance(x, np.generic):
+        return x.item()
+    if isinstance(x, np.ndarray):
+        return x.tolist()
+    if isinstance(x, Path):
+        return str(x)
+    raise TypeError(f"a {type(x).__name__} is no JSON value")
+
+
+import estrim
+try:
+    if elsewhere():
+        raise estrim.EstrimError("estrim not imported from the copy: " + "; ".join(elsewhere()[:3]))
+    ns = {}
+    exec(compile(code, "<check in the copy>", "exec"), ns)
+    if "result" not in ns:
+        raise estrim.EstrimError("the code run in the copy set no `result`")
+    if elsewhere():
+        raise estrim.EstrimError("estrim modules imported from outside the copy: " + "; ".join(elsewhere()[:3]))
+    try:
+        text = json.dumps({"result": ns["result"]}, default=plain)
+    except (TypeError, ValueError) as e:
+        raise estrim.EstrimError(f"the result is no JSON: {e}") from None
+except estrim.EstrimError as e:
+    text = json.dumps({"error": str(e)})
+out.write_text(text)
+"""
+
+
+def run_in_tree(tree: Path, code: str):
+    """Run `code` (Python that sets `result` to a JSON value) in the copy `tree` with this interpreter
+    (cwd and PYTHONPATH the copy, PDK=ihp-sg13g2) and return `result`.  Its output goes to
+    <tree>/check.log.  An EstrimError there, a crash or a result that is no JSON raises EstrimError."""
+    tree = Path(tree).resolve()
+    if not (tree / "estrim" / "__init__.py").is_file():
+        raise EstrimError(f"no copy of the source tree at {tree} (no estrim/__init__.py)")
+    out, log = tree / "result.json", tree / "check.log"
+    out.unlink(missing_ok=True)
+    env = dict(os.environ, PDK="ihp-sg13g2",
+               PYTHONPATH=os.pathsep.join([str(tree)] + [p for p in os.environ.get("PYTHONPATH", "").split(os.pathsep) if p]))
+    with open(log, "w") as fh:
+        proc = subprocess.run([sys.executable, "-c", _CHILD, str(tree), code, str(out)], cwd=tree, env=env,
+                              stdin=subprocess.DEVNULL, stdout=fh, stderr=subprocess.STDOUT)
+    if proc.returncode != 0 or not out.is_file():
+        lines = [x for x in log.read_text(errors="replace").splitlines() if x.strip()]
+        raise EstrimError(f"the check in the copy {tree} ended with exit {proc.returncode} and no result: "
+                          f"{lines[-1].strip() if lines else 'no output'} (log {log})")
+    try:
+        data = json.loads(out.read_text())
+    except ValueError as e:
+        raise EstrimError(f"the result of the check in the copy {tree} is no JSON ({out}): {e}") from None
+    if "error" in data:
+        raise EstrimError(f"in the copy {tree}: {data['error']}")
+    return data["result"]
+
+
+def run_patched(patch: str, code: str, name: str | None = None):
+    """`code` run (run_in_tree) in a fresh copy of the tree, build/faults/tree/<name or patch>/, with the
+    deliberate test bug tests/faults/<patch>.patch applied to it (tests/faults/src_patch.py: the diff must
+    apply cleanly and change every file it names, else EstrimError).  Returns the code's `result`."""
+    tree = copy_tree(TREE / (name or patch))
+    planted("src_patch").plant(patch, tree)
+    return run_in_tree(tree, code)
+
+
+def _call(fn: str, *args) -> str:
+    """Code for run_in_tree: `result` = this module's fn(*args) in the copy (args: Python literals)."""
+    return f"from estrim.signoff.faults import {fn}\nresult = {fn}(*{list(args)!r})\n"
 
 
 NOT_YET = [
@@ -304,33 +444,35 @@ def campaign(faults: list | None = None, out: Path | None = None) -> bool:
     return ok
 
 
+def planted(kind: str):
+    """The tests' own planting code for one kind of deliberate test bug (tests/faults/<kind>.py), loaded
+    as a package from its folder (tests/ is no installed package)."""
+    import importlib
+    import importlib.util
+
+    from .. import ROOT
+    folder = ROOT / "tests" / "faults"
+    name = "_estrim_planted_faults"
+    if name not in sys.modules:
+        init = folder / "__init__.py"
+        if not init.is_file():
+            raise EstrimError(f"planted faults missing: no {init}")
+        spec = importlib.util.spec_from_file_location(name, init, submodule_search_locations=[str(folder)])
+        mod = importlib.util.module_from_spec(spec)
+        sys.modules[name] = mod
+        spec.loader.exec_module(mod)
+    if not (folder / f"{kind}.py").is_file():
+        raise EstrimError(f"planted fault missing: no {folder / (kind + '.py')}")
+    return importlib.import_module(f"{name}.{kind}")
+
+
 def _lvs_faults():
     """LVS faults on every block: copies of its clean layout and CDL under build/faults/lvs/<block>/,
     each planted by a deliberate-test-bug file of tests/faults/ (one file per kind), each must fail
     LVS while the clean pair matches.  One fixed list, the same on every run."""
     import importlib
-    import importlib.util
-    import sys
 
-    from .. import ROOT
     from .lvs import run_lvs
-
-    folder = ROOT / "tests" / "faults"
-
-    def planted(kind: str):
-        # The tests' own planting code, loaded as a package from its folder (tests/ is no installed package).
-        name = "_estrim_planted_faults"
-        if name not in sys.modules:
-            init = folder / "__init__.py"
-            if not init.is_file():
-                raise EstrimError(f"planted LVS faults missing: no {init}")
-            spec = importlib.util.spec_from_file_location(name, init, submodule_search_locations=[str(folder)])
-            mod = importlib.util.module_from_spec(spec)
-            sys.modules[name] = mod
-            spec.loader.exec_module(mod)
-        if not (folder / f"{kind}.py").is_file():
-            raise EstrimError(f"planted LVS fault missing: no {folder / (kind + '.py')}")
-        return importlib.import_module(f"{name}.{kind}")
 
     width, length = planted("cdl_width"), planted("cdl_length")
     header, labels = planted("cdl_header_swap"), planted("gds_label_swap")
