@@ -1,4 +1,5 @@
-"""Fuse read path: reproducible bands, kit-only netlist, the planted reference-open fault."""
+"""Fuse read path: reproducible bands, kit-only netlist, the planted reference-open fault (a diff,
+tests/faults/src_fuse_ref_open.patch, applied to a copy of the source tree)."""
 import json
 
 import pytest
@@ -29,16 +30,27 @@ def test_block_has_only_kit_devices_and_bench_links_are_flagged():
     assert netlist.ideal_elements(netlist.subckt(links=links))  # the bench's band-edge links are ideal R
 
 
+PATCH = "src_fuse_ref_open"
+# the read bench's subcircuits (one bit cell per bit), rendered in whichever tree runs this
+BENCH_SUB = ("from estrim.blocks.fuse import bench, netlist\n"
+             "result = bench.pattern_sub(0x55, netlist.params())\n")
+
+
 def test_planted_fault_opens_the_reference_leg():
-    good, bad = netlist.subckt(), netlist.subckt(fault="ref_open")
-    assert "xref ref vss" in good and "xref ref vss" not in bad and "xref refx vss" in bad
+    from estrim.signoff import faults
+    good = bench.pattern_sub(0x55, netlist.params())
+    bad = faults.run_patched(PATCH, BENCH_SUB, name="test_fuse_ref_open_netlist")
+    # every bit's reference resistor moved off ref onto a node of its own; nothing else changed
+    assert good.count("xref ref vss vss rppd") == 8 and "refx" not in good
+    assert bad.count("xref refx vss vss rppd") == 8 and "xref ref " not in bad
+    assert bad.count(" refx ") == 8
+    assert [l for l in bad.splitlines() if "refx" not in l and not l.startswith("*")] == \
+        [l for l in good.splitlines() if "xref ref " not in l and not l.startswith("*")]
 
 
 def test_bad_input_is_one_clear_error():
     with pytest.raises(EstrimError):
         bench.parse("tt_27C_3v3_resxxx_fast")
-    with pytest.raises(EstrimError):
-        netlist.subckt(fault="nonsense")
 
 
 def test_every_active_row_is_judged_and_an_unmeasured_row_fails(monkeypatch):
@@ -67,13 +79,16 @@ def test_short_list_holds_the_extreme_corners_and_both_ramps():
 
 
 def test_reference_leg_opened_fails_the_read_pattern_and_unplanted_passes():
-    from estrim.blocks.fuse import check
-    fc = [bench.parse("tt_27C_3v3_restyp_fast")]
+    from estrim.signoff import faults
+    fc = bench.parse("tt_27C_3v3_restyp_fast")
     # unplanted: the stage's short table read every pattern right at this very corner
-    good = signoff_table("fuse")["per_corner"][fc[0].name]["reads"]
+    good = signoff_table("fuse")["per_corner"][fc.name]["reads"]
     assert good and all(v == f"{int(k, 16):#04x}" for k, v in good.items()), good
-    bad, _ = check.measure(fc, fault="ref_open", tag="test_ref_open", quiet=True, mc=False)
-    assert bad["read_errors"][fc[0].name] > 0
+    # planted: the same read patterns in a copy of the tree with the reference leg opened
+    bad = faults.run_patched(PATCH, "from estrim.blocks.fuse import bench, check\n"
+                             f"m, _ = check.measure([bench.parse({fc.name!r})], tag='test_ref_open', quiet=True, mc=False)\n"
+                             "result = m['read_errors']\n", name="test_fuse_ref_open_read")
+    assert bad[fc.name] > 0
 
 
 def test_short_table_measures_every_row_and_reads_every_pattern_right():

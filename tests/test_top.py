@@ -44,16 +44,20 @@ def test_bad_sample_count_is_one_clear_error():
 
 
 def test_swapped_sign_fails_trimmed_offset():
-    """Unplanted: trimmed offset within 0.5 mV and every read right; planted (sign inverted): the trim
-    doubles the offset and the row fails."""
+    """Unplanted: trimmed offset within 0.5 mV and every read right; planted (sign inverted, the diff
+    tests/faults/src_trim_sign_swapped.patch in a copy of the source tree): the trim doubles the offset
+    and the row fails."""
+    from estrim.signoff import faults
     corners = [pdk.parse_corner("tt_27C_3v3")]
     ok, rows, ex = check.run(corners, 4, tag="t_clean", out_name="spec_test_clean.json", quiet=True)
     r = {x["key"]: x for x in rows}
     assert r["offset_trimmed"]["ok"] and r["readback"]["value"] == 0, r
-    ok2, rows2, _ = check.run(corners, 4, tag="t_swap", out_name="spec_test_swapped.json", quiet=True,
-                              sign_swapped=True)
-    r2 = {x["key"]: x for x in rows2}
-    assert not ok2 and not r2["offset_trimmed"]["ok"]
+    code = ("from estrim import pdk\nfrom estrim.blocks.top import check\n"
+            "ok, rows, _ = check.run([pdk.parse_corner('tt_27C_3v3')], 4, tag='t_swap',\n"
+            "                        out_name='spec_test_swapped.json', quiet=True)\n"
+            "result = [ok, {x['key']: x for x in rows}['offset_trimmed']]\n")
+    ok2, row2 = faults.run_patched("src_trim_sign_swapped", code, name="test_top_sign")
+    assert not ok2 and not row2["ok"]
 
 
 def test_power_up_not_settling_is_capped_and_unsettled(monkeypatch):

@@ -1,9 +1,13 @@
-"""Trim DAC: the short specification, the trim algorithm, and its planted fault (wrong sign coding)."""
+"""Trim DAC: the short specification, the trim algorithm, and its planted fault (wrong sign coding: a
+diff, tests/faults/src_trim_sign_swapped.patch, applied to a copy of the source tree)."""
+import json
+
 import pytest
 
 from estrim import EstrimError, pdk
 from estrim.blocks import spec
 from estrim.blocks.trimdac import check, netlist, trim
+from estrim.signoff import faults
 
 from conftest import signoff_table
 
@@ -57,10 +61,30 @@ def test_short_table_measures_every_row_and_the_trim_works():
     assert st > 5
 
 
+PATCH = "src_trim_sign_swapped"
+
+
+def test_sign_patch_programs_the_opposite_code_and_leaves_the_coding_alone():
+    code = ("from estrim.blocks.trimdac import trim\n"
+            "result = [[trim.trim(v, 0.25) for v in (1.0, -2.0, 0.05)], [trim.code_to_bits(k) for k in range(-31, 32)]]\n")
+    ns = {}
+    exec(code, ns)
+    (good, coding), (bad, coding2) = json.loads(json.dumps(ns["result"])), faults.run_patched(PATCH, code, name="test_trim_sign")
+    assert coding2 == coding                                  # the benches' code -> bits is the tree's
+    assert [t["code"] for t in bad] == [t["code"] for t in good] == [-4, 8, 0]
+    assert [trim.bits_to_code(t["bits"]) for t in good] == [-4, 8, 0]
+    assert [trim.bits_to_code(t["bits"]) for t in bad] == [4, -8, 0]   # programmed with the sign inverted
+    assert [t["pattern"] for t in bad] == ["000100", "101000", "000000"]
+
+
 def test_wrong_sign_coding_fails_trimmed_offset():
-    corners = [pdk.parse_corner(check.TRIM_CORNER)]
-    ok, rows, extras = check.run(corners, 50, mc_sweeps=0, sign_swapped=True, table=False, sweeps=False, drift=False,
-                                 tag="fault_sign", out_name="spec_fault_sign.json", quiet=True)
-    row = next(r for r in rows if r["key"] == "offset_trimmed")
+    # planted: the trimmed Monte Carlo at the trim corner in a copy of the tree whose programmer inverts the sign
+    code = ("from estrim import pdk\nfrom estrim.blocks.trimdac import check\n"
+            "ok, rows, extras = check.run([pdk.parse_corner(check.TRIM_CORNER)], 50, mc_sweeps=0, table=False,\n"
+            "                             sweeps=False, drift=False, tag='fault_sign', out_name='spec_fault_sign.json',\n"
+            "                             quiet=True)\n"
+            "result = [ok, next(r for r in rows if r['key'] == 'offset_trimmed'),\n"
+            "          extras['offset_before_mV'][check.TRIM_CORNER]['sigma']]\n")
+    ok, row, sigma_before = faults.run_patched(PATCH, code, name="test_trimdac_sign")
     assert not ok and not row["ok"], row
-    assert row["value"] > 2 * extras["offset_before_mV"][check.TRIM_CORNER]["sigma"]  # the offset doubled
+    assert row["value"] > 2 * sigma_before  # the offset doubled
