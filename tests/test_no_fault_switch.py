@@ -91,7 +91,7 @@ def test_an_error_in_the_copy_is_one_clear_error():
 
 
 def test_estrim_from_outside_the_copy_is_refused():
-    # the copy's estrim/ replaced by a package written for this test that reaches back into the tree
+    # a module written for this test, put into the copy, that registers an estrim module loaded from the tree
     tree = faults.copy_tree(faults.TREE / "test_copy")
     (tree / "estrim" / "blocks" / "outside.py").write_text(
         "import importlib.util, sys\n"
@@ -117,7 +117,7 @@ def test_a_patch_that_no_longer_applies_is_refused():
         with pytest.raises(EstrimError, match=rf"^{name}\.patch does not apply cleanly to the copy "):
             src.plant(name, tree)
         assert {t: (tree / t).read_bytes() for t in stale} == stale, name   # nothing half-applied
-    # a diff whose file the copy lacks; one without its header; one for a name with no file
+    # a diff whose file the copy lacks; a name with no diff file
     tree = faults.copy_tree(faults.TREE / "test_stale")
     (tree / src.targets(src.patch_file(PATCHES[0]).read_text())[0]).unlink()
     with pytest.raises(EstrimError, match=r"does not apply to the copy .*: no estrim/"):
