@@ -17,41 +17,8 @@ import klayout.db as kdb
 import numpy as np
 
 from .. import BUILD, EstrimError
-from ..layout.kit import LAYERS, PIN_TEXT_DT
 
 OUT = BUILD / "faults"
-
-
-def open_net(gds_in: Path, gds_out: Path, net: str) -> int:
-    """Open a net in a layout: delete the top-level metal shapes under its pin label. Returns shapes removed."""
-    ly = kdb.Layout()
-    ly.read(str(gds_in))
-    top = ly.top_cell()
-    removed = 0
-    metals = {v[0]: k for k, v in LAYERS.items() if k.startswith("Metal")}
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        if info.datatype != PIN_TEXT_DT or info.layer not in metals:
-            continue
-        for sh in top.shapes(li).each():
-            if not sh.is_text() or sh.text.string != net:
-                continue
-            pt = sh.text.trans.disp
-            for dt in (0, 2):
-                lay = ly.find_layer(info.layer, dt)
-                if lay is None:
-                    continue
-                hits = [s for s in top.shapes(lay).each() if s.is_box() or s.is_polygon() or s.is_path()]
-                hits = [s for s in hits if s.polygon.inside(kdb.Point(pt.x, pt.y)) or
-                        s.polygon.bbox().contains(kdb.Point(pt.x, pt.y))]
-                for s in hits:
-                    top.shapes(lay).erase(s)
-                    removed += 1
-    if not removed:
-        raise EstrimError(f"no metal under the label '{net}' in {gds_in}: cannot plant an open")
-    gds_out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(gds_out))
-    return removed
 
 
 def planted(kind: str):
@@ -143,7 +110,7 @@ def _opamp_faults():
     layout.build_layout(netlist.params({"m6": {"w": round(p0["devices"]["m6"]["w"] * 0.8 / 0.005) * 0.005}}),
                         out=gds_miss)
     gds_open = d / "open_ibias" / "estrim_opamp.gds"
-    open_net(Path(base["gds"]), gds_open, "ibias")
+    plant("gds_open_net", Path(base["gds"]), gds_open, "ibias")
 
     # (fault, check, unplanted result fn, planted result fn)
     return [
@@ -476,28 +443,6 @@ def campaign(faults: list | None = None, out: Path | None = None) -> bool:
                               indent=1, default=str) + "\n")
     print(f"fault campaign {'passed' if ok else 'FAILED'} in {time.time() - t0:.0f} s")
     return ok
-
-
-def planted(kind: str):
-    """The tests' own planting code for one kind of deliberate test bug (tests/faults/<kind>.py), loaded
-    as a package from its folder (tests/ is no installed package)."""
-    import importlib
-    import importlib.util
-
-    from .. import ROOT
-    folder = ROOT / "tests" / "faults"
-    name = "_estrim_planted_faults"
-    if name not in sys.modules:
-        init = folder / "__init__.py"
-        if not init.is_file():
-            raise EstrimError(f"planted faults missing: no {init}")
-        spec = importlib.util.spec_from_file_location(name, init, submodule_search_locations=[str(folder)])
-        mod = importlib.util.module_from_spec(spec)
-        sys.modules[name] = mod
-        spec.loader.exec_module(mod)
-    if not (folder / f"{kind}.py").is_file():
-        raise EstrimError(f"planted fault missing: no {folder / (kind + '.py')}")
-    return importlib.import_module(f"{name}.{kind}")
 
 
 def _lvs_faults():
