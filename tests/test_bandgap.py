@@ -159,7 +159,6 @@ def test_trimmed_drift_fails_when_the_trim_is_not_applied():
     ok, rows, extras = check.run(pdk.short_grid(), 0, tag="trim_clean", out_name="spec_trim_clean.json", **kw)
     row = {r["key"]: r for r in rows}
     assert row["drift"]["ok"] and row["drift"]["value"] < 30, row["drift"]
-    assert row["drift_untrimmed"]["value"] > 30          # the section needs the trim
     (t,) = extras["detail"]["trim"].values()
     assert t["code"] != 0
     # planted: the same sweeps in a copy of the tree whose trim keeps code 0
@@ -170,3 +169,5 @@ def test_trimmed_drift_fails_when_the_trim_is_not_applied():
     ok2, drift2, codes2 = faults.run_patched(STUCK_PATCH, code, name="test_bandgap_stuck")
     assert not ok2 and not drift2["ok"] and drift2["value"] > 30
     assert codes2 == [0]
+    # the copy's trimmed drift at code 0 is the tree's drift with the fuses intact, the same sweeps
+    assert drift2["value"] == pytest.approx(row["drift_untrimmed"]["value"], rel=1e-3)
