@@ -88,13 +88,13 @@ same shape: `size.py` → `params.json`, the netlist template, `benches/`, `chec
 | `estrim open [--check] [--release]` | the list of figures not yet met; held against the tables in `build/`; fails while it holds a row |
 | `make mc` | short corners with a 200-run offset Monte Carlo |
 | `estrim spec opamp [--short] [--corners a,b] [--mc N] [--partial]` | the checker |
-| `make layout drc lvs layoutcheck` / `estrim layout|drc|lvs|layoutcheck opamp` | GDS under `build/opamp/`, kit DRC (no density), kit LVS (deep), centroid/ring check |
+| `make layout drc lvs layoutcheck` / `estrim layout|drc|lvs|layoutcheck opamp` | GDS under `build/opamp/`, kit DRC (no density), kit LVS (deep: the kit's whole verdict — exit 0, its log's match line and no error or port mismatch, every pair matched — and every `.subckt estrim_<block>` header in the pin order `specs/<block>.toml` declares), centroid/ring check |
 | `make pex postlayout` / `estrim spec opamp --postlayout` | Magic R+C extraction, the table on the extracted netlist |
 | `estrim pex <block>` | Magic R+C extraction of one block into `build/<block>/pex/` (that folder only is cleared), held against the block's CDL; a failed Magic step is an error naming it; bandgap and top (npn13G2) are refused: Magic's kit tech leaves the emitters unconnected |
 | `estrim spec trimdac\|bandgap\|fuse [--short]` | each block's table (`build/<block>/spec.json`) |
 | `make spec-top` / `estrim spec top [--short] [--postlayout]` | the subsystem: power-up → fuse read → trim → offset per Monte Carlo sample (kit mismatch libraries, one seed per sample), total current, area; `--postlayout` puts the op-amp's extracted netlist inside |
 | `estrim layout\|drc\|lvs trimdac\|bandgap\|fuse\|top`, `estrim layoutcheck bandgap\|fuse` | every block's layout and the assembled `estrim_top` |
-| `make faults` / `estrim faults` | planted faults, each must fail its named check |
+| `make faults` / `estrim faults` | the planted-fault campaign: one fixed list, each fault a file of `tests/faults/` (a deliberate test bug) applied to a copy — a GDS or CDL copy, or a diff on a copy of the source tree under `build/faults/tree/` — must fail its named check while the unplanted design passes it; a fault nothing catches, a check that cannot run, or an unplanted design failing is a failed campaign |
 | `make views datasheet` | symbol, LEF, Verilog-A model, `docs/datasheet.md` |
 
 `estrim spec <block>` exits 0 when every row passes or when the only failing rows are on the open list,
