@@ -62,12 +62,16 @@ def test_every_active_row_is_judged_and_an_unmeasured_row_fails(monkeypatch):
     full["decision_margin"] = {"c": 1.0}
     monkeypatch.setattr(check, "measure", lambda *a, **k: ({k2: dict(v) for k2, v in full.items()}, {}))
     ok, rows, _ = check.run([bench.parse("tt_27C_3v3_restyp_fast")], out_name="spec_rowtest.json", quiet=True)
-    assert ok and sorted(r["key"] for r in rows) == sorted(keys)
+    unbuilt = sorted(r["key"] for r in spec.load("fuse")["rows"] if r.get("not_built"))
+    # every measured row passes; only the rows not built yet fail (they are on specs/open.toml)
+    assert sorted(r["key"] for r in rows) == sorted(keys)
+    assert sorted(r["key"] for r in rows if not r["ok"]) == unbuilt and ok == (not unbuilt)
     partial = {k: v for k, v in full.items() if k != "decision_margin"}
     monkeypatch.setattr(check, "measure", lambda *a, **k: (dict(partial), {}))
     ok, rows, _ = check.run([bench.parse("tt_27C_3v3_restyp_fast")], out_name="spec_rowtest.json", quiet=True)
     assert not ok
     assert [r["ok"] for r in rows if r["key"] == "decision_margin"] == [False]
+    assert sorted(r["key"] for r in rows if not r["ok"]) == sorted(unbuilt + ["decision_margin"])
 
 
 def test_short_list_holds_the_extreme_corners_and_both_ramps():
