@@ -47,6 +47,29 @@ def _first(r: dict, key: str) -> float:
     return float(v[0]) if v else math.nan
 
 
+BITS = 8
+
+
+def read_currents(r: dict) -> tuple[float, float]:
+    """(average, peak) supply current per bit over the sense phase, uA, from one pattern deck's results:
+    the sense phase runs from POR release (tpor) to read_done (tdone), the sense bias on throughout; the
+    whole path's current (POR, controller and bias counted in) over the 8 bits.  Average: the charge
+    drawn over the phase (q, the integral of the supply current) over its length; peak: the largest
+    accepted time point (ipk).  NaN (not measured) when a figure is missing, the phase does not run
+    forward, the charge is not above zero (ngspice's meas over a reversed window reads 0), or the peak
+    lies below the average."""
+    tp, td, q, pk = _first(r, "tpor"), _first(r, "tdone"), _first(r, "q"), _first(r, "ipk")
+    if not td > tp:                                    # also a NaN edge
+        return math.nan, math.nan
+    avg = abs(q) / (td - tp) / BITS * 1e6
+    if not avg > 0:                                    # also a NaN charge
+        return math.nan, math.nan
+    peak = pk / BITS * 1e6
+    if not peak >= avg * (1 - 1e-9):                   # also a NaN peak
+        peak = math.nan
+    return avg, peak
+
+
 def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=bench.MC_RUNS):
     """({row key: {corner: value}}, extras)."""
     if not corners:
@@ -90,8 +113,8 @@ def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=b
     m, detail = defaultdict(dict), {}
     subs = {pat: bench.pattern_sub(pat, p, fault) for pat in pats}
     for fc in corners:
-        errors, times, currents, idle, dvs, secs = 0, [], [], [], [], 0.0
-        reads, soa = {}, {"sense": [], "logic": []}
+        errors, times, currents, peaks, idle, dvs, secs = 0, [], [], [], [], [], 0.0
+        reads, soa, per_bit = {}, {"sense": [], "logic": []}, {}
         for pat in pats:
             j = jobs[(fc.name, pat)]
             r, secs = j.results, secs + j.seconds
@@ -100,7 +123,10 @@ def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=b
             errors += pattern_errors(got, pat)
             tp, td = _first(r, "tpor"), _first(r, "tdone")
             times.append((td - tp) * 1e6)
-            currents.append(abs(_first(r, "q")) / (td - tp) / 8 * 1e6)
+            avg, peak = read_currents(r)
+            currents.append(avg)
+            peaks.append(peak)
+            per_bit[f"{pat:#04x}"] = {"avg": avg, "peak": peak}
             idle.append(abs(_first(r, "iend")) * 1e6)
             dvs += [_first(r, f"dv{i}") for i in range(8)]
             for grp, w in bench.soa(r, subs[pat]).items():
@@ -109,6 +135,7 @@ def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=b
         m["read_errors"][fc.name] = float(errors)
         m["read_time"][fc.name] = math.nan if any(map(math.isnan, times)) else max(times)
         m["read_current"][fc.name] = math.nan if any(map(math.isnan, currents)) else max(currents)
+        m["read_current_peak"][fc.name] = math.nan if any(map(math.isnan, peaks)) else max(peaks)
         m["idle_current"][fc.name] = math.nan if any(map(math.isnan, idle)) else max(idle)
         for grp in soa:
             vals = soa[grp]
@@ -120,7 +147,7 @@ def measure(corners, p=None, fault=None, tag="", quiet=False, mc=True, mc_runs=b
             o = offsets[bench.mc_key(fc)]
             m["decision_margin"][fc.name] = sense - abs(o["mean_mV"]) - 3 * o["sigma_mV"]
         detail[fc.name] = {"reads": reads, "sense_margin_mV": sense, "cpu_seconds": secs,
-                           "soa_worst_device": soa}
+                           "soa_worst_device": soa, "read_current_per_bit_uA": per_bit}
     extras = {"wall_s": time.time() - t0, "patterns": [f"{x:#04x}" for x in pats], "fault": fault,
               "per_corner": detail, "offset_mc": offsets, "mc_seed": bench.MC_SEED,
               "bands": {"intact": p["link"], "blown": p["blown"], "ref": p["ref"]},

@@ -29,8 +29,14 @@ meas tran tpor when v(x.por)={{ fc.vdd / 2 }} rise=1
 meas tran tdone when v(done)={{ fc.vdd / 2 }} rise=1
 echo "@@ tpor $&tpor"
 echo "@@ tdone $&tdone"
+* supply current over the sense phase: POR release (por rising through vdd/2, which sets en and turns
+* the sense bias on) to read_done (rising through vdd/2, which clears en and turns it off).  i(vm) is
+* positive into the read path.  The charge gives the average (the checker divides by the window and
+* by 8 bits), the largest accepted time point the peak
 meas tran q integ i(vm) from=tpor to=tdone
 echo "@@ q $&q"
+meas tran ipk max i(vm) from=tpor to=tdone
+echo "@@ ipk $&ipk"
 meas tran iend avg i(vm) from={{ t_end - 1e-6 }} to={{ t_end }}
 echo "@@ iend $&iend"
 meas tran vpor find v(vdd) when v(x.por)={{ fc.vdd / 2 }} rise=1
