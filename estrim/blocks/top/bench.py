@@ -87,8 +87,9 @@ def job(corner: Corner, runs: list[Run], name: str, tag: str = "", dut: str | No
 
 
 def results(j: Job, n_runs: int, vdd: float) -> list[dict]:
-    """Per run: offset (V), steady supply current (A, positive), read_done
-    time (s), the eight bits read at the end (1 above vdd/2, -1 if not reported), the attempt used
+    """Per run: offset (V), steady supply current (A, positive), read_done and POR release times (s),
+    the supply current over the read window between them (A, positive: rdavg its average, rdpk its
+    peak), the eight bits read at the end (1 above vdd/2, -1 if not reported), the attempt used
     (0 = the first), where its transient ended and its accepted time points."""
     r = j.results
     out = []
@@ -96,6 +97,6 @@ def results(j: Job, n_runs: int, vdd: float) -> list[dict]:
         g = lambda key: r.get(f"r{k}_{key}", [float("nan")])[0]
         out.append({"attempt": g("attempt"), "tend": g("tend"), "npts": g("npts"), "vref": g("vref"),
                     "vrefpp": g("vrefpp"), "vospp": g("vospp"), "off": g("off"), "idd": -g("idd"),
-                    "tdone": g("tdone"),
+                    "tdone": g("tdone"), "tpor": g("tpor"), "rdavg": -g("rdavg"), "rdpk": -g("rdpk"),
                     "bits": [(1 if g(f"b{i}") > vdd / 2 else 0) if g(f"b{i}") == g(f"b{i}") else -1 for i in range(8)]})
     return out

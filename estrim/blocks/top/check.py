@@ -101,6 +101,22 @@ def total_current_uA(r: dict) -> float:
     return r["idd"] * 1e6
 
 
+def read_window_uA(r: dict) -> tuple[float, float]:
+    """(average, peak) supply current over the fuse read window, uA, from one power-up's results
+    (bench.results: the window from POR release, tpor, to read_done, tdone; rdavg and rdpk in A,
+    positive).  NaN (not measured) when a figure is missing, the window does not run forward, the
+    average is not above zero (ngspice's meas over a reversed window reads 0), or the peak lies below
+    the average."""
+    if not r.get("tdone", math.nan) > r.get("tpor", math.nan):      # also a NaN edge
+        return math.nan, math.nan
+    avg, peak = r.get("rdavg", math.nan) * 1e6, r.get("rdpk", math.nan) * 1e6
+    if not avg > 0:                                                   # also a NaN average
+        return math.nan, math.nan
+    if not peak >= avg * (1 - 1e-9):                                  # also a NaN peak
+        return avg, math.nan
+    return avg, peak
+
+
 def area_row(area_um2: float) -> dict:
     """The area row's measurement from the top layout's bounding box (um2 -> mm2)."""
     return {"layout": area_um2 * 1e-6}
@@ -180,9 +196,13 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     run_many(_largest_first([j for v in p2.values() for j, _ in v]), label="top", quiet=quiet)
 
     m = defaultdict(dict)
-    before, after, readback, tdone = {}, {}, {}, {}
+    before, after, readback, tdone, mc_read = {}, {}, {}, {}, {}
     for c in corners:
         trimmed = _collect(p2[c.name], mc_runs, c.vdd)
+        # informational: the read window of every trimmed sample (kit mismatch, its own trim code)
+        w = np.array([read_window_uA(r) for r in trimmed])
+        mc_read[c.name] = {"avg_max_uA": float(np.max(w[:, 0])), "peak_max_uA": float(np.max(w[:, 1])),
+                           "not_measured": int(np.sum(~np.isfinite(w).all(axis=1)))}
         unsettled[c.name] += sum(_unsettled(r) for r in trimmed)
         retried += _retries(c.name, trimmed_runs[c.name], trimmed)
         unt = untrimmed[c.name]
@@ -198,9 +218,13 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
     current = {}
     for name, j in nominal.items():
         (r,) = bench.results(j, 1, pdk.parse_corner(name).vdd)
+        avg, peak = read_window_uA(r)
         current[name] = {"steady_uA": total_current_uA(r), "tdone_us": r["tdone"] * 1e6,
+                         "tpor_us": r["tpor"] * 1e6, "read_avg_uA": avg, "read_peak_uA": peak,
                          "bits": r["bits"]}
         m["total_current"][name] = total_current_uA(r)
+        m["read_current_avg"][name] = avg
+        m["read_current_peak"][name] = peak
         m["readback"][name] = m["readback"].get(name, 0) + int(r["bits"] != NOMINAL_BITS)
         unsettled[name] += int(_unsettled(r))
         retried += _retries(name, [bench.Run("nominal", 0)], [r])
@@ -219,6 +243,7 @@ def measure(corners, mc_runs: int, tag: str = "", quiet: bool = False, sign_swap
         "histogram_mV": {k: {"before": [round(float(x), 4) for x in before[k]],
                              "after": [round(float(x), 4) for x in after[k]]} for k in before},
         "current": current, "read_done_us_max": {k: v * 1e6 for k, v in tdone.items()},
+        "read_window_trimmed_samples": mc_read,
         "codes": {"min": int(allcodes.min()), "max": int(allcodes.max()),
                   "at_full_scale": int(np.sum(np.abs(allcodes) == trim.FULL))},
         "bench": {"t_ramp_us": bench.T_RAMP * 1e6, "t_stop_us": bench.T_STOP * 1e6, "t_max_us": t_max * 1e6,
@@ -250,8 +275,11 @@ def run(corners, mc_runs, tag="", out_name="spec.json", quiet=False, sign_swappe
         print(f"  {k:14s} {b['abs_mean_plus_3sigma']:7.3f} -> {a['abs_mean_plus_3sigma']:7.3f}  "
               f"(sigma {b['sigma']:.3f} -> {a['sigma']:.3f})")
     for k, v in extras["current"].items():
-        print(f"  {k:14s} steady {v['steady_uA']:6.1f} uA, "
-              f"read_done at {v['tdone_us']:.2f} us")
+        print(f"  {k:14s} steady {v['steady_uA']:6.1f} uA, read window {v['tpor_us']:.2f}-{v['tdone_us']:.2f} us "
+              f"(POR release to read_done): average {v['read_avg_uA']:6.1f} uA, peak {v['read_peak_uA']:6.1f} uA")
+    for k, v in extras["read_window_trimmed_samples"].items():
+        print(f"  {k:14s} trimmed samples' read window: average up to {v['avg_max_uA']:6.1f} uA, "
+              f"peak up to {v['peak_max_uA']:6.1f} uA" + (f", {v['not_measured']} not measured" if v["not_measured"] else ""))
     print(f"power-ups run again after a collapsed time step, or stopped at the point cap: {len(extras['retries'])}")
     for line in extras["retries"]:
         print(f"  {line}")

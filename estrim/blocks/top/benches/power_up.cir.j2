@@ -1,8 +1,9 @@
 * estrim top bench: {{ bench }} at {{ corner.name }}
 .temp {{ corner.temp }}
 {% if aids %}
-* Simulator aids, held by tests/test_sim_aids.py (a power-up with and without them, figures within
-* their stated tolerances): 1 TOhm from every node to ground, invisible at these impedances (pA), keeps
+* Simulator aids, held by tests/test_sim_aids.py and, for the read window's current, by
+* tests/test_supply_current.py (a power-up with and without them, figures within their stated
+* tolerances): 1 TOhm from every node to ground, invisible at these impedances (pA), keeps
 * nodes that a switching edge leaves with no DC path (bias and start-up nodes of the bandgap) from
 * stalling the time step
 .options rshunt=1e12
@@ -71,9 +72,17 @@ meas tran vrefa avg v(x1.vref) from={{ t_stop - t_avg }} to={{ t_stop }}
 meas tran vrefpp pp v(x1.vref) from={{ t_stop - t_avg }} to={{ t_stop }}
 meas tran vospp pp vos from={{ t_stop - t_avg }} to={{ t_stop }}
 meas tran tdone when v(read_done)={{ corner.vdd / 2 }} rise=1
-* No read current here: in this bench it moves with the time-step aids and the integration method (peak
-* 0.53 against 0.79 mA, average over the read 0.41 against 0.51 mA at tt_27C_3v3, with and without);
-* the read's current is the fuse block's row (current per bit), on its own bench without aids.
+* The fuse read window: POR release (the fuse path's por rising through vdd/2, which turns its sense
+* bias on) to read_done rising through vdd/2 (which turns it off).  The supply current over it, average
+* and peak (i(vdd) is negative into the part: the peak is its minimum).  The window overlaps the supply
+* ramp (POR releases at 1.9-2.1 V of supply at the short corners).  The aids above move these figures
+* more than the others: measured with and without them (links 0x25, no mismatch), the average by 4.6 %
+* at ss_125C_2v7 and 8.7 % at tt_27C_3v3 (6 us ramp), the peak (a spike 2-5 ns wide at half height in
+* the nominal power-ups) by 3.7 % and 25 %.  With the aids in place, reltol 1e-5, a 10 ns step cap or
+* gear moved neither by more than 0.5 % (tt_27C_3v3, ff_m40C_3v6).
+meas tran tpor when v(x1.xfuse.por)={{ corner.vdd / 2 }} rise=1
+meas tran rdavg avg i(vdd) from=tpor to=tdone
+meas tran rdpk min i(vdd) from=tpor to=tdone
 {% for i in range(8) %}
 let b{{ i }} = v(x1.f{{ i }})[length(v(x1.f{{ i }})) - 1]
 echo "@@ r{{ r }}_b{{ i }} $&b{{ i }}"
@@ -81,12 +90,15 @@ echo "@@ r{{ r }}_b{{ i }} $&b{{ i }}"
 echo "@@ r{{ r }}_off $&off"
 echo "@@ r{{ r }}_idd $&idd"
 echo "@@ r{{ r }}_tdone $&tdone"
+echo "@@ r{{ r }}_tpor $&tpor"
+echo "@@ r{{ r }}_rdavg $&rdavg"
+echo "@@ r{{ r }}_rdpk $&rdpk"
 echo "@@ r{{ r }}_vref $&vrefa"
 echo "@@ r{{ r }}_vrefpp $&vrefpp"
 echo "@@ r{{ r }}_vospp $&vospp"
 {% if wave %}
-* kept for the datasheet's read-timing plot
-wrdata wave{{ r }}.txt v(vdd) v(read_done) {% for i in range(8) %}v(x1.f{{ i }}) {% endfor %}v(x1.vref) v(x1.ibias) vos i(vdd)
+* kept for the datasheet's read-timing plot; por last, for the read window's edges (tests)
+wrdata wave{{ r }}.txt v(vdd) v(read_done) {% for i in range(8) %}v(x1.f{{ i }}) {% endfor %}v(x1.vref) v(x1.ibias) vos i(vdd) v(x1.xfuse.por)
 {% endif %}
 destroy all
 {% endfor %}
