@@ -23,8 +23,9 @@ TOP_TOL = {
     "vref": (0.0, 0.5e-3),
     # the datasheet's informational read-done time: the 30 fF a node (about a short route's wiring)
     # moves the read edge by 2.8 % at ss_125C_2v7 (measured); held at 5 %, as the datasheet states (a
-    # factor of 2, a swapped edge or a missing read still fail).  The bench reports no read current: it
-    # moved by up to 23 % with the aids (the fuse block's own bench, without aids, holds that row).
+    # factor of 2, a swapped edge or a missing read still fail).  The read-window currents, which the
+    # aids move more (up to 8.7 % on the average, 25 % on the peak, measured), are held with and
+    # without them in tests/test_supply_current.py (10 % and 30 %).
     "tdone": (5e-2, 0.0),
 }
 
