@@ -169,8 +169,14 @@ def test_open_list_holds_on_the_stages_tables_and_fails_when_planted():
         signoff_table(block, post)
     listed = spec.open_rows()
     assert spec.open_check(listed=listed) == []
+    tables, _ = spec.signoff_tables()
     for i, o in enumerate(listed):
         probs = spec.open_check(listed=listed[:i] + listed[i + 1:])
+        rows = [r for (b, _n), t in tables.items() if b == o["block"] for r in t["rows"] if r["key"] == o["key"]]
+        if rows and all(r["pass"] for r in rows):
+            # a failure the full grid found at a corner the short tables do not run: it stands, unseen here
+            assert o["value"] != spec.NOT_BUILT and not any(o["corner"] in r["corners"] for r in rows), o
+            continue
         assert any(p.startswith(f"{o['block']}/{o['key']} ") and "not on specs/open.toml" in p for p in probs), probs
     planted = listed + [{"block": "opamp", "key": "dc_gain"}]
     assert any(p.startswith("opamp/dc_gain (open): now passes") for p in spec.open_check(listed=planted))
