@@ -8,7 +8,7 @@ import pytest
 
 from estrim import BUILD, pdk
 from estrim.blocks.fuse import bench as fbench, netlist as fnetlist
-from estrim.blocks.top import bench as tbench
+from estrim.blocks.top import bench as tbench, check as tcheck
 from estrim.spice.run import run_many
 
 from deckscan import aids, unreset
@@ -98,6 +98,13 @@ def test_aid_scan_finds_a_planted_aid():
 TOP_CASES = (("ss_125C_2v7", tbench.T_RAMP), ("tt_27C_3v3", 6e-6))
 
 
+# The read window's figures with and without the top bench's simulator aids (rshunt, cshunt), on the
+# corners and ramps the other figures are compared on (tests/test_sim_aids.py): measured 4.6 % (ss_125C_2v7)
+# and 8.7 % (tt_27C_3v3, 6 us ramp) apart on the average, 3.7 % and 25 % on the peak (a spike a few ns
+# wide), 1.1 % and 0.9 % on the POR release.  Held at 10 %, 30 % and 2 %: a factor of 2 still fails.
+READ_TOL = {"rdavg": (0.10, 0.0), "rdpk": (0.30, 0.0), "tpor": (0.02, 0.0)}
+
+
 def test_top_rshunt_and_cshunt_move_no_figure(monkeypatch):
     links = tbench.links_for([1, 0, 1, 0, 0, 1])
     jobs = []
@@ -113,7 +120,14 @@ def test_top_rshunt_and_cshunt_move_no_figure(monkeypatch):
         assert a["bits"] == b["bits"] == [1, 0, 1, 0, 0, 1, 0, 0], c.name
         assert a["tend"] >= 0.999 * tbench.T_STOP and b["tend"] >= 0.999 * tbench.T_STOP, c.name   # both ran through
         assert moved(a, b, TOP_TOL) == [], c.name
+        assert all(map(math.isfinite, tcheck.read_window_uA(a) + tcheck.read_window_uA(b))), (c.name, a, b)
+        assert moved(a, b, READ_TOL) == [], c.name
+        print(f"{c.name}: read window average {a['rdavg'] * 1e6:.1f} against {b['rdavg'] * 1e6:.1f} uA, peak "
+              f"{a['rdpk'] * 1e6:.1f} against {b['rdpk'] * 1e6:.1f} uA, with and without the aids")
     # planted: an offset moved by 6 uV, a read 6 % later, are caught
     a = res[0][1]
     assert moved(a, dict(a, off=a["off"] + 6e-6), TOP_TOL) == [f"off: {a['off']:.6g} against {a['off'] + 6e-6:.6g}"]
     assert [m.split(":")[0] for m in moved(a, dict(a, tdone=a["tdone"] * 1.06), TOP_TOL)] == ["tdone"]
+    for k, (rel, _) in READ_TOL.items():                       # planted: just past each tolerance, and doubled
+        assert [m.split(":")[0] for m in moved(a, dict(a, **{k: a[k] * (1 + 1.01 * rel)}), READ_TOL)] == [k]
+        assert [m.split(":")[0] for m in moved(a, dict(a, **{k: a[k] * 2}), READ_TOL)] == [k]

@@ -6,7 +6,9 @@ Each figure is held against an independent measure: the supply-current waveform 
 and read_done waveforms.  Planted measuring faults (a copy of the deck with the product's meas line
 patched: MIN for MAX, a window edge moved or the edges swapped; the figure doubled in a copy of the
 results) must disagree with it.  Every limit has a case just past it (fails) and just inside (passes)
-through the checks' own functions and the checker's judge, and a garbled input fails."""
+through the checks' own functions and the checker's judge, and a garbled input fails.  The read window's
+figures with and without the top bench's simulator aids are held in tests/test_sim_aids.py, on the same
+decks as the other power-up figures."""
 import math
 import re
 from types import SimpleNamespace
@@ -188,37 +190,6 @@ def test_top_planted_read_window_faults_disagree_with_the_waveform():
     for name in ("from0", "tostop", "swapped"):
         assert caught[name], (name, caught)
     assert not agree(2 * avg, ref["read_avg_uA"]) and not agree(2 * peak, ref["read_peak_uA"])
-
-
-# The read window's figures with and without the top bench's simulator aids (rshunt, cshunt), on the
-# corners and ramps the other figures are compared on (tests/test_sim_aids.py): measured 4.6 % (ss_125C_2v7)
-# and 8.7 % (tt_27C_3v3, 6 us ramp) apart on the average, 3.7 % and 25 % on the peak (a spike a few ns
-# wide), 1.1 % and 0.9 % on the POR release.  Held at 10 %, 30 % and 2 %: a factor of 2 still fails.
-READ_TOL = {"rdavg": (0.10, 0.0), "rdpk": (0.30, 0.0), "tpor": (0.02, 0.0)}
-
-
-def test_top_read_window_with_and_without_the_aids(monkeypatch):
-    from test_sim_aids import TOP_CASES, moved
-    links = tbench.links_for([1, 0, 1, 0, 0, 1])
-    jobs = []
-    for cname, ramp in TOP_CASES:
-        c = pdk.parse_corner(cname)
-        monkeypatch.setattr(tbench, "T_RAMP", ramp)
-        monkeypatch.setattr(tbench, "RETRIES", [ramp])        # one attempt: both on this very ramp
-        jobs += [(c, tbench.job(c, [tbench.Run("nominal", 0, links)], name, tag="t_supply_aids", mismatch=False,
-                                aids=aids)) for name, aids in (("with_aids", True), ("without_aids", False))]
-    run_many([j for _, j in jobs], label="top aids, read window", quiet=True)
-    res = [(c, tbench.results(j, 1, c.vdd)[0]) for c, j in jobs]
-    for (c, a), (_, b) in zip(res[::2], res[1::2]):
-        assert a["tend"] >= 0.999 * tbench.T_STOP and b["tend"] >= 0.999 * tbench.T_STOP, c.name   # both ran through
-        assert all(map(math.isfinite, tcheck.read_window_uA(a) + tcheck.read_window_uA(b))), (c.name, a, b)
-        assert moved(a, b, READ_TOL) == [], c.name
-        print(f"{c.name}: read window average {a['rdavg'] * 1e6:.1f} against {b['rdavg'] * 1e6:.1f} uA, peak "
-              f"{a['rdpk'] * 1e6:.1f} against {b['rdpk'] * 1e6:.1f} uA, with and without the aids")
-    a = res[0][1]
-    for k, (rel, _) in READ_TOL.items():                       # planted: just past each tolerance, and doubled
-        assert [m.split(":")[0] for m in moved(a, dict(a, **{k: a[k] * (1 + 1.01 * rel)}), READ_TOL)] == [k]
-        assert [m.split(":")[0] for m in moved(a, dict(a, **{k: a[k] * 2}), READ_TOL)] == [k]
 
 
 def _top_results(tpor=2e-6, tdone=6e-6, rdavg=None, rdpk=None, drop: str | None = None) -> SimpleNamespace:
