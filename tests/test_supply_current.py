@@ -200,6 +200,23 @@ def _top_results(tpor=2e-6, tdone=6e-6, rdavg=None, rdpk=None, drop: str | None 
     return SimpleNamespace(results=res)
 
 
+def _judged_past_inside_and_garbled(row, figure, corners, garbled, rel):
+    """One row of a current limit through the checker's judge: figure(uA) just past the limit fails and
+    just inside passes (the figure equal to what was put in, the worst corner the one it was put at);
+    each garbled figure is NaN and fails as not measured.  corners: (a passing corner, the judged one)."""
+    lim = row["limit"]
+    easy, hard = corners
+    for ua, ok in ((lim * (1 + STEP), False), (lim * (1 - STEP), True)):
+        fig = figure(ua)
+        assert fig == pytest.approx(ua, rel=rel)
+        j = spec.judge(row, {easy: lim / 5, hard: fig})
+        assert j["ok"] is ok and j["corner"] == hard, (ua, j)
+    for g in garbled:
+        assert math.isnan(g)
+        j = spec.judge(row, {easy: lim / 5, hard: g})
+        assert j["ok"] is False and j["value"] is None, j
+
+
 @pytest.mark.parametrize("key", ["read_current_avg", "read_current_peak"])
 def test_top_read_window_limits_through_the_checker(key):
     """Just past 450 uA fails, just inside passes, through bench.results, check.read_window_uA and the
@@ -213,21 +230,13 @@ def test_top_read_window_limits_through_the_checker(key):
         a, p = (ua * 1e-6, ua * 1.2e-6) if pick == 0 else (ua * 0.5e-6, ua * 1e-6)
         (r,) = tbench.results(_top_results(rdavg=a, rdpk=p, **kw), 1, 3.3)
         return tcheck.read_window_uA(r)[pick]
-    for ua, ok in ((450 * (1 + STEP), False), (450 * (1 - STEP), True)):
-        fig = figure(ua)
-        assert fig == pytest.approx(ua, rel=1e-12)
-        j = spec.judge(row, {"tt_27C_3v3": 100.0, "ff_m40C_3v6": fig})
-        assert j["ok"] is ok and j["corner"] == "ff_m40C_3v6", (ua, j)
     garbled = [figure(100.0, drop=k) for k in ("tpor", "tdone", "rdavg" if pick == 0 else "rdpk")]
     garbled.append(figure(100.0, tpor=6e-6, tdone=2e-6))
     garbled.append(figure(0.0))                      # what meas reads over a reversed window: never a pass
     if pick == 1:
         (r,) = tbench.results(_top_results(rdavg=100e-6, rdpk=90e-6), 1, 3.3)
         garbled.append(tcheck.read_window_uA(r)[1])
-    for g in garbled:
-        assert math.isnan(g)
-        j = spec.judge(row, {"tt_27C_3v3": 100.0, "ff_m40C_3v6": g})
-        assert j["ok"] is False and j["value"] is None, j
+    _judged_past_inside_and_garbled(row, figure, ("tt_27C_3v3", "ff_m40C_3v6"), garbled, 1e-12)
 
 
 # --- the fuse path: current per bit over the sense phase ------------------------------------------
@@ -329,17 +338,9 @@ def test_fuse_per_bit_limits_through_the_checker(key):
     def figure(ua, **kw):
         a, p = (ua, ua * 1.5) if pick == 0 else (ua * 0.5, ua)
         return fcheck.read_currents(_fuse_results(a, p, **kw))[pick]
-    for ua, ok in ((50 * (1 + STEP), False), (50 * (1 - STEP), True)):
-        fig = figure(ua)
-        assert fig == pytest.approx(ua, rel=1e-9)
-        j = spec.judge(row, {"tt_27C_3v3_restyp_fast": 10.0, "ff_m40C_3v6_resbcs_fast": fig})
-        assert j["ok"] is ok and j["corner"] == "ff_m40C_3v6_resbcs_fast", (ua, j)
     garbled = [figure(10.0, drop=k) for k in ("tpor", "tdone", "q" if pick == 0 else "ipk")]
     garbled.append(figure(10.0, tpor=3e-6, tdone=1e-6))
     garbled.append(figure(0.0))                      # what meas reads over a reversed window: never a pass
     if pick == 1:
         garbled.append(fcheck.read_currents(_fuse_results(10.0, 9.0))[1])
-    for g in garbled:
-        assert math.isnan(g)
-        j = spec.judge(row, {"tt_27C_3v3_restyp_fast": 10.0, "ff_m40C_3v6_resbcs_fast": g})
-        assert j["ok"] is False and j["value"] is None, j
+    _judged_past_inside_and_garbled(row, figure, ("tt_27C_3v3_restyp_fast", "ff_m40C_3v6_resbcs_fast"), garbled, 1e-9)
